@@ -1,0 +1,358 @@
+"""Held-sample measures of the sample-and-hold benches."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+SIGNALS = ("clk", "hold", "out", "adc", "vin")
+
+# Time held samples from HOLD's falling crossing
+OUT_BEFORE_HOLD_FALL = 2e-9
+ADC_WINDOW = (10e-9, 40e-9)
+
+# Refuse an ADC window that moves
+ADC_WINDOW_FLAT = 1e-3
+
+# Refuse a tone fit that a drift could pass for a 10 kHz tone (under about 20 samples)
+FIT_CONDITION = 50
+
+
+class MeasureError(Exception):
+    """A measure that cannot be made from the data given."""
+
+
+class HeldSamples(NamedTuple):
+    start: np.ndarray      # CLK falling crossing that starts each hold phase (s)
+    hold_fall: np.ndarray  # HOLD falling crossing that ends it (s)
+    vin: np.ndarray        # VIN at the start: the sampled input (V)
+    out: np.ndarray        # OUT 2 ns before HOLD falls (V)
+    adc: np.ndarray        # ADC capacitor after HOLD falls: the converted sample (V)
+
+
+def progress(message):
+    name = Path(sys.argv[0]).stem or "measure"
+    print(f"{name}: {message}", file=sys.stderr, flush=True)
+
+
+def _signal_name(word):
+    """clk for v(clk), V(CLK) or clk."""
+    word = word.strip().lower()
+    if word.startswith("v(") and word.endswith(")"):
+        word = word[2:-1]
+    return word
+
+
+def read_wrdata(path, names=SIGNALS):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by their header names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable row ({error})") from None
+    columns = [_signal_name(word) for word in header]
+    if not columns or columns[0] != "time":
+        raise MeasureError(f"{path}: the header's first column is not time (set wr_vecnames)")
+    if len(set(columns)) != len(columns):
+        raise MeasureError(f"{path}: repeated columns in the header {header} (set wr_singlescale)")
+    if table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[0]} data rows")
+    if table.shape[1] != len(columns):
+        raise MeasureError(f"{path}: {table.shape[1]} columns of data under {len(columns)} names")
+    if not np.all(np.isfinite(table)):
+        row = int(np.argwhere(~np.isfinite(table))[0][0]) + 2
+        raise MeasureError(f"{path}: a value that is not finite on line {row}")
+    data = dict(zip(columns, table.T))
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} among {header}")
+    if np.any(np.diff(data["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    progress(f"read {path} ({table.shape[0]} rows, {data['time'][-1] * 1e6:.3f} us)")
+    return data
+
+
+def crossings(t, v, level, direction):
+    """Times at which v crosses level ("rise", "fall" or "both"), interpolated linearly."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    above = v >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    pick = {"rise": rising, "fall": falling, "both": rising | falling}.get(direction)
+    if pick is None:
+        raise ValueError(f"direction {direction!r} is not rise, fall or both")
+    index = np.flatnonzero(pick)
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def value_at(t, v, when):
+    """v interpolated at the times when, all inside the run."""
+    when = np.asarray(when, float)
+    if np.any(when < t[0]) or np.any(when > t[-1]):
+        raise MeasureError(f"a time outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    return np.interp(when, t, v)
+
+
+def window_mean(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop], for an uneven time step."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate((value_at(t, v, [start]), v[inside], value_at(t, v, [stop])))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def clock_edges(data, vdd):
+    """CLK's falling (hold starts) and rising (hold ends) crossings at vdd/2."""
+    t, clk = data["time"], data["clk"]
+    if clk.max() < 0.9 * vdd or clk.min() > 0.1 * vdd:
+        raise MeasureError(f"CLK spans {clk.min():.3f} to {clk.max():.3f} V, not 0 to {vdd:g} V")
+    return crossings(t, clk, vdd / 2, "fall"), crossings(t, clk, vdd / 2, "rise")
+
+
+def held_samples(data, vdd, skip_cycles=0, least=1, after=None):
+    """The held samples of every complete hold phase, skipping the first skip_cycles of them.
+
+    A hold phase in which HOLD neither rises nor falls (clock generator disabled) gives no
+    sample, nor does one that the run ends before HOLD falls and the ADC window closes.
+    after drops the phases that start before that time (s).
+    """
+    t, hold = data["time"], data["hold"]
+    starts, _ = clock_edges(data, vdd)
+    hold_rises = crossings(t, hold, vdd / 2, "rise")
+    hold_falls = crossings(t, hold, vdd / 2, "fall")
+    ends = np.append(starts[1:], np.inf)
+    kept, idle = [], 0
+    for start, end in zip(starts, ends):
+        falls = hold_falls[(hold_falls > start) & (hold_falls < end)]
+        rises = hold_rises[(hold_rises > start) & (hold_rises < end)]
+        if not len(falls) and not len(rises):
+            idle += not math.isinf(end)
+            continue
+        if not len(falls):
+            if math.isinf(end):
+                continue
+            raise MeasureError(f"HOLD still high when the hold phase from {start * 1e6:.4f} us ends")
+        fall = falls[0]
+        if not np.any(rises < fall):
+            raise MeasureError(f"HOLD falls at {fall * 1e6:.4f} us without rising after CLK fell at {start * 1e6:.4f} us")
+        if fall + ADC_WINDOW[1] > t[-1]:
+            continue
+        kept.append((start, fall))
+    if after is not None:
+        kept = [(start, fall) for start, fall in kept if start >= after]
+    kept = kept[skip_cycles:]
+    progress(f"{len(starts)} hold phases, {idle} idle, {len(kept)} held samples after skipping {skip_cycles}")
+    if len(kept) < least:
+        raise MeasureError(f"{len(kept)} held samples, {least} needed")
+    start, fall = (np.array(column) for column in zip(*kept))
+    vin = value_at(t, data["vin"], start)
+    out = value_at(t, data["out"], fall - OUT_BEFORE_HOLD_FALL)
+    adc = np.empty(len(fall))
+    for k, when in enumerate(fall):
+        begin, stop = when + ADC_WINDOW[0], when + ADC_WINDOW[1]
+        adc[k] = window_mean(t, data["adc"], begin, stop)
+        inside = data["adc"][(t >= begin) & (t <= stop)]
+        if len(inside) and np.ptp(inside) > ADC_WINDOW_FLAT:
+            raise MeasureError(f"the ADC capacitor moves {np.ptp(inside) * 1e3:.2f} mV while held after {when * 1e6:.4f} us")
+    return HeldSamples(start, fall, vin, out, adc)
+
+
+def transfer(samples):
+    """Held ADC sample against the sampled input."""
+    error = samples.adc - samples.vin
+    figures = {"error_mv": float(np.max(np.abs(error))) * 1e3, "offset_mean_mv": float(np.mean(error)) * 1e3}
+    for k, (held, vin) in enumerate(zip(samples.adc, samples.vin), 1):
+        figures[f"held_{k}_v"] = float(held)
+        figures[f"vin_{k}_v"] = float(vin)
+    return figures
+
+
+def gains(vin, held):
+    """Gain of the endpoint line and of each segment between neighbouring inputs, by rising input."""
+    order = np.argsort(vin)
+    vin, held = np.asarray(vin)[order], np.asarray(held)[order]
+    if np.any(np.diff(vin) < 0.05):
+        raise MeasureError(f"inputs {np.round(vin, 4).tolist()} V are not distinct levels")
+    segments = np.diff(held) / np.diff(vin)
+    endpoint = (held[-1] - held[0]) / (vin[-1] - vin[0])
+    return float(endpoint), segments
+
+
+def gain_error_pct(vin, held):
+    endpoint, segments = gains(vin, held)
+    return float(np.max(np.abs(np.append(segments, endpoint) - 1))) * 100
+
+
+def gain(samples):
+    """Gain error of OUT and of the ADC sample, and the ADC switch's pedestal, by rising input."""
+    order = np.argsort(samples.vin)
+    out, adc = samples.out[order], samples.adc[order]
+    pedestal = adc - out
+    figures = {"error_pct": gain_error_pct(samples.vin, samples.out),
+               "adc_error_pct": gain_error_pct(samples.vin, samples.adc)}
+    endpoint, segments = gains(samples.vin, samples.out)
+    figures["endpoint_gain"] = endpoint
+    for k, value in enumerate(segments, 1):
+        figures[f"segment_{k}_gain"] = float(value)
+    for k, value in enumerate(pedestal, 1):
+        figures[f"pedestal_{k}_mv"] = float(value) * 1e3
+    figures["adc_switch_gain_pct"] = float(np.polyfit(out, pedestal, 1)[0]) * 100
+    return figures
+
+
+def settle(data, vdd, tolerance=0.4e-3, signal="adc", stretch=2e-6, fit=0.8e-6, check_at=450e-9):
+    """Settling of the one stretched hold: (time from CLK falling to the last exit from the band, error at check_at)."""
+    t, v = data["time"], data[signal]
+    falls, rises = clock_edges(data, vdd)
+    holds = []
+    for fall in falls:
+        later = rises[rises > fall]
+        end = later[0] if len(later) else t[-1]
+        holds.append((fall, end))
+    stretched = [(fall, end) for fall, end in holds if end - fall >= stretch]
+    if not stretched:
+        longest = max((end - fall for fall, end in holds), default=0)
+        raise MeasureError(f"no hold of {stretch * 1e6:g} us or more (longest {longest * 1e6:.3f} us)")
+    if len(stretched) > 1:
+        raise MeasureError(f"{len(stretched)} stretched holds; one is expected")
+    start, end = stretched[0]
+    progress(f"stretched hold {start * 1e6:.4f} to {end * 1e6:.4f} us")
+
+    # Fit final value
+    tail = (t >= end - fit) & (t <= end)
+    if np.count_nonzero(tail) < 10:
+        raise MeasureError(f"{np.count_nonzero(tail)} points in the last {fit * 1e6:g} us of the hold")
+    slope, level = np.polyfit(t[tail] - end, v[tail], 1)
+    final = lambda when: level + slope * (np.asarray(when) - end)
+    residual = np.max(np.abs(v[tail] - final(t[tail])))
+    if residual > tolerance:
+        raise MeasureError(f"{signal} strays {residual * 1e3:.3f} mV from its line over the last {fit * 1e6:g} us: not settled")
+
+    # Find last exit from band
+    search = (t >= start) & (t <= end - fit)
+    times, error = t[search], v[search] - final(t[search])
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if not len(outside):
+        raise MeasureError(f"{signal} never leaves the {tolerance * 1e3:g} mV band: no step")
+    last = outside[-1]
+    if last == len(error) - 1:
+        raise MeasureError(f"{signal} never enters the {tolerance * 1e3:g} mV band before {(end - fit) * 1e6:.4f} us")
+    edge = math.copysign(tolerance, error[last])
+    exit_time = times[last] + (edge - error[last]) / (error[last + 1] - error[last]) * (times[last + 1] - times[last])
+    step = final(start + check_at) - v[search][0]
+    check = float(value_at(t, v, [start + check_at])[0] - final(start + check_at))
+    return exit_time - start, check, step
+
+
+def aliased(frequency, rate):
+    """The frequency that a tone appears at when sampled at rate."""
+    return abs(frequency - round(frequency / rate) * rate)
+
+
+def tone_amplitudes(difference, rate, tones, dft):
+    """Amplitude of each tone in the sampled difference: DFT bins, or sine, cosine and constant fitted."""
+    count = len(difference)
+    frequencies = [aliased(frequency, rate) for frequency in tones]
+    if dft:
+        spectrum = np.fft.rfft(difference)
+        amplitudes = []
+        for frequency in frequencies:
+            place = frequency * count / rate
+            if abs(place - round(place)) > 0.01 or round(place) in (0, count / 2):
+                raise MeasureError(f"{frequency / 1e3:g} kHz falls at bin {place:.3f} of {count}: not coherent")
+            amplitudes.append(2 * abs(spectrum[round(place)]) / count)
+        return amplitudes
+    index = np.arange(count)
+    columns = [np.ones(count)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency / rate * index
+        columns += [np.cos(phase), np.sin(phase)]
+    design = np.column_stack(columns)
+    if np.linalg.cond(design) > FIT_CONDITION:
+        raise MeasureError(f"{count} samples cannot tell the tones apart (condition {np.linalg.cond(design):.3g})")
+    fitted, *_ = np.linalg.lstsq(design, difference, rcond=None)
+    return [float(math.hypot(fitted[1 + 2 * k], fitted[2 + 2 * k])) for k in range(len(frequencies))]
+
+
+def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020):
+    """Supply rejection of each tone from held samples with tones minus those without."""
+    if len(tone.adc) < count or len(none.adc) < count:
+        raise MeasureError(f"{len(tone.adc)} and {len(none.adc)} held samples, {count} needed")
+    tone_start, none_start = tone.start[:count], none.start[:count]
+    if np.max(np.abs(tone_start - none_start)) > 1e-9:
+        raise MeasureError("the runs with and without tones sample at different times")
+    period = np.diff(tone_start)
+    if count > 1 and np.ptp(period) > 1e-9:
+        raise MeasureError(f"sampling period varies from {period.min() * 1e9:.3f} to {period.max() * 1e9:.3f} ns")
+    rate = 1 / np.mean(period)
+    difference = tone.adc[:count] - none.adc[:count]
+    if not np.any(difference):
+        raise MeasureError("the runs with and without tones hold exactly the same samples")
+    dft = count == 100
+    amplitudes = tone_amplitudes(difference, rate, tones, dft)
+    figures = {"method_dft": int(dft)}
+    for frequency, amplitude in zip(tones, amplitudes):
+        if amplitude == 0:
+            raise MeasureError(f"no trace of the {frequency / 1e3:g} kHz tone")
+        name = f"{frequency / 1e3:g}k"
+        figures[f"psrr_{name}_db"] = 20 * math.log10(level / amplitude)
+        figures[f"tone_{name}_uv"] = amplitude * 1e6
+    return figures
+
+
+def offset_mv(samples, vcm, tolerance=10e-3):
+    if np.max(np.abs(samples.vin - vcm)) > tolerance:
+        raise MeasureError(f"VIN reaches {samples.vin.min():.4f} to {samples.vin.max():.4f} V, not VCM {vcm:g} V")
+    return float(np.mean(samples.adc - samples.vin)) * 1e3
+
+
+def options(description):
+    """Command line shared by the post scripts: the run folder and the supply."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply, V (default $SIGNOFF_VDD)")
+    return parser
+
+
+def setting(arguments):
+    """(run folder, supply) from the options or signoff's environment."""
+    if not arguments.dir:
+        raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+    vdd = arguments.vdd
+    if vdd is None:
+        word = os.environ.get("SIGNOFF_VDD")
+        if not word:
+            raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
+        try:
+            vdd = float(word)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD={word!r} is not a number") from None
+    if not 0.5 < vdd < 5:
+        raise MeasureError(f"supply {vdd:g} V is out of range")
+    return Path(arguments.dir), vdd
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}", flush=True)
+
+
+def main(body):
+    """Run a post script's body and turn a failed measure into a message and exit status 1."""
+    try:
+        body()
+    except MeasureError as error:
+        print(f"{Path(sys.argv[0]).stem}: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,22 @@
+"""Gain error of the held samples."""
+
+import measure
+
+
+def run():
+    parser = measure.options("Worst gain error of the endpoint line and each segment, from five held samples.")
+    parser.add_argument("--file", default="gain.dat", help="wrdata file in the run folder")
+    parser.add_argument("--skip", type=int, default=0, help="held samples dropped from the start")
+    parser.add_argument("--samples", type=int, default=5, help="held samples used after the skip, one per input level")
+    arguments = parser.parse_args()
+    folder, vdd = measure.setting(arguments)
+    data = measure.read_wrdata(folder / arguments.file)
+    samples = measure.held_samples(data, vdd, skip_cycles=arguments.skip, least=arguments.samples)
+    if len(samples.adc) > arguments.samples:
+        measure.progress(f"using the first {arguments.samples} of {len(samples.adc)} held samples")
+        samples = measure.HeldSamples(*(column[:arguments.samples] for column in samples))
+    measure.report(measure.gain(samples))
+
+
+if __name__ == "__main__":
+    measure.main(run)

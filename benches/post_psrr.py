@@ -1,0 +1,25 @@
+"""Supply rejection of the held samples."""
+
+import measure
+
+
+def run():
+    parser = measure.options("Supply tones in the held samples, from the run with tones minus the run without.")
+    parser.add_argument("--enable-us", type=float, required=True, help="time at which EN rises, us")
+    parser.add_argument("--start-us", type=float, default=10, help="first sample this long after enable, us")
+    parser.add_argument("--samples", type=int, default=100, help="held samples used: 100 for the DFT, fewer for a fit")
+    parser.add_argument("--tone-mv", type=float, default=20, help="amplitude of each supply tone, mV")
+    arguments = parser.parse_args()
+    folder, vdd = measure.setting(arguments)
+    after = (arguments.enable_us + arguments.start_us) * 1e-6
+    runs = []
+    for name in ("psrr_tone.dat", "psrr_none.dat"):
+        data = measure.read_wrdata(folder / name)
+        runs.append(measure.held_samples(data, vdd, after=after, least=arguments.samples))
+    figures = measure.psrr(*runs, count=arguments.samples, level=arguments.tone_mv * 1e-3)
+    measure.progress("DFT of 100 samples" if figures["method_dft"] else f"least-squares fit over {arguments.samples} samples")
+    measure.report(figures)
+
+
+if __name__ == "__main__":
+    measure.main(run)

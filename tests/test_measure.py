@@ -1,0 +1,401 @@
+"""Held-sample measures against known answers."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+VCM = 0.8
+PERIOD = 1e-6
+STAIRCASE = [0.4, 1.2, 0.8, 0.6, 1.0]
+
+
+def ramp(t, when, rise_time, low, high):
+    """A linear edge from low to high centred on when."""
+    return low + (high - low) * np.clip((t - when) / rise_time + 0.5, 0, 1)
+
+
+def time_grid(edges, stop, step=5e-9, fine=0.25e-9):
+    """A coarse grid made fine around each edge, as a transient's time step would be."""
+    around = np.arange(-6e-9, 6e-9, fine)
+    points = [np.arange(0, stop, step), [stop]] + [edge + around for edge in edges]
+    grid = np.unique(np.concatenate(points))
+    return grid[(grid >= 0) & (grid <= stop)]
+
+
+def waveform(holds, inputs, held, stop, step=5e-9, settle=None, pedestal=lambda out: 0.0):
+    """CLK, HOLD, OUT, ADC and VIN of a sample-and-hold.
+
+    holds: (CLK falls, CLK rises) of each hold phase; inputs: VIN sampled by each;
+    held: OUT's final value in each; settle(k, t) replaces OUT's settling in hold k.
+    HOLD rises 20 ns into the hold and falls 5 ns after CLK rises; OUT resets 3 ns later;
+    the ADC capacitor is precharged to the opposite full scale from 150 ns after CLK rises.
+    """
+    edges = [edge for hold in holds for edge in (hold[0], hold[1], hold[0] + 20e-9, hold[1] + 5e-9, hold[1] + 8e-9)]
+    t = time_grid(edges, stop, step)
+    clk = np.full_like(t, VDD)
+    hold_pin = np.zeros_like(t)
+    out = np.full_like(t, VCM)
+    adc = np.full_like(t, 0.4)
+    vin = np.full_like(t, inputs[0])
+    for k, ((fall, rise), level, final) in enumerate(zip(holds, inputs, held)):
+        phase = (t >= fall - 1e-9) & (t < rise + 1e-9)
+        clk[phase] = np.maximum(ramp(t[phase], fall, 2e-9, VDD, 0), ramp(t[phase], rise, 2e-9, 0, VDD))
+        up = (t >= fall + 19.5e-9) & (t < rise + 5.5e-9)
+        hold_pin[up] = np.minimum(ramp(t[up], fall + 20e-9, 1e-9, 0, VDD), ramp(t[up], rise + 5e-9, 1e-9, VDD, 0))
+
+        # Step VIN after the sampling instant
+        if k + 1 < len(inputs):
+            later = t >= fall + 200e-9
+            vin[later] = ramp(t[later], fall + 200e-9, 10e-9, level, inputs[k + 1])
+        during = (t >= fall) & (t < rise + 8e-9)
+        if settle is None:
+            out[during] = final + (VCM - final) * np.exp(-(t[during] - fall) / 20e-9)
+        else:
+            out[during] = settle(k, t[during])
+        opposite = 0.4 if final > VCM else 1.2
+        adc[(t >= fall) & (t < fall + 20e-9)] = opposite
+        tracking = (t >= fall + 20e-9) & (t <= rise + 5e-9)
+        adc[tracking] = out[tracking]
+        held_value = np.interp(rise + 5e-9, t, out)
+        after = (t > rise + 5e-9) & (t < rise + 150e-9)
+        adc[after] = held_value + pedestal(held_value)
+        adc[t >= rise + 150e-9] = 0.4 if k + 1 < len(held) and held[k + 1] > VCM else 1.2
+    return {"time": t, "clk": clk, "hold": hold_pin, "out": out, "adc": adc, "vin": vin}
+
+
+def periodic_holds(count, first=0.5e-6):
+    return [(first + k * PERIOD, first + k * PERIOD + PERIOD / 2) for k in range(count)]
+
+
+def write(path, data, names=("clk", "hold", "out", "adc", "vin")):
+    """Write data as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    header = " time           " + "".join(f" v({name})" + " " * (14 - len(name)) for name in names)
+    table = np.column_stack([data["time"]] + [data[name] for name in names])
+    np.savetxt(path, table, fmt="% .9e", header=header, comments="")
+    return path
+
+
+def post(script, folder, *extra, vdd=VDD):
+    """Run a post script as signoff does; (exit status, figures, stderr)."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / script), *extra], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def staircase_file(folder, name, inputs, gain=1.0, offset=0.0, pedestal=lambda out: 0.0, bow=None, extra_cycles=1):
+    """A run of len(inputs) complete holds, then extra_cycles more of which the run cuts the last short."""
+    held = [VCM + offset + gain * (level - VCM) for level in inputs]
+    if bow is not None:
+        held = [value + bow(level) for value, level in zip(held, inputs)]
+    holds = periodic_holds(len(inputs) + extra_cycles)
+    inputs = list(inputs) + [inputs[-1]] * extra_cycles
+    held = held + [held[-1]] * extra_cycles
+    stop = holds[-1][0] + 100e-9
+    return write(folder / name, waveform(holds, inputs, held, stop, pedestal=pedestal))
+
+
+# Crossings
+
+def test_crossings_interpolate_and_keep_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([0.25, 3.5])
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([2.75])
+    assert measure.crossings(t, v, 0.5, "both") == pytest.approx([0.25, 2.75, 3.5])
+
+
+def test_wrdata_header_as_ngspice_writes_it():
+    data = measure.read_wrdata(CASES / "measure_ngspice45.dat")
+    assert set(measure.SIGNALS) <= set(data)
+    assert data["time"][1] == pytest.approx(1e-11)
+    assert data["vin"][0] == pytest.approx(0.8)
+
+
+# Held samples
+
+def test_held_samples_take_vin_at_clk_fall_and_drop_cut_holds(tmp_path):
+    path = staircase_file(tmp_path, "transfer.dat", STAIRCASE)
+    samples = measure.held_samples(measure.read_wrdata(path), VDD)
+    assert len(samples.adc) == len(STAIRCASE)
+    assert samples.vin[:5] == pytest.approx(STAIRCASE, abs=1e-9)
+    assert samples.start[:2] == pytest.approx([0.5e-6, 1.5e-6], abs=1e-11)
+    assert samples.hold_fall[:2] == pytest.approx([1.005e-6, 2.005e-6], abs=1e-11)
+
+
+def test_held_samples_skip_idle_holds(tmp_path):
+    # Clock generator disabled through the first hold phase: HOLD stays low
+    data = measure.read_wrdata(staircase_file(tmp_path, "transfer.dat", STAIRCASE))
+    data["hold"] = np.where(data["time"] < 1.2e-6, 0.0, data["hold"])
+    samples = measure.held_samples(data, VDD, skip_cycles=1)
+    assert samples.vin == pytest.approx(STAIRCASE[2:], abs=1e-9)
+
+
+def test_transfer_known_offset(tmp_path):
+    staircase_file(tmp_path, "transfer.dat", STAIRCASE, offset=1.25e-3)
+    status, figures, _ = post("post_transfer.py", tmp_path)
+    assert status == 0
+    assert figures["error_mv"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["offset_mean_mv"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["vin_2_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["held_2_v"] == pytest.approx(1.20125, abs=1e-6)
+
+
+def test_transfer_worst_first_and_last(tmp_path):
+    # One sample off by -1.8 mV, the rest by +0.3 mV
+    for place in (0, len(STAIRCASE) - 1):
+        folder = tmp_path / f"place{place}"
+        folder.mkdir()
+        bad = STAIRCASE[place]
+        staircase_file(folder, "transfer.dat", STAIRCASE, offset=0.3e-3,
+                       bow=lambda level: -2.1e-3 if level == bad else 0.0)
+        status, figures, _ = post("post_transfer.py", folder)
+        assert status == 0
+        assert figures["error_mv"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_offset_signed(tmp_path):
+    staircase_file(tmp_path, "offset.dat", [VCM] * 4, offset=-0.7e-3)
+    status, figures, _ = post("post_offset.py", tmp_path, "--skip", "1")
+    assert status == 0
+    assert figures["offset_mv"] == pytest.approx(-0.7, abs=1e-3)
+
+
+def test_offset_refuses_vin_away_from_vcm(tmp_path):
+    staircase_file(tmp_path, "offset.dat", [1.0] * 3)
+    status, _, error = post("post_offset.py", tmp_path)
+    assert status != 0 and "VCM" in error
+
+
+# Gain
+
+GAIN_LEVELS = [0.4, 0.6, 0.8, 1.0, 1.2]
+
+
+def test_gain_known_answer(tmp_path):
+    staircase_file(tmp_path, "gain.dat", GAIN_LEVELS, gain=1.001, offset=0.5e-3)
+    status, figures, _ = post("post_gain.py", tmp_path)
+    assert status == 0
+    assert figures["error_pct"] == pytest.approx(0.1, abs=0.002)
+    assert figures["adc_error_pct"] == pytest.approx(0.1, abs=0.002)
+    assert figures["endpoint_gain"] == pytest.approx(1.001, abs=2e-5)
+
+
+def test_gain_pedestal_and_switch_gain(tmp_path):
+    # ADC switch: -0.3 mV plus 0.05 % of the held level about VCM
+    staircase_file(tmp_path, "gain.dat", GAIN_LEVELS, pedestal=lambda out: -0.3e-3 + 5e-4 * (out - VCM))
+    status, figures, _ = post("post_gain.py", tmp_path)
+    assert status == 0
+    assert figures["error_pct"] == pytest.approx(0.0, abs=0.002)
+    assert figures["adc_error_pct"] == pytest.approx(0.05, abs=0.002)
+    assert figures["adc_switch_gain_pct"] == pytest.approx(0.05, abs=0.001)
+    assert figures["pedestal_1_mv"] == pytest.approx(-0.3 - 0.2, abs=1e-3)
+    assert figures["pedestal_5_mv"] == pytest.approx(-0.3 + 0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling", "staircase"])
+@pytest.mark.parametrize("worst", ["first", "last"])
+def test_gain_worst_segment_either_order(tmp_path, order, worst):
+    # Bow one end so its segment has gain 1.003 and the others 1.000
+    levels = {"rising": GAIN_LEVELS, "falling": GAIN_LEVELS[::-1], "staircase": STAIRCASE}[order]
+    end = 0.4 if worst == "first" else 1.2
+    bow = lambda level: (0.2 * 0.003) * (-1 if end == 0.4 else 1) if level == end else 0.0
+    staircase_file(tmp_path, "gain.dat", levels, bow=bow)
+    status, figures, _ = post("post_gain.py", tmp_path)
+    assert status == 0
+    assert figures["error_pct"] == pytest.approx(0.3, abs=0.002)
+    segment = 1 if worst == "first" else 4
+    assert figures[f"segment_{segment}_gain"] == pytest.approx(1.003, abs=2e-5)
+
+
+def test_gain_needs_distinct_levels(tmp_path):
+    staircase_file(tmp_path, "gain.dat", [0.4, 0.6, 0.6, 1.0, 1.2])
+    status, figures, error = post("post_gain.py", tmp_path)
+    assert status != 0 and not figures and "distinct" in error
+
+
+# Settling
+
+BAND = 0.4e-3
+
+
+def settle_file(folder, edge, tau, amplitude=0.73, drift=2e-3 / 1e-6):
+    """Three ordinary holds, a 2.5 us stretched one whose OUT is a step of known tau on a slow drift, one more."""
+    holds = periodic_holds(3) + [(3.5e-6, 6.0e-6), (6.5e-6, 7.0e-6)]
+    sign = 1 if edge == "rise" else -1
+    final = VCM + sign * 0.4
+    start = holds[3][0]
+
+    def settle(k, t):
+        if k != 3:
+            return final + (VCM - final) * np.exp(-(t - holds[k][0]) / 20e-9)
+        return final + drift * (t - start) - sign * amplitude * np.exp(-(t - start) / tau)
+
+    data = waveform(holds, [final] * 5, [final] * 5, 7.2e-6, step=0.5e-9, settle=settle)
+    return write(folder / f"settle_{edge}.dat", data)
+
+
+def test_settle_known_exponentials_on_their_names(tmp_path):
+    settle_file(tmp_path, "rise", tau=40e-9)
+    settle_file(tmp_path, "fall", tau=25e-9)
+    status, figures, _ = post("post_settle.py", tmp_path)
+    assert status == 0
+    assert figures["rise_ns"] == pytest.approx(40 * math.log(0.73 / BAND), abs=1.0)
+    assert figures["fall_ns"] == pytest.approx(25 * math.log(0.73 / BAND), abs=1.0)
+    assert figures["rise_err450_mv"] == pytest.approx(-730 * math.exp(-450 / 40), abs=1e-4)
+    assert figures["fall_err450_mv"] == pytest.approx(730 * math.exp(-450 / 25), abs=1e-4)
+
+
+def test_settle_without_drift_reads_the_same(tmp_path):
+    settle_file(tmp_path, "rise", tau=40e-9, drift=0)
+    settle_file(tmp_path, "fall", tau=25e-9, drift=0)
+    status, figures, _ = post("post_settle.py", tmp_path)
+    assert status == 0
+    assert figures["rise_ns"] == pytest.approx(40 * math.log(0.73 / BAND), abs=1.0)
+
+
+def test_settle_refuses_swapped_files(tmp_path):
+    settle_file(tmp_path, "rise", tau=40e-9)
+    settle_file(tmp_path, "fall", tau=25e-9)
+    (tmp_path / "settle_rise.dat").rename(tmp_path / "swap")
+    (tmp_path / "settle_fall.dat").rename(tmp_path / "settle_rise.dat")
+    (tmp_path / "swap").rename(tmp_path / "settle_fall.dat")
+    status, figures, error = post("post_settle.py", tmp_path)
+    assert status != 0 and not figures and "wrong way" in error
+
+
+def test_settle_refuses_short_hold(tmp_path):
+    holds = periodic_holds(4)
+    write(tmp_path / "settle_rise.dat", waveform(holds, [1.2] * 4, [1.2] * 4, 4.2e-6))
+    settle_file(tmp_path, "fall", tau=25e-9)
+    status, figures, error = post("post_settle.py", tmp_path)
+    assert status != 0 and not figures and "no hold of 2 us" in error
+
+
+def test_settle_refuses_step_that_never_settles(tmp_path):
+    settle_file(tmp_path, "rise", tau=400e-9)
+    settle_file(tmp_path, "fall", tau=25e-9)
+    status, figures, _ = post("post_settle.py", tmp_path)
+    assert status != 0 and not figures
+
+
+# Supply rejection
+
+ENABLE_US = 2.0
+
+
+def psrr_files(folder, tone_10k, tone_730k=0.0, noise=0.0, count=100):
+    """Held samples of VIN = 1.0 V with a common drift, with and without tones in the held value."""
+    holds = periodic_holds(int(ENABLE_US + 10) + count + 1)
+    starts = np.array([fall for fall, _ in holds])
+    drift = 1.0 + 0.4e-3 * np.sin(2 * np.pi * starts / 300e-6) + 50e-6 * starts / 1e-6 * 1e-2
+    tone = tone_10k * np.sin(2 * np.pi * 10e3 * starts + 0.3) + tone_730k * np.cos(2 * np.pi * 730e3 * starts + 1.1)
+    tone += noise * np.random.default_rng(7).standard_normal(len(starts))
+    stop = holds[-1][0] + 100e-9
+    inputs = [1.0] * len(holds)
+    write(folder / "psrr_tone.dat", waveform(holds, inputs, list(drift + tone), stop, step=20e-9))
+    write(folder / "psrr_none.dat", waveform(holds, inputs, list(drift), stop, step=20e-9))
+
+
+def test_psrr_known_tone_by_dft_and_fit(tmp_path):
+    amplitude = 0.020 * 10 ** (-50 / 20)
+    psrr_files(tmp_path, amplitude, tone_730k=0.020 * 10 ** (-35 / 20))
+    status, dft, _ = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US))
+    assert status == 0 and dft["method_dft"] == 1
+    status, fit, _ = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US), "--samples", "40")
+    assert status == 0 and fit["method_dft"] == 0
+    for figures in (dft, fit):
+        assert figures["psrr_10k_db"] == pytest.approx(50.0, abs=0.1)
+        assert figures["psrr_730k_db"] == pytest.approx(35.0, abs=0.1)
+    assert dft["psrr_10k_db"] == pytest.approx(fit["psrr_10k_db"], abs=0.05)
+
+
+def test_psrr_dft_agrees_with_fit_in_library():
+    rate, index = 1e6, np.arange(100)
+    difference = 63.2456e-6 * np.sin(2 * np.pi * 0.01 * index + 0.7) + 1e-3 * np.cos(2 * np.pi * 0.27 * index)
+    dft = measure.tone_amplitudes(difference, rate, (10e3, 730e3), dft=True)
+    fit = measure.tone_amplitudes(difference, rate, (10e3, 730e3), dft=False)
+    assert dft == pytest.approx([63.2456e-6, 1e-3], rel=1e-6)
+    assert fit == pytest.approx(dft, rel=1e-6)
+
+
+def test_psrr_no_tone_reads_high(tmp_path):
+    psrr_files(tmp_path, 0.0, noise=50e-9)
+    status, figures, _ = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US))
+    assert status == 0
+    assert figures["psrr_10k_db"] > 90 and figures["psrr_730k_db"] > 90
+
+
+def test_psrr_window_starts_after_enable(tmp_path):
+    # A run too short for 100 samples after enable plus 10 us must not borrow earlier ones
+    psrr_files(tmp_path, 63e-6, count=90)
+    status, figures, error = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US))
+    assert status != 0 and not figures and "100 needed" in error
+
+
+def test_psrr_refuses_identical_runs(tmp_path):
+    psrr_files(tmp_path, 0.0)
+    status, figures, error = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US))
+    assert status != 0 and not figures and "same samples" in error
+
+
+# Missing and garbled input
+
+@pytest.mark.parametrize("case, words", [
+    ("measure_missing_column.dat", "no column adc"),
+    ("measure_garbled_row.dat", "unreadable row"),
+    ("measure_repeated_time.dat", "wr_singlescale"),
+    ("measure_short_row.dat", "unreadable row"),
+])
+def test_garbled_input_fails(tmp_path, case, words):
+    (tmp_path / "transfer.dat").write_text((CASES / case).read_text())
+    status, figures, error = post("post_transfer.py", tmp_path, "--samples", "1")
+    assert status != 0 and not figures and words in error
+
+
+def test_missing_file_fails(tmp_path):
+    for script in ("post_transfer.py", "post_gain.py", "post_offset.py", "post_settle.py"):
+        status, figures, error = post(script, tmp_path)
+        assert status != 0 and not figures and "no such file" in error
+    status, figures, error = post("post_psrr.py", tmp_path, "--enable-us", "2")
+    assert status != 0 and not figures and "no such file" in error
+
+
+def test_too_few_cycles_fails(tmp_path):
+    staircase_file(tmp_path, "transfer.dat", STAIRCASE[:3], extra_cycles=0)
+    status, figures, error = post("post_transfer.py", tmp_path)
+    assert status != 0 and not figures and "5 needed" in error
+    staircase_file(tmp_path, "gain.dat", GAIN_LEVELS[:4], extra_cycles=0)
+    status, figures, error = post("post_gain.py", tmp_path)
+    assert status != 0 and not figures
+
+
+def test_missing_supply_fails(tmp_path):
+    staircase_file(tmp_path, "transfer.dat", STAIRCASE)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_transfer.py"), "--dir", str(tmp_path)],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and not done.stdout and "SIGNOFF_VDD" in done.stderr
+
+
+def test_inverted_hold_fails(tmp_path):
+    path = staircase_file(tmp_path, "transfer.dat", STAIRCASE)
+    data = measure.read_wrdata(path)
+    data["hold"] = VDD - data["hold"]
+    with pytest.raises(measure.MeasureError, match="without rising"):
+        measure.held_samples(data, VDD)
