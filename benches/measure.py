@@ -167,11 +167,21 @@ def held_samples(data, vdd, skip_cycles=0, least=1, after=None):
 
 
 def transfer(samples):
-    """Held ADC sample against the sampled input."""
-    error = samples.adc - samples.vin
-    figures = {"error_mv": float(np.max(np.abs(error))) * 1e3, "offset_mean_mv": float(np.mean(error)) * 1e3}
-    for k, (held, vin) in enumerate(zip(samples.adc, samples.vin), 1):
+    """Held output against the sampled input; the ADC sample and its switch's pedestal apart.
+
+    The held output is OUT just before HOLD falls, with the ADC load connected: the bench
+    ADC's top-plate switch adds a signal-dependent pedestal of its own, printed separately.
+    """
+    error = samples.out - samples.vin
+    adc_error = samples.adc - samples.vin
+    pedestal = samples.adc - samples.out
+    figures = {"error_mv": float(np.max(np.abs(error))) * 1e3, "offset_mean_mv": float(np.mean(error)) * 1e3,
+               "adc_error_mv": float(np.max(np.abs(adc_error))) * 1e3,
+               "adc_pedestal_min_mv": float(np.min(pedestal)) * 1e3,
+               "adc_pedestal_max_mv": float(np.max(pedestal)) * 1e3}
+    for k, (held, adc, vin) in enumerate(zip(samples.out, samples.adc, samples.vin), 1):
         figures[f"held_{k}_v"] = float(held)
+        figures[f"adc_{k}_v"] = float(adc)
         figures[f"vin_{k}_v"] = float(vin)
     return figures
 
@@ -283,8 +293,8 @@ def tone_amplitudes(difference, rate, tones, dft):
     return [float(math.hypot(fitted[1 + 2 * k], fitted[2 + 2 * k])) for k in range(len(frequencies))]
 
 
-def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020):
-    """Supply rejection of each tone from held samples with tones minus those without."""
+def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020, signal="out"):
+    """Supply rejection of each tone from held samples (OUT before HOLD falls, or the ADC's) with tones minus those without."""
     if len(tone.adc) < count or len(none.adc) < count:
         raise MeasureError(f"{len(tone.adc)} and {len(none.adc)} held samples, {count} needed")
     tone_start, none_start = tone.start[:count], none.start[:count]
@@ -294,7 +304,7 @@ def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020):
     if count > 1 and np.ptp(period) > 1e-9:
         raise MeasureError(f"sampling period varies from {period.min() * 1e9:.3f} to {period.max() * 1e9:.3f} ns")
     rate = 1 / np.mean(period)
-    difference = tone.adc[:count] - none.adc[:count]
+    difference = getattr(tone, signal)[:count] - getattr(none, signal)[:count]
     if not np.any(difference):
         raise MeasureError("the runs with and without tones hold exactly the same samples")
     dft = count == 100
@@ -309,10 +319,11 @@ def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020):
     return figures
 
 
-def offset_mv(samples, vcm, tolerance=10e-3):
+def offset_mv(samples, vcm, tolerance=10e-3, signal="out"):
+    """Mean held output (or ADC sample) minus the sampled input, with VIN at VCM."""
     if np.max(np.abs(samples.vin - vcm)) > tolerance:
         raise MeasureError(f"VIN reaches {samples.vin.min():.4f} to {samples.vin.max():.4f} V, not VCM {vcm:g} V")
-    return float(np.mean(samples.adc - samples.vin)) * 1e3
+    return float(np.mean(getattr(samples, signal) - samples.vin)) * 1e3
 
 
 def options(description):

@@ -4,7 +4,7 @@ import measure
 
 
 def run():
-    parser = measure.options("Mean held ADC sample minus sampled input, with VIN at VCM.")
+    parser = measure.options("Mean held output (and ADC sample) minus sampled input, with VIN at VCM.")
     parser.add_argument("--file", default="offset.dat", help="wrdata file in the run folder")
     parser.add_argument("--skip", type=int, default=0, help="held samples dropped from the start")
     parser.add_argument("--samples", type=int, default=2, help="held samples needed after the skip")
@@ -13,7 +13,8 @@ def run():
     folder, vdd = measure.setting(arguments)
     data = measure.read_wrdata(folder / arguments.file)
     samples = measure.held_samples(data, vdd, skip_cycles=arguments.skip, least=arguments.samples)
-    measure.report({"offset_mv": measure.offset_mv(samples, arguments.vcm)})
+    measure.report({"offset_mv": measure.offset_mv(samples, arguments.vcm),
+                    "adc_offset_mv": measure.offset_mv(samples, arguments.vcm, signal="adc")})
 
 
 if __name__ == "__main__":

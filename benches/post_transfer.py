@@ -4,7 +4,7 @@ import measure
 
 
 def run():
-    parser = measure.options("Worst and mean held ADC sample minus sampled input.")
+    parser = measure.options("Worst and mean held output minus sampled input; the ADC sample apart.")
     parser.add_argument("--file", default="transfer.dat", help="wrdata file in the run folder")
     parser.add_argument("--skip", type=int, default=0, help="held samples dropped from the start")
     parser.add_argument("--samples", type=int, default=5, help="held samples needed after the skip")

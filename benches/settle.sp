@@ -25,8 +25,11 @@ rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale
 vpre vpre 0 {vopp}
-vpr pre 0 pulse(0 {vdd} 2.1u 2n 2n 0.3u 1u)
-vprb preb 0 pulse({vdd} 0 2.1u 2n 2n 0.3u 1u)
+* precharge only in the three sample phases, never in the stretched hold
+vpr pre 0 pwl(0 0 2.1u 0 2.102u {vdd} 2.4u {vdd} 2.402u 0 3.1u 0 3.102u {vdd} 3.4u {vdd} 3.402u 0
++ 4.1u 0 4.102u {vdd} 4.4u {vdd} 4.402u 0)
+vprb preb 0 pwl(0 {vdd} 2.1u {vdd} 2.102u 0 2.4u 0 2.402u {vdd} 3.1u {vdd} 3.102u 0 3.4u 0 3.402u {vdd}
++ 4.1u {vdd} 4.102u 0 4.4u 0 4.402u {vdd})
 
 xdut vdd 0 vin vcm ibias clk en out hold holdb hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load

@@ -1,4 +1,14 @@
-"""Symmetrical-OTA sizing from large-signal (sinh) settling and the noise budget."""
+"""Symmetrical-OTA sizing from large-signal (sinh) settling and the noise budget.
+
+Settling (Enz), slewing then linear, for an OTA whose current saturates at I_slew:
+    t = tau ln(sinh B / sinh(B eps)),  B = beta dV_eff Gm / I_slew,  tau = C_out / (beta Gm)
+    (B -> 0: the linear t = tau ln(1/eps))
+Symmetrical OTA, tail 2 I_b, output mirror gain A3:
+    Gm = A3 gm1,  I_slew = 2 A3 I_b,  so  Gm / I_slew = (gm/ID)_1 / 2
+Noise on the ADC capacitor at 125 C (finding B1), gamma_ota = 2 A3 gamma_n (1 + eta):
+    hold kT gamma_ota / (beta C_out); sample kT gamma_ota / C_phi1 frozen on X, reaching OUT
+    times (C_S + C_X)/C_F; kT/C of S3, S2, S1 and the ADC's TG.
+"""
 import argparse
 import math
 import os
@@ -9,6 +19,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tables as T  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 K_B = 1.380649e-23          # J/K
 Q_E = 1.602176634e-19       # C
 
@@ -22,10 +33,10 @@ VCM = 0.8                   # signal ground
 V_LO, V_HI = 0.4, 1.2       # input and output full scale
 ERR = 0.4e-3                # settling error, half an LSB of 0.8 V
 T_TARGET = 350e-9           # 450 ns less gap, clock delay, switch turn-on, extraction
-T_SLEW = 150e-9             # slew budget
-# OTA: NMOS pair with tail 2 I_b, inner mirror A1, output mirror A3
+T_SLEW = 150e-9             # slew budget: 2 A3 I_b >= C_out dV_eff / T_SLEW
+# OTA: NMOS pair with tail 2 I_b, inner mirror A1, output mirror A3 (B <= 2, noise)
 A1 = 1.0
-A3 = 1.5
+A3_GRID = [1.25, 1.5, 1.75, 2.0]   # B = A3 > 1 (symmetrical OTA), <= 2 (noise)
 ETA = (1.0, 1.5)            # mirror-to-pair noise ratio range (headroom-bound gm/ID)
 I_OTA_MAX = 40e-6           # (2 + A1 + A3) I_b, supply budget
 T_NOISE = 125.0             # C, noise row
@@ -35,21 +46,29 @@ NOISE_TARGET = 270e-6       # V rms, design target
 AVT_N = 3.4e-3              # V um, per-device VT sigma of nfet_01v8
 SIGMA_PAIR = 1.0e-3         # V, pair share of the offset budget
 CIN_MAX = 0.12e-12          # pair gate share of C_X (rest ~30 fF: top plates, S3, wire)
-CL_GRID = np.arange(0.5e-12, 2.0001e-12, 0.05e-12)
+CL_GRID = np.arange(0.0, 2.0001e-12, 0.05e-12)   # MIM load at OUT searched
+# the cells compared with the sizing
+OTA_CELL = os.path.join(ROOT, "cells", "hoksa_ota.spice")
+BIAS_CELL = os.path.join(ROOT, "cells", "hoksa_bias.spice")
+SC_CELL = os.path.join(ROOT, "cells", "hoksa_sc.spice")
+I_BIAS = 5e-6               # bench current into the bias diode
+MIM_CA, MIM_DW = 2e-15, 0.15  # cap_mim_m3_1: F/um2 on (w + dw)(l + dw), nominal
 
+
+# ---- capacitor network -------------------------------------------------------------
 
 def beta():
-    """Hold-phase feedback factor."""
+    """Hold-phase feedback factor C_F / (C_S + C_F + C_X)."""
     return C_F / (C_S + C_F + C_X)
 
 
 def c_out(c_l):
-    """Hold-phase load at OUT, ADC capacitor connected."""
+    """Hold-phase load at OUT, ADC capacitor connected: C_L + C_o,par + C_F (1 - beta) + C_ADC."""
     return c_l + C_OPAR + C_F * (1 - beta()) + C_ADC
 
 
 def c_phi1(c_l):
-    """Sample-phase load of the unity-gain OTA: C_S to B, C_X, C_L, C_o,par."""
+    """Sample-phase load of the unity-gain OTA: C_L, C_o,par, C_X and C_S to B."""
     return c_l + C_OPAR + C_X + C_S
 
 
@@ -70,17 +89,32 @@ def dv_eff(c_l, vin=V_HI, v_adc=V_LO):
     return abs(v_final - (VCM + d_o))
 
 
+# ---- settling ----------------------------------------------------------------------
+
 def t_settle(tau, b, eps):
-    """Enz: slewing then linear settling of a tanh-limited OTA."""
+    """Enz: t = tau ln(sinh B / sinh(B eps)), slewing then linear settling to eps."""
     return tau * math.log(math.sinh(b) / math.sinh(b * eps))
 
 
 def t_linear(tau, eps):
+    """Linear settling: t = tau ln(1/eps)."""
     return tau * math.log(1 / eps)
 
 
+def b_settle(dv, gm_over_islew):
+    """B = beta dV_eff Gm / I_slew."""
+    return beta() * dv * gm_over_islew
+
+
+# ---- noise -------------------------------------------------------------------------
+
 def u_t(temp_c):
     return K_B * (temp_c + 273.15) / Q_E
+
+
+def slope_factor(tab_l, temp_c):
+    """n from the weak-inversion peak of gm/ID: (gm/ID)max = 1 / (n U_T)."""
+    return 1 / (u_t(temp_c) * float(np.max(tab_l["gm_id"])))
 
 
 def gamma_n(gmid, n, temp_c):
@@ -91,17 +125,22 @@ def gamma_n(gmid, n, temp_c):
     return n * (0.5 + 2 / 3 * ic) / (1 + ic)
 
 
-def noise_terms(c_l, gamma_ota, temp_c):
+def gamma_ota(a3, gam_n, eta):
+    """gamma_ota = 2 A3 gamma_n (1 + eta), referred to Gm."""
+    return 2 * a3 * gam_n * (1 + eta)
+
+
+def noise_terms(c_l, g_ota, temp_c):
     """Output noise powers (V^2) on the ADC capacitor, each kT/C-type."""
     kt = K_B * (temp_c + 273.15)
-    g_x = ((C_S + C_X) / C_F) ** 2            # charge frozen on X reaches OUT
+    g_x = (C_S + C_X) / C_F                   # charge frozen on X reaches OUT times this
     return {
-        "ota_hold": kt * gamma_ota / (beta() * c_out(c_l)),
-        "ota_sample": kt * gamma_ota / c_phi1(c_l) * g_x,
-        "S3": kt / (C_S + C_X) * g_x,
-        "S2": kt / C_S * (C_S / C_F) ** 2,    # no loop shaping: upper bound
-        "S1": kt / C_S * (C_S / C_F) ** 2,    # no loop shaping: upper bound
-        "ADC_TG": kt / C_ADC,
+        "ota_hold": kt * g_ota / (beta() * c_out(c_l)),
+        "ota_sample": kt * g_ota / c_phi1(c_l) * g_x ** 2,
+        "S3": kt / (C_S + C_X) * g_x ** 2,    # X's kT/C when S3 opens
+        "S2": kt / C_S * (C_S / C_F) ** 2,    # B's kT/C with the VCM source, no loop shaping
+        "S1": kt / C_S * (C_S / C_F) ** 2,    # B's kT/C with the VIN source, no loop shaping
+        "ADC_TG": kt / C_ADC,                 # the ADC's switch, OUT taken as a source
     }
 
 
@@ -109,31 +148,43 @@ def noise_total(terms):
     return math.sqrt(sum(terms.values()))
 
 
-def size_point(c_l, gmid, row):
-    """OTA for one load, pair gm/ID and table row (ss_hot), to meet T_TARGET."""
-    b_fb = beta()
+# ---- one OTA: equations in order ---------------------------------------------------
+
+def evaluate(c_l, a3, a1, L, w, i_b, tab_l, temp_c=T_NOISE):
+    """Settling, slew, supply, offset and noise of one OTA (pair W x L at I_b) from a table."""
+    row = T.at_idw(tab_l, i_b / w)
+    if row is None:
+        raise T.TableError(f"ID/W = {i_b / w * 1e6:.4g} uA/um outside the L = {L} um table")
+    gmid = row["gm_id"]
+    gm = a3 * gmid * i_b                      # Gm = A3 gm1
+    i_slew = 2 * a3 * i_b                     # I_slew = 2 A3 I_b
     dv = dv_eff(c_l)
     eps = ERR / dv
-    gm_over_islew = (A3 * gmid) / (2 * A3)    # Gm / I_slew = A3 gm1 / (2 A3 I_b)
-    b = b_fb * dv * gm_over_islew
-    tau = T_TARGET / math.log(math.sinh(b) / math.sinh(b * eps))
-    gm = c_out(c_l) / (b_fb * tau)            # Gm = A3 gm1
-    i_b = gm / (A3 * gmid)
-    w = i_b / row["id_per_w"]                 # um
+    b = b_settle(dv, gm / i_slew)
+    tau = c_out(c_l) / (beta() * gm)
+    n = slope_factor(tab_l, temp_c)
+    gam_n = gamma_n(gmid, n, temp_c)
+    noise = {eta: noise_terms(c_l, gamma_ota(a3, gam_n, eta), temp_c) for eta in ETA}
     return {
-        "c_l": c_l, "dv": dv, "eps": eps, "B": b, "tau": tau, "Gm": gm, "Ib": i_b,
-        "gmid": gmid, "W": w, "I_ota": (2 + A1 + A3) * i_b, "I_slew": 2 * A3 * i_b,
-        "I_slew_min": c_out(c_l) * dv / T_SLEW,
-        "t_lin": t_linear(tau, eps),
-        "sigma_pair": math.sqrt(2) * AVT_N / math.sqrt(w * row["L"]),
-        "c_in": row["cgg_per_w"] * w, "ft": row["ft"], "vgs": row["vgs"],
-        "L": row["L"], "idw": row["id_per_w"],
+        "c_l": c_l, "a3": a3, "a1": a1, "L": L, "W": w, "Ib": i_b, "gmid": gmid,
+        "vgs": row["vgs"], "ft": row["ft"], "Gm": gm, "I_slew": i_slew,
+        "I_slew_min": c_out(c_l) * dv / T_SLEW, "I_ota": (2 + a1 + a3) * i_b,
+        "dv": dv, "eps": eps, "B": b, "tau": tau,
+        "t_sinh": t_settle(tau, b, eps), "t_lin": t_linear(tau, eps),
+        "sigma_pair": math.sqrt(2) * AVT_N / math.sqrt(w * L), "c_in": row["cgg_per_w"] * w,
+        "n": n, "gamma_n": gam_n, "noise": noise,
+        "noise_worst": noise_total(noise[ETA[-1]]),
     }
 
 
-def feasible(p):
-    return (p["I_ota"] <= I_OTA_MAX and p["I_slew"] >= p["I_slew_min"]
-            and p["sigma_pair"] <= SIGMA_PAIR * 1.001 and p["c_in"] <= CIN_MAX)
+def size_for(c_l, a3, gmid):
+    """Inverse of evaluate's settling: Gm and I_b that settle in T_TARGET at this gm/ID."""
+    dv = dv_eff(c_l)
+    eps = ERR / dv
+    b = b_settle(dv, gmid / 2)                # Gm / I_slew = (gm/ID)_1 / 2
+    tau = T_TARGET / math.log(math.sinh(b) / math.sinh(b * eps))
+    gm = c_out(c_l) / (beta() * tau)          # tau = C_out / (beta Gm)
+    return gm, gm / (a3 * gmid)               # I_b = Gm / (A3 gm/ID)
 
 
 def wl_offset():
@@ -141,51 +192,97 @@ def wl_offset():
     return 2 * (AVT_N / SIGMA_PAIR) ** 2
 
 
-def solve_pair(c_l, tab_l, L):
+def solve_pair(c_l, a3, tab_l, L):
     """Pair of area wl_offset() at length L: the gm/ID at which I_b / W meets the table."""
     w = wl_offset() / L
     g_peak = float(np.max(tab_l["gm_id"]))
 
     def f(g):
         row = T.at_gmid(tab_l, g)
-        return size_point(c_l, g, row)["Ib"] / w - row["id_per_w"], row
+        return size_for(c_l, a3, g)[1] / w - row["id_per_w"]
 
     lo, hi = 3.0, g_peak - 0.05
-    if f(lo)[0] > 0 or f(hi)[0] < 0:
+    if f(lo) > 0 or f(hi) < 0:
         return None
     for _ in range(60):
         mid = 0.5 * (lo + hi)
-        if f(mid)[0] > 0:
+        if f(mid) > 0:
             hi = mid
         else:
             lo = mid
     g = 0.5 * (lo + hi)
-    return size_point(c_l, g, f(g)[1])
+    return evaluate(c_l, a3, A1, L, w, size_for(c_l, a3, g)[1], tab_l)
 
 
-def best_point(c_l, tab):
+def feasible(p):
+    return (p["I_ota"] <= I_OTA_MAX and p["I_slew"] >= p["I_slew_min"]
+            and p["sigma_pair"] <= SIGMA_PAIR * 1.001 and p["c_in"] <= CIN_MAX)
+
+
+def best_point(c_l, a3, tab):
     """Lowest-current pair length, area from offset, current from settling."""
     best = None
     for L in T.GMID_L:
-        p = solve_pair(c_l, tab[L], L)
+        p = solve_pair(c_l, a3, tab[L], L)
         if p is not None and feasible(p) and (best is None or p["Ib"] < best["Ib"]):
             best = p
     return best
 
 
-def slope_factor(tab_l, temp_c):
-    """n from the weak-inversion peak of gm/ID."""
-    return 1 / (u_t(temp_c) * float(np.max(tab_l["gm_id"])))
+def smallest_load(a3, tab, noise_max):
+    """Smallest C_L on the grid whose OTA meets settling, slew, offset, C_X and noise."""
+    for c_l in CL_GRID:
+        p = best_point(c_l, a3, tab)
+        if p is not None and p["noise_worst"] <= noise_max:
+            return p
+    return None
+
+
+# ---- the cells as drawn in the netlists --------------------------------------------
+
+def cell_design():
+    """Pair, mirror gains, tail current and C_L of cells/hoksa_ota.spice and hoksa_sc.spice."""
+    m = {n: T.read_instance(OTA_CELL, n) for n in ("xm0", "xm1", "xm2", "xm3", "xm4", "xm5", "xm6")}
+    mb1 = T.read_instance(BIAS_CELL, "xmb1")
+
+    def ratio(a, b, path_a, path_b):
+        if not math.isclose(a["l"], b["l"]):
+            raise T.TableError(f"{path_a}:{a['line']}: length differs from {path_b}:{b['line']}, "
+                               "so the mirror ratio is not W/W")
+        return a["w"] / b["w"]
+
+    if (m["xm1"]["w"], m["xm1"]["l"]) != (m["xm2"]["w"], m["xm2"]["l"]):
+        raise T.TableError(f"{OTA_CELL}:{m['xm2']['line']}: input pair devices differ")
+    i_tail = I_BIAS * ratio(m["xm0"], mb1, OTA_CELL, BIAS_CELL)
+    c_l = 0.0
+    for n in T.instances(SC_CELL, "xcl"):
+        c = T.read_instance(SC_CELL, n)
+        c_l += MIM_CA * (c["w"] + MIM_DW) * (c["l"] + MIM_DW)
+    if c_l == 0:
+        raise T.TableError(f"{SC_CELL}: no xcl load capacitor found")
+    return {"W": m["xm1"]["w"], "L": m["xm1"]["l"], "nf": int(m["xm1"].get("nf", 1)),
+            "i_tail": i_tail, "Ib": i_tail / 2, "c_l": c_l,
+            "a1": ratio(m["xm5"], m["xm3"], OTA_CELL, OTA_CELL),
+            "a3": ratio(m["xm6"], m["xm4"], OTA_CELL, OTA_CELL)}
+
+
+# ---- report ------------------------------------------------------------------------
+
+def corner_settling(p, tabs):
+    """Same devices and current at tt and ss_cold (VSB = 0): gm/ID, B, t, tail drain."""
+    return {c: evaluate(p["c_l"], p["a3"], p["a1"], p["L"], p["W"], p["Ib"], tabs[c][p["L"]])
+            for c in ("tt", "ss_cold")}
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--tables", default="build/sizing")
     ap.add_argument("--noise-max", type=float, default=NOISE_TARGET, help="V rms for the C_L search")
     a = ap.parse_args()
     try:
         tabs = {c: T.read_gmid_csv(os.path.join(a.tables, f"gmid_nfet_{c}.csv"))
                 for c in ("ss_hot", "tt", "ss_cold")}
+        cell = cell_design()
     except T.TableError as e:
         sys.exit(f"size_ota: {e}")
     hot = tabs["ss_hot"]
@@ -194,67 +291,121 @@ def main():
           f"C_phi1 = C_L + {c_phi1(0)*1e12:.3f} pF")
     print(f"  dV_eff (charge conservation) = {dv_eff(0):.3f} V at C_L = 0, "
           f"{dv_eff(1e-12):.3f} V at 1 pF; target {T_TARGET*1e9:.0f} ns at ss_hot")
-    print(f"  noise at {T_NOISE:.0f} C, eta = {ETA[1]} (worst), searched against "
+    print(f"  pair area from offset: W L = {wl_offset():.1f} um2 for {SIGMA_PAIR*1e3:.1f} mV")
+    print(f"  noise at {T_NOISE:.0f} C, eta = {ETA[-1]} (worst), C_L searched against "
           f"{a.noise_max*1e6:.0f} uV (limit {NOISE_LIMIT*1e6:.0f} uV)\n")
 
-    # search the load: settling first, then noise
-    hdr = (f"{'C_L pF':>6} {'dVeff':>5} {'Cout pF':>7} {'L um':>4} {'gm/ID':>5} {'B':>5} "
-           f"{'tau ns':>6} {'Gm uA/V':>7} {'Ib uA':>5} {'Iota uA':>7} {'noise uV':>8}")
-    print(hdr)
-    chosen = None
-    for c_l in CL_GRID:
-        p = best_point(c_l, hot)
-        if p is None:
-            print(f"{c_l*1e12:6.2f}  no pair meets settling, slew, offset and C_X")
-            continue
-        n = slope_factor(hot[p["L"]], T_NOISE)
-        g_ota = 2 * A3 * gamma_n(p["gmid"], n, T_NOISE) * (1 + ETA[1])
-        p["n"], p["gamma_ota"] = n, g_ota
-        p["noise"] = noise_total(noise_terms(c_l, g_ota, T_NOISE))
-        ok = p["noise"] <= a.noise_max
-        print(f"{c_l*1e12:6.2f} {p['dv']:5.3f} {c_out(c_l)*1e12:7.3f} {p['L']:4.2f} "
-              f"{p['gmid']:5.1f} {p['B']:5.2f} {p['tau']*1e9:6.1f} {p['Gm']*1e6:7.1f} "
-              f"{p['Ib']*1e6:5.2f} {p['I_ota']*1e6:7.1f} {p['noise']*1e6:8.1f}{'  <-' if ok and chosen is None else ''}")
-        if ok and chosen is None:
-            chosen = p
-    if chosen is None:
-        sys.exit(f"size_ota: no C_L in {CL_GRID[0]*1e12:.2f}..{CL_GRID[-1]*1e12:.2f} pF "
+    # smallest C_L that meets the noise, for each output mirror gain A3
+    print("mirror gain A3: smallest C_L meeting settling, slew, offset, C_X and noise (ss_hot)")
+    print(f"  {'A3':>4} {'C_L pF':>6} {'Cout pF':>7} {'L um':>4} {'gm/ID':>5} {'B':>5} "
+          f"{'tau ns':>6} {'Gm uA/V':>7} {'Ib uA':>5} {'Iota uA':>7} {'gam_ota':>7} {'noise uV':>8}")
+    cands = []
+    try:
+        for a3 in A3_GRID:
+            p = smallest_load(a3, hot, a.noise_max)
+            if p is None:
+                print(f"  {a3:4.2f}  none up to C_L = {CL_GRID[-1]*1e12:.2f} pF")
+                continue
+            cands.append(p)
+            print(f"  {a3:4.2f} {p['c_l']*1e12:6.2f} {c_out(p['c_l'])*1e12:7.3f} {p['L']:4.2f} "
+                  f"{p['gmid']:5.1f} {p['B']:5.2f} {p['tau']*1e9:6.1f} {p['Gm']*1e6:7.1f} "
+                  f"{p['Ib']*1e6:5.2f} {p['I_ota']*1e6:7.1f} "
+                  f"{gamma_ota(a3, p['gamma_n'], ETA[-1]):7.2f} {p['noise_worst']*1e6:8.1f}")
+    except T.TableError as e:
+        sys.exit(f"size_ota: {e}")
+    if not cands:
+        sys.exit(f"size_ota: no A3 in {A3_GRID} and C_L up to {CL_GRID[-1]*1e12:.2f} pF "
                  f"meets the noise and the {I_OTA_MAX*1e6:.0f} uA supply")
+    # least OTA current; a tie (within 2 %) goes to the smaller load
+    i_min = min(p["I_ota"] for p in cands)
+    p = min((q for q in cands if q["I_ota"] <= 1.02 * i_min), key=lambda q: q["c_l"])
+    print(f"  chosen: A3 = {p['a3']:g} (least OTA current, ties to the smaller C_L)\n")
 
-    p = chosen
-    c_l = p["c_l"]
-    print(f"\nchosen: C_L = {c_l*1e12:.2f} pF, C_out = {c_out(c_l)*1e12:.3f} pF, "
-          f"C_phi1 = {c_phi1(c_l)*1e12:.3f} pF")
-    print(f"  input pair: L = {p['L']} um, W = {p['W']:.1f} um, gm/ID = {p['gmid']:.1f} /V "
-          f"at ss_hot, ID/W = {p['idw']*1e6:.3f} uA/um, VGS = {p['vgs']:.3f} V (VSB = 0)")
-    print(f"  I_b = {p['Ib']*1e6:.2f} uA, gm1 = {p['gmid']*p['Ib']*1e6:.1f} uA/V, "
-          f"Gm = A3 gm1 = {p['Gm']*1e6:.1f} uA/V, I_slew = {p['I_slew']*1e6:.1f} uA "
-          f"(needs {p['I_slew_min']*1e6:.1f}), OTA supply {p['I_ota']*1e6:.1f} uA")
-    print(f"  B = {p['B']:.3f}, eps = {p['eps']:.3e}, tau = {p['tau']*1e9:.1f} ns: "
-          f"sinh form {T_TARGET*1e9:.0f} ns = {T_TARGET/p['tau']:.2f} tau; "
-          f"linear {p['t_lin']*1e9:.0f} ns = {p['t_lin']/p['tau']:.2f} tau")
-    print(f"  pair sigma(dVT) = {p['sigma_pair']*1e3:.2f} mV, gate C = {p['c_in']*1e15:.0f} fF, "
-          f"fT = {p['ft']/1e9:.2f} GHz")
-    for eta in ETA:
-        g_ota = 2 * A3 * gamma_n(p["gmid"], p["n"], T_NOISE) * (1 + eta)
-        terms = noise_terms(c_l, g_ota, T_NOISE)
-        print(f"  noise, eta = {eta}: gamma_n = {gamma_n(p['gmid'], p['n'], T_NOISE):.3f} "
-              f"(n = {p['n']:.2f}), gamma_ota = {g_ota:.2f}")
-        print("    " + ", ".join(f"{k} {math.sqrt(v)*1e6:.0f}" for k, v in terms.items())
-              + f" uV; total {noise_total(terms)*1e6:.0f} uV rms")
+    try:
+        if not any(math.isclose(cell["L"], L) for L in T.GMID_L):
+            raise T.TableError(f"{OTA_CELL}: pair L = {cell['L']:g} um is not a table length "
+                               f"{T.GMID_L}")
+        cell["L"] = next(L for L in T.GMID_L if math.isclose(cell["L"], L))
+        q = evaluate(cell["c_l"], cell["a3"], cell["a1"], cell["L"], cell["W"], cell["Ib"],
+                     hot[cell["L"]])
+        pc, qc = corner_settling(p, tabs), corner_settling(q, tabs)
+    except T.TableError as e:
+        sys.exit(f"size_ota: {e}")
 
-    # same devices and current at the other corners
-    print("  same W, L, I_b at other corners (VCM = 0.8 V, VSB = 0):")
+    # linear estimate: the Gm that t = tau ln(1/eps) would have chosen
+    def gm_lin(r):
+        return c_out(r["c_l"]) * math.log(1 / r["eps"]) / (b_fb * T_TARGET)
+
+    print("sized against cells (ss_hot unless named; cell: cells/hoksa_ota.spice, C_L of hoksa_sc)")
+    rows = [
+        ("C_L pF", lambda r: r["c_l"] * 1e12, "{:.2f}"),
+        ("C_out pF", lambda r: c_out(r["c_l"]) * 1e12, "{:.3f}"),
+        ("C_phi1 pF", lambda r: c_phi1(r["c_l"]) * 1e12, "{:.3f}"),
+        ("A1", lambda r: r["a1"], "{:.2f}"),
+        ("A3 (mirror gain B)", lambda r: r["a3"], "{:.2f}"),
+        ("pair W um", lambda r: r["W"], "{:.1f}"),
+        ("pair L um", lambda r: r["L"], "{:.2f}"),
+        ("I_b uA", lambda r: r["Ib"] * 1e6, "{:.2f}"),
+        ("tail 2 I_b uA", lambda r: 2 * r["Ib"] * 1e6, "{:.2f}"),
+        ("gm/ID 1/V", lambda r: r["gmid"], "{:.1f}"),
+        ("VGS V (VSB = 0)", lambda r: r["vgs"], "{:.3f}"),
+        ("gm1 uA/V", lambda r: r["gmid"] * r["Ib"] * 1e6, "{:.1f}"),
+        ("Gm = A3 gm1 uA/V", lambda r: r["Gm"] * 1e6, "{:.1f}"),
+        ("Gm, linear sizing uA/V", gm_lin, None),
+        ("I_slew = 2 A3 I_b uA", lambda r: r["I_slew"] * 1e6, "{:.1f}"),
+        ("I_slew needed uA", lambda r: r["I_slew_min"] * 1e6, "{:.1f}"),
+        ("OTA (2+A1+A3) I_b uA", lambda r: r["I_ota"] * 1e6, "{:.1f}"),
+        ("dV_eff V", lambda r: r["dv"], "{:.3f}"),
+        ("eps", lambda r: r["eps"], "{:.3e}"),
+        ("B = beta dV Gm/I_slew", lambda r: r["B"], "{:.3f}"),
+        ("tau ns", lambda r: r["tau"] * 1e9, "{:.1f}"),
+        ("t sinh ns", lambda r: r["t_sinh"] * 1e9, "{:.0f}"),
+        ("t sinh / tau", lambda r: r["t_sinh"] / r["tau"], "{:.2f}"),
+        ("t linear ns", lambda r: r["t_lin"] * 1e9, "{:.0f}"),
+        ("t linear / tau", lambda r: r["t_lin"] / r["tau"], "{:.2f}"),
+        ("pair sigma(dVT) mV", lambda r: r["sigma_pair"] * 1e3, "{:.2f}"),
+        ("pair gate C fF", lambda r: r["c_in"] * 1e15, "{:.0f}"),
+    ]
+    print(f"  {'':24} {'sized':>10} {'cell':>10}   (cell pair nf = {cell['nf']}, "
+          f"tail {cell['i_tail']*1e6:.1f} uA from NBIAS)")
+    for name, fn, fmt in rows:
+        if fmt is None:
+            fmt = "{:.1f}"
+            print(f"  {name:24} {fmt.format(fn(p)*1e6):>10} {fmt.format(fn(q)*1e6):>10}")
+            continue
+        print(f"  {name:24} {fmt.format(fn(p)):>10} {fmt.format(fn(q)):>10}")
     for c in ("tt", "ss_cold"):
-        row = T.at_idw(tabs[c][p["L"]], p["idw"])
-        if row is None:
-            sys.exit(f"size_ota: ID/W {p['idw']:.3g} outside the {c} table")
-        q = size_point(c_l, row["gm_id"], row)
-        gm = A3 * row["gm_id"] * p["Ib"]
-        tau = c_out(c_l) / (b_fb * gm)
-        print(f"    {c:7}: gm/ID = {row['gm_id']:.1f}, B = {q['B']:.2f}, Gm = {gm*1e6:.0f} uA/V, "
-              f"t_settle = {t_settle(tau, q['B'], q['eps'])*1e9:.0f} ns, VGS = {row['vgs']:.3f} V, "
-              f"tail drain {VCM - row['vgs']:.3f} V")
+        for label, fn in ((f"{c} gm/ID", lambda r: f"{r['gmid']:.1f}"),
+                          (f"{c} B", lambda r: f"{r['B']:.2f}"),
+                          (f"{c} t sinh ns", lambda r: f"{r['t_sinh']*1e9:.0f}"),
+                          (f"{c} t linear ns", lambda r: f"{r['t_lin']*1e9:.0f}"),
+                          (f"{c} tail drain V", lambda r: f"{VCM - r['vgs']:.3f}")):
+            print(f"  {label:24} {fn(pc[c]):>10} {fn(qc[c]):>10}")
+
+    print(f"\nnoise at {T_NOISE:.0f} C on the ADC capacitor, uV rms "
+          f"(n = {p['n']:.2f} from the ss_hot table; limit {NOISE_LIMIT*1e6:.0f}, "
+          f"target {NOISE_TARGET*1e6:.0f})")
+    names = list(noise_terms(0, 1, T_NOISE))
+    print(f"  {'':18} {'gam_n':>5} {'gam_ota':>7} " + " ".join(f"{k:>10}" for k in names)
+          + f" {'total':>6}")
+    for label, r in (("sized", p), ("cell", q)):
+        for eta in ETA:
+            terms = r["noise"][eta]
+            print(f"  {label:6} eta = {eta:<4} {r['gamma_n']:5.3f} "
+                  f"{gamma_ota(r['a3'], r['gamma_n'], eta):7.2f} "
+                  + " ".join(f"{math.sqrt(terms[k])*1e6:10.0f}" for k in names)
+                  + f" {noise_total(terms)*1e6:6.0f}")
+
+    print("\nsummary")
+    print(f"  sized: Gm = {p['Gm']*1e6:.1f} uA/V, I_b = {p['Ib']*1e6:.2f} uA, A3 = {p['a3']:g}, "
+          f"C_L = {p['c_l']*1e12:.2f} pF; B = {p['B']:.2f}, tau = {p['tau']*1e9:.1f} ns, "
+          f"t sinh {p['t_sinh']*1e9:.0f} ns vs linear {p['t_lin']*1e9:.0f} ns "
+          f"(linear sizing: Gm {gm_lin(p)*1e6:.1f} uA/V, {100*(1-gm_lin(p)/p['Gm']):.0f} % low); "
+          f"noise {p['noise_worst']*1e6:.0f} uV (eta {ETA[-1]})")
+    print(f"  cell:  Gm = {q['Gm']*1e6:.1f} uA/V, I_b = {q['Ib']*1e6:.2f} uA, A3 = {q['a3']:g}, "
+          f"C_L = {q['c_l']*1e12:.2f} pF; B = {q['B']:.2f}, tau = {q['tau']*1e9:.1f} ns, "
+          f"t sinh {q['t_sinh']*1e9:.0f} ns vs linear {q['t_lin']*1e9:.0f} ns; "
+          f"noise {q['noise_worst']*1e6:.0f} uV (eta {ETA[-1]})")
 
 
 if __name__ == "__main__":

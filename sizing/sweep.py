@@ -23,11 +23,18 @@ DEVS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 INV_WN = [0.42, 1.0, 2.0]                # um, clock-generator gate range
 INV_CL = [10e-15, 30e-15, 100e-15]       # F, switch-gate and chain loads
-TG_SIZES = [(1, 2), (2, 4), (5, 10), (10, 20)]  # W_n/W_p um
-TG_LN, TG_LP = 0.15, 0.35                # um; pfet_01v8_lvt has L >= 0.35
-RVT_SIZE, RVT_L = (5, 10), 0.15          # regular-threshold comparison
-LVT = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
-RVT = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SC_CELL = os.path.join(ROOT, "cells", "hoksa_sc.spice")
+# switches of hoksa_sc: name, nfet and pfet instances, R_on limit, levels it is checked at
+# (S1 passes VIN, 0.4 to 1.2 V; S2 sits inside the hold loop, R_B C_S <= 3 ns;
+# S3 only ever sees X at VCM + Vos, so only 0.8 V)
+SWITCHES = [("S1", "xs1n", "xs1p", 10e3, None),
+            ("S2", "xs2n", "xs2p", 2e3, None),
+            ("S3", "xs3n", "xs3p", 20e3, 0.8)]
+# regular-threshold 5/10 um gate of finding L1, for comparison only
+RVT_CASE = ("L1_rvt", "sky130_fd_pr__nfet_01v8", 5.0, 0.15, "sky130_fd_pr__pfet_01v8", 10.0, 0.15)
+RON_PRINT_V = [0.4, 0.8, 1.2]            # V, levels in ron.csv
 
 
 def geo(w):
@@ -87,21 +94,29 @@ def delay_deck(corner, vdd, temp, raw):
 
 
 def ron_cases():
-    c = [("lvt",) + s for s in TG_SIZES]
-    return c + [("rvt",) + RVT_SIZE]
+    """(name, nfet model, Wn, Ln, pfet model, Wp, Lp) of each switch of hoksa_sc, then L1's gate."""
+    cases = []
+    for name, ni, pi, _, _ in SWITCHES:
+        n, p = T.read_instance(SC_CELL, ni), T.read_instance(SC_CELL, pi)
+        for inst, kind in ((n, "nfet"), (p, "pfet")):
+            if kind not in inst["model"] or inst.get("nf", 1) != 1:
+                raise T.TableError(f"{SC_CELL}:{inst['line']}: {name} {kind} is not a "
+                                   f"single-finger {kind} ({inst['model']})")
+        cases.append((name, n["model"], n["w"], n["l"], p["model"], p["w"], p["l"]))
+    return cases + [RVT_CASE]
 
 
 def ron_deck(corner, vdd, temp, raw):
     d = head(f"TG on-resistance {corner} {vdd} V {temp} C", corner, temp)
     d += [f"vdd vdd 0 {vdd}", "vs s 0 0.8"]
     vecs = []
-    for k, (kind, wn, wp) in enumerate(ron_cases()):
-        nm, pm = LVT if kind == "lvt" else RVT
-        lp = TG_LP if kind == "lvt" else RVT_L
-        # b sits RON_DV below s: the gate carries RON_DV / R_on
+    for k, (name, nm, wn, ln, pm, wp, lp) in enumerate(ron_cases()):
+        # b sits RON_DV below s: the gate carries RON_DV / R_on; gates at VDD and 0,
+        # bodies at 0 and VDD as in hoksa_sc
+        d.append(f"* {name}")
         d.append(f"vb{k} s b{k} {T.RON_DV}")
-        d.append(f"xn{k} s vdd b{k} 0 {nm} w={wn} l={TG_LN} {geo(wn)}")
-        d.append(f"xp{k} s 0 b{k} vdd {pm} w={wp} l={lp} {geo(wp)}")
+        d.append(f"xn{k} s vdd b{k} 0 {nm} w={wn:g} l={ln:g} {geo(wn)}")
+        d.append(f"xp{k} s 0 b{k} vdd {pm} w={wp:g} l={lp:g} {geo(wp)}")
         vecs.append(f"vb{k}#branch")
     d += [".control", "set num_threads=1", "save " + " ".join(vecs),
           f"dc vs {T.RON_VSTART} {T.RON_VSTOP} {T.RON_VSTEP}",
@@ -111,8 +126,12 @@ def ron_deck(corner, vdd, temp, raw):
 
 
 def run(job):
+    """One ngspice batch run; the old output goes first, so a run that fails cannot leave it."""
     name, deck, rawdir = job
     sp = os.path.join(rawdir, name + ".sp")
+    for ext in (".txt", ".log"):
+        if os.path.exists(os.path.join(rawdir, name + ext)):
+            os.remove(os.path.join(rawdir, name + ext))
     with open(sp, "w") as f:
         f.write(deck)
     t0 = time.time()
@@ -141,7 +160,7 @@ def delay_table(raw, corner, vdd, temp):
     cols = []
     for k in range(len(delay_cases())):
         cols += [f"v(a{k})", f"v(y{k})"]
-    d = T.parse_wrdata(raw, cols, T.DLY_ROWS)
+    d = T.parse_wrdata(raw, cols, T.DLY_ROWS, "time", (0.0, T.DLY_TSTOP))
     t = d["time"]
     rows = []
     for k, (wn, cl) in enumerate(delay_cases()):
@@ -166,18 +185,48 @@ def delay_table(raw, corner, vdd, temp):
 
 
 def ron_table(raw, corner, vdd, temp):
-    cols = [f"vb{k}#branch" for k in range(len(ron_cases()))]
-    d = T.parse_wrdata(raw, cols, T.RON_ROWS)
-    v = d["v-sweep"]
-    rows = []
-    for k, (kind, wn, wp) in enumerate(ron_cases()):
+    """R_on of each case over the sweep: {name: (case, levels, ohms)}."""
+    cases = ron_cases()
+    cols = [f"vb{k}#branch" for k in range(len(cases))]
+    d = T.parse_wrdata(raw, cols, T.RON_ROWS, "v-sweep", (T.RON_VSTART, T.RON_VSTOP))
+    v = np.round(d["v-sweep"], 6)
+    out = {}
+    for k, case in enumerate(cases):
         i = np.abs(d[cols[k]])
         if np.any(i <= 0):
-            raise T.TableError(f"{raw}: zero current in case {kind} {wn}/{wp}")
-        lp = TG_LP if kind == "lvt" else RVT_L
-        for vj, ij in zip(v, i):
-            rows.append([corner, vdd, temp, kind, wn, wp, TG_LN, lp, round(vj, 3), T.RON_DV / ij])
-    return rows
+            raise d.error(int(np.argmin(i)), f"zero current through {case[0]}")
+        out[case[0]] = (case, v, T.RON_DV / i)
+    return out
+
+
+def ron_check(rtab, lc):
+    """Rows of ron.csv (0.4, 0.8, 1.2 V and the worst level) and the list of failures."""
+    limits = {name: (lim, at) for name, _, _, lim, at in SWITCHES}
+    rows, fails = [], []
+    for c, (_, vdd, temp) in lc.items():
+        for name, (case, v, r) in rtab[c].items():
+            _, nm, wn, ln, pm, wp, lp = case
+            pick = []
+            for x in RON_PRINT_V:
+                j = np.nonzero(np.isclose(v, x))[0]
+                if len(j) != 1:
+                    raise T.TableError(f"R_on sweep of {c} has no point at {x} V")
+                pick.append(float(r[j[0]]))
+            lim, only = limits.get(name, (None, None))
+            # the worst level over the switch's range: the whole sweep, or its one level
+            if only is None:
+                jw = int(np.argmax(r))
+            else:
+                jw = int(np.nonzero(np.isclose(v, only))[0][0])
+            worst, vw = float(r[jw]), float(v[jw])
+            ok = "" if lim is None else ("pass" if worst <= lim else "FAIL")
+            if ok == "FAIL":
+                fails.append(f"{name} {c}: {worst/1e3:.2f} kohm at {vw:.2f} V > {lim/1e3:g} kohm")
+            rows.append([c, vdd, temp, name, nm.replace("sky130_fd_pr__", ""), wn, ln,
+                         pm.replace("sky130_fd_pr__", ""), wp, lp] + pick +
+                        [worst, vw, "" if lim is None else lim,
+                         "" if lim is None else ("0.4-1.2" if only is None else f"{only:g}"), ok])
+    return rows, fails
 
 
 def main():
@@ -192,15 +241,18 @@ def main():
     gc = {"ss_hot": GMID_CORNERS["ss_hot"]} if a.quick else GMID_CORNERS
     lc = {"ss_cold": LOCK_CORNERS["ss_cold"]} if a.quick else LOCK_CORNERS
 
-    # build decks
+    # build decks (the switch sizes come from cells/hoksa_sc.spice)
     jobs = []
-    for dev in DEVS:
-        for c, (p, temp) in gc.items():
-            n = f"gmid_{dev}_{c}"
-            jobs.append((n, gmid_deck(dev, p, temp, n + ".txt"), rawdir))
-    for c, (p, vdd, temp) in lc.items():
-        jobs.append((f"delay_{c}", delay_deck(p, vdd, temp, f"delay_{c}.txt"), rawdir))
-        jobs.append((f"ron_{c}", ron_deck(p, vdd, temp, f"ron_{c}.txt"), rawdir))
+    try:
+        for dev in DEVS:
+            for c, (p, temp) in gc.items():
+                n = f"gmid_{dev}_{c}"
+                jobs.append((n, gmid_deck(dev, p, temp, n + ".txt"), rawdir))
+        for c, (p, vdd, temp) in lc.items():
+            jobs.append((f"delay_{c}", delay_deck(p, vdd, temp, f"delay_{c}.txt"), rawdir))
+            jobs.append((f"ron_{c}", ron_deck(p, vdd, temp, f"ron_{c}.txt"), rawdir))
+    except T.TableError as e:
+        sys.exit(f"sweep: {e}")
 
     # run at most two at once
     print(f"sweep: {len(jobs)} ngspice runs, {min(a.j, 2)} at once, in {rawdir}", flush=True)
@@ -213,13 +265,18 @@ def main():
     print(f"sweep: simulations done in {time.time()-t0:.0f} s", flush=True)
 
     try:
+        for n, _ in res:
+            T.check_log(os.path.join(rawdir, n + ".log"))
         # gm/ID tables
         for dev, model in DEVS.items():
             for c in gc:
                 raw = os.path.join(rawdir, f"gmid_{dev}_{c}.txt")
                 cols = [T.dev_vec(f"xm{k}", model, p)
                         for k in range(len(T.GMID_L)) for p in T.GMID_PARAMS]
-                rows = T.gmid_rows(T.parse_wrdata(raw, cols, T.GMID_ROWS), model)
+                sgn = 1 if dev == "nfet" else -1
+                sw = T.parse_wrdata(raw, cols, T.GMID_ROWS, "v-sweep",
+                                    (T.VGS_START, sgn * T.VGS_STOP))
+                rows = T.gmid_rows(sw, model)
                 csvp = os.path.join(out, f"gmid_{dev}_{c}.csv")
                 T.write_csv(csvp, T.GMID_COLUMNS, rows)
                 print(f"wrote {csvp}", flush=True)
@@ -238,23 +295,27 @@ def main():
         for r in drows:
             print(f"  {r[0]:8} {r[3]:5.2f} {r[5]:5.0f} {r[8]:6.0f} {r[9]:6.0f} {r[10]:6.0f}")
 
-        # R_on table
-        rrows = []
-        for c, (p, vdd, temp) in lc.items():
-            rrows += ron_table(os.path.join(rawdir, f"ron_{c}.txt"), c, vdd, temp)
-        rcols = ["corner", "vdd", "temp", "kind", "wn_um", "wp_um", "ln_um", "lp_um",
-                 "vsig", "ron_ohm"]
+        # R_on table of hoksa_sc's switches
+        rtab = {c: ron_table(os.path.join(rawdir, f"ron_{c}.txt"), c, vdd, temp)
+                for c, (p, vdd, temp) in lc.items()}
+        rrows, fails = ron_check(rtab, lc)
+        vcols = [f"ron_{x:g}".replace(".", "v") + "_ohm" for x in RON_PRINT_V]
+        rcols = (["corner", "vdd", "temp", "switch", "nfet", "wn_um", "ln_um", "pfet", "wp_um",
+                  "lp_um"] + vcols + ["ron_worst_ohm", "v_worst", "limit_ohm", "checked_at_v",
+                                      "result"])
         T.write_csv(os.path.join(out, "ron.csv"), rcols, rrows)
         print(f"\nwrote {os.path.join(out, 'ron.csv')}")
-        print("TG R_on, kohm (gates at VDD/0; lvt: Ln 0.15 Lp 0.35; rvt: 0.15/0.15)")
-        print(f"  {'corner':8} {'kind':4} {'Wn/Wp':>6} {'0.4 V':>7} {'0.8 V':>7} {'1.2 V':>7} {'max':>7} {'at V':>5}")
-        for c in lc:
-            for (kind, wn, wp) in ron_cases():
-                sel = [r for r in rrows if r[0] == c and r[3] == kind and r[4] == wn]
-                rv = {r[8]: r[9] for r in sel}
-                rmax = max(sel, key=lambda r: r[9])
-                print(f"  {c:8} {kind:4} {wn:>2}/{wp:<3} {rv[0.4]/1e3:7.2f} {rv[0.8]/1e3:7.2f} "
-                      f"{rv[1.2]/1e3:7.2f} {rmax[9]/1e3:7.2f} {rmax[8]:5.2f}")
+        print("TG R_on, kohm, gates at VDD and 0 (switches of cells/hoksa_sc.spice; "
+              "L1_rvt: the regular-threshold 5/10 gate of finding L1)")
+        print(f"  {'corner':8} {'switch':7} {'Wn/Ln + Wp/Lp':>18} {'0.4 V':>7} {'0.8 V':>7} "
+              f"{'1.2 V':>7} {'worst':>7} {'at V':>5} {'limit':>6} {'checked':>8}")
+        for r in rrows:
+            size = f"{r[5]:g}/{r[6]:g}+{r[8]:g}/{r[9]:g}"
+            lim = f"{r[-3]/1e3:6.0f}" if r[-3] != "" else f"{'-':>6}"
+            print(f"  {r[0]:8} {r[3]:7} {size:>18} {r[10]/1e3:7.2f} {r[11]/1e3:7.2f} "
+                  f"{r[12]/1e3:7.2f} {r[13]/1e3:7.2f} {r[14]:5.2f} {lim} {r[-2]:>8} {r[-1]}")
+        if fails:
+            sys.exit("sweep: R_on over its limit: " + "; ".join(fails))
     except T.TableError as e:
         sys.exit(f"sweep: {e}")
     print(f"\nsweep: done in {time.time()-t0:.0f} s")

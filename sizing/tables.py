@@ -2,6 +2,7 @@
 import csv
 import math
 import os
+import re
 
 import numpy as np
 
@@ -13,6 +14,7 @@ VGS_START, VGS_STOP, VGS_STEP = 0.0, 1.8, 0.005
 GMID_ROWS = int(round((VGS_STOP - VGS_START) / VGS_STEP)) + 1
 GMID_PARAMS = ["id", "gm", "gds", "vdsat", "cgg", "cgso", "cgdo", "cgbo"]
 GMID_COLUMNS = ["L", "vgs", "id_per_w", "gm_id", "gm_gds", "ft", "vdsat", "cgg_per_w"]
+GMID_MIN_ROWS = 10                       # a length with fewer rows is no table
 
 # R_on sweep: signal level seen by both sides of the gate
 RON_VSTART, RON_VSTOP, RON_VSTEP = 0.4, 1.2, 0.05
@@ -26,23 +28,40 @@ DLY_ROWS = int(round(DLY_TSTOP / DLY_TSTEP)) + 1
 
 
 class TableError(Exception):
-    """A sweep file or table that cannot be used."""
+    """A sweep file, table or netlist that cannot be used."""
 
 
 def _err(path, line, msg):
     return TableError(f"{path}:{line}: {msg}" if line else f"{path}: {msg}")
 
 
-def parse_wrdata(path, columns, rows):
-    """Read an ngspice wrdata file (single scale, vector names) into arrays."""
+class Sweep(dict):
+    """Columns of one wrdata file; .path and .line (source line of each row) for errors."""
+
+    def __init__(self, path, line, cols):
+        super().__init__(cols)
+        self.path = path
+        self.line = line
+
+    def error(self, row, msg):
+        return _err(self.path, int(self.line[row]), msg)
+
+
+def parse_wrdata(path, columns, rows, scale=None, grid=None):
+    """Read an ngspice wrdata file (single scale, vector names) into a Sweep.
+
+    columns: vectors that must be in the header; rows: data rows expected;
+    scale: name of the first column (v-sweep, time); grid: (first, last) scale values.
+    """
     if not os.path.isfile(path):
         raise _err(path, 0, "sweep file missing")
     with open(path) as f:
-        lines = [ln.rstrip("\n") for ln in f]
-    lines = [(i + 1, ln.split()) for i, ln in enumerate(lines) if ln.strip()]
+        lines = [(i + 1, ln.split()) for i, ln in enumerate(f) if ln.strip()]
     if not lines:
         raise _err(path, 0, "sweep file empty")
     hline, header = lines[0]
+    if scale is not None and header[0] != scale:
+        raise _err(path, hline, f"first column is '{header[0]}', expected '{scale}'")
     for c in columns:
         if c not in header:
             raise _err(path, hline, f"column '{c}' missing from header")
@@ -61,7 +80,12 @@ def parse_wrdata(path, columns, rows):
             raise _err(path, ln, f"non-numeric field '{bad}'") from None
         if not np.all(np.isfinite(data[k])):
             raise _err(path, ln, "non-finite field")
-    return {c: data[:, header.index(c)] for c in [header[0]] + list(columns)}
+    if grid is not None:
+        for k, want in ((0, grid[0]), (-1, grid[1])):
+            if not math.isclose(data[k, 0], want, rel_tol=1e-6, abs_tol=1e-9 * max(1.0, abs(want))):
+                raise _err(path, body[k][0], f"{header[0]} = {data[k, 0]:.6g}, expected {want:.6g}")
+    line = np.array([ln for ln, _ in body])
+    return Sweep(path, line, {c: data[:, header.index(c)] for c in [header[0]] + list(columns)})
 
 
 def _isfloat(x):
@@ -72,6 +96,17 @@ def _isfloat(x):
         return False
 
 
+def check_log(path):
+    """An ngspice batch log with an error line fails (ngspice exits 0 after many errors)."""
+    if not os.path.isfile(path):
+        raise _err(path, 0, "ngspice log missing")
+    with open(path) as f:
+        for i, ln in enumerate(f, start=1):
+            s = ln.strip().lower()
+            if s.startswith("error") or "simulation(s) aborted" in s or "timestep too small" in s:
+                raise _err(path, i, ln.strip())
+
+
 def dev_vec(inst, model, param):
     return f"@m.{inst}.m{model}[{param}]"
 
@@ -79,15 +114,15 @@ def dev_vec(inst, model, param):
 def gmid_rows(data, model):
     """gm/ID table rows from one sweep file holding every length."""
     out = []
+    vgs = np.abs(data["v-sweep"])
     for k, L in enumerate(GMID_L):
         v = {p: np.abs(data[dev_vec(f"xm{k}", model, p)]) for p in GMID_PARAMS}
-        vgs = np.abs(data["v-sweep"])
         # total gate capacitance: intrinsic plus overlaps
         cgg = v["cgg"] + v["cgso"] + v["cgdo"] + v["cgbo"]
         for j in range(len(vgs)):
             idd, gm, gds = v["id"][j], v["gm"][j], v["gds"][j]
-            if idd <= 0 or gds <= 0 or cgg[j] <= 0:
-                continue
+            if idd <= 0 or gm <= 0 or gds <= 0 or cgg[j] <= 0:
+                raise data.error(j, f"L = {L} um: id, gm, gds or cgg is zero")
             out.append([L, vgs[j], idd / GMID_W, gm / idd, gm / gds,
                         gm / (2 * math.pi * cgg[j]), v["vdsat"][j], cgg[j] / GMID_W])
     return out
@@ -105,45 +140,61 @@ def read_gmid_csv(path):
     """gm/ID table as {L: {column: array}}, checked."""
     if not os.path.isfile(path):
         raise _err(path, 0, "table missing (run sizing/sweep.py)")
-    with open(path) as f:
+    with open(path, newline="") as f:
         rd = list(csv.reader(f))
-    if not rd or rd[0] != GMID_COLUMNS:
+    if not rd:
+        raise _err(path, 0, "table empty")
+    if rd[0] != GMID_COLUMNS:
         raise _err(path, 1, f"header is not {','.join(GMID_COLUMNS)}")
     rows = []
     for i, r in enumerate(rd[1:], start=2):
         if len(r) != len(GMID_COLUMNS):
             raise _err(path, i, f"{len(r)} fields, expected {len(GMID_COLUMNS)}")
         try:
-            rows.append([float(x) for x in r])
+            x = [float(v) for v in r]
         except ValueError:
-            raise _err(path, i, "non-numeric field") from None
-    a = np.array(rows) if rows else np.empty((0, len(GMID_COLUMNS)))
+            bad = next(v for v in r if not _isfloat(v))
+            raise _err(path, i, f"non-numeric field '{bad}'") from None
+        if not all(math.isfinite(v) for v in x):
+            raise _err(path, i, "non-finite field")
+        if not any(math.isclose(x[0], L) for L in GMID_L):
+            raise _err(path, i, f"L = {x[0]:g} um is not one of {GMID_L}")
+        if x[2] <= 0 or x[3] <= 0:
+            raise _err(path, i, "id_per_w and gm_id must be positive")
+        if rows and math.isclose(rows[-1][1][0], x[0]) and x[1] <= rows[-1][1][1]:
+            raise _err(path, i, f"vgs {x[1]:g} does not rise along L = {x[0]:g} um")
+        rows.append((i, x))
+    a = np.array([x for _, x in rows]) if rows else np.empty((0, len(GMID_COLUMNS)))
     out = {}
     for L in GMID_L:
-        sel = a[np.isclose(a[:, 0], L)] if len(a) else a
-        if len(sel) < 10:
-            raise _err(path, 0, f"L = {L} um has {len(sel)} rows")
+        sel = a[np.isclose(a[:, 0], L)]
+        if len(sel) < GMID_MIN_ROWS:
+            raise _err(path, 0, f"L = {L} um has {len(sel)} rows, expected >= {GMID_MIN_ROWS}")
         out[L] = {c: sel[:, i] for i, c in enumerate(GMID_COLUMNS)}
     return out
 
 
 def at_gmid(t, target):
-    """Interpolate one length's table at a gm/ID on the branch above its peak."""
+    """One length's table at a gm/ID, on the strong-inversion side (highest VGS).
+
+    gm/ID is not monotonic in weak inversion in every model (the pfet at ss, -40 C has a
+    bump near |VGS| = 1 V), so the point is the last crossing of target going up in VGS.
+    """
     g = t["gm_id"]
-    k = int(np.argmax(g))
-    if target > g[k]:
+    if target > g.max():
         return None
-    # gm/ID falls monotonically with VGS above the peak
-    gb = g[k:][::-1]
-    res = {}
-    for c in t:
-        res[c] = float(np.interp(target, gb, t[c][k:][::-1]))
-    return res
+    k = int(np.nonzero(g >= target)[0][-1])
+    if k == len(g) - 1:
+        return {c: float(t[c][k]) for c in t}
+    f = (g[k] - target) / (g[k] - g[k + 1])
+    return {c: float(t[c][k] + f * (t[c][k + 1] - t[c][k])) for c in t}
 
 
 def at_idw(t, idw):
-    """Interpolate one length's table at a current density (A/um)."""
+    """One length's table at a current density (A/um), log-interpolated."""
     i = t["id_per_w"]
+    if np.any(np.diff(i) <= 0):
+        raise TableError("id_per_w does not rise with vgs: table unusable for at_idw")
     if not (i[0] <= idw <= i[-1]):
         return None
     res = {}
@@ -160,3 +211,68 @@ def crossing(t, y, level, rising, after=0.0):
         return None
     k = idx[0]
     return float(t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k]))
+
+
+_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+_SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (2, 0.15, 14u, 1p)."""
+    m = _NUM.match(text.strip())
+    if not m:
+        raise ValueError(text)
+    suf = m.group(2).lower()
+    for s in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", ""):
+        if suf.startswith(s):
+            return float(m.group(1)) * _SCALE[s]
+    raise ValueError(text)
+
+
+def read_instance(path, name):
+    """One subcircuit instance of a netlist: {'nodes', 'model', params} with numbers.
+
+    Joins '+' continuation lines; a missing instance or a bad number is an error naming
+    the file (and line).
+    """
+    if not os.path.isfile(path):
+        raise _err(path, 0, "netlist missing")
+    with open(path) as f:
+        raw = f.read().splitlines()
+    stmts = []
+    for i, ln in enumerate(raw, start=1):
+        s = ln.split(";")[0].rstrip()
+        if not s.strip() or s.lstrip().startswith("*"):
+            continue
+        if s.lstrip().startswith("+") and stmts:
+            stmts[-1][1].extend(s.lstrip()[1:].split())
+        else:
+            stmts.append((i, s.split()))
+    hits = [(i, tok) for i, tok in stmts if tok[0].lower() == name.lower()]
+    if not hits:
+        raise _err(path, 0, f"instance {name} not found")
+    if len(hits) > 1:
+        raise _err(path, hits[1][0], f"instance {name} appears twice")
+    i, tok = hits[0]
+    pos = [x for x in tok[1:] if "=" not in x]
+    if len(pos) < 2:
+        raise _err(path, i, f"instance {name} has no model")
+    inst = {"nodes": pos[:-1], "model": pos[-1], "line": i}
+    for x in tok[1:]:
+        if "=" in x:
+            k, v = x.split("=", 1)
+            try:
+                inst[k.lower()] = spice_number(v)
+            except ValueError:
+                raise _err(path, i, f"{name}: parameter {k} = '{v}' is not a number") from None
+    return inst
+
+
+def instances(path, prefix):
+    """Names of the instances whose name starts with prefix, in netlist order."""
+    if not os.path.isfile(path):
+        raise _err(path, 0, "netlist missing")
+    with open(path) as f:
+        names = [ln.split()[0] for ln in f if ln.strip() and not ln.lstrip().startswith(("*", "+"))]
+    return [n for n in names if n.lower().startswith(prefix.lower())]

@@ -1,0 +1,176 @@
+noise: output noise on the ADC capacitor, hold and sample phases, at the corner's temperature
+
+.include $ROOT/benches/adc_load.spice
+
+* one amplifier slice built from the leaf cells with static phases
+* OO is the OTA's output pin, OUT the net it drives, so a loop probe can sit between them
+.subckt slice SUP VIN_SRC VCM_SRC EN P1 P1B P1E P1EB P2 P2B HOLD HOLDB PRE PREB VPRE X OO OUT ADC
+* supply through 1 ohm, VCM through 500 ohm (a buffered reference), VIN through 1 kohm
+rsup SUP vdd 1
+rcm VCM_SRC vcm 500
+rvin VIN_SRC vin 1k
+* 5 uA bias current with a real compliance
+xib SUP ibias ibias_source
+xbias vdd 0 ibias EN nbias ncas pcas hoksa_bias
+xota vdd 0 vcm X OO nbias ncas pcas hoksa_ota
+xsc vdd 0 vin vcm X OUT P1 P1B P1E P1EB P2 P2B hoksa_sc
+xadc vdd 0 OUT HOLD HOLDB PRE PREB VPRE ADC adc_load
+* wires between the blocks, as in cells/hoksa.spice: bias lines 60 um, X 30 um
+cw_nbias nbias 0 6f
+cw_ncas ncas 0 6f
+cw_pcas pcas 0 6f
+cw_x X 0 3f
+.ends slice
+
+* references: the phase levels stand for the clock generator's outputs
+* VCM carries the AC unit that .noise refers its input noise to
+vsup sup 0 {vdd}
+vhi hi 0 {vdd}
+vcm vcm_src 0 dc 0.8 ac 1
+vvin vin_src 0 1.0
+vpre vpre 0 0.4
+
+* hold: P2 on, P1 and P1E off, ADC switch on, precharge off; noise read on the ADC capacitor
+xh sup vin_src vcm_src hi 0 hi 0 hi hi 0 hi 0 0 hi vpre xh outh outh adch slice
+* bench-only DC path for X (finding O1): 1 Gohm across C_F, noiseless
+rdch xh outh 1g noisy=0
+
+* sample: P1 and P1E on, P2 off, unity gain through S3; ADC switch off, precharge on
+xs sup vin_src vcm_src hi hi 0 hi 0 0 hi 0 hi hi 0 vpre xs outs outs adcs slice
+
+* charge that S3 freezes on X, reaching OUT over C_F in the hold phase:
+* q = [C_S (v_X - v_B) + C_F (v_X - v_OUT) + C_X v_X] / C_F, a noiseless behavioural source
+* C_S/C_F and C_X/C_F are measured below and set on vks and vkx before the noise runs
+vks ks 0 dc 1
+vkx kx 0 dc 0
+bq q 0 v = v(ks) * (v(xs) - v(xs.xsc.b)) + v(xs) - v(outs) + v(kx) * v(xs)
+
+* capacitance and leakage probe: the sample slice just after S3 opens (P1 on, P1E and P2 off)
+* at DC, the current that X draws, times the 1 Gohm, is where OUT must sit above VCM in the hold slice
+* X driven with B (through S1) and OUT bootstrapped reads C_X alone;
+* OUT or VIN held instead adds C_F or C_S
+xc sup vinc vcmc hi hi 0 0 hi 0 hi 0 hi hi 0 vpre xc outc outc adcc slice
+* its own quiet VCM: the OTA sees X move against a still INP, as in the sample phase
+vcmc vcmc 0 0.8
+vxc xc 0 dc 0.8 ac 1
+voutc outc 0 dc 0.8 ac 1
+vinc vinc 0 dc 1.0 ac 1
+
+* known answer: kT/C of 1 kohm on 1 pF, integrated the same way at the corner's temperature
+vkat kat_in 0 dc 0 ac 1
+rkat kat_in kat 1k
+ckat kat 0 1p
+
+* the sparse solver: KLU breaks .noise
+.options sparse reltol=1e-6 abstol=1e-15 vntol=1e-9
+.control
+set num_threads=1
+op
+if length(v(outh)) <> 1
+  echo "noise: operating point failed"
+  quit 1
+end
+
+* operating point (finding O1): OUT within 20 mV of VCM plus the leakage drop on the 1 Gohm,
+* X within 20 mV of VCM, output cascodes saturated
+let op_out_err_mv = (v(outh) - v(xh.vcm)) * 1e3
+let leak_x_pa = -i(vxc) * 1e12
+* drop on the 1 Gohm DC path: 1 mV per pA
+let op_leak_drop_mv = leak_x_pa * 1e-12 * 1e9 * 1e3
+let op_out_resid_mv = op_out_err_mv - op_leak_drop_mv
+let op_x_err_mv = (v(xh) - v(xh.vcm)) * 1e3
+let op_sample_out_err_mv = (v(outs) - v(xs.vcm)) * 1e3
+let sat_m6c_mv = (abs(@m.xh.xota.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh.xota.xm6c.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let sat_m8c_mv = (abs(@m.xh.xota.xm8c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh.xota.xm8c.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let sat_sample_m6c_mv = (abs(@m.xs.xota.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs.xota.xm6c.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let sat_sample_m8c_mv = (abs(@m.xs.xota.xm8c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xs.xota.xm8c.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "op_out_err_mv = $&op_out_err_mv"
+echo "leak_x_pa = $&leak_x_pa"
+echo "op_out_resid_mv = $&op_out_resid_mv"
+echo "op_x_err_mv = $&op_x_err_mv"
+echo "op_sample_out_err_mv = $&op_sample_out_err_mv"
+echo "sat_m6c_mv = $&sat_m6c_mv"
+echo "sat_m8c_mv = $&sat_m8c_mv"
+echo "sat_sample_m6c_mv = $&sat_sample_m6c_mv"
+echo "sat_sample_m8c_mv = $&sat_sample_m8c_mv"
+let opbad = 0
+if abs(op_out_resid_mv) > 20 or abs(op_x_err_mv) > 20
+  echo "noise: hold OUT or X is off its target by more than 20 mV"
+  let opbad = 1
+end
+if abs(op_sample_out_err_mv) > 20
+  echo "noise: sample OUT is off its target by more than 20 mV"
+  let opbad = 1
+end
+if sat_m6c_mv < 0 or sat_m8c_mv < 0 or sat_sample_m6c_mv < 0 or sat_sample_m8c_mv < 0
+  echo "noise: an output device is out of saturation"
+  let opbad = 1
+end
+if opbad > 0
+  quit 1
+end
+
+* capacitances at X, 100 kHz: C = -Im(i) / (2 pi f) of the source that drives X
+ac lin 1 100k 100k
+let cx = -imag(i(vxc)) / (2 * pi * real(frequency))
+alter voutc acmag = 0
+ac lin 1 100k 100k
+let cxf = -imag(i(vxc)) / (2 * pi * real(frequency))
+alter voutc acmag = 1
+alter vinc acmag = 0
+ac lin 1 100k 100k
+let cxs = -imag(i(vxc)) / (2 * pi * real(frequency))
+let cx_ff = ac1.cx * 1e15
+let cf_ff = (ac2.cxf - ac1.cx) * 1e15
+let cs_ff = (cxs - ac1.cx) * 1e15
+if cx_ff <= 0 or cf_ff < 500 or cs_ff < 500
+  echo "noise: capacitance probe failed"
+  quit 1
+end
+let kx = cx_ff / cf_ff
+let ks = cs_ff / cf_ff
+echo "cx_ff = $&cx_ff"
+echo "cf_ff = $&cf_ff"
+echo "cs_ff = $&cs_ff"
+alter vkx dc = $&kx
+alter vks dc = $&ks
+
+* hold: noise on the ADC capacitor, 1 kHz to 10 GHz, every generator listed (summary every point)
+noise v(adch) vcm dec 20 1k 10g 1
+if length(onoise_total) <> 1
+  echo "noise: hold noise run failed"
+  quit 1
+end
+let noise_hold_uv = onoise_total * 1e6
+set hold_plot = $curplot
+print all > noise_hold.txt
+
+* sample: noise of the frozen charge, as it reaches OUT
+noise v(q) vcm dec 20 1k 10g 1
+if length(onoise_total) <> 1
+  echo "noise: sample noise run failed"
+  quit 1
+end
+let noise_frozen_uv = onoise_total * 1e6
+set frozen_plot = $curplot
+print all > noise_frozen.txt
+
+* known answer, checked against the corner's temperature by the post script
+noise v(kat) vkat dec 20 1k 10g
+if length(onoise_total) <> 1
+  echo "noise: known-answer run failed"
+  quit 1
+end
+let kat_ktc_uv = onoise_total * 1e6
+echo "kat_ktc_uv = $&kat_ktc_uv"
+
+* the two add in power: they are sampled at different instants
+let noise_hold_uv = {$hold_plot}.noise_hold_uv
+let noise_frozen_uv = {$frozen_plot}.noise_frozen_uv
+let total_uv = sqrt(noise_hold_uv^2 + noise_frozen_uv^2)
+echo "noise_hold_uv = $&noise_hold_uv"
+echo "noise_frozen_uv = $&noise_frozen_uv"
+echo "total_uv = $&total_uv"
+quit 0
+.endc
+.end

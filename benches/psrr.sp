@@ -1,0 +1,52 @@
+psrr: 20 mV supply tones at 10 kHz and 730 kHz in the held samples
+
+.include $ROOT/cells/hoksa.spice
+.include $ROOT/benches/adc_load.spice
+
+* tone amplitude on VDD: 20 mV in the first run, none in the second
+.param tone=20m
+
+* supply with both tones in series with it, before the 1 ohm
+vsup sup0 0 {vdd}
+vt10k sup1 sup0 sin(0 {tone} 10k)
+vt730k sup sup1 sin(0 {tone} 730k)
+rsup sup vdd 1
+vcm vcm_src 0 0.8
+rcm vcm_src vcm 500
+xib sup ibias ibias_source
+
+* enable at 1 us, clock from 2.5 us: hold j starts at 2.5 + j us
+* held samples from 10 us after enable: holds 9 to 108 (11.5 to 110.5 us), 100 samples
+* 10 kHz falls at bin 1 of the 100, 730 kHz at 270 kHz, bin 27
+ven en 0 pwl(0 0 1u 0 1.002u {vdd})
+vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n 498n 1u)
+rclk clk_src clk 100
+vvin vin_src 0 1.0
+rvin vin_src vin 1k
+
+* ADC precharged to the opposite full scale in each sample phase
+vpre vpre 0 0.4
+vpr pre 0 pulse(0 {vdd} 2.1u 2n 2n 0.3u 1u)
+vprb preb 0 pulse({vdd} 0 2.1u 2n 2n 0.3u 1u)
+
+xdut vdd 0 vin vcm ibias clk en out hold holdb hoksa
+xadc vdd 0 out hold holdb pre preb vpre adc adc_load
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(hold) v(out) v(adc) v(vin)
+
+* with tones
+tran 0.5n 111.1u
+wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin)
+
+* the same run without them
+alterparam tone=0
+reset
+tran 0.5n 111.1u
+wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin)
+.endc
+.end

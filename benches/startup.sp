@@ -1,0 +1,109 @@
+startup: bias start-up from enable after a supply ramp, clock running
+
+.include $ROOT/cells/hoksa.spice
+.include $ROOT/benches/adc_load.spice
+
+* supply ramps 0 to VDD over 10 us from a true zero state; references ramp with it
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vdd 1
+vcm vcm_src 0 pwl(0 0 10u 0.8)
+rcm vcm_src vcm 500
+xib sup ibias ibias_source
+vvin vin_src 0 pwl(0 0 10u 1.0)
+rvin vin_src vin 1k
+
+* EN low through the ramp and 5 us after it, rises at 15 us
+ven en 0 pwl(0 0 15u 0 15.002u {vdd})
+
+* clock runs from t = 0 at the supply's level (a driver in the same supply domain)
+* hold j starts at 0.5 + j us; the unit pulse is scaled by the supply
+vcu cu 0 pulse(1 0 0.5u 2n 2n 498n 1u)
+bclk clk_src 0 v = v(sup)*v(cu)
+rclk clk_src clk 100
+
+* ADC load on its own supply, so that only the IP's current is counted; precharge in the sample phases
+vadcsup adcsup 0 pwl(0 0 10u {vdd})
+vpre vpre 0 0.4
+vpu pu 0 pulse(0 1 0.1u 2n 2n 0.3u 1u)
+bpr pre 0 v = v(sup)*v(pu)
+bprb preb 0 v = v(sup)*(1 - v(pu))
+
+xdut vdd 0 vin vcm ibias clk en out hold holdb hoksa
+xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+.control
+set num_threads=1
+save v(sup) v(en) v(ibias) i(vsup) @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+tran 1n 35u
+let itail = @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+* the corner's supply, read from the end of the ramp
+let vddv = v(sup)[length(v(sup)) - 1]
+let ven_half = vddv/2
+
+* disabled, after the ramp: IBIAS pin range and supply current over four whole cycles
+* the bench current is counted, as it comes from VDD (steered to VSS while disabled)
+let ibias_lo = 99
+let ibias_hi = -99
+let idd_dis = 99
+meas tran ibias_lo min v(ibias) from=11u to=15u
+meas tran ibias_hi max v(ibias) from=11u to=15u
+meas tran idd_dis avg i(vsup) from=11u to=15u
+if ibias_lo > 90 or ibias_hi < -90 or idd_dis > 90
+  echo "startup: disabled measures failed"
+  quit 1
+end
+let ibias_dis_v_min = ibias_lo
+let ibias_dis_v_max = ibias_hi
+let idd_dis_ua = -idd_dis*1e6
+echo "ibias_dis_v_min = $&ibias_dis_v_min"
+echo "ibias_dis_v_max = $&ibias_dis_v_max"
+echo "idd_dis_ua = $&idd_dis_ua"
+if ibias_lo < -0.3 or ibias_hi > vddv + 0.3
+  echo "startup: IBIAS leaves the rails by more than 0.3 V while disabled"
+  quit 1
+end
+
+* EN's rising 50 % crossing
+let t_en = -1
+meas tran t_en when v(en)=$&ven_half rise=1
+if t_en < 0
+  echo "startup: EN never rises"
+  quit 1
+end
+
+* final tail current: the last whole cycle, 19 us after EN; settled if the cycle 4 us before agrees within 0.1 %
+let ifin = -1
+let iear = -1
+meas tran ifin avg itail from=34u to=35u
+meas tran iear avg itail from=30u to=31u
+if ifin <= 0 or iear <= 0
+  echo "startup: no tail current"
+  quit 1
+end
+let tail_final_ua = ifin*1e6
+let tail_drift_pct = (iear - ifin)/ifin*100
+echo "tail_final_ua = $&tail_final_ua"
+echo "tail_drift_pct = $&tail_drift_pct"
+if abs(tail_drift_pct) > 0.1
+  echo "startup: tail current still drifts at the end of the run"
+  quit 1
+end
+
+* last exit from the 1 % band after EN; the tail must be inside it at the end
+let band = abs(itail - ifin) - 0.01*ifin
+let t_in = -1
+meas tran t_in when band=0 cross=last
+if t_in < t_en
+  echo "startup: the tail current never crosses into its 1 % band after EN"
+  quit 1
+end
+let band_end = band[length(band) - 1]
+if band_end >= 0
+  echo "startup: tail current outside its 1 % band at the end"
+  quit 1
+end
+let bias_us = (t_in - t_en)*1e6
+echo "bias_us = $&bias_us"
+.endc
+.end

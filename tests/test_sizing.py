@@ -1,0 +1,238 @@
+"""Sizing tables and the sinh settling equation, without ngspice."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "sizing"))
+import size_ota  # noqa: E402
+import tables as T  # noqa: E402
+
+GMID_HEADER = ",".join(T.GMID_COLUMNS)
+
+
+def wrdata(name, rows=3):
+    """The tiny sweep cases: vectors a and b over v-sweep 0 to 0.2 V."""
+    return T.parse_wrdata(str(CASES / name), ["a", "b"], rows, "v-sweep", (0.0, 0.2))
+
+
+def raises_at(fn, path, line, text):
+    """fn fails with a TableError naming the file, the line (0: none) and text."""
+    with pytest.raises(T.TableError) as e:
+        fn()
+    msg = str(e.value)
+    where = f"{path}:{line}:" if line else f"{path}:"
+    assert msg.startswith(where), msg
+    assert text in msg, msg
+    return msg
+
+
+# ---- wrdata sweep files --------------------------------------------------------------
+
+def test_good_sweep_reads():
+    d = wrdata("sizing_good.txt")
+    assert list(d) == ["v-sweep", "a", "b"]
+    assert np.allclose(d["v-sweep"], [0.0, 0.1, 0.2])
+    assert np.allclose(d["a"], [1.0, 1.5, 2.0])
+    assert np.allclose(d["b"], [2.0, 2.5, 3.0])
+    assert list(d.line) == [2, 3, 4]
+
+
+def test_empty_sweep_fails():
+    raises_at(lambda: wrdata("sizing_empty.txt"), CASES / "sizing_empty.txt", 0, "empty")
+
+
+def test_missing_sweep_fails(tmp_path):
+    p = tmp_path / "absent.txt"
+    raises_at(lambda: T.parse_wrdata(str(p), ["a"], 3), p, 0, "missing")
+
+
+def test_garbled_sweep_fails():
+    raises_at(lambda: wrdata("sizing_garbled.txt"), CASES / "sizing_garbled.txt", 3,
+              "non-numeric field 'x2.5'")
+
+
+def test_short_sweep_fails():
+    raises_at(lambda: wrdata("sizing_short.txt"), CASES / "sizing_short.txt", 3,
+              "2 data rows, expected 3")
+
+
+def test_missing_column_fails():
+    raises_at(lambda: wrdata("sizing_nocol.txt"), CASES / "sizing_nocol.txt", 1,
+              "column 'b' missing")
+
+
+def test_bad_row_fails():
+    raises_at(lambda: wrdata("sizing_badrow.txt"), CASES / "sizing_badrow.txt", 3,
+              "2 fields, expected 3")
+
+
+def test_wrong_scale_fails():
+    p = CASES / "sizing_good.txt"
+    raises_at(lambda: T.parse_wrdata(str(p), ["a"], 3, "time"), p, 1, "expected 'time'")
+
+
+def test_sweep_stopped_early_fails():
+    # the right row count but the sweep ends short of its last point
+    p = CASES / "sizing_good.txt"
+    raises_at(lambda: T.parse_wrdata(str(p), ["a"], 3, "v-sweep", (0.0, 0.3)), p, 4,
+              "expected 0.3")
+
+
+def test_non_finite_sweep_fails(tmp_path):
+    p = tmp_path / "nan.txt"
+    p.write_text(" v-sweep a\n 0.0 1.0\n 0.1 nan\n")
+    raises_at(lambda: T.parse_wrdata(str(p), ["a"], 2), p, 3, "non-finite")
+
+
+def test_zero_current_in_gmid_sweep_fails(tmp_path):
+    model = "sky130_fd_pr__nfet_01v8"
+    cols = [T.dev_vec(f"xm{k}", model, q) for k in range(len(T.GMID_L)) for q in T.GMID_PARAMS]
+    rows = [" ".join(["0.0"] + ["1e-6"] * len(cols)), " ".join(["0.1"] + ["1e-6"] * len(cols))]
+    rows[1] = rows[1].replace("1e-6", "0", 1)     # id of the first length is zero
+    p = tmp_path / "gmid.txt"
+    p.write_text(" v-sweep " + " ".join(cols) + "\n" + "\n".join(rows) + "\n")
+    d = T.parse_wrdata(str(p), cols, 2, "v-sweep")
+    raises_at(lambda: T.gmid_rows(d, model), p, 3, "zero")
+
+
+def test_ngspice_error_in_log_fails(tmp_path):
+    p = tmp_path / "run.log"
+    p.write_text("Circuit: x\nError: no such vector nonexist\nNo. of Data Rows : 3\n")
+    raises_at(lambda: T.check_log(str(p)), p, 2, "no such vector")
+    q = tmp_path / "ok.log"
+    q.write_text("Warning: Pdibl1 = -0.05 is negative.\nNo. of Data Rows : 3\n")
+    T.check_log(str(q))
+
+
+# ---- gm/ID tables --------------------------------------------------------------------
+
+def gmid_table(tmp_path, edit=None):
+    """A well-formed table of every length, with an optional edit of its lines."""
+    lines = [GMID_HEADER]
+    for L in T.GMID_L:
+        for j in range(T.GMID_MIN_ROWS):
+            vgs = 0.3 + 0.05 * j
+            lines.append(f"{L},{vgs:.3f},{1e-9 * 3 ** j:.4g},{25 - 2 * j},50,1e9,0.1,1e-15")
+    if edit:
+        lines = edit(lines)
+    p = tmp_path / "gmid.csv"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def test_good_gmid_table_reads(tmp_path):
+    t = T.read_gmid_csv(str(gmid_table(tmp_path)))
+    assert sorted(t) == T.GMID_L
+    assert len(t[1.0]["vgs"]) == T.GMID_MIN_ROWS
+    row = T.at_gmid(t[1.0], 20.0)
+    assert row["vgs"] == pytest.approx(0.425)
+
+
+def test_garbled_gmid_table_fails():
+    p = CASES / "sizing_gmid_garbled.csv"
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 3, "non-numeric field 'abc'")
+
+
+def test_missing_gmid_table_fails(tmp_path):
+    p = tmp_path / "gmid_nfet_ss_hot.csv"
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 0, "table missing")
+
+
+def test_empty_gmid_table_fails(tmp_path):
+    p = tmp_path / "empty.csv"
+    p.write_text("")
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 0, "empty")
+
+
+def test_gmid_header_fails(tmp_path):
+    p = gmid_table(tmp_path, lambda ls: [ls[0].replace("gm_id", "gmid")] + ls[1:])
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 1, "header")
+
+
+def test_gmid_short_row_fails(tmp_path):
+    p = gmid_table(tmp_path, lambda ls: ls[:5] + [ls[5].rsplit(",", 1)[0]] + ls[6:])
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 6, "7 fields, expected 8")
+
+
+def test_gmid_nan_fails(tmp_path):
+    p = gmid_table(tmp_path, lambda ls: ls[:4] + [ls[4].replace(",50,", ",nan,")] + ls[5:])
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 5, "non-finite")
+
+
+def test_gmid_unknown_length_fails(tmp_path):
+    p = gmid_table(tmp_path, lambda ls: ls[:3] + ["0.7" + ls[3][4:]] + ls[4:])
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 4, "L = 0.7 um")
+
+
+def test_gmid_truncated_table_fails(tmp_path):
+    p = gmid_table(tmp_path, lambda ls: ls[:-3])
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 0, "L = 4.0 um has 7 rows")
+
+
+def test_gmid_vgs_not_rising_fails(tmp_path):
+    p = gmid_table(tmp_path, lambda ls: ls[:3] + [ls[2]] + ls[4:])
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 4, "does not rise")
+
+
+def test_at_gmid_takes_strong_inversion_side():
+    # a weak-inversion bump (as the pfet at ss, -40 C has): 20 is crossed three times
+    t = {"vgs": np.array([0.2, 0.4, 0.6, 0.8, 1.0]),
+         "gm_id": np.array([30.0, 18.0, 22.0, 15.0, 10.0])}
+    assert T.at_gmid(t, 20.0)["vgs"] == pytest.approx(0.6 + 0.2 * 2 / 7)
+    assert T.at_gmid(t, 31.0) is None
+
+
+# ---- netlist reading -----------------------------------------------------------------
+
+def test_read_instance(tmp_path):
+    p = tmp_path / "c.spice"
+    p.write_text("* c\n.subckt c a b\nxm1 a b a a sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4\n"
+                 "+ ad=4.64\nxc1 a b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03\n.ends\n")
+    m = T.read_instance(str(p), "xm1")
+    assert (m["model"], m["w"], m["l"], m["nf"], m["ad"], m["line"]) == \
+        ("sky130_fd_pr__nfet_01v8", 32.0, 1.0, 4.0, 4.64, 3)
+    assert T.instances(str(p), "xc") == ["xc1"]
+    raises_at(lambda: T.read_instance(str(p), "xm9"), p, 0, "xm9 not found")
+
+
+# ---- settling and the capacitor network ----------------------------------------------
+
+def test_sinh_settling_tends_to_linear():
+    eps = 5.5e-4
+    for b in (1e-3, 1e-2):
+        assert size_ota.t_settle(1.0, b, eps) == pytest.approx(math.log(1 / eps), rel=1e-4)
+    assert size_ota.t_linear(1.0, eps) == pytest.approx(7.505, abs=1e-3)
+
+
+def test_sinh_settling_known_value():
+    # B = 4, eps = 5.5e-4: ln(sinh 4 / sinh 0.0022) = ln(27.2899 / 0.0022000) = 9.426
+    t = size_ota.t_settle(1.0, 4.0, 5.5e-4)
+    assert t == pytest.approx(9.426, abs=2e-3)
+    # the architecture's "about 9.6 tau" is this value rounded up by 1.8 %
+    assert t == pytest.approx(9.6, rel=0.02)
+    # longer than the linear estimate, and more so as B grows
+    assert t > size_ota.t_linear(1.0, 5.5e-4)
+    assert size_ota.t_settle(1.0, 6.0, 5.5e-4) > t
+
+
+def test_sizing_inverts_settling():
+    # size_for gives the Gm whose tau settles in exactly T_TARGET through t_settle
+    c_l, a3, gmid = 1e-12, 1.5, 18.0
+    gm, i_b = size_ota.size_for(c_l, a3, gmid)
+    dv = size_ota.dv_eff(c_l)
+    b = size_ota.b_settle(dv, gm / (2 * a3 * i_b))
+    tau = size_ota.c_out(c_l) / (size_ota.beta() * gm)
+    assert size_ota.t_settle(tau, b, size_ota.ERR / dv) == pytest.approx(size_ota.T_TARGET)
+    assert gm == pytest.approx(a3 * gmid * i_b)
+
+
+def test_network_matches_the_architecture():
+    assert size_ota.beta() == pytest.approx(0.465, abs=1e-3)
+    assert size_ota.dv_eff(0.0) == pytest.approx(0.73, abs=0.005)
+    assert size_ota.c_out(0.0) == pytest.approx(1.185e-12, rel=1e-3)

@@ -1,0 +1,73 @@
+# HOKSA design notes: failures met, with cause and fix
+
+Each note names the run that showed it. "Schematic" means the hand-written netlists under
+cells/ with estimated wire loads; nothing is drawn yet.
+
+## OTA (cells/hoksa_ota.spice)
+
+**Gain at the swing ends under the 73 dB budget (row gain_error, finding B2).**
+Cause: at ss_hot and ff_hot the output cascodes, first L = 0.5 um, gave 63 dB (ss_hot,
+OUT = 0.4 V) and 50 dB (ff_hot); short cascodes have little gm/gds. Attempt 1: cascode L
+0.5 -> 1 um: 65 and 68 dB (OTA op sweep with a 2 pF unity loop, build/me, schematic). Attempt 2
+and 3 were on the bias stack (below). Mid-scale gain is 73.9 to 76 dB. The gain row itself
+(closed loop, whole circuit) reads 0.058 % at tt (gain bench, schematic): the budget's 73 dB is
+an allocation, and the row is judged by the bench at every corner.
+
+**PCAS too low at ss_hot (output PMOS cascode squeezed).** Cause: with the PMOS self-cascode's
+lower device at W/L 4/1, PCAS sat so low that xm6c had 37 mV of V_DS margin at OUT = 1.2 V,
+ss_hot. Fix: lower device 4/4 (PWB 1 -> 4) and the NMOS one 1.5/4 (NWB 1 -> 1.5); mirror V_SD
+now 0.16 V (-40 C) to 0.22 V (125 C). A further step (PWB 6, NWB 2) put the mirrors in triode
+and cost gain, so it was taken back.
+
+## Clock generator (cells/hoksa_clkgen.spice)
+
+**Gap at ff_hot.** Plain inverter chains give gaps of a few hundred ps at ff_hot, under the
+2 ns limit. Fix: a long-channel inverter (L = 2 um) into a 34 fF MIM capacitor in each branch of
+the cross-coupled pair: gap 3.2 ns at ff_hot, 9.1 ns at ss_cold (clkgen bench, schematic).
+
+## Benches
+
+**Settle bench: precharge during the stretched hold.** The ADC precharge pulse was periodic, so
+it closed its switch twice inside the 2.1 us stretched hold and fought OUT; the post script
+refused the run (OUT strayed 514 mV from its line). Fix: the precharge is a PWL that pulses only
+in the three sample phases.
+
+**Clock-generator bench: {vdd} in the control section.** ngspice does not substitute
+parameters in .control, so every measure failed ("vdd is not available"). Fix: thresholds from
+the supply node's value, v(sup)[0].
+
+**Held samples read on the ADC capacitor alone hide the amplifier (second review, case 2).**
+The bench ADC switch is a top-plate TG whose channel charge depends on OUT: at tt its pedestal
+runs from -6.1 mV at 0.4 V to +9.6 mV at 1.2 V, 2 % of gain (gain and transfer benches,
+schematic), while OUT just before HOLD falls is within 0.23 mV of VIN. Fix: the rows are judged
+on OUT 2 ns before HOLD falls, with the ADC still connected; the ADC's sample and the switch's
+pedestal and gain are printed apart.
+
+**Noise bench: hold operating point at 125 C.** The junction leakage of S3 and its dummies at
+X, about 22 pA at ss_hot and ff_hot, times the bench-only 1 Gohm, puts OUT 21 to 22 mV above
+VCM, past the 20 mV check. Fix: the target includes the leakage drop, measured on a separate
+probe slice with X and OUT held at 0.8 V; the residual is under 0.13 mV. op_out_err_mv still
+prints the plain difference.
+
+**Noise bench: C_X read 76 fF instead of 134 fF.** The capacitance probe's VCM carried the AC
+source, so INP moved with X and hid the pair's gate capacitance. Fix: the probe slice has its
+own quiet VCM.
+
+**Noise bench: .noise did not converge.** The noise input source had no AC value. Fix: VCM
+carries ac 1.
+
+## Sizing scripts (sizing/)
+
+**Stale sweep output used.** ngspice exits 0 after errors such as a missing vector, and the
+previous run's file stayed. Fix: outputs are deleted before each run and any error line in the
+log stops the script, naming the log and line.
+
+**Wrong gm/ID lookup for pfet_01v8 at ss, -40 C.** Its weak-inversion gm/ID has a bump near
+1 V of gate voltage, which broke the interpolation. Fix: the strong-inversion crossing is taken.
+
+**R_on table not of the real switches.** It swept generic sizes and checked no limit. Fix: the
+sizes are read from cells/hoksa_sc.spice, each switch is held to its budget at every lock
+corner, and the script exits non-zero over budget.
+
+**Bad table data accepted.** NaN in the gm/ID CSV and zero-current rows passed silently. Fix:
+both stop the script with the file and line.
