@@ -84,6 +84,13 @@ echo "sat_sample_m6c_mv = $&sat_sample_m6c_mv"
 echo "sat_sample_m8c_mv = $&sat_sample_m8c_mv"
 echo "sat_m6_mv = $&sat_m6_mv"
 echo "sat_m8_mv = $&sat_m8_mv"
+* operating-point figures the project rows judge (finding O1)
+let op_hold_mv = max(abs(op_out_resid_mv), abs(op_x_err_mv))
+let op_sample_mv = abs(op_sample_out_err_mv)
+let op_sat_mv = min(min(sat_m6c_mv, sat_m8c_mv), min(sat_sample_m6c_mv, sat_sample_m8c_mv))
+echo "op_hold_mv = $&op_hold_mv"
+echo "op_sample_mv = $&op_sample_mv"
+echo "op_sat_mv = $&op_sat_mv"
 let opbad = 0
 if abs(op_out_resid_mv) > 20 or abs(op_x_err_mv) > 20
   echo "stability: hold OUT or X is off its target by more than 20 mV"
@@ -97,8 +104,10 @@ if sat_m6c_mv < 0 or sat_m8c_mv < 0 or sat_sample_m6c_mv < 0 or sat_sample_m8c_m
   echo "stability: an output device is out of saturation"
   let opbad = 1
 end
+* a wrong operating point prints no phase margin: the margin rows then fail as unmeasured
 if opbad > 0
-  quit 1
+  echo "stability: no phase margin on a wrong operating point"
+  quit 0
 end
 
 * double injection: voltage first, then current, in both slices at once

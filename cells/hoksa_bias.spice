@@ -35,6 +35,11 @@ xmd4 NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmd2 NCAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd3 PCAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* NBIAS decoupling to VSS, the rail the tail's gate is referred to: 2 pF puts the
+* diode's noise corner (gm_b1 / C, about 75 uS / 2 pF) near 6 MHz; 2 pF at 5 uA charges in 0.3 us
+xcn1 NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcn2 NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
 cw_nbias NBIAS VSS 5f
 cw_pcas PCAS VSS 8f
 cw_ncas NCAS VSS 8f

@@ -41,13 +41,12 @@ xcf2 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf3 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf4 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* C_L 1 pF load at OUT
-* noise budget: brings C_out to about 2 pF; bottom plate on VSS keeps the
-* substrate off OUT
-xcl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcl4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* C_L 2.5 pF load at OUT
+* noise budget: C_out about 3.3 pF in hold and 3.4 pF in sample (cap low), so the OTA's
+* kT gamma_ota / C stays near 250 uV; two 1.25 pF units, 24.86 um square
+* bottom plate on VSS keeps the substrate off OUT
+xcl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86
+xcl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86
 
 * wire and bottom-plate loads
 * met3 bottom plates about 12 aF/um2 on 4 x 125 um2, 6 fF per array
@@ -55,6 +54,6 @@ xcl4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 cw_b B VSS 12f
 * X: 80 um from the arrays' top plates to S3 and the OTA input
 cw_x X VSS 8f
-* OUT: C_F bottom plates plus 100 um to S3, C_L and the pin
-cw_out OUT VSS 16f
+* OUT: C_F bottom plates plus 140 um to S3, C_L and the pin
+cw_out OUT VSS 20f
 .ends hoksa_sc

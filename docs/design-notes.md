@@ -71,3 +71,25 @@ corner, and the script exits non-zero over budget.
 
 **Bad table data accepted.** NaN in the gm/ID CSV and zero-current rows passed silently. Fix:
 both stop the script with the file and line.
+
+## Noise row (finding B1)
+
+**Noise 336 uV at ss_hot and 422 uV at ff_hot against 300 uV (noise bench, schematic, first
+cut: C_L 1 pF, A3 = 1.5, I_b 7 uA).** Cause: the kit's thermal-noise model (tnoimod = 1) puts
+gamma at 1.9 to 2.4 for the pair devices and 2.3 to 2.7 for the NMOS mirror devices at ss,
+125 C (single-device .noise runs), where the sizing script assumes 0.75; the OTA gave 312 and
+393 uV where the hand budget said about 175 uV. Bias noise (52 and 83 uV) enters by NBIAS as
+tail-current noise, which the two paths of the symmetrical OTA cancel only below the d5 mirror
+pole.
+
+- Attempt 1: C_L 1 -> 3 pF; A3 1.5 -> 1 with I_b 7 -> 10 uA to keep Gm (OTA 40 uA), every
+  device scaled at its current density (pair 44/0.7 on the old gate area, so C_X stays at
+  130 fF); 2 pF of MIM from NBIAS to VSS. Noise 234 uV (ss_hot) and 275 uV (ff_hot), met;
+  settling 424 ns at ss_hot, 26 ns from the limit before any layout.
+- Attempt 2 (kept): C_L 3 -> 2.5 pF, NMOS mirror 12/2 -> 18/3 at the same density (about a tenth
+  less drain noise). Noise 243 uV (ss_hot) and 288 uV (ff_hot); settling 364 ns at ss_hot, so the
+  300 ns stretch is missed; phase margins 81 to 83 deg in hold and 68 to 71 deg in sample; supply
+  50.3 uA at tt.
+- No attempt met the 300 ns stretch together with the noise row inside the 40 uA OTA budget:
+  noise needs C_out near 3.3 pF, and the budget caps Gm. The floor that C_L does not move is
+  S3's kT/C on X (77 to 92 uV) and the bench ADC switch (80 to 90 uV).
