@@ -7,7 +7,7 @@ CONFIG := signoff/hoksa.toml
 
 all: check
 
-# gm/ID, delay and R_on tables from ngspice sweeps, then the sinh sizing of the OTA
+# gm/ID, gamma, delay and R_on tables from ngspice sweeps, then the sinh sizing of the OTA
 tables:
 	$(PYTHON) sizing/sweep.py --out build/sizing -j 2
 	$(PYTHON) sizing/size_ota.py --tables build/sizing

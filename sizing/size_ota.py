@@ -5,9 +5,13 @@ Settling (Enz), slewing then linear, for an OTA whose current saturates at I_sle
     (B -> 0: the linear t = tau ln(1/eps))
 Symmetrical OTA, tail 2 I_b, output mirror gain A3:
     Gm = A3 gm1,  I_slew = 2 A3 I_b,  so  Gm / I_slew = (gm/ID)_1 / 2
-Noise on the ADC capacitor at 125 C (finding B1), gamma_ota = 2 A3 gamma_n (1 + eta):
+Noise on the ADC capacitor at 125 C (finding B1), gamma_ota = 2 A3 gamma_1 (1 + eta):
     hold kT gamma_ota / (beta C_out); sample kT gamma_ota / C_phi1 frozen on X, reaching OUT
     times (C_S + C_X)/C_F; kT/C of S3, S2, S1 and the ADC's TG.
+    eta sums the mirror devices seen at OUT, each with its measured gamma and gm (gamma.csv):
+    eta = [2 A3^2 g_p + (A3^2/A1 + A3)(g_p + g_n)] / (2 A3^2 g_1),  g_k = gamma_k (gm/ID)_k
+    (PMOS diodes at I_b, copies at A1 I_b and A3 I_b; NMOS mirror A3/A1 at A1 I_b). The
+    textbook value (EKV gamma_n, eta 1 to 1.5) is printed beside it; sizing uses the measured.
 """
 import argparse
 import math
@@ -36,8 +40,9 @@ T_TARGET = 350e-9           # 450 ns less gap, clock delay, switch turn-on, extr
 T_SLEW = 150e-9             # slew budget: 2 A3 I_b >= C_out dV_eff / T_SLEW
 # OTA: NMOS pair with tail 2 I_b, inner mirror A1, output mirror A3 (B <= 2, noise)
 A1 = 1.0
-A3_GRID = [1.25, 1.5, 1.75, 2.0]   # B = A3 > 1 (symmetrical OTA), <= 2 (noise)
-ETA = (1.0, 1.5)            # mirror-to-pair noise ratio range (headroom-bound gm/ID)
+A3_GRID = [1.0, 1.25, 1.5, 1.75, 2.0]   # B = A3 <= 2 (noise); 1 trades Gm per current for noise
+ETA = (1.0, 1.5)            # textbook mirror-to-pair noise ratio range (comparison only)
+NOISE_CORNERS = ("ss_hot", "ff_hot")  # the noise row's corners, both 125 C: the worse one sizes
 I_OTA_MAX = 40e-6           # (2 + A1 + A3) I_b, supply budget
 T_NOISE = 125.0             # C, noise row
 NOISE_LIMIT = 300e-6        # V rms, specification row
@@ -46,13 +51,11 @@ NOISE_TARGET = 270e-6       # V rms, design target
 AVT_N = 3.4e-3              # V um, per-device VT sigma of nfet_01v8
 SIGMA_PAIR = 1.0e-3         # V, pair share of the offset budget
 CIN_MAX = 0.12e-12          # pair gate share of C_X (rest ~30 fF: top plates, S3, wire)
-CL_GRID = np.arange(0.0, 2.0001e-12, 0.05e-12)   # MIM load at OUT searched
+CL_GRID = np.arange(0.0, 4.0001e-12, 0.05e-12)   # MIM load at OUT searched
 # the cells compared with the sizing
 OTA_CELL = os.path.join(ROOT, "cells", "hoksa_ota.spice")
 BIAS_CELL = os.path.join(ROOT, "cells", "hoksa_bias.spice")
 SC_CELL = os.path.join(ROOT, "cells", "hoksa_sc.spice")
-I_BIAS = 5e-6               # bench current into the bias diode
-MIM_CA, MIM_DW = 2e-15, 0.15  # cap_mim_m3_1: F/um2 on (w + dw)(l + dw), nominal
 
 
 # ---- capacitor network -------------------------------------------------------------
@@ -130,6 +133,31 @@ def gamma_ota(a3, gam_n, eta):
     return 2 * a3 * gam_n * (1 + eta)
 
 
+def eta_measured(a1, a3, gmid1, gam, corner):
+    """Mirror-to-pair noise ratio from the measured gamma and gm/ID of each device.
+
+    Output noise over 4kT, per I_b: pair 2 A3^2 g_1; PMOS diodes 2 A3^2 g_p; inner copy (A1 I_b)
+    and NMOS diode (A1 I_b), both through the A3/A1 NMOS mirror, (A3^2/A1)(g_p + g_n); output
+    PMOS copy and NMOS device (A3 I_b), A3 (g_p + g_n); with g_k = gamma_k (gm/ID)_k.
+    The mirrors keep the cell's gm/ID (headroom); the pair's is the design point's.
+    """
+    g = gam[corner]
+    g1 = g["pair"]["gamma"] * gmid1
+    gp = g["pmirror"]["gamma"] * g["pmirror"]["gm_id"]
+    gn = g["nmirror"]["gamma"] * g["nmirror"]["gm_id"]
+    return (2 * a3 ** 2 * gp + (a3 ** 2 / a1 + a3) * (gp + gn)) / (2 * a3 ** 2 * g1)
+
+
+def gamma_measured(a1, a3, gmid1, gam):
+    """gamma_ota from gamma.csv at each noise corner: {corner: (gamma_1, eta, gamma_ota)}."""
+    out = {}
+    for c in NOISE_CORNERS:
+        g1 = gam[c]["pair"]["gamma"]
+        eta = eta_measured(a1, a3, gmid1, gam, c)
+        out[c] = (g1, eta, gamma_ota(a3, g1, eta))
+    return out
+
+
 def noise_terms(c_l, g_ota, temp_c):
     """Output noise powers (V^2) on the ADC capacitor, each kT/C-type."""
     kt = K_B * (temp_c + 273.15)
@@ -150,7 +178,7 @@ def noise_total(terms):
 
 # ---- one OTA: equations in order ---------------------------------------------------
 
-def evaluate(c_l, a3, a1, L, w, i_b, tab_l, temp_c=T_NOISE):
+def evaluate(c_l, a3, a1, L, w, i_b, tab_l, gam, temp_c=T_NOISE):
     """Settling, slew, supply, offset and noise of one OTA (pair W x L at I_b) from a table."""
     row = T.at_idw(tab_l, i_b / w)
     if row is None:
@@ -165,6 +193,10 @@ def evaluate(c_l, a3, a1, L, w, i_b, tab_l, temp_c=T_NOISE):
     n = slope_factor(tab_l, temp_c)
     gam_n = gamma_n(gmid, n, temp_c)
     noise = {eta: noise_terms(c_l, gamma_ota(a3, gam_n, eta), temp_c) for eta in ETA}
+    meas = gamma_measured(a1, a3, gmid, gam)
+    for c, (_, _, g_ota) in meas.items():
+        noise[c] = noise_terms(c_l, g_ota, temp_c)
+    worst = max(NOISE_CORNERS, key=lambda c: meas[c][2])
     return {
         "c_l": c_l, "a3": a3, "a1": a1, "L": L, "W": w, "Ib": i_b, "gmid": gmid,
         "vgs": row["vgs"], "ft": row["ft"], "Gm": gm, "I_slew": i_slew,
@@ -172,8 +204,9 @@ def evaluate(c_l, a3, a1, L, w, i_b, tab_l, temp_c=T_NOISE):
         "dv": dv, "eps": eps, "B": b, "tau": tau,
         "t_sinh": t_settle(tau, b, eps), "t_lin": t_linear(tau, eps),
         "sigma_pair": math.sqrt(2) * AVT_N / math.sqrt(w * L), "c_in": row["cgg_per_w"] * w,
-        "n": n, "gamma_n": gam_n, "noise": noise,
-        "noise_worst": noise_total(noise[ETA[-1]]),
+        "n": n, "gamma_n": gam_n, "noise": noise, "gamma_meas": meas, "noise_corner": worst,
+        "gamma_ota": meas[worst][2], "noise_worst": noise_total(noise[worst]),
+        "noise_textbook": noise_total(noise[ETA[-1]]),
     }
 
 
@@ -192,7 +225,7 @@ def wl_offset():
     return 2 * (AVT_N / SIGMA_PAIR) ** 2
 
 
-def solve_pair(c_l, a3, tab_l, L):
+def solve_pair(c_l, a3, tab_l, L, gam):
     """Pair of area wl_offset() at length L: the gm/ID at which I_b / W meets the table."""
     w = wl_offset() / L
     g_peak = float(np.max(tab_l["gm_id"]))
@@ -211,28 +244,28 @@ def solve_pair(c_l, a3, tab_l, L):
         else:
             lo = mid
     g = 0.5 * (lo + hi)
-    return evaluate(c_l, a3, A1, L, w, size_for(c_l, a3, g)[1], tab_l)
+    return evaluate(c_l, a3, A1, L, w, size_for(c_l, a3, g)[1], tab_l, gam)
 
 
-def feasible(p):
-    return (p["I_ota"] <= I_OTA_MAX and p["I_slew"] >= p["I_slew_min"]
+def feasible(p, i_max=I_OTA_MAX):
+    return (p["I_ota"] <= i_max and p["I_slew"] >= p["I_slew_min"]
             and p["sigma_pair"] <= SIGMA_PAIR * 1.001 and p["c_in"] <= CIN_MAX)
 
 
-def best_point(c_l, a3, tab):
+def best_point(c_l, a3, tab, gam, i_max=I_OTA_MAX):
     """Lowest-current pair length, area from offset, current from settling."""
     best = None
     for L in T.GMID_L:
-        p = solve_pair(c_l, a3, tab[L], L)
-        if p is not None and feasible(p) and (best is None or p["Ib"] < best["Ib"]):
+        p = solve_pair(c_l, a3, tab[L], L, gam)
+        if p is not None and feasible(p, i_max) and (best is None or p["Ib"] < best["Ib"]):
             best = p
     return best
 
 
-def smallest_load(a3, tab, noise_max):
-    """Smallest C_L on the grid whose OTA meets settling, slew, offset, C_X and noise."""
+def smallest_load(a3, tab, gam, noise_max, i_max=I_OTA_MAX):
+    """Smallest C_L on the grid whose OTA meets settling, slew, offset, C_X, noise and i_max."""
     for c_l in CL_GRID:
-        p = best_point(c_l, a3, tab)
+        p = best_point(c_l, a3, tab, gam, i_max)
         if p is not None and p["noise_worst"] <= noise_max:
             return p
     return None
@@ -242,35 +275,19 @@ def smallest_load(a3, tab, noise_max):
 
 def cell_design():
     """Pair, mirror gains, tail current and C_L of cells/hoksa_ota.spice and hoksa_sc.spice."""
-    m = {n: T.read_instance(OTA_CELL, n) for n in ("xm0", "xm1", "xm2", "xm3", "xm4", "xm5", "xm6")}
-    mb1 = T.read_instance(BIAS_CELL, "xmb1")
-
-    def ratio(a, b, path_a, path_b):
-        if not math.isclose(a["l"], b["l"]):
-            raise T.TableError(f"{path_a}:{a['line']}: length differs from {path_b}:{b['line']}, "
-                               "so the mirror ratio is not W/W")
-        return a["w"] / b["w"]
-
-    if (m["xm1"]["w"], m["xm1"]["l"]) != (m["xm2"]["w"], m["xm2"]["l"]):
-        raise T.TableError(f"{OTA_CELL}:{m['xm2']['line']}: input pair devices differ")
-    i_tail = I_BIAS * ratio(m["xm0"], mb1, OTA_CELL, BIAS_CELL)
-    c_l = 0.0
-    for n in T.instances(SC_CELL, "xcl"):
-        c = T.read_instance(SC_CELL, n)
-        c_l += MIM_CA * (c["w"] + MIM_DW) * (c["l"] + MIM_DW)
-    if c_l == 0:
-        raise T.TableError(f"{SC_CELL}: no xcl load capacitor found")
-    return {"W": m["xm1"]["w"], "L": m["xm1"]["l"], "nf": int(m["xm1"].get("nf", 1)),
-            "i_tail": i_tail, "Ib": i_tail / 2, "c_l": c_l,
-            "a1": ratio(m["xm5"], m["xm3"], OTA_CELL, OTA_CELL),
-            "a3": ratio(m["xm6"], m["xm4"], OTA_CELL, OTA_CELL)}
+    cell = T.ota_cell(OTA_CELL, BIAS_CELL, SC_CELL)
+    if not math.isclose(cell["an"] * cell["a1"], cell["a3"]):
+        xm8 = T.read_instance(OTA_CELL, "xm8")
+        raise T.TableError(f"{OTA_CELL}:{xm8['line']}: NMOS mirror {cell['an']:g} is not "
+                           f"A3/A1 = {cell['a3']/cell['a1']:g}, so the OTA is unbalanced")
+    return cell
 
 
 # ---- report ------------------------------------------------------------------------
 
-def corner_settling(p, tabs):
+def corner_settling(p, tabs, gam):
     """Same devices and current at tt and ss_cold (VSB = 0): gm/ID, B, t, tail drain."""
-    return {c: evaluate(p["c_l"], p["a3"], p["a1"], p["L"], p["W"], p["Ib"], tabs[c][p["L"]])
+    return {c: evaluate(p["c_l"], p["a3"], p["a1"], p["L"], p["W"], p["Ib"], tabs[c][p["L"]], gam)
             for c in ("tt", "ss_cold")}
 
 
@@ -282,6 +299,7 @@ def main():
     try:
         tabs = {c: T.read_gmid_csv(os.path.join(a.tables, f"gmid_nfet_{c}.csv"))
                 for c in ("ss_hot", "tt", "ss_cold")}
+        gam = T.read_gamma_csv(os.path.join(a.tables, "gamma.csv"))
         cell = cell_design()
     except T.TableError as e:
         sys.exit(f"size_ota: {e}")
@@ -292,34 +310,70 @@ def main():
     print(f"  dV_eff (charge conservation) = {dv_eff(0):.3f} V at C_L = 0, "
           f"{dv_eff(1e-12):.3f} V at 1 pF; target {T_TARGET*1e9:.0f} ns at ss_hot")
     print(f"  pair area from offset: W L = {wl_offset():.1f} um2 for {SIGMA_PAIR*1e3:.1f} mV")
-    print(f"  noise at {T_NOISE:.0f} C, eta = {ETA[-1]} (worst), C_L searched against "
-          f"{a.noise_max*1e6:.0f} uV (limit {NOISE_LIMIT*1e6:.0f} uV)\n")
+    print(f"  noise at {T_NOISE:.0f} C with the measured gamma (gamma.csv, worse of "
+          f"{' and '.join(NOISE_CORNERS)}), C_L searched against "
+          f"{a.noise_max*1e6:.0f} uV (limit {NOISE_LIMIT*1e6:.0f} uV)")
+    print("  measured channel-noise factor, S_id = 4kT gamma gm (white part, VDS = "
+          f"{T.GAMMA_VDS} V):")
+    for c in T.GAMMA_CORNERS:
+        print(f"    {c:7} " + ", ".join(
+            f"{r} {gam[c][r]['w_um']:g}/{gam[c][r]['l_um']:g} gamma {gam[c][r]['gamma']:.2f} "
+            f"at gm/ID {gam[c][r]['gm_id']:.1f}" for r in T.GAMMA_ROLES))
+    print()
 
     # smallest C_L that meets the noise, for each output mirror gain A3
     print("mirror gain A3: smallest C_L meeting settling, slew, offset, C_X and noise (ss_hot)")
     print(f"  {'A3':>4} {'C_L pF':>6} {'Cout pF':>7} {'L um':>4} {'gm/ID':>5} {'B':>5} "
-          f"{'tau ns':>6} {'Gm uA/V':>7} {'Ib uA':>5} {'Iota uA':>7} {'gam_ota':>7} {'noise uV':>8}")
-    cands = []
+          f"{'tau ns':>6} {'Gm uA/V':>7} {'Ib uA':>5} {'Iota uA':>7} {'gam_ota':>7} {'eta':>5} "
+          f"{'noise uV':>8}   {'textbook gam_ota':>16}")
+    # a design target missed within the supply split is shown with the current it needs;
+    # only a noise limit missed within the split stops the sizing
+    cands, over = [], []
     try:
         for a3 in A3_GRID:
-            p = smallest_load(a3, hot, a.noise_max)
+            p = smallest_load(a3, hot, gam, a.noise_max)
+            tag = ""
             if p is None:
-                print(f"  {a3:4.2f}  none up to C_L = {CL_GRID[-1]*1e12:.2f} pF")
-                continue
-            cands.append(p)
+                p = smallest_load(a3, hot, gam, a.noise_max, math.inf)
+                if p is None:
+                    print(f"  {a3:4.2f}  none up to C_L = {CL_GRID[-1]*1e12:.2f} pF")
+                    continue
+                over.append(p)
+                tag = f"  over the {I_OTA_MAX*1e6:.0f} uA OTA split"
+            else:
+                cands.append(p)
             print(f"  {a3:4.2f} {p['c_l']*1e12:6.2f} {c_out(p['c_l'])*1e12:7.3f} {p['L']:4.2f} "
                   f"{p['gmid']:5.1f} {p['B']:5.2f} {p['tau']*1e9:6.1f} {p['Gm']*1e6:7.1f} "
                   f"{p['Ib']*1e6:5.2f} {p['I_ota']*1e6:7.1f} "
-                  f"{gamma_ota(a3, p['gamma_n'], ETA[-1]):7.2f} {p['noise_worst']*1e6:8.1f}")
+                  f"{p['gamma_ota']:7.2f} {p['gamma_meas'][p['noise_corner']][1]:5.2f} "
+                  f"{p['noise_worst']*1e6:8.1f}   {gamma_ota(a3, p['gamma_n'], ETA[-1]):16.2f}{tag}")
+        at_limit = None
+        if not cands:
+            at_limit = [q for q in (smallest_load(a3, hot, gam, NOISE_LIMIT) for a3 in A3_GRID) if q]
     except T.TableError as e:
         sys.exit(f"size_ota: {e}")
-    if not cands:
+    if not cands and not at_limit:
         sys.exit(f"size_ota: no A3 in {A3_GRID} and C_L up to {CL_GRID[-1]*1e12:.2f} pF "
-                 f"meets the noise and the {I_OTA_MAX*1e6:.0f} uA supply")
-    # least OTA current; a tie (within 2 %) goes to the smaller load
-    i_min = min(p["I_ota"] for p in cands)
-    p = min((q for q in cands if q["I_ota"] <= 1.02 * i_min), key=lambda q: q["c_l"])
-    print(f"  chosen: A3 = {p['a3']:g} (least OTA current, ties to the smaller C_L)\n")
+                 f"meets the {NOISE_LIMIT*1e6:.0f} uV noise limit within the "
+                 f"{I_OTA_MAX*1e6:.0f} uA OTA supply split")
+    def least_current(ps):
+        """Least OTA current; a tie (within 2 %) goes to the smaller load."""
+        i_min = min(q["I_ota"] for q in ps)
+        return min((q for q in ps if q["I_ota"] <= 1.02 * i_min), key=lambda q: q["c_l"])
+
+    if cands:
+        p = least_current(cands)
+        print(f"  chosen: A3 = {p['a3']:g} (least OTA current, ties to the smaller C_L)\n")
+    else:
+        lim = min(at_limit, key=lambda q: q["I_ota"])
+        print(f"  no A3 meets the {a.noise_max*1e6:.0f} uV target within the "
+              f"{I_OTA_MAX*1e6:.0f} uA OTA split; the {NOISE_LIMIT*1e6:.0f} uV limit is met "
+              f"within it (A3 = {lim['a3']:g}, C_L = {lim['c_l']*1e12:.2f} pF, "
+              f"{lim['noise_worst']*1e6:.0f} uV)")
+        p = least_current(over)
+        print(f"  chosen: A3 = {p['a3']:g}, the target at the least OTA current (ties to the "
+              f"smaller C_L), "
+              f"{p['I_ota']*1e6:.1f} uA: {(p['I_ota'] - I_OTA_MAX)*1e6:.1f} uA over the split\n")
 
     try:
         if not any(math.isclose(cell["L"], L) for L in T.GMID_L):
@@ -327,8 +381,8 @@ def main():
                                f"{T.GMID_L}")
         cell["L"] = next(L for L in T.GMID_L if math.isclose(cell["L"], L))
         q = evaluate(cell["c_l"], cell["a3"], cell["a1"], cell["L"], cell["W"], cell["Ib"],
-                     hot[cell["L"]])
-        pc, qc = corner_settling(p, tabs), corner_settling(q, tabs)
+                     hot[cell["L"]], gam)
+        pc, qc = corner_settling(p, tabs, gam), corner_settling(q, tabs, gam)
     except T.TableError as e:
         sys.exit(f"size_ota: {e}")
 
@@ -383,29 +437,41 @@ def main():
             print(f"  {label:24} {fn(pc[c]):>10} {fn(qc[c]):>10}")
 
     print(f"\nnoise at {T_NOISE:.0f} C on the ADC capacitor, uV rms "
-          f"(n = {p['n']:.2f} from the ss_hot table; limit {NOISE_LIMIT*1e6:.0f}, "
-          f"target {NOISE_TARGET*1e6:.0f})")
+          f"(limit {NOISE_LIMIT*1e6:.0f}, target {NOISE_TARGET*1e6:.0f}); textbook: EKV gamma_n "
+          f"(n = {p['n']:.2f} from the ss_hot table) with eta {ETA[0]} to {ETA[-1]}; measured: "
+          "gamma.csv, pair and mirror terms summed")
     names = list(noise_terms(0, 1, T_NOISE))
-    print(f"  {'':18} {'gam_n':>5} {'gam_ota':>7} " + " ".join(f"{k:>10}" for k in names)
-          + f" {'total':>6}")
+    print(f"  {'':25} {'gam_1':>5} {'eta':>5} {'gam_ota':>7} "
+          + " ".join(f"{k:>10}" for k in names) + f" {'total':>6}")
     for label, r in (("sized", p), ("cell", q)):
         for eta in ETA:
             terms = r["noise"][eta]
-            print(f"  {label:6} eta = {eta:<4} {r['gamma_n']:5.3f} "
-                  f"{gamma_ota(r['a3'], r['gamma_n'], eta):7.2f} "
+            print(f"  {label:6} {'textbook eta ' + format(eta, 'g'):18} {r['gamma_n']:5.2f} "
+                  f"{eta:5.2f} {gamma_ota(r['a3'], r['gamma_n'], eta):7.2f} "
                   + " ".join(f"{math.sqrt(terms[k])*1e6:10.0f}" for k in names)
                   + f" {noise_total(terms)*1e6:6.0f}")
+        for c in NOISE_CORNERS:
+            terms = r["noise"][c]
+            g1, eta, g_ota = r["gamma_meas"][c]
+            mark = "  <- sized with" if c == r["noise_corner"] else ""
+            print(f"  {label:6} {'measured ' + c:18} {g1:5.2f} {eta:5.2f} {g_ota:7.2f} "
+                  + " ".join(f"{math.sqrt(terms[k])*1e6:10.0f}" for k in names)
+                  + f" {noise_total(terms)*1e6:6.0f}{mark}")
 
-    print("\nsummary")
+    def noise_line(r):
+        return (f"noise {r['noise_worst']*1e6:.0f} uV with the measured gamma_ota "
+                f"{r['gamma_ota']:.2f} ({r['noise_corner']}; textbook {r['noise_textbook']*1e6:.0f} uV "
+                f"with gamma_ota {gamma_ota(r['a3'], r['gamma_n'], ETA[-1]):.2f})")
+
+    print("\nsummary (sized with the measured gamma)")
     print(f"  sized: Gm = {p['Gm']*1e6:.1f} uA/V, I_b = {p['Ib']*1e6:.2f} uA, A3 = {p['a3']:g}, "
           f"C_L = {p['c_l']*1e12:.2f} pF; B = {p['B']:.2f}, tau = {p['tau']*1e9:.1f} ns, "
           f"t sinh {p['t_sinh']*1e9:.0f} ns vs linear {p['t_lin']*1e9:.0f} ns "
           f"(linear sizing: Gm {gm_lin(p)*1e6:.1f} uA/V, {100*(1-gm_lin(p)/p['Gm']):.0f} % low); "
-          f"noise {p['noise_worst']*1e6:.0f} uV (eta {ETA[-1]})")
+          + noise_line(p))
     print(f"  cell:  Gm = {q['Gm']*1e6:.1f} uA/V, I_b = {q['Ib']*1e6:.2f} uA, A3 = {q['a3']:g}, "
           f"C_L = {q['c_l']*1e12:.2f} pF; B = {q['B']:.2f}, tau = {q['tau']*1e9:.1f} ns, "
-          f"t sinh {q['t_sinh']*1e9:.0f} ns vs linear {q['t_lin']*1e9:.0f} ns; "
-          f"noise {q['noise_worst']*1e6:.0f} uV (eta {ETA[-1]})")
+          f"t sinh {q['t_sinh']*1e9:.0f} ns vs linear {q['t_lin']*1e9:.0f} ns; " + noise_line(q))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""gm/ID, inverter-delay and transmission-gate R_on sweeps in ngspice."""
+"""gm/ID, inverter-delay, transmission-gate R_on and channel-noise sweeps in ngspice."""
 import argparse
 import concurrent.futures as cf
 import os
@@ -26,6 +26,8 @@ INV_CL = [10e-15, 30e-15, 100e-15]       # F, switch-gate and chain loads
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SC_CELL = os.path.join(ROOT, "cells", "hoksa_sc.spice")
+OTA_CELL = os.path.join(ROOT, "cells", "hoksa_ota.spice")
+BIAS_CELL = os.path.join(ROOT, "cells", "hoksa_bias.spice")
 # switches of hoksa_sc: name, nfet and pfet instances, R_on limit, levels it is checked at
 # (S1 passes VIN, 0.4 to 1.2 V; S2 sits inside the hold loop, R_B C_S <= 3 ns;
 # S3 only ever sees X at VCM + Vos, so only 0.8 V)
@@ -125,13 +127,98 @@ def ron_deck(corner, vdd, temp, raw):
     return "\n".join(d) + "\n"
 
 
+def gamma_deck(corner, temp, cell, name):
+    """Drain-current noise of the OTA's noise devices at their cell W/L and current.
+
+    Each device: source and body at 0, drain held at +-GAMMA_VDS through a 0 V probe source,
+    gate at the VGS found (dc sweep, meas) for its current; a unit transresistance turns
+    the probe current into the noise output, so onoise^2 = S_id in A^2/Hz. A resistor at the
+    same temperature through the same probe is the known case, 4kT/R.
+    """
+    d = head(f"channel-noise sweep {corner} {temp} C", corner, temp)
+    d.append(".options sparse")                # KLU breaks .noise
+    ctl, opv = [], []
+    for k, role in enumerate(T.GAMMA_ROLES):
+        inst, _, i_d = cell["noise_dev"][role]
+        model = inst["model"]
+        sgn = -1 if role == "pmirror" else 1
+        nf = int(inst.get("nf", 1))
+        d.append(f"* {role}: {model} w={inst['w']:g} l={inst['l']:g} nf={nf} at {i_d*1e6:.4g} uA")
+        d.append(f"vd{k} d{k} 0 {sgn*T.GAMMA_VDS}")
+        d.append(f"vg{k} g{k} 0 dc 0 ac 1")
+        d.append(f"vm{k} d{k} dd{k} 0")
+        d.append(f"xm{k} dd{k} g{k} 0 0 {model} w={inst['w']:g} l={inst['l']:g} nf={nf} "
+                 f"ad={inst['ad']:g} as={inst['as']:g} pd={inst['pd']:g} ps={inst['ps']:g}")
+        d.append(f"h{k} o{k} 0 vm{k} 1")
+        # the gate voltage that gives the cell's current (a failed meas fails the op check)
+        ctl += [f"dc vg{k} 0 {sgn*1.8} {sgn*0.001}",
+                f"meas dc vb{k} find v(g{k}) when i(vm{k})={sgn*i_d:.6g}",
+                f"alter vg{k} dc = $&vb{k}"]
+        opv += [f"i(vm{k})", f"v(g{k})"] + [T.dev_vec(f"xm{k}", model, p) for p in ("gm", "gds")]
+    d += ["* known case: resistor noise 4kT/R through the same probe",
+          "vr r 0 dc 0.5 ac 1", "vmr r rr 0", f"rr rr 0 {T.GAMMA_R:g}", "hr or 0 vmr 1"]
+    f0, f1 = T.GAMMA_F
+    d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + ctl
+    d += ["op", f"wrdata {name}_op.txt " + " ".join(opv)]
+    for k in range(len(T.GAMMA_ROLES)):
+        d += [f"noise v(o{k}) vg{k} lin {T.GAMMA_NPTS} {f0:g} {f1:g}",
+              "setplot previous", f"wrdata {name}_n{k}.txt onoise_spectrum"]
+    d += [f"noise v(or) vr lin {T.GAMMA_NPTS} {f0:g} {f1:g}",
+          "setplot previous", f"wrdata {name}_nr.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def gamma_rows(rawdir, c, temp, cell):
+    """gamma.csv rows of one corner from its op and noise files, each checked."""
+    name = f"gamma_{c}"
+    kt4 = 4 * T.K_B * (temp + 273.15)
+    f0, f1 = T.GAMMA_F
+    opcols = []
+    for k, role in enumerate(T.GAMMA_ROLES):
+        model = cell["noise_dev"][role][0]["model"]
+        opcols += [f"i(vm{k})", f"v(g{k})"] + [T.dev_vec(f"xm{k}", model, p) for p in ("gm", "gds")]
+    op = T.parse_wrdata(os.path.join(rawdir, name + "_op.txt"), opcols, 1)
+
+    def spectrum(tag):
+        sw = T.parse_wrdata(os.path.join(rawdir, f"{name}_{tag}.txt"), ["onoise_spectrum"],
+                            T.GAMMA_NPTS, "frequency", (f0, f1))
+        return sw["frequency"], sw["onoise_spectrum"] ** 2, sw
+
+    # known case first: a resistor's 4kT/R, white, through the same probe
+    fr, sr, swr = spectrum("nr")
+    want = kt4 / T.GAMMA_R
+    if np.any(np.abs(sr / want - 1) > T.GAMMA_R_TOL):
+        raise swr.error(int(np.argmax(np.abs(sr / want - 1))),
+                        f"resistor noise {sr.max():.4g} A2/Hz, expected 4kT/R = {want:.4g}")
+    rows = []
+    for k, role in enumerate(T.GAMMA_ROLES):
+        inst, iname, i_d = cell["noise_dev"][role]
+        i_op = abs(float(op[f"i(vm{k})"][0]))
+        if abs(i_op / i_d - 1) > T.GAMMA_I_TOL:
+            raise op.error(0, f"{role} ({iname}) carries {i_op*1e6:.4g} uA, expected "
+                              f"{i_d*1e6:.4g} uA (bias search failed)")
+        gm = float(op[T.dev_vec(f"xm{k}", inst["model"], "gm")][0])
+        if gm <= 0:
+            raise op.error(0, f"{role} ({iname}): gm = {gm:g}")
+        f, s, sw = spectrum(f"n{k}")
+        s_w, kf, res = T.gamma_fit(f, s)
+        if res > T.GAMMA_FIT_TOL or s_w <= 0 or kf < 0:
+            raise sw.error(0, f"{role} ({iname}): noise is not white plus 1/f over "
+                              f"{f0/1e6:g}-{f1/1e6:g} MHz (residual {res:.2%}, S_w {s_w:.3g}, K {kf:.3g})")
+        rows.append([c, temp, role, iname, inst["model"], inst["w"], inst["l"],
+                     int(inst.get("nf", 1)), T.GAMMA_VDS, i_op, abs(float(op[f"v(g{k})"][0])),
+                     gm, gm / i_op, s_w, s_w / (kt4 * gm), kf / s_w])
+    return rows
+
+
 def run(job):
     """One ngspice batch run; the old output goes first, so a run that fails cannot leave it."""
     name, deck, rawdir = job
     sp = os.path.join(rawdir, name + ".sp")
-    for ext in (".txt", ".log"):
-        if os.path.exists(os.path.join(rawdir, name + ext)):
-            os.remove(os.path.join(rawdir, name + ext))
+    for f in os.listdir(rawdir):
+        if f == name + ".log" or (f.startswith(name) and f.endswith(".txt")
+                                  and f[len(name):len(name) + 1] in (".", "_")):
+            os.remove(os.path.join(rawdir, f))
     with open(sp, "w") as f:
         f.write(deck)
     t0 = time.time()
@@ -241,9 +328,13 @@ def main():
     gc = {"ss_hot": GMID_CORNERS["ss_hot"]} if a.quick else GMID_CORNERS
     lc = {"ss_cold": LOCK_CORNERS["ss_cold"]} if a.quick else LOCK_CORNERS
 
-    # build decks (the switch sizes come from cells/hoksa_sc.spice)
+    # build decks (the switch sizes come from cells/hoksa_sc.spice, the noise devices
+    # and their current from hoksa_ota and hoksa_bias)
     jobs = []
     try:
+        cell = T.ota_cell(OTA_CELL, BIAS_CELL, SC_CELL)
+        for c, (p, temp) in T.GAMMA_CORNERS.items():
+            jobs.append((f"gamma_{c}", gamma_deck(p, temp, cell, f"gamma_{c}"), rawdir))
         for dev in DEVS:
             for c, (p, temp) in gc.items():
                 n = f"gmid_{dev}_{c}"
@@ -281,6 +372,24 @@ def main():
                 T.write_csv(csvp, T.GMID_COLUMNS, rows)
                 print(f"wrote {csvp}", flush=True)
                 gmid_summary(csvp, dev, c)
+
+        # channel-noise factor of the OTA's devices
+        grows = []
+        for c, (p, temp) in T.GAMMA_CORNERS.items():
+            grows += gamma_rows(rawdir, c, temp, cell)
+        gpath = os.path.join(out, "gamma.csv")
+        T.write_csv(gpath, T.GAMMA_COLUMNS, grows)
+        T.read_gamma_csv(gpath)
+        print(f"\nwrote {gpath}")
+        print(f"channel noise S_id = 4kT gamma gm, white part of {T.GAMMA_F[0]/1e6:g}-"
+              f"{T.GAMMA_F[1]/1e6:g} MHz, VDS = {T.GAMMA_VDS} V (known case 4kT/R within "
+              f"{T.GAMMA_R_TOL:.1%}); fc: 1/f corner")
+        print(f"  {'corner':7} {'role':8} {'device':>16} {'ID uA':>6} {'VGS V':>6} {'gm/ID':>5} "
+              f"{'gamma':>6} {'fc MHz':>6}")
+        for r in grows:
+            dev = f"{r[5]:g}/{r[6]:g} nf {r[7]}"
+            print(f"  {r[0]:7} {r[2]:8} {dev:>16} {r[9]*1e6:6.2f} {r[10]:6.3f} {r[12]:5.1f} "
+                  f"{r[14]:6.2f} {r[15]/1e6:6.2f}")
 
         # delay table
         drows = []

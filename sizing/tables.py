@@ -1,4 +1,4 @@
-"""Sweep-file parsing and gm/ID, delay and R_on tables."""
+"""Sweep-file parsing and gm/ID, delay, R_on and channel-noise tables."""
 import csv
 import math
 import os
@@ -7,7 +7,8 @@ import re
 import numpy as np
 
 # gm/ID sweep: one device of each length, W = 10 um, VDS = 0.6 V, VSB = 0
-GMID_L = [0.15, 0.5, 1.0, 2.0, 4.0]     # um
+# 0.7 and 3 um are the OTA's input pair and NMOS mirror lengths, looked up, not interpolated
+GMID_L = [0.15, 0.5, 0.7, 1.0, 2.0, 3.0, 4.0]     # um
 GMID_W = 10.0                            # um
 GMID_VDS = 0.6                           # V
 VGS_START, VGS_STOP, VGS_STEP = 0.0, 1.8, 0.005
@@ -20,6 +21,23 @@ GMID_MIN_ROWS = 10                       # a length with fewer rows is no table
 RON_VSTART, RON_VSTOP, RON_VSTEP = 0.4, 1.2, 0.05
 RON_ROWS = int(round((RON_VSTOP - RON_VSTART) / RON_VSTEP)) + 1
 RON_DV = 1e-3                            # V across the gate
+
+# Channel-noise sweep: the OTA's pair and mirror devices at their cell W/L and current,
+# drain current noise into a 0 V source (S_id = 4 k T gamma gm), white part fitted over
+# 10 to 40 MHz as S_w + K/f (above the flicker corner, below the pair's fT)
+GAMMA_CORNERS = {"tt": ("tt", 27), "ss_hot": ("ss", 125), "ff_hot": ("ff", 125)}
+GAMMA_ROLES = ["pair", "nmirror", "pmirror"]
+GAMMA_VDS = 0.5                          # V, saturated, as in the cell's stacks
+GAMMA_F = (10e6, 40e6)                   # Hz, first and last noise points
+GAMMA_NPTS = 4                           # linear points, 10 20 30 40 MHz
+GAMMA_FIT_TOL = 0.01                     # white-plus-1/f fit residual allowed, relative
+GAMMA_R = 100e3                          # ohm, known case: 4kT/R through the same probe
+GAMMA_R_TOL = 1e-3                       # its error allowed, relative
+GAMMA_I_TOL = 1e-3                       # bias current error allowed, relative
+GAMMA_COLUMNS = ["corner", "temp", "role", "inst", "model", "w_um", "l_um", "nf", "vds",
+                 "id", "vgs", "gm", "gm_id", "sid_white", "gamma", "fc_hz"]
+GAMMA_TEXT = ["corner", "role", "inst", "model"]
+K_B = 1.380649e-23                       # J/K
 
 # Delay transient, linearised grid
 DLY_TSTEP = 2e-12
@@ -276,3 +294,115 @@ def instances(path, prefix):
     with open(path) as f:
         names = [ln.split()[0] for ln in f if ln.strip() and not ln.lstrip().startswith(("*", "+"))]
     return [n for n in names if n.lower().startswith(prefix.lower())]
+
+
+def gamma_fit(f, s):
+    """White and 1/f parts of a drain-noise spectrum: least squares of S = S_w + K / f.
+
+    Returns (S_w, K, worst relative residual)."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    a = np.column_stack([np.ones_like(f), 1 / f])
+    (sw, k), *_ = np.linalg.lstsq(a, s, rcond=None)
+    res = float(np.max(np.abs(a @ np.array([sw, k]) - s) / s))
+    return float(sw), float(k), res
+
+
+def read_gamma_csv(path):
+    """Channel-noise table as {corner: {role: {column: value}}}, checked complete."""
+    if not os.path.isfile(path):
+        raise _err(path, 0, "table missing (run sizing/sweep.py)")
+    with open(path, newline="") as f:
+        rd = list(csv.reader(f))
+    if not rd:
+        raise _err(path, 0, "table empty")
+    if rd[0] != GAMMA_COLUMNS:
+        raise _err(path, 1, f"header is not {','.join(GAMMA_COLUMNS)}")
+    out = {}
+    for i, r in enumerate(rd[1:], start=2):
+        if len(r) != len(GAMMA_COLUMNS):
+            raise _err(path, i, f"{len(r)} fields, expected {len(GAMMA_COLUMNS)}")
+        row = {}
+        for c, v in zip(GAMMA_COLUMNS, r):
+            if c in GAMMA_TEXT:
+                row[c] = v
+                continue
+            try:
+                row[c] = float(v)
+            except ValueError:
+                raise _err(path, i, f"non-numeric field '{v}' in column {c}") from None
+            if not math.isfinite(row[c]):
+                raise _err(path, i, f"non-finite field in column {c}")
+        c, role = row["corner"], row["role"]
+        if c not in GAMMA_CORNERS:
+            raise _err(path, i, f"corner '{c}' is not one of {list(GAMMA_CORNERS)}")
+        if role not in GAMMA_ROLES:
+            raise _err(path, i, f"role '{role}' is not one of {GAMMA_ROLES}")
+        if not math.isclose(row["temp"], GAMMA_CORNERS[c][1]):
+            raise _err(path, i, f"temp {row['temp']:g} C is not {c}'s {GAMMA_CORNERS[c][1]} C")
+        for k in ("w_um", "l_um", "nf", "id", "gm", "gm_id", "sid_white", "gamma"):
+            if row[k] <= 0:
+                raise _err(path, i, f"{k} must be positive")
+        if role in out.get(c, {}):
+            raise _err(path, i, f"{c} {role} appears twice")
+        out.setdefault(c, {})[role] = row
+    for c in GAMMA_CORNERS:
+        for role in GAMMA_ROLES:
+            if role not in out.get(c, {}):
+                raise _err(path, 0, f"{c} {role} missing")
+    return out
+
+
+# ---- the OTA cell as drawn --------------------------------------------------------
+
+I_BIAS = 5e-6                            # A, bench current into the bias diode
+MIM_CA, MIM_DW = 2e-15, 0.15             # cap_mim_m3_1: F/um2 on (w + dw)(l + dw), nominal
+
+
+def _ratio(a, b, path_a, path_b):
+    """Mirror ratio W_a / W_b of two devices of one length (W is the total over fingers)."""
+    if not math.isclose(a["l"], b["l"]):
+        raise TableError(f"{path_a}:{a['line']}: length differs from {path_b}:{b['line']}, "
+                         "so the mirror ratio is not W/W")
+    return a["w"] / b["w"]
+
+
+def ota_cell(ota, bias, sc):
+    """Pair, mirror gains, currents, noise devices and C_L of the OTA, bias and SC cells.
+
+    Tail current I_BIAS x W(xm0)/W(xmb1); I_b half of it; A1 = W(xm5)/W(xm3),
+    A3 = W(xm6)/W(xm4), NMOS mirror A_n = W(xm8)/W(xm7); C_L the xcl* MIM units of hoksa_sc.
+    """
+    m = {n: read_instance(ota, n) for n in ("xm0", "xm1", "xm2", "xm3", "xm4", "xm5", "xm6",
+                                            "xm7", "xm8")}
+    mb1 = read_instance(bias, "xmb1")
+    if (m["xm1"]["w"], m["xm1"]["l"]) != (m["xm2"]["w"], m["xm2"]["l"]):
+        raise _err(ota, m["xm2"]["line"], "input pair devices differ")
+    if (m["xm3"]["w"], m["xm3"]["l"]) != (m["xm4"]["w"], m["xm4"]["l"]):
+        raise _err(ota, m["xm4"]["line"], "PMOS diodes differ")
+    i_tail = I_BIAS * _ratio(m["xm0"], mb1, ota, bias)
+    c_l = 0.0
+    for n in instances(sc, "xcl"):
+        c = read_instance(sc, n)
+        if "cap_mim" not in c["model"]:
+            raise _err(sc, c["line"], f"{n} is not a MIM capacitor ({c['model']})")
+        c_l += MIM_CA * (c["w"] + MIM_DW) * (c["l"] + MIM_DW)
+    if c_l == 0:
+        raise _err(sc, 0, "no xcl load capacitor found")
+    a1 = _ratio(m["xm5"], m["xm3"], ota, ota)
+    a3 = _ratio(m["xm6"], m["xm4"], ota, ota)
+    an = _ratio(m["xm8"], m["xm7"], ota, ota)
+    i_b = i_tail / 2
+    # noise devices: the pair at I_b, the PMOS diode at I_b, the NMOS diode at A1 I_b;
+    # the other mirror devices are scaled copies at the same density
+    noise_dev = {"pair": (m["xm1"], "xm1", i_b), "pmirror": (m["xm4"], "xm4", i_b),
+                 "nmirror": (m["xm7"], "xm7", a1 * i_b)}
+    for role, (inst, name, _) in noise_dev.items():
+        kind = "pfet" if role == "pmirror" else "nfet"
+        if kind + "_01v8" not in inst["model"] or "lvt" in inst["model"]:
+            raise _err(ota, inst["line"], f"{name} ({role}) is not a {kind}_01v8")
+        for k in ("ad", "as", "pd", "ps"):
+            if k not in inst:
+                raise _err(ota, inst["line"], f"{name} has no {k}")
+    return {"W": m["xm1"]["w"], "L": m["xm1"]["l"], "nf": int(m["xm1"].get("nf", 1)),
+            "i_tail": i_tail, "Ib": i_b, "c_l": c_l, "a1": a1, "a3": a3, "an": an,
+            "noise_dev": noise_dev}

@@ -166,8 +166,14 @@ def test_gmid_nan_fails(tmp_path):
 
 
 def test_gmid_unknown_length_fails(tmp_path):
-    p = gmid_table(tmp_path, lambda ls: ls[:3] + ["0.7" + ls[3][4:]] + ls[4:])
-    raises_at(lambda: T.read_gmid_csv(str(p)), p, 4, "L = 0.7 um")
+    p = gmid_table(tmp_path, lambda ls: ls[:3] + ["0.35" + ls[3][4:]] + ls[4:])
+    raises_at(lambda: T.read_gmid_csv(str(p)), p, 4, "L = 0.35 um")
+
+
+def test_gmid_lengths_hold_the_cells():
+    # the OTA's pair (0.7 um) and NMOS mirror (3 um) lengths are table lengths
+    for L in (0.7, 3.0):
+        assert any(math.isclose(L, x) for x in T.GMID_L)
 
 
 def test_gmid_truncated_table_fails(tmp_path):
@@ -188,6 +194,91 @@ def test_at_gmid_takes_strong_inversion_side():
     assert T.at_gmid(t, 31.0) is None
 
 
+# ---- channel-noise (gamma) tables ---------------------------------------------------
+
+def gamma_table(tmp_path, edit=None):
+    """A well-formed gamma.csv of every corner and role, with an optional edit of its lines."""
+    lines = [",".join(T.GAMMA_COLUMNS)]
+    for c, (_, temp) in T.GAMMA_CORNERS.items():
+        for role, gam, gmid in (("pair", 1.5, 17.0), ("nmirror", 2.3, 12.5), ("pmirror", 0.9, 11.0)):
+            model = "sky130_fd_pr__pfet_01v8" if role == "pmirror" else "sky130_fd_pr__nfet_01v8"
+            lines.append(f"{c},{temp},{role},xm1,{model},10,1,2,0.5,1e-05,0.6,{gmid*1e-5:g},"
+                         f"{gmid},5e-24,{gam},1e6")
+    if edit:
+        lines = edit(lines)
+    p = tmp_path / "gamma.csv"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def test_good_gamma_table_reads(tmp_path):
+    g = T.read_gamma_csv(str(gamma_table(tmp_path)))
+    assert sorted(g) == sorted(T.GAMMA_CORNERS)
+    assert g["ss_hot"]["nmirror"]["gamma"] == pytest.approx(2.3)
+    assert g["tt"]["pmirror"]["model"] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_garbled_gamma_table_fails():
+    p = CASES / "sizing_gamma_garbled.csv"
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, 5, "non-numeric field '1.5x6' in column gamma")
+
+
+def test_missing_gamma_table_fails(tmp_path):
+    p = tmp_path / "gamma.csv"
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, 0, "table missing")
+
+
+def test_gamma_header_fails(tmp_path):
+    p = gamma_table(tmp_path, lambda ls: [ls[0].replace("gamma", "gam")] + ls[1:])
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, 1, "header")
+
+
+def test_gamma_short_row_fails(tmp_path):
+    p = gamma_table(tmp_path, lambda ls: ls[:3] + [ls[3].rsplit(",", 1)[0]] + ls[4:])
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, 4, "15 fields, expected 16")
+
+
+def test_gamma_missing_role_fails(tmp_path):
+    p = gamma_table(tmp_path, lambda ls: ls[:-1])
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, 0, "ff_hot pmirror missing")
+
+
+def test_gamma_repeated_row_fails(tmp_path):
+    p = gamma_table(tmp_path, lambda ls: ls + [ls[2]])
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, len(T.GAMMA_CORNERS) * 3 + 2, "appears twice")
+
+
+def test_gamma_wrong_temperature_fails(tmp_path):
+    p = gamma_table(tmp_path, lambda ls: ls[:4] + [ls[4].replace("ss_hot,125,", "ss_hot,27,")] + ls[5:])
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, 5, "temp 27 C")
+
+
+def test_gamma_negative_fails(tmp_path):
+    p = gamma_table(tmp_path, lambda ls: ls[:1] + [ls[1].replace(",1.5,", ",-1.5,")] + ls[2:])
+    raises_at(lambda: T.read_gamma_csv(str(p)), p, 2, "gamma must be positive")
+
+
+def test_gamma_fit_separates_flicker():
+    # S = 6e-24 + 3e-18 / f over 10 to 40 MHz: white part and K recovered, exact fit
+    f = np.array([10e6, 20e6, 30e6, 40e6])
+    sw, k, res = T.gamma_fit(f, 6e-24 + 3e-18 / f)
+    assert sw == pytest.approx(6e-24, rel=1e-9)
+    assert k == pytest.approx(3e-18, rel=1e-9)
+    assert res < 1e-9
+
+
+def test_eta_sums_the_mirror_devices(tmp_path):
+    g = T.read_gamma_csv(str(gamma_table(tmp_path)))
+    # A1 = A3 = 1: eta = (4 g_p + 2 g_n) / (2 g_1), g_k = gamma_k (gm/ID)_k
+    want = (4 * 0.9 * 11.0 + 2 * 2.3 * 12.5) / (2 * 1.5 * 17.0)
+    assert size_ota.eta_measured(1.0, 1.0, 17.0, g, "ss_hot") == pytest.approx(want)
+    # A3 = 2, A1 = 1: PMOS diodes and pair scale with A3^2, the NMOS path with A3^2/A1 + A3
+    want2 = (2 * 4 * 9.9 + (4 + 2) * (9.9 + 28.75)) / (2 * 4 * 25.5)
+    assert size_ota.eta_measured(1.0, 2.0, 17.0, g, "ss_hot") == pytest.approx(want2)
+    g_ota = size_ota.gamma_measured(1.0, 1.0, 17.0, g)["ff_hot"][2]
+    assert g_ota == pytest.approx(2 * 1.5 * (1 + want))
+
+
 # ---- netlist reading -----------------------------------------------------------------
 
 def test_read_instance(tmp_path):
@@ -199,6 +290,36 @@ def test_read_instance(tmp_path):
         ("sky130_fd_pr__nfet_01v8", 32.0, 1.0, 4.0, 4.64, 3)
     assert T.instances(str(p), "xc") == ["xc1"]
     raises_at(lambda: T.read_instance(str(p), "xm9"), p, 0, "xm9 not found")
+
+
+def test_ota_cell_reads_the_cells(tmp_path):
+    # the cells' structure: tail 20/5 x 5 uA, A3 from xm6/xm4, C_L two 24.86 um MIM units
+    ota = tmp_path / "ota.spice"
+    dev = "ad=1 as=1 pd=1 ps=1"
+    ota.write_text("* ota\n.subckt ota VDD VSS\n"
+                   f"xm0 t nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 {dev}\n"
+                   f"xm1 d1 a t VSS sky130_fd_pr__nfet_01v8 w=44 l=0.7 nf=4 {dev}\n"
+                   f"xm2 d2 b t VSS sky130_fd_pr__nfet_01v8 w=44 l=0.7 nf=4 {dev}\n"
+                   f"xm3 s3 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 {dev}\n"
+                   f"xm4 s4 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 {dev}\n"
+                   f"xm5 s5 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 {dev}\n"
+                   f"xm6 s6 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1 nf=3 {dev}\n"
+                   f"xm7 s7 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=3 nf=3 {dev}\n"
+                   f"xm8 s8 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=3 nf=3 {dev}\n.ends\n")
+    bias = tmp_path / "bias.spice"
+    bias.write_text(f"* bias\nxmb1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 {dev}\n")
+    sc = tmp_path / "sc.spice"
+    sc.write_text("* sc\nxcl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86\n"
+                  "xcl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86\n")
+    c = T.ota_cell(str(ota), str(bias), str(sc))
+    assert c["Ib"] == pytest.approx(10e-6)
+    assert (c["a1"], c["a3"], c["an"]) == pytest.approx((1.0, 1.5, 1.5))
+    assert c["c_l"] == pytest.approx(2 * 2e-15 * 25.01 ** 2)
+    assert (c["L"], c["nf"]) == (0.7, 4)
+    assert c["noise_dev"]["nmirror"][1:] == ("xm7", pytest.approx(10e-6))
+    # a load capacitor that is not a MIM unit is refused
+    sc.write_text("* sc\nxcl1 OUT VSS sky130_fd_pr__cap_var_lvt w=24.86 l=24.86\n")
+    raises_at(lambda: T.ota_cell(str(ota), str(bias), str(sc)), sc, 2, "not a MIM")
 
 
 # ---- settling and the capacitor network ----------------------------------------------

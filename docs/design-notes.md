@@ -93,3 +93,23 @@ pole.
 - No attempt met the 300 ns stretch together with the noise row inside the 40 uA OTA budget:
   noise needs C_out near 3.3 pF, and the budget caps Gm. The floor that C_L does not move is
   S3's kT/C on X (77 to 92 uV) and the bench ADC switch (80 to 90 uV).
+
+**Sizing stopped on the new OTA.** "pair L = 0.7 um is not a table length": the gm/ID sweep
+lacked the cells' 0.7 and 3 um. Fix: both lengths swept, so those devices are looked up.
+
+**Gamma sweep wrote no spectrum.** After .noise, ngspice's current plot is the integrated one,
+so wrdata of the spectrum found no vector. Fix: setplot previous before wrdata; the log check
+caught it.
+
+**Pair gamma first read as 1.9 to 2.4.** The single-device .noise was read at 1 MHz, where the
+pair's 1/f noise (corner 0.66 MHz at ss, 125 C) still adds about half. Fix: white plus 1/f
+fitted over 10 to 40 MHz: the white gamma is 1.56 (pair), 2.32 (NMOS mirror), 0.91 (PMOS
+mirror) at ss, 125 C (make tables, build/sizing/gamma.csv).
+
+**Noise sizing found no design with the kit's gamma.** With the measured gamma_ota of 8.8
+against the textbook 3.8, the C_L search (up to 2 pF, A3 from 1.25) found nothing. Fix: A3 = 1
+searched, C_L to 4 pF; a missed 270 uV target is reported with the current it needs (A3 = 1,
+C_L 2.55 pF, 40.8 uA against the 40 uA OTA share); only a missed 300 uV limit stops the
+script. The cell (A3 = 1, C_L 2.5 pF, 40 uA) sits at 354 ns against the 350 ns settling target
+and 271 uV against the 270 uV noise target in the script; the noise bench reads 243 uV at
+ss_hot and 288 uV at ff_hot, whose cap-low MIM the script does not model.
