@@ -35,7 +35,7 @@ xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save v(sup) v(en) v(ibias) i(vsup) @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
-tran 1n 35u
+tran 0.5n 34u
 let itail = @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
 * the corner's supply, read from the end of the ramp
 let vddv = v(sup)[length(v(sup)) - 1]
@@ -43,23 +43,19 @@ let ven_half = vddv/2
 
 * disabled, after the ramp: IBIAS pin range and supply current over four whole cycles
 * the bench current is counted, as it comes from VDD (steered to VSS while disabled)
-let ibias_lo = 99
-let ibias_hi = -99
+let ibias_dis_v_min = 99
+let ibias_dis_v_max = -99
 let idd_dis = 99
-meas tran ibias_lo min v(ibias) from=11u to=15u
-meas tran ibias_hi max v(ibias) from=11u to=15u
+meas tran ibias_dis_v_min min v(ibias) from=11u to=15u
+meas tran ibias_dis_v_max max v(ibias) from=11u to=15u
 meas tran idd_dis avg i(vsup) from=11u to=15u
-if ibias_lo > 90 or ibias_hi < -90 or idd_dis > 90
+if ibias_dis_v_min gt 90 or ibias_dis_v_max lt -90 or idd_dis gt 90
   echo "startup: disabled measures failed"
   quit 1
 end
-let ibias_dis_v_min = ibias_lo
-let ibias_dis_v_max = ibias_hi
 let idd_dis_ua = -idd_dis*1e6
-echo "ibias_dis_v_min = $&ibias_dis_v_min"
-echo "ibias_dis_v_max = $&ibias_dis_v_max"
 echo "idd_dis_ua = $&idd_dis_ua"
-if ibias_lo < -0.3 or ibias_hi > vddv + 0.3
+if ibias_dis_v_min lt -0.3 or ibias_dis_v_max gt vddv + 0.3
   echo "startup: IBIAS leaves the rails by more than 0.3 V while disabled"
   quit 1
 end
@@ -67,43 +63,56 @@ end
 * EN's rising 50 % crossing
 let t_en = -1
 meas tran t_en when v(en)=$&ven_half rise=1
-if t_en < 0
+if t_en lt 0
   echo "startup: EN never rises"
   quit 1
 end
 
-* final tail current: the last whole cycle, 19 us after EN; settled if the cycle 4 us before agrees within 0.1 %
-let ifin = -1
-let iear = -1
-meas tran ifin avg itail from=34u to=35u
-meas tran iear avg itail from=30u to=31u
-if ifin <= 0 or iear <= 0
+* with the clock running the tail current carries a periodic ripple from the switching,
+* so its final value is the last whole cycle's waveform: a 0.5 ns grid, 2000 points a cycle
+set t_en_s = "$&t_en"
+linearize itail
+let np = 2000
+let k_en = floor($t_en_s/0.5n)
+let ref = itail[33*np, 34*np - 1]
+let ifin = mean(ref)
+if ifin le 0
   echo "startup: no tail current"
   quit 1
 end
 let tail_final_ua = ifin*1e6
-let tail_drift_pct = (iear - ifin)/ifin*100
+let tail_ripple_pct = (vecmax(ref) - vecmin(ref))/ifin*100
 echo "tail_final_ua = $&tail_final_ua"
+echo "tail_ripple_pct = $&tail_ripple_pct"
+
+* settled: the cycle 4 us before the last agrees with it within 0.1 % of the mean
+let early = itail[29*np, 30*np - 1]
+let tail_drift_pct = vecmax(abs(early - ref))/ifin*100
 echo "tail_drift_pct = $&tail_drift_pct"
-if abs(tail_drift_pct) > 0.1
+if tail_drift_pct gt 0.1
   echo "startup: tail current still drifts at the end of the run"
   quit 1
 end
 
-* last exit from the 1 % band after EN; the tail must be inside it at the end
-let band = abs(itail - ifin) - 0.01*ifin
-let t_in = -1
-meas tran t_in when band=0 cross=last
-if t_in < t_en
-  echo "startup: the tail current never crosses into its 1 % band after EN"
+* last point after EN that lies more than 1 % of the final mean from the final waveform
+* cycles 15 to 32 us, each compared point by point with the last one
+let place = vector(np)
+let k_out = -1
+let c = 15
+while c lt 33
+  let seg = itail[c*np, (c + 1)*np - 1]
+  let out_of_band = abs(seg - ref) gt 0.01*ifin
+  let idx = out_of_band*(place + c*np + 1) - 1
+  if vecmax(idx) gt k_out
+    let k_out = vecmax(idx)
+  end
+  let c = c + 1
+end
+if k_out lt k_en
+  echo "startup: the tail current never leaves its band after EN"
   quit 1
 end
-let band_end = band[length(band) - 1]
-if band_end >= 0
-  echo "startup: tail current outside its 1 % band at the end"
-  quit 1
-end
-let bias_us = (t_in - t_en)*1e6
+let bias_us = ((k_out + 1)*0.5n - $t_en_s)*1e6
 echo "bias_us = $&bias_us"
 .endc
 .end

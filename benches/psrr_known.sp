@@ -1,0 +1,73 @@
+psrr_known: known answer of the psrr measure, a 63.2 uV 10 kHz tone on VIN reads 50 dB
+
+.include $ROOT/cells/hoksa.spice
+.include $ROOT/benches/adc_load.spice
+
+* VIN tone: 20 mV at -50 dB, 63.2456 uV, in the first run; none in the second
+.param vtone=63.2456u
+
+* supply and references, as the psrr bench without its supply tones
+vsup sup 0 {vdd}
+rsup sup vdd 1
+vcm vcm_src 0 0.8
+rcm vcm_src vcm 500
+xib sup ibias ibias_source
+
+* enable at 1 us, clock from 2.5 us: hold j starts at 2.5 + j us; samples from 11.5 us
+ven en 0 pwl(0 0 1u 0 1.002u {vdd})
+vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n 498n 1u)
+rclk clk_src clk 100
+vvin vin_src 0 sin(1.0 {vtone} 10k)
+rvin vin_src vin 1k
+
+* ADC precharged to the opposite full scale in each sample phase
+vpre vpre 0 0.4
+vpr pre 0 pulse(0 {vdd} 2.1u 2n 2n 0.3u 1u)
+vprb preb 0 pulse({vdd} 0 2.1u 2n 2n 0.3u 1u)
+
+xdut vdd 0 vin vcm ibias clk en out hold holdb hoksa
+xadc vdd 0 out hold holdb pre preb vpre adc adc_load
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(hold) v(out) v(adc) v(vin)
+
+* with the VIN tone, written where the psrr post reads the run with tones
+tran 0.5n 111.1u
+wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin)
+
+* the same run without it
+alterparam vtone=0
+reset
+tran 0.5n 111.1u
+wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin)
+
+* the no-tone run alone: its 10 kHz content over the same 100 held samples (DFT bin 1)
+* OUT 2 ns before HOLD falls, HOLD's fall taken in the first hold of the window
+let vddv = v(clk)[0]
+let half = vddv/2
+let hold_fall = -1
+meas tran hold_fall when v(hold)=$&half fall=1 td=11.5u
+if hold_fall lt 11.5u or hold_fall gt 12.5u
+  echo "psrr_known: no HOLD fall in the first hold of the window"
+  quit 1
+end
+set t_fall = "$&hold_fall"
+linearize out
+let re = 0
+let im = 0
+let j = 0
+while j lt 100
+  let k = floor(($t_fall - 2n + j*1u)/0.5n + 0.5)
+  let x = out[k]
+  let re = re + x*cos(2*pi*j/100)
+  let im = im + x*sin(2*pi*j/100)
+  let j = j + 1
+end
+let none_10k_uv = 2*sqrt(re*re + im*im)/100*1e6
+echo "none_10k_uv = $&none_10k_uv"
+.endc
+.end

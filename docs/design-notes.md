@@ -113,3 +113,19 @@ C_L 2.55 pF, 40.8 uA against the 40 uA OTA share); only a missed 300 uV limit st
 script. The cell (A3 = 1, C_L 2.5 pF, 40 uA) sits at 354 ns against the 350 ns settling target
 and 271 uV against the 270 uV noise target in the script; the noise bench reads 243 uV at
 ss_hot and 288 uV at ff_hot, whose cap-low MIM the script does not model.
+
+## Supply rejection and start-up benches
+
+**Start-up read 19.5 us against a plain 1 % band.** With the clock running, the tail current
+carries a 3.4 to 7.9 % peak-to-peak switching ripple. Fix: the final value is the last cycle's
+waveform, compared point by point, with a band of 1 % of its mean; the cycle 4 us earlier must
+agree within 0.1 % or the bench fails.
+
+**A comparison in .control wrote a file.** `let x = a > b` redirected output to a file named
+after the right-hand side. Fix: gt, lt, ge, le in every control expression.
+
+**Known-answer deck missed a HOLD fall.** HOLD falls 1.4 ns after CLK rises at the pin, outside a
+window that ended at the nominal cycle end. Fix: HOLD's fall is looked for over the whole cycle.
+
+**A floor of nanovolts read as a missing unit prefix.** The no-tone run's 0.003 uV at 10 kHz
+against a 6 uV bound. Fix: the figure is listed in the bench's as_printed.
