@@ -23,11 +23,13 @@ xmp_b pmid PCAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xmp_a PCAS PCAS pmid VDD sky130_fd_pr__pfet_01v8 w=11.4 l=1 nf=2 ad=1.65 as=3.31 pd=13.98 ps=27.96
 
 * NCAS branch: a PMOS copy of the PCAS stack sources 2.5 uA into an NMOS self-cascode
-* upper NMOS at the OTA cascodes' density (16/1 at 7 uA scaled); lower 1.5/4 sets the NMOS mirrors' Vds, 0.13 V (-40 C) to 0.19 V (125 C)
+* upper NMOS at the OTA cascodes' density (16/1 at 7 uA scaled); lower 1.1/4 sets the NMOS mirrors' Vds:
+* at OUT = 0.4 V it splits the 0.4 V between mirror and cascode, 74 to 84 mV over V_dsat for the mirror and
+* 70 mV or more for the cascode (ota bench); 1.5/4 left the mirror 38 mV and cost 2.5 to 5 dB of gain
 xmq_b qmid PCAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmq_a NCAS PCAS qmid VDD sky130_fd_pr__pfet_01v8 w=11.4 l=1 nf=2 ad=1.65 as=3.31 pd=13.98 ps=27.96
 xmn_a NCAS NCAS nmid VSS sky130_fd_pr__nfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=11.98 ps=11.98
-xmn_b nmid NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmn_b nmid NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4 ad=0.32 as=0.32 pd=2.78 ps=2.78
 
 * disable: IBIAS, NBIAS and NCAS to VSS, PCAS to VDD
 xmd1 IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

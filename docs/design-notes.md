@@ -5,13 +5,25 @@ cells/ with estimated wire loads; nothing is drawn yet.
 
 ## OTA (cells/hoksa_ota.spice)
 
-**Gain at the swing ends under the 73 dB budget (row gain_error, finding B2).**
-Cause: at ss_hot and ff_hot the output cascodes, first L = 0.5 um, gave 63 dB (ss_hot,
-OUT = 0.4 V) and 50 dB (ff_hot); short cascodes have little gm/gds. Attempt 1: cascode L
-0.5 -> 1 um: 65 and 68 dB (OTA op sweep with a 2 pF unity loop, build/me, schematic). Attempt 2
-and 3 were on the bias stack (below). Mid-scale gain is 73.9 to 76 dB. The gain row itself
-(closed loop, whole circuit) reads 0.058 % at tt (gain bench, schematic): the budget's 73 dB is
-an allocation, and the row is judged by the bench at every corner.
+**Open-loop gain at the swing ends under the 73 dB budget (row ota_gain_ends, finding B2).**
+The gain budget gives 1/(beta A) <= 0.05 %, so A >= 73 dB at OUT = 0.4 and 1.2 V at ss_hot,
+ss_cold and ff_hot. At 125 C the 0.4 V below OUT = 0.4 V holds the NMOS mirror and its cascode
+at a few tens of mV over V_dsat each, where gm ro is small.
+- Attempt 1: output cascodes L 0.5 -> 1 um: 63 -> 65 dB (ss_hot, 0.4 V) and 50 -> 68 dB (ff_hot)
+  (OTA op sweep with a 2 pF unity loop, build/me, first sizing).
+- Attempt 2: PMOS and NMOS self-cascode lower devices at W/L ratios 6 and 2 for more V_DS under the
+  cascodes: the mirrors fell into triode and gain dropped; taken back (see the next note).
+- Attempt 3 (kept): NCAS raised, bias xmn_b 1.5/4 -> 1.1/4, so OUT = 0.4 V is split 84/70 mV over
+  V_dsat between mirror and cascode instead of 38/116: ss_hot 65.0 -> 67.5 dB at 0.4 V, 69.1 ->
+  71.4 dB at 1.2 V, 72.9 -> 78.0 dB mid-scale; the gain_error row 0.081 -> 0.051 % at ss_hot
+  (ota and gain benches, schematic).
+- Attempt 4: output cascodes 48/1 -> 96/2 (PMOS) and 24/1 -> 48/2 (NMOS): 69.8 and 73.1 dB at
+  ss_hot, gain_error 0.038 %, but noise at ff_hot rose from 289 to 300.3 uV (the cascodes' source
+  nodes carry four times the capacitance, so their noise reaches OUT at high frequency); taken back.
+The row stays unmet at 67.5 dB (ss_hot) and 68.2 dB (ff_hot); tt 74.8 and ss_cold 76.0 dB meet
+it. The specification's row itself, gain_error, reads at most 0.051 % against 0.15 %. Closing the
+budget line needs gain boosting or a lower current density in the NMOS output mirror, which the
+noise row (11 uV of margin at ff_hot) does not leave room for in this cut.
 
 **PCAS too low at ss_hot (output PMOS cascode squeezed).** Cause: with the PMOS self-cascode's
 lower device at W/L 4/1, PCAS sat so low that xm6c had 37 mV of V_DS margin at OUT = 1.2 V,
