@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hoksa.toml
 
-.PHONY: all tables test sim signoff check clean
+.PHONY: all tables test sim signoff check plots clean
 
 all: check
 
@@ -28,6 +28,10 @@ signoff:
 check: tables test
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
+
+# datasheet plots from the last sign-off run's folders (needs matplotlib)
+plots:
+	$(PYTHON) docs/plots.py
 
 clean:
 	rm -rf build

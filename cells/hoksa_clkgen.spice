@@ -37,7 +37,7 @@ xp1e_p P1E a1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xp1eb_n P1EB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1eb_p P1EB n1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * delay: long-channel inverter into 34 fF, then a squaring inverter
-* 0.42/2 and 0.84/2 charge the capacitor in about 2.5 ns at ff_hot
+* 0.42/2 and 0.84/2 into 34 fF: gaps of 3.2 ns at ff_hot and 9.9 ns at ss_cold (clkgen bench)
 xd1_n dl1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd1_p dl1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcd1 dl1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
