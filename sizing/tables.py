@@ -154,16 +154,22 @@ def write_csv(path, columns, rows):
             w.writerow([f"{x:.6g}" if isinstance(x, float) else x for x in r])
 
 
-def read_gmid_csv(path):
-    """gm/ID table as {L: {column: array}}, checked."""
+def _read_table(path, columns):
+    """Rows of a CSV table whose first line must be exactly columns."""
     if not os.path.isfile(path):
         raise _err(path, 0, "table missing (run sizing/sweep.py)")
     with open(path, newline="") as f:
         rd = list(csv.reader(f))
     if not rd:
         raise _err(path, 0, "table empty")
-    if rd[0] != GMID_COLUMNS:
-        raise _err(path, 1, f"header is not {','.join(GMID_COLUMNS)}")
+    if rd[0] != columns:
+        raise _err(path, 1, f"header is not {','.join(columns)}")
+    return rd
+
+
+def read_gmid_csv(path):
+    """gm/ID table as {L: {column: array}}, checked."""
+    rd = _read_table(path, GMID_COLUMNS)
     rows = []
     for i, r in enumerate(rd[1:], start=2):
         if len(r) != len(GMID_COLUMNS):
@@ -309,14 +315,7 @@ def gamma_fit(f, s):
 
 def read_gamma_csv(path):
     """Channel-noise table as {corner: {role: {column: value}}}, checked complete."""
-    if not os.path.isfile(path):
-        raise _err(path, 0, "table missing (run sizing/sweep.py)")
-    with open(path, newline="") as f:
-        rd = list(csv.reader(f))
-    if not rd:
-        raise _err(path, 0, "table empty")
-    if rd[0] != GAMMA_COLUMNS:
-        raise _err(path, 1, f"header is not {','.join(GAMMA_COLUMNS)}")
+    rd = _read_table(path, GAMMA_COLUMNS)
     out = {}
     for i, r in enumerate(rd[1:], start=2):
         if len(r) != len(GAMMA_COLUMNS):
