@@ -30,7 +30,8 @@ xm5 s5 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=3.48 as=5.22 pd=27.48
 xm5c d5 PCAS s5 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
 
 * output source A3 = 1: the same device as the diode
-* cascode W/L 48/1: weak inversion, Vdsat near 0.14 V at ss_hot for OUT = 1.2 V at 1.62 V; L = 1 for output resistance (A >= 73 dB)
+* cascode W/L 48/1 in weak inversion: at OUT = 1.2 V, ss_hot, 1.62 V it keeps 90 mV over V_dsat and the mirror
+* device 81 mV (ota bench, m6c_hi_mv and m6_hi_mv); L = 1 for output resistance (L = 2 cost noise, design notes)
 xm6 s6 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=3.48 as=5.22 pd=27.48 ps=41.22
 xm6c OUT PCAS s6 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
 

@@ -20,9 +20,9 @@ xs3n X P1E OUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xs3p X P1EB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * S3 half-size dummies on X, driven by the opposite phase
-* they take back the half channel and the overlap charge that S3 leaves on X;
-* without them the VDD-dependent charge (W L Cox/2 + W Cov)/(C_S + C_F) was
-* -66 dB at tt against the -65 dB budget
+* they take back the half channel and the overlap charge that S3 leaves on X, so
+* S3's VDD-dependent charge over (C_S + C_F) stays under the -65 dB budget: the
+* switches bench prints s3_inj_supply_db, -83 to -106 dB over the corners
 xs3dn X P1EB X VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 xs3dp X P1E X VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
@@ -42,8 +42,8 @@ xcf3 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf4 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * C_L 2.5 pF load at OUT
-* noise budget: C_out about 3.3 pF in hold and 3.4 pF in sample (cap low), so the OTA's
-* kT gamma_ota / C stays near 250 uV; two 1.25 pF units, 24.86 um square
+* noise budget: C_out about 3.3 pF in hold and 3.4 pF in sample (cap low), so the noise
+* bench reads 244 uV at ss_hot and 289 uV at ff_hot; two 1.25 pF units, 24.86 um square
 * bottom plate on VSS keeps the substrate off OUT
 xcl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86
 xcl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86

@@ -27,15 +27,10 @@ noise row (11 uV of margin at ff_hot) does not leave room for in this cut.
 
 **PCAS too low at ss_hot (output PMOS cascode squeezed).** Cause: with the PMOS self-cascode's
 lower device at W/L 4/1, PCAS sat so low that xm6c had 37 mV of V_DS margin at OUT = 1.2 V,
-ss_hot. Fix: lower device 4/4 (PWB 1 -> 4) and the NMOS one 1.5/4 (NWB 1 -> 1.5); mirror V_SD
-now 0.16 V (-40 C) to 0.22 V (125 C). A further step (PWB 6, NWB 2) put the mirrors in triode
-and cost gain, so it was taken back.
-
-## Clock generator (cells/hoksa_clkgen.spice)
-
-**Gap at ff_hot.** Plain inverter chains give gaps of a few hundred ps at ff_hot, under the
-2 ns limit. Fix: a long-channel inverter (L = 2 um) into a 34 fF MIM capacitor in each branch of
-the cross-coupled pair: gap 3.2 ns at ff_hot, 9.1 ns at ss_cold (clkgen bench, schematic).
+ss_hot (OTA op sweep, build/me, schematic, first sizing). Fix: lower device 4/4 (PWB 1 -> 4)
+and the NMOS one 1.5/4 (NWB 1 -> 1.5); the PMOS mirror V_SD was then 0.16 V (-40 C) to 0.22 V
+(125 C) in that sizing. A further step (PWB 6, NWB 2) put the mirrors in triode and cost gain,
+so it was taken back. The NMOS lower device has since moved to 1.1/4 (the gain note above).
 
 ## Benches
 
