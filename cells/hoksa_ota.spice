@@ -1,47 +1,50 @@
 * hoksa_ota symmetrical cascode OTA
-
-* Ib = 10 uA a side, tail 2 Ib, inner mirror A1 = 1, output mirror A3 = 1
-* Gm = A3 gm1, I_slew = 2 A3 Ib = 20 uA; OTA current (2 + A1 + A3) Ib = 40 uA
-* A3 = 1: the pair's and the diodes' noise at OUT scales with A3 (hold and sampled kT/C times
-* gamma_ota = 2 A3 gamma_n (1 + eta)); Ib carries the Gm for the 2.5 pF load instead
 .subckt hoksa_ota VDD VSS INP INN OUT NBIAS NCAS PCAS
 
 * tail
-* 20 uA from NBIAS (bias diode W=5 L=1 at 5 uA, ratio 4 by width); L=1 keeps Vdsat near 70 mV for the ss_cold tail headroom
+* 20 uA from NBIAS (bias diode W=5 L=1 at 5 uA, ratio 4 by width), so I_b = 10 uA a side;
+* L=1 keeps Vdsat near 70 mV for the ss_cold tail headroom
 xm0 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=23.16 ps=46.32
 
 * input pair
-* W/L 44/0.7 at 10 uA: the current density of 32/1 at 7 uA (weak inversion, gm/ID near 17 at ss_hot),
-* on the same gate area, so C_X stays in its 0.15 pF budget; sigma(dVT) = 3.4/sqrt(30.8) = 0.61 mV
-* width also lowers Vgs, so the tail keeps Vdsat + 50 mV at ss_cold
+* W/L 44/0.7 at 10 uA: weak inversion, gm/ID near 17 at ss_hot, gate area held so C_X stays in
+* its 0.15 pF budget; sigma(dVT) = 3.4/sqrt(30.8) = 0.61 mV; the width also lowers Vgs, so the
+* tail keeps Vdsat + 50 mV at ss_cold
 xm1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 w=44 l=0.7 nf=4 ad=6.38 as=9.57 pd=49.16 ps=73.74
 xm2 d2 INP tail VSS sky130_fd_pr__nfet_01v8 w=44 l=0.7 nf=4 ad=6.38 as=9.57 pd=49.16 ps=73.74
 
 * PMOS diodes, low-voltage cascoded
-* W/L 24/1 at 10 uA (16/1 at 7 uA scaled): gm/ID near 13, for mirror offset and noise; Vsg below 1.2 V at ss_cold for M1's drain
-* the mirror gate sits on the cascode's drain, so every PMOS mirror device sees the same Vsd (no VDD-following Vds)
+* W/L 24/1 (three 8/1 units) at 10 uA: gm/ID near 13, for mirror offset and noise; Vsg below
+* 1.2 V at ss_cold for M1's drain. The mirror gate sits on the cascode's drain, so every PMOS
+* mirror device sees the same Vsd (no VDD-following Vds)
 xm3 s3 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=3.48 as=5.22 pd=27.48 ps=41.22
 xm3c d1 PCAS s3 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
 xm4 s4 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=3.48 as=5.22 pd=27.48 ps=41.22
 xm4c d2 PCAS s4 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
 
-* inner mirror A1 = 1 into the NMOS diode
-xm5 s5 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=3.48 as=5.22 pd=27.48 ps=41.22
-xm5c d5 PCAS s5 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
+* inner mirror A1 = B = 2 into the NMOS diode
+* six 8/1 units against the diode's three, each device and cascode at the diode's density
+xm5 s5 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
+xm5c d5 PCAS s5 VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 
-* output source A3 = 1: the same device as the diode
-* cascode W/L 48/1 in weak inversion: at OUT = 1.2 V, ss_hot, 1.62 V it keeps 90 mV over V_dsat and the mirror
-* device 81 mV (ota bench, m6c_hi_mv and m6_hi_mv); L = 1 for output resistance (L = 2 cost noise, design notes)
-xm6 s6 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=3.48 as=5.22 pd=27.48 ps=41.22
-xm6c OUT PCAS s6 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
+* output source A3 = B = 2
+* Gm = B gm1 and I_slew = 2 B I_b = 40 uA; OTA current (2 + 2B) I_b = 60 uA. B = 2 is the
+* fastest settling that keeps the supply row 8 uA in hand (sizing/size_ota.py, mirror gain table)
+* cascode W/L 96/1 in weak inversion: at OUT = 1.2 V, ss_hot, 1.62 V it keeps 90 mV over V_dsat
+* and the mirror device 81 mV (ota bench, first cut at the same density); L = 1 for output
+* resistance (L = 2 cost noise, design notes)
+xm6 s6 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=55.16 ps=73.55
+xm6c OUT PCAS s6 VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 
-* NMOS mirror 1 : 1, low-voltage cascoded
-* W/L 18/3 at 10 uA: the density of 8/2 at 7 uA (gm/ID near 12, Vdsat below 0.2 V at ss_hot); L = 3 lowers
-* the model's drain noise at that gm/ID by a tenth against L = 2; sigma 3.4/sqrt(54) = 0.46 mV times gm7/gm1
-xm7 s7 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=3 nf=3 ad=2.61 as=3.48 pd=20.58 ps=27.58
-xm7c d5 NCAS s7 VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=27.58 ps=36.77
-xm8 s8 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=3 nf=3 ad=2.61 as=3.48 pd=20.58 ps=27.58
-xm8c OUT NCAS s8 VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=27.58 ps=36.77
+* NMOS mirror 1 : 1 at B I_b = 20 uA, low-voltage cascoded
+* W/L 36/3 (six 6/3 units): gm/ID near 12, Vdsat below 0.2 V at ss_hot; L = 3 lowers the
+* model's drain noise at that gm/ID by a tenth against L = 2; sigma 3.4/sqrt(108) = 0.33 mV
+* times gm7/gm1. The gain sits in the PMOS mirrors, where it raises the noise factor least
+* and leaves the d5 pole where it was
+xm7 s7 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=3 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+xm7c d5 NCAS s7 VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xm8 s8 d5 VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=3 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+xm8c OUT NCAS s8 VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * wire loads, estimated at 0.1 fF/um until drawn
 * d1 and d5 cross the cell: 40 um each; OUT to the pin 60 um; tail and d2 20 um

@@ -41,12 +41,14 @@ xcf2 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf3 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf4 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* C_L 2.5 pF load at OUT
-* noise budget: C_out about 3.3 pF in hold and 3.4 pF in sample (cap low), so the noise
-* bench reads 244 uV at ss_hot and 289 uV at ff_hot; two 1.25 pF units, 24.86 um square
-* bottom plate on VSS keeps the substrate off OUT
-xcl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86
-xcl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.86 l=24.86
+* C_L 5.5 pF load at OUT
+* noise budget with the mirror gain B = 2: C_out about 6.7 pF in hold (cap typical), so the
+* noise bench reads 233 uV at ss_hot and 277 uV at ff_hot (5.0 pF read 286 uV); four 1.375 pF
+* units, 26.07 um square; bottom plate on VSS keeps the substrate off OUT
+xcl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.07 l=26.07
+xcl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.07 l=26.07
+xcl3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.07 l=26.07
+xcl4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.07 l=26.07
 
 * wire and bottom-plate loads
 * met3 bottom plates about 12 aF/um2 on 4 x 125 um2, 6 fF per array

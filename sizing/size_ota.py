@@ -3,7 +3,7 @@
 Settling (Enz), slewing then linear, for an OTA whose current saturates at I_slew:
     t = tau ln(sinh B / sinh(B eps)),  B = beta dV_eff Gm / I_slew,  tau = C_out / (beta Gm)
     (B -> 0: the linear t = tau ln(1/eps))
-Symmetrical OTA, tail 2 I_b, output mirror gain A3:
+Symmetrical OTA, tail 2 I_b, 1:B PMOS mirrors (inner A1 = B, output A3 = B), 1:1 NMOS mirror:
     Gm = A3 gm1,  I_slew = 2 A3 I_b,  so  Gm / I_slew = (gm/ID)_1 / 2
 Noise on the ADC capacitor at 125 C (finding B1), gamma_ota = 2 A3 gamma_1 (1 + eta):
     hold kT gamma_ota / (beta C_out); sample kT gamma_ota / C_phi1 frozen on X, reaching OUT
@@ -38,20 +38,26 @@ V_LO, V_HI = 0.4, 1.2       # input and output full scale
 ERR = 0.4e-3                # settling error, half an LSB of 0.8 V
 T_TARGET = 350e-9           # 450 ns less gap, clock delay, switch turn-on, extraction
 T_SLEW = 150e-9             # slew budget: 2 A3 I_b >= C_out dV_eff / T_SLEW
-# OTA: NMOS pair with tail 2 I_b, inner mirror A1, output mirror A3 (B <= 2, noise)
-A1 = 1.0
-A3_GRID = [1.0, 1.25, 1.5, 1.75, 2.0]   # B = A3 <= 2 (noise); 1 trades Gm per current for noise
+# OTA: NMOS pair with tail 2 I_b, 1:B PMOS mirrors, 1:1 NMOS mirror at B I_b
+MIRROR_GAINS = [1.0, 1.5, 2.0, 3.0]
 ETA = (1.0, 1.5)            # textbook mirror-to-pair noise ratio range (comparison only)
 NOISE_CORNERS = ("ss_hot", "ff_hot")  # the noise row's corners, both 125 C: the worse one sizes
-I_OTA_MAX = 40e-6           # (2 + A1 + A3) I_b, supply budget
+# supply row 80 uA at tt with 8 uA kept in hand, less the bias, IBIAS and clock generator
+# (supply bench, first cut: 50.3 uA with the OTA at 40 uA)
+SUPPLY_MAX = 72e-6
+I_REST = 10.3e-6
+I_OTA_MAX = SUPPLY_MAX - I_REST   # (2 + A1 + A3) I_b
 T_NOISE = 125.0             # C, noise row
 NOISE_LIMIT = 300e-6        # V rms, specification row
-NOISE_TARGET = 270e-6       # V rms, design target
+NOISE_TARGET = 280e-6       # V rms, schematic target: extraction has moved the figure by 11 uV
+# MIM capacitance at the noise corners against typical (noise bench, C_F of 1 pF read as
+# 1134 fF at ss_hot, cap high, and 875 fF at ff_hot, cap low)
+CAP_SCALE = {"ss_hot": 1.134, "ff_hot": 0.875}
 # input pair area and load
 AVT_N = 3.4e-3              # V um, per-device VT sigma of nfet_01v8
 SIGMA_PAIR = 1.0e-3         # V, pair share of the offset budget
 CIN_MAX = 0.12e-12          # pair gate share of C_X (rest ~30 fF: top plates, S3, wire)
-CL_GRID = np.arange(0.0, 4.0001e-12, 0.05e-12)   # MIM load at OUT searched
+CL_GRID = np.arange(0.0, 8.0001e-12, 0.05e-12)   # MIM load at OUT searched
 # the cells compared with the sizing
 OTA_CELL = os.path.join(ROOT, "cells", "hoksa_ota.spice")
 BIAS_CELL = os.path.join(ROOT, "cells", "hoksa_bias.spice")
@@ -133,19 +139,27 @@ def gamma_ota(a3, gam_n, eta):
     return 2 * a3 * gam_n * (1 + eta)
 
 
-def eta_measured(a1, a3, gmid1, gam, corner):
-    """Mirror-to-pair noise ratio from the measured gamma and gm/ID of each device.
+def noise_factor_terms(a1, a3, gmid1, gam, corner):
+    """Output noise current of each device group over 4kT I_b, from the measured gamma and gm/ID.
 
-    Output noise over 4kT, per I_b: pair 2 A3^2 g_1; PMOS diodes 2 A3^2 g_p; inner copy (A1 I_b)
-    and NMOS diode (A1 I_b), both through the A3/A1 NMOS mirror, (A3^2/A1)(g_p + g_n); output
-    PMOS copy and NMOS device (A3 I_b), A3 (g_p + g_n); with g_k = gamma_k (gm/ID)_k.
-    The mirrors keep the cell's gm/ID (headroom); the pair's is the design point's.
+    pair 2 A3^2 g_1; PMOS diodes 2 A3^2 g_p; inner copy (A1 I_b) and NMOS diode (A1 I_b), both
+    through the A3/A1 NMOS mirror, (A3^2/A1)(g_p + g_n); output PMOS copy and NMOS device
+    (A3 I_b), A3 (g_p + g_n); with g_k = gamma_k (gm/ID)_k. The mirrors keep the cell's gm/ID
+    (headroom); the pair's is the design point's.
     """
     g = gam[corner]
     g1 = g["pair"]["gamma"] * gmid1
     gp = g["pmirror"]["gamma"] * g["pmirror"]["gm_id"]
     gn = g["nmirror"]["gamma"] * g["nmirror"]["gm_id"]
-    return (2 * a3 ** 2 * gp + (a3 ** 2 / a1 + a3) * (gp + gn)) / (2 * a3 ** 2 * g1)
+    return {"pair": 2 * a3 ** 2 * g1, "PMOS diodes": 2 * a3 ** 2 * gp,
+            "inner copy, NMOS diode": (a3 ** 2 / a1) * (gp + gn),
+            "output PMOS, NMOS": a3 * (gp + gn)}
+
+
+def eta_measured(a1, a3, gmid1, gam, corner):
+    """Mirror-to-pair noise ratio: the mirror devices' terms over the pair's."""
+    terms = noise_factor_terms(a1, a3, gmid1, gam, corner)
+    return sum(terms.values()) / terms["pair"] - 1
 
 
 def gamma_measured(a1, a3, gmid1, gam):
@@ -158,17 +172,21 @@ def gamma_measured(a1, a3, gmid1, gam):
     return out
 
 
-def noise_terms(c_l, g_ota, temp_c):
-    """Output noise powers (V^2) on the ADC capacitor, each kT/C-type."""
+def noise_terms(c_l, g_ota, temp_c, k_cap=1.0):
+    """Output noise powers (V^2) on the ADC capacitor, each kT/C-type, MIM capacitors times k_cap."""
     kt = K_B * (temp_c + 273.15)
-    g_x = (C_S + C_X) / C_F                   # charge frozen on X reaches OUT times this
+    c_s, c_f, c_adc = k_cap * C_S, k_cap * C_F, k_cap * C_ADC
+    b = c_f / (c_s + c_f + C_X)
+    g_x = (c_s + C_X) / c_f                   # charge frozen on X reaches OUT times this
+    c_hold = k_cap * c_l + C_OPAR + c_f * (1 - b) + c_adc
+    c_sample = k_cap * c_l + C_OPAR + C_X + c_s
     return {
-        "ota_hold": kt * g_ota / (beta() * c_out(c_l)),
-        "ota_sample": kt * g_ota / c_phi1(c_l) * g_x ** 2,
-        "S3": kt / (C_S + C_X) * g_x ** 2,    # X's kT/C when S3 opens
-        "S2": kt / C_S * (C_S / C_F) ** 2,    # B's kT/C with the VCM source, no loop shaping
-        "S1": kt / C_S * (C_S / C_F) ** 2,    # B's kT/C with the VIN source, no loop shaping
-        "ADC_TG": kt / C_ADC,                 # the ADC's switch, OUT taken as a source
+        "ota_hold": kt * g_ota / (b * c_hold),
+        "ota_sample": kt * g_ota / c_sample * g_x ** 2,
+        "S3": kt / (c_s + C_X) * g_x ** 2,    # X's kT/C when S3 opens
+        "S2": kt / c_s * (c_s / c_f) ** 2,    # B's kT/C with the VCM source, no loop shaping
+        "S1": kt / c_s * (c_s / c_f) ** 2,    # B's kT/C with the VIN source, no loop shaping
+        "ADC_TG": kt / c_adc,                 # the ADC's switch, OUT taken as a source
     }
 
 
@@ -195,8 +213,8 @@ def evaluate(c_l, a3, a1, L, w, i_b, tab_l, gam, temp_c=T_NOISE):
     noise = {eta: noise_terms(c_l, gamma_ota(a3, gam_n, eta), temp_c) for eta in ETA}
     meas = gamma_measured(a1, a3, gmid, gam)
     for c, (_, _, g_ota) in meas.items():
-        noise[c] = noise_terms(c_l, g_ota, temp_c)
-    worst = max(NOISE_CORNERS, key=lambda c: meas[c][2])
+        noise[c] = noise_terms(c_l, g_ota, temp_c, CAP_SCALE[c])
+    worst = max(NOISE_CORNERS, key=lambda c: noise_total(noise[c]))
     return {
         "c_l": c_l, "a3": a3, "a1": a1, "L": L, "W": w, "Ib": i_b, "gmid": gmid,
         "vgs": row["vgs"], "ft": row["ft"], "Gm": gm, "I_slew": i_slew,
@@ -225,14 +243,14 @@ def wl_offset():
     return 2 * (AVT_N / SIGMA_PAIR) ** 2
 
 
-def solve_pair(c_l, a3, tab_l, L, gam):
+def solve_pair(c_l, b, tab_l, L, gam):
     """Pair of area wl_offset() at length L: the gm/ID at which I_b / W meets the table."""
     w = wl_offset() / L
     g_peak = float(np.max(tab_l["gm_id"]))
 
     def f(g):
         row = T.at_gmid(tab_l, g)
-        return size_for(c_l, a3, g)[1] / w - row["id_per_w"]
+        return size_for(c_l, b, g)[1] / w - row["id_per_w"]
 
     lo, hi = 3.0, g_peak - 0.05
     if f(lo) > 0 or f(hi) < 0:
@@ -244,7 +262,7 @@ def solve_pair(c_l, a3, tab_l, L, gam):
         else:
             lo = mid
     g = 0.5 * (lo + hi)
-    return evaluate(c_l, a3, A1, L, w, size_for(c_l, a3, g)[1], tab_l, gam)
+    return evaluate(c_l, b, b, L, w, size_for(c_l, b, g)[1], tab_l, gam)
 
 
 def feasible(p, i_max=I_OTA_MAX):
@@ -252,20 +270,20 @@ def feasible(p, i_max=I_OTA_MAX):
             and p["sigma_pair"] <= SIGMA_PAIR * 1.001 and p["c_in"] <= CIN_MAX)
 
 
-def best_point(c_l, a3, tab, gam, i_max=I_OTA_MAX):
+def best_point(c_l, b, tab, gam, i_max=I_OTA_MAX):
     """Lowest-current pair length, area from offset, current from settling."""
     best = None
     for L in T.GMID_L:
-        p = solve_pair(c_l, a3, tab[L], L, gam)
+        p = solve_pair(c_l, b, tab[L], L, gam)
         if p is not None and feasible(p, i_max) and (best is None or p["Ib"] < best["Ib"]):
             best = p
     return best
 
 
-def smallest_load(a3, tab, gam, noise_max, i_max=I_OTA_MAX):
+def smallest_load(b, tab, gam, noise_max, i_max=I_OTA_MAX):
     """Smallest C_L on the grid whose OTA meets settling, slew, offset, C_X, noise and i_max."""
     for c_l in CL_GRID:
-        p = best_point(c_l, a3, tab, gam, i_max)
+        p = best_point(c_l, b, tab, gam, i_max)
         if p is not None and p["noise_worst"] <= noise_max:
             return p
     return None
@@ -281,6 +299,64 @@ def cell_design():
         raise T.TableError(f"{OTA_CELL}:{xm8['line']}: NMOS mirror {cell['an']:g} is not "
                            f"A3/A1 = {cell['a3']/cell['a1']:g}, so the OTA is unbalanced")
     return cell
+
+
+# ---- mirror gain B -----------------------------------------------------------------
+
+def mirror_gain_row(b, cell, hot, gam, noise_max):
+    """The cell's pair and I_b with 1:B PMOS mirrors: the smallest C_L that meets the noise."""
+    for c_l in CL_GRID:
+        p = evaluate(c_l, b, b, cell["L"], cell["W"], cell["Ib"], hot[cell["L"]], gam)
+        if p["noise_worst"] <= noise_max:
+            p["feasible"] = p["I_ota"] <= I_OTA_MAX and p["I_slew"] >= p["I_slew_min"]
+            return p
+    return {"a3": b, "c_l": None, "feasible": False}
+
+
+def print_mirror_gains(table, cell, gam, noise_max):
+    """Print the B table side by side; return the row chosen: least settling within the supply."""
+    print(f"mirror gain B (1:B PMOS mirrors, 1:1 NMOS mirror at B I_b): the cell's pair "
+          f"{cell['W']:g}/{cell['L']:g} at I_b = {cell['Ib']*1e6:.1f} uA, every device at its "
+          f"density,\n  the smallest C_L for {noise_max*1e6:.0f} uV, ss_hot settling; OTA share "
+          f"{I_OTA_MAX*1e6:.1f} uA of the {SUPPLY_MAX*1e6:.0f} uA kept under the supply row")
+    rows = [r for r in table if r["c_l"] is not None]
+    if not rows:
+        return None
+    corner = max(NOISE_CORNERS, key=lambda c: max(noise_total(r["noise"][c]) for r in rows))
+    print(f"  noise factor terms at {corner}, output noise current over 4kT I_b "
+          "(g_k = gamma_k gm/ID_k, gamma.csv):")
+    names = list(noise_factor_terms(1, 1, rows[0]["gmid"], gam, corner))
+    print(f"  {'B':>4} " + " ".join(f"{n:>22}" for n in names) + f" {'eta':>5} {'gam_ota':>7}")
+    for r in rows:
+        terms = noise_factor_terms(r["a1"], r["a3"], r["gmid"], gam, corner)
+        _, eta, g_ota = r["gamma_meas"][corner]
+        print(f"  {r['a3']:4.1f} " + " ".join(f"{terms[n]:22.1f}" for n in names)
+              + f" {eta:5.2f} {g_ota:7.2f}")
+    fields = [("C_L pF", lambda r: r["c_l"] * 1e12, "{:.2f}"),
+              ("C_out pF", lambda r: c_out(r["c_l"]) * 1e12, "{:.2f}"),
+              ("Gm uA/V", lambda r: r["Gm"] * 1e6, "{:.0f}"),
+              ("I_slew uA", lambda r: r["I_slew"] * 1e6, "{:.0f}"),
+              ("B sinh", lambda r: r["B"], "{:.2f}"),
+              ("tau ns", lambda r: r["tau"] * 1e9, "{:.1f}"),
+              ("t sinh ns", lambda r: r["t_sinh"] * 1e9, "{:.0f}"),
+              ("t lin ns", lambda r: r["t_lin"] * 1e9, "{:.0f}"),
+              ("noise uV", lambda r: r["noise_worst"] * 1e6, "{:.0f}"),
+              ("I_ota uA", lambda r: r["I_ota"] * 1e6, "{:.0f}"),
+              ("supply uA", lambda r: (r["I_ota"] + I_REST) * 1e6, "{:.0f}")]
+    print(f"  {'B':>4} " + " ".join(f"{n:>9}" for n, _, _ in fields))
+    fits = [r for r in rows if r["feasible"]]
+    chosen = min(fits, key=lambda r: r["t_sinh"]) if fits else None
+    for r in table:
+        if r["c_l"] is None:
+            print(f"  {r['a3']:4.1f}  none up to C_L = {CL_GRID[-1]*1e12:.2f} pF")
+            continue
+        marks = [m for m, hit in (("chosen", r is chosen), ("cell", math.isclose(r["a3"], cell["a3"])),
+                                  ("over the supply", r["I_ota"] > I_OTA_MAX)) if hit]
+        print(f"  {r['a3']:4.1f} " + " ".join(f"{f.format(fn(r)):>9}" for _, fn, f in fields)
+              + ("  <- " + ", ".join(marks) if marks else ""))
+    if chosen is not None:
+        print(f"  chosen: B = {chosen['a3']:g}, the least settling time within the OTA share\n")
+    return chosen
 
 
 # ---- report ------------------------------------------------------------------------
@@ -321,65 +397,26 @@ def main():
             f"at gm/ID {gam[c][r]['gm_id']:.1f}" for r in T.GAMMA_ROLES))
     print()
 
-    # smallest C_L that meets the noise, for each output mirror gain A3
-    print("mirror gain A3: smallest C_L meeting settling, slew, offset, C_X and noise (ss_hot)")
-    print(f"  {'A3':>4} {'C_L pF':>6} {'Cout pF':>7} {'L um':>4} {'gm/ID':>5} {'B':>5} "
-          f"{'tau ns':>6} {'Gm uA/V':>7} {'Ib uA':>5} {'Iota uA':>7} {'gam_ota':>7} {'eta':>5} "
-          f"{'noise uV':>8}   {'textbook gam_ota':>16}")
-    # a design target missed within the supply split is shown with the current it needs;
-    # only a noise limit missed within the split stops the sizing
-    cands, over = [], []
-    try:
-        for a3 in A3_GRID:
-            p = smallest_load(a3, hot, gam, a.noise_max)
-            tag = ""
-            if p is None:
-                p = smallest_load(a3, hot, gam, a.noise_max, math.inf)
-                if p is None:
-                    print(f"  {a3:4.2f}  none up to C_L = {CL_GRID[-1]*1e12:.2f} pF")
-                    continue
-                over.append(p)
-                tag = f"  over the {I_OTA_MAX*1e6:.0f} uA OTA split"
-            else:
-                cands.append(p)
-            print(f"  {a3:4.2f} {p['c_l']*1e12:6.2f} {c_out(p['c_l'])*1e12:7.3f} {p['L']:4.2f} "
-                  f"{p['gmid']:5.1f} {p['B']:5.2f} {p['tau']*1e9:6.1f} {p['Gm']*1e6:7.1f} "
-                  f"{p['Ib']*1e6:5.2f} {p['I_ota']*1e6:7.1f} "
-                  f"{p['gamma_ota']:7.2f} {p['gamma_meas'][p['noise_corner']][1]:5.2f} "
-                  f"{p['noise_worst']*1e6:8.1f}   {gamma_ota(a3, p['gamma_n'], ETA[-1]):16.2f}{tag}")
-        at_limit = None
-        if not cands:
-            at_limit = [q for q in (smallest_load(a3, hot, gam, NOISE_LIMIT) for a3 in A3_GRID) if q]
-    except T.TableError as e:
-        sys.exit(f"size_ota: {e}")
-    if not cands and not at_limit:
-        sys.exit(f"size_ota: no A3 in {A3_GRID} and C_L up to {CL_GRID[-1]*1e12:.2f} pF "
-                 f"meets the {NOISE_LIMIT*1e6:.0f} uV noise limit within the "
-                 f"{I_OTA_MAX*1e6:.0f} uA OTA supply split")
-    def least_current(ps):
-        """Least OTA current; a tie (within 2 %) goes to the smaller load."""
-        i_min = min(q["I_ota"] for q in ps)
-        return min((q for q in ps if q["I_ota"] <= 1.02 * i_min), key=lambda q: q["c_l"])
-
-    if cands:
-        p = least_current(cands)
-        print(f"  chosen: A3 = {p['a3']:g} (least OTA current, ties to the smaller C_L)\n")
-    else:
-        lim = min(at_limit, key=lambda q: q["I_ota"])
-        print(f"  no A3 meets the {a.noise_max*1e6:.0f} uV target within the "
-              f"{I_OTA_MAX*1e6:.0f} uA OTA split; the {NOISE_LIMIT*1e6:.0f} uV limit is met "
-              f"within it (A3 = {lim['a3']:g}, C_L = {lim['c_l']*1e12:.2f} pF, "
-              f"{lim['noise_worst']*1e6:.0f} uV)")
-        p = least_current(over)
-        print(f"  chosen: A3 = {p['a3']:g}, the target at the least OTA current (ties to the "
-              f"smaller C_L), "
-              f"{p['I_ota']*1e6:.1f} uA: {(p['I_ota'] - I_OTA_MAX)*1e6:.1f} uA over the split\n")
-
     try:
         if not any(math.isclose(cell["L"], L) for L in T.GMID_L):
             raise T.TableError(f"{OTA_CELL}: pair L = {cell['L']:g} um is not a table length "
                                f"{T.GMID_L}")
         cell["L"] = next(L for L in T.GMID_L if math.isclose(cell["L"], L))
+        table = [mirror_gain_row(b, cell, hot, gam, a.noise_max) for b in MIRROR_GAINS]
+    except T.TableError as e:
+        sys.exit(f"size_ota: {e}")
+    chosen = print_mirror_gains(table, cell, gam, a.noise_max)
+    if chosen is None:
+        sys.exit(f"size_ota: no mirror gain in {MIRROR_GAINS} meets the {a.noise_max*1e6:.0f} uV "
+                 f"noise target with C_L up to {CL_GRID[-1]*1e12:.2f} pF within the "
+                 f"{I_OTA_MAX*1e6:.1f} uA OTA share")
+
+    # size the pair afresh at the chosen gain, for comparison with the cell
+    try:
+        p = smallest_load(chosen["a3"], hot, gam, a.noise_max)
+        if p is None:
+            sys.exit(f"size_ota: no pair sizing at B = {chosen['a3']:g} meets the noise target "
+                     f"within the {I_OTA_MAX*1e6:.1f} uA OTA share")
         q = evaluate(cell["c_l"], cell["a3"], cell["a1"], cell["L"], cell["W"], cell["Ib"],
                      hot[cell["L"]], gam)
         pc, qc = corner_settling(p, tabs, gam), corner_settling(q, tabs, gam)
