@@ -31,12 +31,17 @@ vvin vin_src 0 1.0
 vpre vpre 0 0.4
 
 * hold: P2 on, P1 and P1E off, ADC switch on, precharge off; noise read on the ADC capacitor
-xh sup vin_src vcm_src hi 0 hi 0 hi hi 0 hi 0 0 hi vpre xh outh outh adch slice
+xh sup vin_src vcm_src hi 0 hi 0 hi hi 0 hi 0 0 hi vpre xh oh outh adch slice
 * bench-only DC path for X (finding O1): 1 Gohm across C_F, noiseless
 rdch xh outh 1g noisy=0
+* loop probe for the saturation check, silent in the noise runs
+vih oh outh dc 0 ac 0
+iih 0 oh dc 0 ac 0
 
 * sample: P1 and P1E on, P2 off, unity gain through S3; ADC switch off, precharge on
-xs sup vin_src vcm_src hi hi 0 hi 0 0 hi 0 hi hi 0 vpre xs outs outs adcs slice
+xs sup vin_src vcm_src hi hi 0 hi 0 0 hi 0 hi hi 0 vpre xs os outs adcs slice
+vis os outs dc 0 ac 0
+iis 0 os dc 0 ac 0
 
 * charge that S3 freezes on X, reaching OUT over C_F in the hold phase:
 * q = [C_S (v_X - v_B) + C_F (v_X - v_OUT) + C_X v_X] / C_F, a noiseless behavioural source
@@ -72,7 +77,7 @@ if length(v(outh)) <> 1
 end
 
 * operating point (finding O1): OUT within 20 mV of VCM plus the leakage drop on the 1 Gohm,
-* X within 20 mV of VCM, output cascodes saturated
+* X within 20 mV of VCM; saturation is judged below by the loop gain at 1 Hz
 let op_out_err_mv = (v(outh) - v(xh.vcm)) * 1e3
 let leak_x_pa = -i(vxc) * 1e12
 * drop on the 1 Gohm DC path: 1 mV per pA
@@ -80,19 +85,11 @@ let op_leak_drop_mv = leak_x_pa * 1e-12 * 1e9 * 1e3
 let op_out_resid_mv = op_out_err_mv - op_leak_drop_mv
 let op_x_err_mv = (v(xh) - v(xh.vcm)) * 1e3
 let op_sample_out_err_mv = (v(outs) - v(xs.vcm)) * 1e3
-let sat_m6c_mv = (abs(@m.xh.xota.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh.xota.xm6c.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let sat_m8c_mv = (abs(@m.xh.xota.xm8c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh.xota.xm8c.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let sat_sample_m6c_mv = (abs(@m.xs.xota.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs.xota.xm6c.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let sat_sample_m8c_mv = (abs(@m.xs.xota.xm8c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xs.xota.xm8c.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "op_out_err_mv = $&op_out_err_mv"
 echo "leak_x_pa = $&leak_x_pa"
 echo "op_out_resid_mv = $&op_out_resid_mv"
 echo "op_x_err_mv = $&op_x_err_mv"
 echo "op_sample_out_err_mv = $&op_sample_out_err_mv"
-echo "sat_m6c_mv = $&sat_m6c_mv"
-echo "sat_m8c_mv = $&sat_m8c_mv"
-echo "sat_sample_m6c_mv = $&sat_sample_m6c_mv"
-echo "sat_sample_m8c_mv = $&sat_sample_m8c_mv"
 let opbad = 0
 if abs(op_out_resid_mv) > 20 or abs(op_x_err_mv) > 20
   echo "noise: hold OUT or X is off its target by more than 20 mV"
@@ -100,10 +97,6 @@ if abs(op_out_resid_mv) > 20 or abs(op_x_err_mv) > 20
 end
 if abs(op_sample_out_err_mv) > 20
   echo "noise: sample OUT is off its target by more than 20 mV"
-  let opbad = 1
-end
-if sat_m6c_mv < 0 or sat_m8c_mv < 0 or sat_sample_m6c_mv < 0 or sat_sample_m8c_mv < 0
-  echo "noise: an output device is out of saturation"
   let opbad = 1
 end
 if opbad > 0
@@ -134,6 +127,37 @@ echo "cf_ff = $&cf_ff"
 echo "cs_ff = $&cs_ff"
 alter vkx dc = $&kx
 alter vks dc = $&ks
+
+* saturation (finding O1): loop gain at 1 Hz by double injection, where the 1 Gohm closes the
+* hold loop with beta near 1: the OTA's DC gain at its operating point, at least the gain
+* budget's 73 dB unless a device is out of saturation; every other AC source is silenced for it
+alter vcm acmag = 0
+alter vxc acmag = 0
+alter voutc acmag = 0
+alter vinc acmag = 0
+alter vih acmag = 1
+alter vis acmag = 1
+ac lin 1 1 1
+set inject_v = $curplot
+alter vih acmag = 0
+alter vis acmag = 0
+alter iih acmag = 1
+alter iis acmag = 1
+ac lin 1 1 1
+set inject_i = $curplot
+alter iih acmag = 0
+alter iis acmag = 0
+alter vcm acmag = 1
+let th = -1 / (1 - 1 / (2 * ({$inject_v}.i(vih) * {$inject_i}.v(oh) - {$inject_v}.v(oh) * {$inject_i}.i(vih)) + {$inject_v}.v(oh) + {$inject_i}.i(vih)))
+let ts = -1 / (1 - 1 / (2 * ({$inject_v}.i(vis) * {$inject_i}.v(os) - {$inject_v}.v(os) * {$inject_i}.i(vis)) + {$inject_v}.v(os) + {$inject_i}.i(vis)))
+let op_gain_hold_db = db(th)
+let op_gain_sample_db = db(ts)
+echo "op_gain_hold_db = $&op_gain_hold_db"
+echo "op_gain_sample_db = $&op_gain_sample_db"
+if op_gain_hold_db < 73 or op_gain_sample_db < 73
+  echo "noise: the OTA's DC gain is under 73 dB, so a device is out of saturation"
+  quit 1
+end
 
 * hold: noise on the ADC capacitor, 1 kHz to 10 GHz, every generator listed (summary every point)
 noise v(adch) vcm dec 20 1k 10g 1

@@ -58,7 +58,7 @@ if length(v(outh)) <> 1
 end
 
 * operating point (finding O1): OUT within 20 mV of VCM plus the leakage drop on the 1 Gohm,
-* X within 20 mV of VCM, output cascodes saturated
+* X within 20 mV of VCM; saturation is judged below by the loop gain at 1 Hz
 let op_out_err_mv = (v(outh) - v(xh.vcm)) * 1e3
 let leak_x_pa = -i(vxl) * 1e12
 * drop on the 1 Gohm DC path: 1 mV per pA
@@ -66,31 +66,25 @@ let op_leak_drop_mv = leak_x_pa * 1e-12 * 1e9 * 1e3
 let op_out_resid_mv = op_out_err_mv - op_leak_drop_mv
 let op_x_err_mv = (v(xh) - v(xh.vcm)) * 1e3
 let op_sample_out_err_mv = (v(outs) - v(xs.vcm)) * 1e3
-let sat_m6c_mv = (abs(@m.xh.xota.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh.xota.xm6c.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let sat_m8c_mv = (abs(@m.xh.xota.xm8c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh.xota.xm8c.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let sat_sample_m6c_mv = (abs(@m.xs.xota.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xs.xota.xm6c.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let sat_sample_m8c_mv = (abs(@m.xs.xota.xm8c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xs.xota.xm8c.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-* the mirror devices below the cascodes, printed only
-let sat_m6_mv = (abs(@m.xh.xota.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh.xota.xm6.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let sat_m8_mv = (abs(@m.xh.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+* output stack V_DS from the labelled nets s6 and s8, printed only
+let vsd_m6_mv = (v(xh.vdd) - v(xh.xota.s6)) * 1e3
+let vsd_m6c_mv = (v(xh.xota.s6) - v(outh)) * 1e3
+let vds_m8c_mv = (v(outh) - v(xh.xota.s8)) * 1e3
+let vds_m8_mv = v(xh.xota.s8) * 1e3
 echo "op_out_err_mv = $&op_out_err_mv"
 echo "leak_x_pa = $&leak_x_pa"
 echo "op_out_resid_mv = $&op_out_resid_mv"
 echo "op_x_err_mv = $&op_x_err_mv"
 echo "op_sample_out_err_mv = $&op_sample_out_err_mv"
-echo "sat_m6c_mv = $&sat_m6c_mv"
-echo "sat_m8c_mv = $&sat_m8c_mv"
-echo "sat_sample_m6c_mv = $&sat_sample_m6c_mv"
-echo "sat_sample_m8c_mv = $&sat_sample_m8c_mv"
-echo "sat_m6_mv = $&sat_m6_mv"
-echo "sat_m8_mv = $&sat_m8_mv"
+echo "vsd_m6_mv = $&vsd_m6_mv"
+echo "vsd_m6c_mv = $&vsd_m6c_mv"
+echo "vds_m8c_mv = $&vds_m8c_mv"
+echo "vds_m8_mv = $&vds_m8_mv"
 * operating-point figures the project rows judge (finding O1)
 let op_hold_mv = max(abs(op_out_resid_mv), abs(op_x_err_mv))
 let op_sample_mv = abs(op_sample_out_err_mv)
-let op_sat_mv = min(min(sat_m6c_mv, sat_m8c_mv), min(sat_sample_m6c_mv, sat_sample_m8c_mv))
 echo "op_hold_mv = $&op_hold_mv"
 echo "op_sample_mv = $&op_sample_mv"
-echo "op_sat_mv = $&op_sat_mv"
 let opbad = 0
 if abs(op_out_resid_mv) > 20 or abs(op_x_err_mv) > 20
   echo "stability: hold OUT or X is off its target by more than 20 mV"
@@ -98,10 +92,6 @@ if abs(op_out_resid_mv) > 20 or abs(op_x_err_mv) > 20
 end
 if abs(op_sample_out_err_mv) > 20
   echo "stability: sample OUT is off its target by more than 20 mV"
-  let opbad = 1
-end
-if sat_m6c_mv < 0 or sat_m8c_mv < 0 or sat_sample_m6c_mv < 0 or sat_sample_m8c_mv < 0
-  echo "stability: an output device is out of saturation"
   let opbad = 1
 end
 * a wrong operating point prints no phase margin: the margin rows then fail as unmeasured
@@ -113,12 +103,12 @@ end
 * double injection: voltage first, then current, in both slices at once
 alter vih acmag = 1
 alter vis acmag = 1
-ac dec 50 1k 10g
+ac dec 50 1 10g
 alter vih acmag = 0
 alter vis acmag = 0
 alter iih acmag = 1
 alter iis acmag = 1
-ac dec 50 1k 10g
+ac dec 50 1 10g
 
 * loop gain T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), V at the pin, I through the series source
 let th = -1 / (1 - 1 / (2 * (ac1.i(vih) * ac2.v(oh) - ac1.v(oh) * ac2.i(vih)) + ac1.v(oh) + ac2.i(vih)))
@@ -128,10 +118,25 @@ let ts_db = db(ts)
 let th_ph = 180 / pi * cph(th)
 let ts_ph = 180 / pi * cph(ts)
 let fr = real(frequency)
-let loop_1k_hold_db = th_db[0]
-let loop_1k_sample_db = ts_db[0]
-echo "loop_1k_hold_db = $&loop_1k_hold_db"
-echo "loop_1k_sample_db = $&loop_1k_sample_db"
+* loop gains at 1 kHz, printed by meas
+let loop_1k_hold_db = -1000
+let loop_1k_sample_db = -1000
+meas ac loop_1k_hold_db find th_db at=1k
+meas ac loop_1k_sample_db find ts_db at=1k
+
+* saturation (finding O1): at 1 Hz the 1 Gohm closes the hold loop with beta near 1, so both loop
+* gains are the OTA's DC gain at its operating point; a device out of saturation takes it below the
+* gain budget's 73 dB (1/(beta A) <= 0.05 %), and the margins are then not printed
+let op_gain_hold_db = th_db[0]
+let op_gain_sample_db = ts_db[0]
+let op_gain_db = min(op_gain_hold_db, op_gain_sample_db)
+echo "op_gain_hold_db = $&op_gain_hold_db"
+echo "op_gain_sample_db = $&op_gain_sample_db"
+echo "op_gain_db = $&op_gain_db"
+if op_gain_db < 73
+  echo "stability: the OTA's DC gain is under 73 dB, so a device is out of saturation"
+  quit 0
+end
 
 * unity-gain crossings; a missing one fails the bench (a failed meas keeps an old value)
 let ugf_h = -1
