@@ -25,12 +25,47 @@ it. The specification's row itself, gain_error, reads at most 0.051 % against 0.
 budget line needs gain boosting or a lower current density in the NMOS output mirror, which the
 noise row (11 uV of margin at ff_hot) does not leave room for in this cut.
 
+- Attempt 5 (mirror gain B = 2): the NMOS mirror at a lower density, xm7 and xm8 36/3 -> 54/3,
+  for more V_DS margin at OUT = 0.4 V: 67.5 -> 69.5 dB at ss_hot and 68.2 -> 70.2 dB at ff_hot,
+  still under 73 dB, while the noise at ff_hot rose from 277.5 to 280.4 uV, past the 280 uV
+  schematic target (ota, noise and stability benches, schematic); taken back.
+The B = 2 cut reads the same gain as the B = 1 cut at every corner (67.5 dB at ss_hot, 68.2 dB
+at ff_hot, 74.8 dB at tt, 76.0 dB at ss_cold at the worse end), since every device keeps its
+current density.
+
 **PCAS too low at ss_hot (output PMOS cascode squeezed).** Cause: with the PMOS self-cascode's
 lower device at W/L 4/1, PCAS sat so low that xm6c had 37 mV of V_DS margin at OUT = 1.2 V,
 ss_hot (OTA op sweep, build/me, schematic, first sizing). Fix: lower device 4/4 (PWB 1 -> 4)
 and the NMOS one 1.5/4 (NWB 1 -> 1.5); the PMOS mirror V_SD was then 0.16 V (-40 C) to 0.22 V
 (125 C) in that sizing. A further step (PWB 6, NWB 2) put the mirrors in triode and cost gain,
 so it was taken back. The NMOS lower device has since moved to 1.1/4 (the gain note above).
+
+**Mirror current gain of one (finding R1).** The first cut set A1 = A3 = 1, so the OTA's
+mirrors carried no current gain, where the specification asks for output mirrors with a gain
+above one. Fix: 1:B PMOS mirrors (xm5 and xm6 six 8/1 units against the diodes' three) and a
+1:1 NMOS mirror at B I_b (xm7, xm8 36/3), every device at the first cut's current density, so
+the headroom and the gain at the swing ends are unchanged. sizing/size_ota.py prints B = 1,
+1.5, 2 and 3 side by side and chooses B = 2, the fastest settling that keeps the supply row
+8 uA in hand (B = 3 needs 90 uA). Runs before and after, schematic (signoff sim, one bench a
+corner): supply at tt 50.3 -> 70.2 uA; Gm doubles and I_slew 20 -> 40 uA; the ota bench's
+mirror gain from pin currents reads 1.999 to 2.007.
+
+**Noise with B = 2 needs C_L 5.5 pF, not 1.6 times the load (finding R2).** With C_L left at
+2.5 pF the noise read 360 uV at ff_hot (noise bench, schematic): gamma_ota rises with B (pair and
+PMOS diode terms with B^2, the mirror copies with B, the measured eta falls from 1.85 to 1.12),
+and the NMOS mirror at 2 I_b adds more than the review's hand figure. C_L swept at ff_hot and
+ss_hot (noise bench, schematic): 3.75 pF 313 and 257 uV, 4.5 pF 295 uV, 5.0 pF 286 and 238 uV,
+5.5 pF 277 and 233 uV, 6.25 pF 267 and 225 uV. Fix: C_L 5.5 pF (four 26.07 um MIM units), the
+first load under the 280 uV schematic target that leaves room for extraction.
+
+**Settling stretch of 300 ns missed at ss_hot (stretch rows, settle bench, schematic).**
+The noise row takes the capacitance that the stretch needs.
+- Attempt 1: C_L 5.0 pF: 294.8 ns rise and 286.1 ns fall at ss_hot, met, but 285.8 uV at ff_hot,
+  over the 280 uV target with only 14 uV left for extraction; not kept.
+- Attempt 2: C_L 4.5 pF: 270.8 ns, 295.5 uV; not kept.
+- Attempt 3 (kept): C_L 5.5 pF: 319.1 ns rise and 311.1 ns fall at ss_hot, 277.5 uV.
+More Gm per capacitance needs current that the supply row does not leave (70.2 of 80 uA at tt,
+8 uA kept in hand), and the pair already sits in weak inversion (gm/ID near 17 at ss_hot).
 
 ## Benches
 
@@ -62,6 +97,25 @@ own quiet VCM.
 
 **Noise bench: .noise did not converge.** The noise input source had no AC value. Fix: VCM
 carries ac 1.
+
+**Devices probed by instance name (finding R3).** The stability, noise and ota benches read
+V_DS and V_dsat of xm6c and xm8c through @m probes, which void the run once the OTA is extracted
+and its devices renumbered. Fix: saturation is judged by the loop gain at 1 Hz by double
+injection, where the 1 Gohm DC path closes the hold loop with beta near 1, so it is the OTA's DC
+gain at its operating point (78.0 to 80.7 dB over the corners, stability and noise benches,
+schematic), held to the gain budget's 73 dB; output-stack V_DS is printed from the labelled nets
+s6 and s8.
+
+**Noise bench: DC gain read 6 dB.** The first loop-gain probe in the noise bench ran with VCM's
+AC unit on, which the noise runs need, so the injection was swamped. Fix: every other AC source
+is silenced for the two probe runs and VCM's is restored after them; the plots are named from
+$curplot, since the capacitance probe reads its own plots afterwards.
+
+**OTA bench: mirror gain read 1.85 to 1.95.** The first measure took the tail as the balanced
+OTA's supply current less the slewing OTA's output current, but the tail current moves between
+those two operating points. Fix: both currents come from the same slewing operating point, the
+tail from the VSS pin (source side, where the NMOS mirror is off) or the VDD pin less the output
+(sink side): 1.999 to 2.007 at every corner (ota bench, schematic).
 
 ## Sizing scripts (sizing/)
 
