@@ -279,6 +279,26 @@ def test_eta_sums_the_mirror_devices(tmp_path):
     assert g_ota == pytest.approx(2 * 1.5 * (1 + want))
 
 
+def test_noise_factor_terms_with_mirror_gain_two(tmp_path):
+    g = T.read_gamma_csv(str(gamma_table(tmp_path)))
+    # 1:2 PMOS mirrors, 1:1 NMOS mirror: pair and diodes 2 B^2 = 8 times, each copy pair 2 times
+    terms = size_ota.noise_factor_terms(2.0, 2.0, 17.0, g, "ss_hot")
+    assert terms["pair"] == pytest.approx(8 * 1.5 * 17.0)
+    assert terms["PMOS diodes"] == pytest.approx(8 * 9.9)
+    assert terms["inner copy, NMOS diode"] == pytest.approx(2 * (9.9 + 28.75))
+    assert terms["output PMOS, NMOS"] == pytest.approx(2 * (9.9 + 28.75))
+    want = (8 * 9.9 + 4 * (9.9 + 28.75)) / (8 * 1.5 * 17.0)
+    assert size_ota.eta_measured(2.0, 2.0, 17.0, g, "ss_hot") == pytest.approx(want)
+    # the gain raises the noise factor by less than B: eta falls as B rises
+    assert want < size_ota.eta_measured(1.0, 1.0, 17.0, g, "ss_hot")
+
+
+def test_cap_low_raises_the_noise():
+    low = size_ota.noise_total(size_ota.noise_terms(2e-12, 10.0, 125.0, 0.875))
+    high = size_ota.noise_total(size_ota.noise_terms(2e-12, 10.0, 125.0, 1.134))
+    assert low > size_ota.noise_total(size_ota.noise_terms(2e-12, 10.0, 125.0)) > high
+
+
 # ---- netlist reading -----------------------------------------------------------------
 
 def test_read_instance(tmp_path):
