@@ -1,17 +1,9 @@
 * hoksa_clkgen non-overlapping phase generator
-
-* CLK high asks for sample (P1E, P1), low for hold (P2); EN low holds sample
-* cross-coupled NOR pair: each phase rises only after the other's last driver has fallen,
-* so the pair has one DC state for any steady CLK and EN (defined from power-up)
-* gaps: a long-channel inverter into a 34 fF MIM capacitor in each branch, 2 ns or more at
-* ff_hot and 15 ns or less at ss_cold
-* P1E is tapped ahead of P1's delay, so it falls one delay (>= 1 ns) before P1 (S3 opens first)
-* HOLD = P2 AND hreq: hreq follows CLK without the delay, so HOLD falls a delay before P2
-* falls, and rises only after P2 has risen (the ADC samples before S2 opens)
-* regular-threshold devices at minimum L; p/n width ratio 2 for balanced edges
 .subckt hoksa_clkgen VDD VSS CLK EN P1 P1B P1E P1EB P2 P2B HOLD HOLDB
 
 * input: sreq = CLK or not EN (sample request), hreq its inverse
+* CLK high asks for sample (P1E, P1), low for hold (P2); EN low holds sample
+* regular-threshold devices at minimum L; p/n width ratio 2 for balanced edges
 xic_n clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xic_p clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * NAND2 (clkb, EN): series NMOS doubled
@@ -23,6 +15,8 @@ xih_n hreq sreq VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xih_p hreq sreq VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * P1 branch: n1 = NOR(hreq, P2)
+* cross-coupled NOR pair: each phase rises only after the other's last driver has fallen,
+* so the pair has one DC state for any steady CLK and EN (defined from power-up)
 * series PMOS at 4 times the NMOS width: the NOR's rising edge starts each phase
 xn1_n1 n1 hreq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn1_n2 n1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -31,16 +25,18 @@ xn1_p2 n1 P2 n1p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 * a1 = not n1
 xa1_n a1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xa1_p a1 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* P1E and P1EB drivers: S3 gates (1/0.15 and 2/0.35, with dummies) plus 15 fF wire, about 25 fF
+* P1E and P1EB drivers, tapped ahead of P1's delay, so P1E falls one delay before P1 (S3 opens first)
+* S3 gates (1/0.15 and 2/0.35, with dummies) plus 15 fF wire, about 25 fF
 xp1e_n P1E a1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1e_p P1E a1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1eb_n P1EB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1eb_p P1EB n1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* delay: long-channel inverter into 34 fF, then a squaring inverter
-* 0.42/2 and 0.84/2 into 34 fF: gaps of 3.2 ns at ff_hot and 9.9 ns at ss_cold (clkgen bench)
+* delay: long-channel inverter into 45 fF, then a squaring inverter
+* 0.42/2 and 0.84/2 into 45 fF (4.6 um MIM): gaps of 3.4 ns at ff, 1.98 V, -40 C and 12.3 ns at
+* ss_cold, P1E lead 1.24 ns at ff, 1.98 V, -40 C (clkgen bench); 34 fF left that lead 1.04 ns
 xd1_n dl1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd1_p dl1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcd1 dl1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcd1 dl1 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xq1_n sq1 dl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq1_p sq1 dl1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xt1_n t1 sq1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -60,7 +56,7 @@ xa2_n a2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xa2_p a2 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xd2_n dl2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd2_p dl2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcd2 dl2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcd2 dl2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xq2_n sq2 dl2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq2_p sq2 dl2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xt2_n t2 sq2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -73,6 +69,8 @@ xp2b_n P2B t2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xp2b_p P2B t2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HOLD: hb = NAND(P2, hreq), then complementary drivers for the ADC switch
+* hreq follows CLK without the delay, so HOLD falls a delay before P2 falls, and rises only
+* after P2 has risen (the ADC samples before S2 opens)
 xh_n1 hb P2 hn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xh_n2 hn hreq VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xh_p1 hb P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

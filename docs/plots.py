@@ -1,12 +1,15 @@
-"""Datasheet plots from a sign-off run's folders: settling at every corner and the held staircase at tt.
+"""Datasheet plots from a sign-off run's folders, and pictures of the drawn blocks.
 
-Writes docs/settle.png and docs/transfer.png; the figures come from the schematic runs under
-build/signoff/hoksa/spec (make signoff first).
+Writes doc/settle.png and doc/transfer.png from the runs under build/signoff/hoksa/spec (make
+signoff first; the OTA and the bias are extracted there), and doc/CELL_layout.png from
+build/gds/CELL.gds (make layout first).
 """
+import os
 import argparse
 import sys
 from pathlib import Path
 
+import klayout.lay as lay
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -16,6 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
+DRAWN = ("hoksa_ota", "hoksa_bias")
+LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
 def settle_plot(spec, out):
@@ -56,14 +61,30 @@ def transfer_plot(spec, out):
     fig.savefig(out / "transfer.png", dpi=90)
 
 
+def layout_plot(gds, out, cell):
+    """Render CELL's GDS with the kit's layer colours."""
+    path = gds / f"{cell}.gds"
+    if not path.is_file():
+        sys.exit(f"plots: {path}: no such file (make layout)")
+    view = lay.LayoutView()
+    view.load_layout(str(path))
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(out / f"{cell}_layout.png"), 640, 480)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/hoksa/spec")
-    parser.add_argument("--out", default="docs")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     spec, out = Path(arguments.spec), Path(arguments.out)
     settle_plot(spec, out)
     transfer_plot(spec, out)
+    for cell in DRAWN:
+        layout_plot(Path(arguments.gds), out, cell)
 
 
 if __name__ == "__main__":
