@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hoksa.toml
 
-.PHONY: all tables test sim signoff check plots clean
+.PHONY: all tables test sim signoff check crossings plots clean
 
 all: check
 
@@ -28,6 +28,10 @@ signoff:
 check: tables test
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI: doc/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
 
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:
