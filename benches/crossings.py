@@ -72,7 +72,7 @@ def cell_of(run):
         return f"**FAILED** ({why})"
     rows = verdicts(run)
     missed = [name for name, status in rows if not status.startswith("met")]
-    return f"**miss**: {', '.join(missed)}" if missed else f"pass ({len(rows)} rows met)"
+    return f"**miss**: {', '.join(missed)}" if missed else f"pass ({len(rows)} of {len(rows)} met)"
 
 
 def write(path, corners, runs, commit, date):

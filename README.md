@@ -117,6 +117,7 @@ On a fresh machine with the tools below, from the repository's root:
 ```
 make sim      # the main job: the whole circuit at tt over the input staircase, printing the held samples
 .ci/run       # the tests: installs what it uses, then runs `make check`
+make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
 ```
 
 `make check` (the test command) builds the sizing tables from ngspice sweeps (`make tables`),

@@ -136,3 +136,26 @@ window that ended at the nominal cycle end. Fix: HOLD's fall is looked for over 
 
 **A floor of nanovolts read as a missing unit prefix.** The no-tone run's 0.003 uV at 10 kHz
 against a 6 uV bound. Fix: the figure is listed in the bench's as_printed.
+
+## Crossings (benches/crossings.py, doc/crossings.md)
+
+Each block's shortest bench once at the crossings of benches/crossings.toml (ss 1.98 V -40 C
+high; ff 1.62 V 125 C low; ff 1.98 V -40 C low; ss 1.62 V 125 C with res and cap low; ff 1.98 V
+125 C with res and cap high), outside CI, schematic.
+
+**OTA bench: no figure for ota_sys_offset at the two -40 C crossings.** The systematic offset
+reads 8.2 uV (x_ss_hv_cold) and 11.7 uV (x_ff_hv_cold) against a 0.5 mV bound; with a single
+corner's value under a thirtieth of the bound, signoff's unit check took it for a figure that
+lacks its prefix and left the row unmeasured (first crossings run, commit 8b18948). In CI the
+row's worst value over four corners (26 uV at ff_hot) passes that check. Fix: the ota bench lists
+sys_offset_abs_mv in as_printed, as the offset and stability benches do for their true
+microvolts; the bound is unchanged, and the four CI corners read as before (9.8 to 26 uV).
+
+**OTA bench: ota_gain_ends missed at the three 125 C crossings.** 68.0 dB (x_ff_lv_hot), 67.5 dB
+(x_ss_rc_low) and 68.2 dB (x_ff_rc_high) at OUT = 0.4 V against 73 dB (first crossings run,
+commit 8b18948). Cause: the one in the OTA note above; the NMOS output mirror and its cascode sit
+70 to 84 mV over V_dsat at OUT = 0.4 V and 125 C. The passives do not enter a DC gain (x_ss_rc_low
+equals ss_hot, x_ff_rc_high equals ff_hot); on fast devices the low supply costs 0.2 dB at 0.4 V
+and brings the 1.2 V end to 71.4 dB, as at ss_hot, so no crossing reads below ss_hot's 67.5 dB. It stays open with the budget line
+(hoksa:spec:ota_gain_ends, signoff/pending) while the OTA is resized: a regulated cascode on the
+NMOS output cascode xm8c, or a lower current density in xm8 and xm8c, is the fix proposed there.
