@@ -35,7 +35,7 @@ crossings:
 
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

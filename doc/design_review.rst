@@ -1,0 +1,189 @@
+HOKSA design review
+===================
+
+The findings below come from the review of the plan, held before any design work, its second
+review, and the review of the first cut, held before the core was drawn. Each finding gives the case that fails, its severity, the fix taken (or the reason for none)
+and the test or run that shows it. A run named here is a bench of ``signoff/hoksa.toml`` (the
+whole circuit, with ``hoksa_ota`` and ``hoksa_bias`` extracted from their layouts),
+``signoff/hoksa_ota.toml`` or ``signoff/hoksa_bias.toml`` (the drawn blocks), or
+``make crossings`` (``doc/crossings.md``). A finding whose part is not built yet names its row
+in ``signoff/pending``.
+
+Severity: *high* means a row of the specification would be missed, or passed on a wrong
+measurement; *medium* means a budget line or a margin would be lost; *low* means a figure
+would be misread without a row being at stake.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - O1, L3
+     - Hold-phase ``.ac`` and ``.noise`` have no DC path at X: at every corner X floats
+       0.1 to 0.2 V off VCM, OUT sits on a rail, and phase margin and noise are read on a
+       saturated OTA (the noise reads low and passes).
+     - high
+     - A bench-only noiseless 1 Gohm across C_F; each small-signal bench checks OUT and X
+       against their targets (the leakage drop on the 1 Gohm taken off) and the OTA's DC gain
+       at the operating point, the loop gain at 1 Hz, against the 73 dB gain budget, since a
+       device out of saturation takes it lower.
+     - ``benches/stability.sp`` and ``benches/noise.sp``; rows ``stability_op_hold``,
+       ``stability_op_sample``, ``stability_op_gain`` at every corner; the planted fault
+       ``stability_no_dc_path`` removes the 1 Gohm and fails ``stability_op_hold``.
+   * - O2, L2
+     - Settling measured against its own hold's end: a tail that settles at 485 to 525 ns
+       reads 443 to 448 ns and passes; timing from P2 drops the gap and clock delay.
+     - high
+     - Time from CLK's falling crossing at the pin; final value from the same cycle's hold
+       stretched to 2.1 us, a line fitted over its last 0.8 us; OUT at 450 ns is printed too.
+     - ``benches/settle.sp`` with ``benches/post_settle.py``; rows ``settle_rise`` and
+       ``settle_fall`` at every corner, with the OTA extracted in ``hoksa.toml`` and
+       ``hoksa_ota.toml``.
+   * - O3
+     - The inner PMOS mirror is unshielded from VDD: at tt its V_SD is 1.2 V against 0.65 V on
+       its diode, about 2 mV of systematic offset and -47 dB of supply rejection.
+     - high
+     - Every PMOS mirror output is cascoded, PCAS referred to VDD, the mirror gates taken from
+       the cascodes' drains so that every mirror device sees the same V_SD.
+     - ``benches/ota.sp`` prints the systematic offset, row ``ota_sys_offset`` (0.5 mV) at
+       every corner; rows ``psrr_10k`` and ``psrr_730k`` at every corner.
+   * - O4
+     - The ADC's sampling edge lands on S2 opening: S2's charge kicks OUT by about 1 mV per fC
+       while the ADC switch opens, a signal-dependent error up to an LSB.
+     - high
+     - The clock generator exports HOLD and HOLDB: HOLD rises no earlier than P2 and falls at
+       least 1 ns before P2 falls.
+     - ``benches/clkgen.sp``, rows ``clk_hold_after_p2``, ``clk_hold_before_p2`` at every
+       corner and ``clk_hold_before_p2_fast_cold`` at the ff, 1.98 V, -40 C crossing.
+   * - O5
+     - Held-sample benches sit below ngspice's numerical floor: 50 dB of supply rejection is
+       63 uV on 1.0 V against about 1 mV of default tolerance.
+     - medium
+     - Tight tolerances in every held-sample deck; supply rejection from the held samples with
+       tones less the same run without.
+     - ``benches/psrr_known.sp``: a 63.2 uV 10 kHz tone on VIN reads 50 +- 0.5 dB (row
+       ``psrr_known_answer``) and the run without a tone stays under 6 uV at 10 kHz (row
+       ``psrr_known_floor``).
+   * - L1
+     - Regular-threshold transmission gates do not conduct at mid-rail at ss, 1.62 V, -40 C:
+       20 to 34 kohm against S2's 2 kohm.
+     - high
+     - Low-threshold transmission gates, each held to an R_on budget.
+     - ``benches/switches.sp``, rows ``s1_ron``, ``s2_ron``, ``s3_ron`` at every corner; the
+       R_on table of ``make tables``; the switches bench at every crossing.
+   * - L4
+     - EN low that cuts every bias branch leaves IBIAS with no path: the bench current drives
+       the pin to junction breakdown.
+     - medium
+     - EN low steers IBIAS to VSS, pulls NBIAS and NCAS to VSS and PCAS to VDD; the bench
+       source has a real compliance.
+     - ``benches/startup.sp`` prints the IBIAS pin's range while disabled and fails beyond
+       0.3 V outside the rails, at every corner, with the bias extracted.
+   * - L5
+     - The sequencer's BIAS_EN needs a clock edge to clear.
+     - medium
+     - Every flop resets asynchronously from RST_N; EN or RST_N low clears its outputs at once.
+     - Not built: ``hoksa_seq`` in ``signoff/pending``.
+   * - B1
+     - The noise budget cannot be met as split: 350 to 380 uV at ff_hot with cap low.
+     - high
+     - A MIM load at OUT sized against the kit's measured channel-noise factor; every switch,
+       the ADC's included, is counted.
+     - ``benches/noise.sp`` at ss_hot and ff_hot (row ``noise``), printing each contribution;
+       ``sizing/size_ota.py`` prints the budget; the noise bench at the 125 C crossings.
+   * - B2
+     - Output-stack headroom checked at the wrong corner: at ss_hot the cascode falls into
+       triode at OUT = 0.4 and 1.2 V and 1/(beta A) reaches 0.7 to 1 %.
+     - high
+     - ss_hot binds the output stack; PCAS and NCAS from self-cascodes that track temperature.
+     - ``benches/gain.sp`` at every corner (row ``gain_error``); ``benches/ota.sp`` prints the
+       gain at OUT = 0.4 and 1.2 V (row ``ota_gain_ends``, 73 dB, unmet at ss_hot and ff_hot
+       after five recorded attempts and listed in ``signoff/pending``).
+   * - B3
+     - Mirror area for offset breaks the phase margin: about 53 deg against 60 at tt, worse at
+       ff, -40 C.
+     - medium
+     - The mirror pole is kept at least twice the hold crossover; the offset split gives the
+       pair 1.0 mV and the mirrors 1.4 mV.
+     - ``benches/stability.sp`` at every corner and at ff, 1.98 V, -40 C (rows
+       ``stability_hold_fast_cold`` and ``stability_sample_fast_cold``); rows ``offset`` and
+       ``offset_hot`` over 30 fixed seeds.
+   * - B4
+     - S2 and the VCM source sit inside the hold loop, and the settling form leaves them out:
+       the model errs -17 to +67 %.
+     - medium
+     - S2 held under 2 kohm at ss_cold; the settle bench keeps the 500 ohm VCM source; the
+       model is to take B from measured Gm and I_slew with R_B C_S and the mirror pole.
+     - Row ``s2_ron``; the model is not built: ``model`` in ``signoff/pending``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 1
+     - Capacitor mismatch could take the gain error past 0.15 %.
+     - medium
+     - None needed: the kit's MIM mismatch gives 0.030 % sigma on C_S/C_F with four-unit
+       arrays.
+     - Row ``gain_mismatch``: the gain bench over 30 fixed seeds with mismatch on, every sample
+       held to 0.15 %.
+   * - 2
+     - The bench ADC switch can hide the amplifier's gain error: its pedestal is 2 to 3 % of
+       gain.
+     - high
+     - The rows are judged on OUT 2 ns before HOLD falls, with the ADC connected; the ADC's
+       sample, the switch's pedestal and its gain are printed apart.
+     - ``benches/transfer.sp``, ``benches/gain.sp``, ``benches/offset.sp`` with
+       ``benches/measure.py``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - The OTA's mirrors carry a current gain of one, where the specification asks for a gain
+       above one.
+     - high
+     - 1:2 PMOS mirrors and a 1:1 NMOS mirror at 2 I_b, every device at its first-cut current
+       density; ``sizing/size_ota.py`` chooses B = 2 from its table over B = 1, 1.5, 2 and 3.
+     - ``benches/ota.sp`` measures the mirror gain from pin currents of the slewing OTA, rows
+       ``ota_mirror_gain`` (at least 1.9) and ``ota_mirror_gain_max`` (at most 2.1) at every
+       corner, extracted; ``make tables`` prints the sizing table.
+   * - R2
+     - Holding the noise at B = 2 needs more load than 1.4 times the first cut's.
+     - medium
+     - C_L 5.5 pF, the first load under 280 uV on the schematic at ff_hot; the 300 ns settling
+       stretch is given up for it and stays printed as missed.
+     - ``benches/noise.sp`` at ss_hot and ff_hot and ``benches/settle.sp`` at every corner,
+       extracted; the schematic figures are in ``doc/design-notes.md``.
+   * - R3
+     - Benches that probe devices by instance name void their runs once the OTA is extracted.
+     - high
+     - Benches read labelled nets and pin currents only: saturation from the DC gain at the
+       operating point, the mirror gain and start-up from pin currents; the OTA's inner nets
+       tail, d1, d2, d5 and s5 to s8 are labelled in its layout's top cell.
+     - Every bench of ``signoff/hoksa.toml`` runs with both blocks extracted in CI; the
+       planted layout fault is caught by a check, not by a crash.
