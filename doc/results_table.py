@@ -1,21 +1,27 @@
-"""Writes README's table of results from a sign-off run's values.csv.
+"""Writes README's table of results from the sign-off runs' values.csv and report.json.
 
 The table sits between the RESULTS markers in README.md; each figure is the worst of its
-corner (the sigma for a mismatch row, the worst sample for gain_mismatch), as signoff wrote it.
+corner (the sigma for a mismatch row, the worst sample for gain_mismatch), as signoff wrote it,
+and says whether it was simulated on the schematic or on an extracted layout.
 """
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CONFIGS = ["hoksa", "hoksa_ota", "hoksa_bias"]
+DRAWN = ["hoksa_ota", "hoksa_bias"]
 BEGIN, END = "<!-- RESULTS BEGIN -->", "<!-- RESULTS END -->"
+
+EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.M)
 
 
 def rows_of(config):
-    """(name, limit text, unit, stretch) of every [[spec]] row, locked ones first."""
+    """(name, limit text, unit, stretch, worst, bench) of every [[spec]] row, included ones first."""
     data = tomllib.loads(config.read_text())
     specs = []
     if "include" in data:
@@ -29,45 +35,81 @@ def rows_of(config):
         if "max" in spec:
             bounds.append(f"<= {spec['max']:g}")
         worst = max if "max" in spec else min
-        out.append((spec["name"], " and ".join(bounds), spec.get("unit", ""), spec.get("stretch", False), worst))
+        out.append((spec["name"], " and ".join(bounds), spec.get("unit", ""), spec.get("stretch", False), worst,
+                    spec["figure"].split(".")[0]))
     return out
 
 
-def figures(values):
+def view(spec, bench, where):
+    """Which blocks a run simulated extracted, read from the cells that signoff gave its deck."""
+    folders = sorted((spec / bench).glob(f"{where}*/cells.spice"))
+    if not folders:
+        sys.exit(f"results_table: no cells.spice of bench {bench} at {where} under {spec}")
+    found = sorted(set(EXTRACTED.findall(folders[0].read_text(errors="replace"))))
+    return " and ".join(found) + " extracted" if found else "schematic"
+
+
+def figures(values, benches):
+    """{row: {corner: [(value, view)]}} of one run's values.csv."""
+    if not values.is_file():
+        sys.exit(f"results_table: {values}: no such file (run signoff first)")
     table = {}
     with open(values) as handle:
         for record in csv.DictReader(handle):
             if not record["value"]:
                 continue
             corner = record["where"].split(",")[0].split(" ")[0]
-            value = float(record["value"])
-            view = record["netlist"]
-            table.setdefault(record["row"], {}).setdefault(corner, []).append((value, view))
+            seen = view(values.parent, benches[record["row"]], corner)
+            table.setdefault(record["row"], {}).setdefault(corner, []).append((float(record["value"]), seen))
     return table
+
+
+def area(report, cell):
+    """CELL.area_um2 from a run's report.json."""
+    if not report.is_file():
+        sys.exit(f"results_table: {report}: no such file (run signoff first)")
+    found = json.loads(report.read_text())["figures"]
+    names = [name for name in found if name.endswith(f"{cell}.area_um2")]
+    if not names:
+        sys.exit(f"results_table: {report}: no {cell}.area_um2")
+    value = found[names[0]]
+    return float(value["value"] if isinstance(value, dict) else value)
+
+
+def section(name, config, values):
+    lines = [f"**{name}** (`{config}`)", "",
+             "| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | view |", "|---|---|---|---|---|---|---|---|"]
+    rows = rows_of(config)
+    table = figures(values, {row[0]: row[5] for row in rows})
+    for row, limit, unit, stretch, worst, _ in rows:
+        # several samples at one corner: the worst of them
+        seen = {corner: worst(found) for corner, found in table.get(row, {}).items()}
+        if not seen:
+            lines.append(f"| {row} | {limit} | {unit} | not measured: signoff/pending | | | | |")
+            continue
+        cells = [f"{seen[c][0]:.4g}" if c in seen else "-" for c in CORNERS]
+        views = sorted({view for _, view in seen.values()})
+        label = f"{row} (stretch)" if stretch else row
+        lines.append(f"| {label} | {limit} | {unit} | " + " | ".join(cells) + f" | {', '.join(views)} |")
+    return lines + [""]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default="build/signoff/hoksa/spec/values.csv")
-    parser.add_argument("--config", default="signoff/hoksa.toml")
+    parser.add_argument("--runs", default="build/signoff", help="folder of the sign-off runs")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--run", required=True, help="words naming the run, for the table's caption")
     arguments = parser.parse_args()
-    table = figures(arguments.values)
+    runs = Path(arguments.runs)
     lines = [BEGIN, "",
-             f"Figures from {arguments.run}; every figure is from the schematic (no block is drawn yet). "
-             "Generated by docs/results_table.py from that run's build/signoff/hoksa/spec/values.csv.", "",
-             "| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | view |", "|---|---|---|---|---|---|---|---|"]
-    for name, limit, unit, stretch, worst in rows_of(Path(arguments.config)):
-        # several samples at one corner: the worst of them
-        seen = {corner: worst(found) for corner, found in table.get(name, {}).items()}
-        if not seen:
-            lines.append(f"| {name} | {limit} | {unit} | not measured: signoff/pending | | | | |")
-            continue
-        cells = [f"{seen[c][0]:.4g}" if c in seen else "-" for c in CORNERS]
-        views = sorted({view for _, view in seen.values()})
-        label = f"{name} (stretch)" if stretch else name
-        lines.append(f"| {label} | {limit} | {unit} | " + " | ".join(cells) + f" | {', '.join(views)} |")
+             f"Figures from {arguments.run}. The view column says whether a figure was simulated on "
+             "the schematic or with the drawn blocks extracted from their layouts (capacitance only). "
+             "Generated by doc/results_table.py from that run's build/signoff/*/spec/values.csv and "
+             "report.json.", ""]
+    for name in CONFIGS:
+        lines += section(name, Path(f"signoff/{name}.toml"), runs / name / "spec" / "values.csv")
+    lines += ["| drawn block | area (um2) |", "|---|---|"]
+    lines += [f"| {cell} | {area(runs / cell / 'report.json', cell):.0f} |" for cell in DRAWN]
     lines += ["", END]
     readme = Path(arguments.readme)
     text = readme.read_text()
