@@ -1,6 +1,11 @@
 startup: bias start-up from enable after a supply ramp, clock running
 
-.include $ROOT/cells/hoksa.spice
+* the amplifier is built here from its leaf cells, wired as cells/hoksa.spice wires them, so that
+* the OTA's VSS pin can be fed through a 0 V source: the start-up is timed from that pin current
+.include $ROOT/cells/hoksa_bias.spice
+.include $ROOT/cells/hoksa_ota.spice
+.include $ROOT/cells/hoksa_sc.spice
+.include $ROOT/cells/hoksa_clkgen.spice
 .include $ROOT/benches/adc_load.spice
 
 * supply ramps 0 to VDD over 10 us from a true zero state; references ramp with it
@@ -28,15 +33,36 @@ vpu pu 0 pulse(0 1 0.1u 2n 2n 0.3u 1u)
 bpr pre 0 v = v(sup)*v(pu)
 bprb preb 0 v = v(sup)*(1 - v(pu))
 
-xdut vdd 0 vin vcm ibias clk en out hold holdb hoksa
+* the top's blocks on the top's nets (EN drives the bias enable and the clock generator's run input)
+xbias vdd 0 ibias en nbias ncas pcas hoksa_bias
+xota vdd ota_vss vcm x out nbias ncas pcas hoksa_ota
+xsc vdd 0 vin vcm x out p1 p1b p1e p1eb p2 p2b hoksa_sc
+xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
+
+* read the OTA's supply current at its VSS pin: the tail plus the mirror branches, each a copy of the tail
+vota_vss ota_vss 0 0
+
+* the top's wire loads between blocks, at 0.1 fF/um: bias lines 60 um, X 30 um, phases 150 um
+cw_nbias nbias 0 6f
+cw_ncas ncas 0 6f
+cw_pcas pcas 0 6f
+cw_x x 0 3f
+cw_p1 p1 0 15f
+cw_p1b p1b 0 15f
+cw_p1e p1e 0 15f
+cw_p1eb p1eb 0 15f
+cw_p2 p2 0 15f
+cw_p2b p2b 0 15f
+
 xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
-save v(sup) v(en) v(ibias) i(vsup) @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+save v(sup) v(en) v(ibias) i(vsup) i(vota_vss)
 tran 0.5n 34u
-let itail = @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+* the OTA's VSS pin current, out of the pin: every branch in it is a copy of the tail
+let iota = i(vota_vss)
 * the corner's supply, read from the end of the ramp
 let vddv = v(sup)[length(v(sup)) - 1]
 let ven_half = vddv/2
@@ -68,29 +94,45 @@ if t_en lt 0
   quit 1
 end
 
-* with the clock running the tail current carries a periodic ripple from the switching,
-* so its final value is the last whole cycle's waveform: a 0.5 ns grid, 2000 points a cycle
+* with the clock running the pin current carries a periodic ripple from the switching (the output
+* stage's slewing every phase), so its final value is the last whole cycle's waveform: a 0.5 ns grid,
+* 2000 points a cycle
 set t_en_s = "$&t_en"
-linearize itail
+linearize iota
 let np = 2000
 let k_en = floor($t_en_s/0.5n)
-let ref = itail[33*np, 34*np - 1]
+
+* average over a trailing 10 ns window (20 points): the slewing edges move by a fraction of a time
+* step from cycle to cycle, which read point by point differed by up to 0.7 % of the mean at tt; the
+* average removes that and delays the figure by 10 ns at most. iw[k] ends at point k + off
+let nw = 20
+let off = nw - 1
+let last = length(iota) - 1
+let iw = iota[off, last]
+let j = 1
+while j lt nw
+  let iw = iw + iota[off - j, last - j]
+  let j = j + 1
+end
+let iw = iw/nw
+
+let ref = iw[33*np - off, 34*np - 1 - off]
 let ifin = mean(ref)
 if ifin le 0
-  echo "startup: no tail current"
+  echo "startup: no current out of the OTA's VSS pin"
   quit 1
 end
-let tail_final_ua = ifin*1e6
-let tail_ripple_pct = (vecmax(ref) - vecmin(ref))/ifin*100
-echo "tail_final_ua = $&tail_final_ua"
-echo "tail_ripple_pct = $&tail_ripple_pct"
+let ota_vss_final_ua = ifin*1e6
+let ota_vss_ripple_pct = (vecmax(ref) - vecmin(ref))/ifin*100
+echo "ota_vss_final_ua = $&ota_vss_final_ua"
+echo "ota_vss_ripple_pct = $&ota_vss_ripple_pct"
 
 * settled: the cycle 4 us before the last agrees with it within 0.1 % of the mean
-let early = itail[29*np, 30*np - 1]
-let tail_drift_pct = vecmax(abs(early - ref))/ifin*100
-echo "tail_drift_pct = $&tail_drift_pct"
-if tail_drift_pct gt 0.1
-  echo "startup: tail current still drifts at the end of the run"
+let early = iw[29*np - off, 30*np - 1 - off]
+let ota_vss_drift_pct = vecmax(abs(early - ref))/ifin*100
+echo "ota_vss_drift_pct = $&ota_vss_drift_pct"
+if ota_vss_drift_pct gt 0.1
+  echo "startup: the OTA's pin current still drifts at the end of the run"
   quit 1
 end
 
@@ -100,7 +142,7 @@ let place = vector(np)
 let k_out = -1
 let c = 15
 while c lt 33
-  let seg = itail[c*np, (c + 1)*np - 1]
+  let seg = iw[c*np - off, (c + 1)*np - 1 - off]
   let out_of_band = abs(seg - ref) gt 0.01*ifin
   let idx = out_of_band*(place + c*np + 1) - 1
   if vecmax(idx) gt k_out
@@ -109,7 +151,7 @@ while c lt 33
   let c = c + 1
 end
 if k_out lt k_en
-  echo "startup: the tail current never leaves its band after EN"
+  echo "startup: the OTA's pin current never leaves its band after EN"
   quit 1
 end
 let bias_us = ((k_out + 1)*0.5n - $t_en_s)*1e6
