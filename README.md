@@ -8,8 +8,9 @@ from SKY130 1.8 V devices at transistor level: a symmetrical cascode OTA with mi
 gain, sized by Enz's large-signal sinh settling form, closed around a bottom-plate-sampled
 capacitor network of MIM capacitors and low-threshold transmission gates.
 
-This first cut is the whole circuit on transistors, as schematics with estimated wire loads;
-nothing is drawn yet, and the model and the sequencer are still to come (signoff/pending).
+This first cut is the whole circuit on transistors, as schematics with estimated wire loads; the
+bias block alone is drawn so far (layout/hoksa_bias.py, checked by signoff/hoksa_bias.toml), and
+the model and the sequencer are still to come (signoff/pending).
 
 ## Block diagram
 
@@ -120,7 +121,7 @@ make sim      # the main job: the whole circuit at tt over the input staircase, 
 ```
 
 `make check` (the test command) builds the sizing tables from ngspice sweeps (`make tables`),
-runs the Python tests (`make test`), runs `signoff run signoff/hoksa.toml` whole, every bench at
+draws the layouts into build/gds (`make layout`), runs the Python tests (`make test`), runs `signoff run signoff/hoksa.toml` whole, every bench at
 every corner with the planted faults, and prints signoff/pending.
 
 The whole sign-off run took 511 s of its spec check and 579 s for `make check` in all (9 min 40 s for `.ci/run`, 8 cores), on a clean clone of commit f1de733 on 2026-12-25. Its verdict is SIGNOFF OPEN: every row that fails stands in signoff/pending (the model, the logic and flow rows not built yet, and the OTA's gain budget line), so nothing is signed off yet.
@@ -138,6 +139,6 @@ The whole sign-off run took 511 s of its spec check and 579 s for `make check` i
 
 cells/ one block a file; benches/ one plain ngspice deck a row, with the post scripts that read
 the held samples (benches/measure.py); sizing/ gm/ID, gamma, delay and R_on sweeps and the sinh
-sizing script; signoff/ the configuration, the locked limits and the pending list; tests/ the
-Python tests, their cases and the planted faults; docs/ the design notes, the review table
-and the plots (docs/plots.py). Built files go to build/.
+sizing script; layout/ the gdstk scripts of the drawn blocks; signoff/ the configurations, the
+locked limits and the pending list; tests/ the Python tests, their cases and the planted faults;
+docs/ the design notes, the review table and the plots (docs/plots.py). Built files go to build/.

@@ -1,7 +1,8 @@
 # HOKSA design notes: failures met, with cause and fix
 
 Each note names the run that showed it. "Schematic" means the hand-written netlists under
-cells/ with estimated wire loads; nothing is drawn yet.
+cells/ with estimated wire loads; "extracted" means a drawn block as Magic extracts it
+(signoff/hoksa_bias.toml). The bias is the only block drawn so far.
 
 ## OTA (cells/hoksa_ota.spice)
 
@@ -136,3 +137,44 @@ window that ended at the nominal cycle end. Fix: HOLD's fall is looked for over 
 
 **A floor of nanovolts read as a missing unit prefix.** The no-tone run's 0.003 uV at 10 kHz
 against a 6 uV bound. Fix: the figure is listed in the bench's as_printed.
+
+## Bias layout (layout/hoksa_bias.py, signoff/hoksa_bias.toml)
+
+**DRC at the corners of the n-tap ring (first `signoff run signoff/hoksa_bias.toml --only
+drc,lvs`, layout).** KLayout reported li.5 four times, Magic li.5 and licon.7 eight times each,
+all at ring corners: the corner contacts had 0.06 um of li and tap on two adjacent sides, where
+li.5 asks 0.08 um on a pair of opposite sides and licon.7 0.12 um of tap in one direction. Fix:
+the ring's contacts start 0.12 um past each corner. Both decks then report no violation and LVS
+matches (17 devices, 7 ports).
+
+**Interdigitating xmp_b and xmq_b would change PCAS (single-device op runs, tt, signoff's
+ngspice settings).** Two 2/4 pfet fingers carry 1.52 times the current of one 4/4 at the same
+gate voltage in the kit's model, so splitting the self-cascodes' triode devices into fingers for
+a common centroid would move PCAS and NCAS. Fix: each stays one 4/4 finger, side by side on a
+shared VDD source between dummies; the upper devices keep their 5.7/1 fingers (nf=2 in the
+schematic) and are drawn in islands A BB A.
+
+**Mirror units moved the OTA's ss_hot margins (ota bench, schematic).** xmb1 and xmb2 drawn as
+2.5/1 units (xmb1 nf=2, was one 5/1 finger): the open-loop gain at OUT = 0.4 V went from 67.52
+to 66.81 dB at ss_hot and from 68.23 to 67.75 dB at ff_hot, and the NMOS output cascode's margin
+at ss_hot from 69.9 to 62.2 mV. Cause: one 5/1 finger is 2 % stronger per width than 2.5/1
+fingers (4.99 against 4.89 uA at 0.65 V, tt), so the OTA's tail (two 10/1 fingers) now copies
+about 4.28 times the bench current instead of 4.19; with units xmb2 is exactly half of xmb1.
+With the tail drawn from the same unit (w=20 nf=8, in a copy of the OTA outside the project) the
+gain at the swing ends reads 75.76 (tt), 77.69 (ss_cold), 67.94 (ss_hot) and 68.68 dB (ff_hot),
+above every earlier figure; that change belongs to the OTA cell. The row ota_gain_ends stays
+pending.
+
+**nf outside signoff's settings (single-device op runs, tt).** Run with plain ngspice, a pfet
+w=4 l=4 nf=2 stops ("Vsat at current temperature = -4141.52 is not positive") and an nfet w=5
+l=1 nf=2 reads 1 % below two separate 2.5/1 devices: the model bin follows the total width. With
+signoff's .spiceinit (ngbehavior=hsa) nf and separate fingers agree to 1e-6. Decks run outside
+signoff with nf > 1 need that setting.
+
+**Start-up from the OTA's pin current drifted (first `signoff sim signoff/hoksa.toml startup
+--corner tt` of the rewritten bench, schematic).** "the OTA's pin current still drifts":
+ota_vss_drift_pct 0.67 % against 0.1 %. Cause: the pin current carries the output stage's
+slewing every phase (peak to peak 99.6 % of its mean, against 3.4 to 7.9 % for the tail), and
+those edges move by a fraction of a time step from cycle to cycle. Fix: both comparisons read a
+trailing 10 ns average of the pin current, which delays the figure by 10 ns at most: drift 0.047 %
+(schematic) and 0.013 % (bias extracted), bias_us 1.0905 us in both at tt.
