@@ -62,7 +62,7 @@ set num_threads=1
 save v(sup) v(en) v(ibias) i(vsup) i(vota_vss)
 tran 0.5n 34u
 * the OTA's VSS pin current, out of the pin: every branch in it is a copy of the tail
-let iota = i(vota_vss)
+let pin_current = i(vota_vss)
 * the corner's supply, read from the end of the ramp
 let vddv = v(sup)[length(v(sup)) - 1]
 let ven_half = vddv/2
@@ -98,25 +98,25 @@ end
 * stage's slewing every phase), so its final value is the last whole cycle's waveform: a 0.5 ns grid,
 * 2000 points a cycle
 set t_en_s = "$&t_en"
-linearize iota
+linearize pin_current
 let np = 2000
 let k_en = floor($t_en_s/0.5n)
 
 * average over a trailing 10 ns window (20 points): the slewing edges move by a fraction of a time
 * step from cycle to cycle, which read point by point differed by up to 0.7 % of the mean at tt; the
-* average removes that and delays the figure by 10 ns at most. iw[k] ends at point k + off
-let nw = 20
-let off = nw - 1
-let last = length(iota) - 1
-let iw = iota[off, last]
+* average removes that and delays the figure by 10 ns at most. pin_average[k] ends at point k + lag
+let window = 20
+let lag = window - 1
+let last = length(pin_current) - 1
+let pin_average = pin_current[lag, last]
 let j = 1
-while j lt nw
-  let iw = iw + iota[off - j, last - j]
+while j lt window
+  let pin_average = pin_average + pin_current[lag - j, last - j]
   let j = j + 1
 end
-let iw = iw/nw
+let pin_average = pin_average/window
 
-let ref = iw[33*np - off, 34*np - 1 - off]
+let ref = pin_average[33*np - lag, 34*np - 1 - lag]
 let ifin = mean(ref)
 if ifin le 0
   echo "startup: no current out of the OTA's VSS pin"
@@ -128,7 +128,7 @@ echo "ota_vss_final_ua = $&ota_vss_final_ua"
 echo "ota_vss_ripple_pct = $&ota_vss_ripple_pct"
 
 * settled: the cycle 4 us before the last agrees with it within 0.1 % of the mean
-let early = iw[29*np - off, 30*np - 1 - off]
+let early = pin_average[29*np - lag, 30*np - 1 - lag]
 let ota_vss_drift_pct = vecmax(abs(early - ref))/ifin*100
 echo "ota_vss_drift_pct = $&ota_vss_drift_pct"
 if ota_vss_drift_pct gt 0.1
@@ -142,7 +142,7 @@ let place = vector(np)
 let k_out = -1
 let c = 15
 while c lt 33
-  let seg = iw[c*np - off, (c + 1)*np - 1 - off]
+  let seg = pin_average[c*np - lag, (c + 1)*np - 1 - lag]
   let out_of_band = abs(seg - ref) gt 0.01*ifin
   let idx = out_of_band*(place + c*np + 1) - 1
   if vecmax(idx) gt k_out
