@@ -325,6 +325,10 @@ def main():
     out = a.out
     rawdir = os.path.abspath(os.path.join(out, "raw"))
     os.makedirs(rawdir, exist_ok=True)
+    # read multi-finger devices as the sign-off runs do (signoff's own setting for sky130):
+    # plain ngspice bins nf > 1 by the total width, 1 % off for an nfet w=5 nf=2
+    with open(os.path.join(rawdir, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset num_threads=1\n")
     gc = {"ss_hot": GMID_CORNERS["ss_hot"]} if a.quick else GMID_CORNERS
     lc = {"ss_cold": LOCK_CORNERS["ss_cold"]} if a.quick else LOCK_CORNERS
 
