@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hoksa.toml
 
-.PHONY: all tables test sim signoff check plots clean
+.PHONY: all layout tables test sim signoff check plots clean
 
 all: check
 
@@ -11,6 +11,10 @@ all: check
 tables:
 	$(PYTHON) sizing/sweep.py --out build/sizing -j 2
 	$(PYTHON) sizing/size_ota.py --tables build/sizing
+
+# drawn blocks, written to build/gds
+layout:
+	$(PYTHON) layout/hoksa_ota.py
 
 # Python tests of the measures and the sizing scripts (no ngspice)
 test:
@@ -25,7 +29,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # what CI runs: build from source, test, sign off, print what is still open
-check: tables test
+check: tables test layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
 

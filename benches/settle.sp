@@ -1,6 +1,10 @@
 settle: full-scale steps to 0.4 mV, timed from CLK falling at the pin
 
 .include $ROOT/cells/hoksa.spice
+.include $ROOT/cells/hoksa_ota.spice
+.include $ROOT/cells/hoksa_bias.spice
+.include $ROOT/cells/hoksa_sc.spice
+.include $ROOT/cells/hoksa_clkgen.spice
 .include $ROOT/benches/adc_load.spice
 
 * step levels, swapped between the two runs
