@@ -1,7 +1,8 @@
 # HOKSA design notes: failures met, with cause and fix
 
 Each note names the run that showed it. "Schematic" means the hand-written netlists under
-cells/ with estimated wire loads; nothing is drawn yet.
+cells/, with estimated wire loads until a block is drawn; "extracted" means Magic's netlist of a
+drawn block (C only), as signoff simulates it.
 
 ## OTA (cells/hoksa_ota.spice)
 
@@ -31,6 +32,35 @@ ss_hot (OTA op sweep, build/me, schematic, first sizing). Fix: lower device 4/4 
 and the NMOS one 1.5/4 (NWB 1 -> 1.5); the PMOS mirror V_SD was then 0.16 V (-40 C) to 0.22 V
 (125 C) in that sizing. A further step (PWB 6, NWB 2) put the mirrors in triode and cost gain,
 so it was taken back. The NMOS lower device has since moved to 1.1/4 (the gain note above).
+
+## OTA layout (layout/hoksa_ota.py)
+
+**Magic's LU.2: n diffusion more than 15 um from a substrate tap.** The first drawing had the
+p-tap ring alone around the 60 by 33 um NMOS region; KLayout's deck passed it, but Magic's full
+rules marked 9 places on the upper NMOS mirror row's top edge, 15.2 um from the ring's lower side
+and 17.8 um from its upper one (`signoff run signoff/hoksa_ota.toml --only drc,lvs`, the drawn
+layout). Fix: a p-tap bar with li and met1 across the region between the NMOS mirror and the
+pair, joined to the ring; drc is then clean in both decks, and lvs matched throughout.
+
+**Settling with the OTA extracted: up to 6.3 ns slower than the schematic.** Extraction puts
+470 fF of wiring in the OTA, 197 fF of it the n-well to substrate; the nodes that set the
+settling carry 33 fF on each of d1 and d2 (equal within 0.1 fF: the routing is symmetric), 49 fF
+on d5 and 27 fF on OUT, against the 4, 2, 4 and 6 fF estimates that the layout replaced, and the
+end dummies add their junctions to d1, d2 and the mirrors' drains. Settling times in ns, rise /
+fall; extracted from `signoff run signoff/hoksa_ota.toml -j 2` on commit 121641f
+(build/signoff/hoksa_ota/spec/values.csv), schematic from `signoff sim signoff/hoksa_ota.toml
+settle --corner C --schematic` on the sources of that commit (the schematic without wire
+capacitors):
+
+| corner | extracted | schematic |
+|---|---|---|
+| tt | 248.5 / 238.3 | 245.8 / 236.6 |
+| ss_cold | 270.7 / 255.8 | 264.4 / 251.3 |
+| ss_hot | 336.9 / 329.5 | 332.0 / 324.7 |
+| ff_hot | 251.8 / 244.7 | 252.0 / 245.1 |
+
+At ff_hot the two agree within 0.5 ns. The worst, ss_hot rise, keeps 113 ns of the 450 ns limit,
+so nothing was changed for it.
 
 ## Benches
 
