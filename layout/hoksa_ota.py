@@ -202,13 +202,13 @@ def main():
     lower = mos_row("n", x_mirror, 2.6, 6, 3, "dbAaBbAd", n_mirror, "bottom")
     n_mirror = {key: (*value[:3], "bottom") for key, value in n_mirror.items()}
     upper = mos_row("n", x_mirror, 2.6 + 6 + 2 * HEAD + 0.17, 6, 3, "daBbAaBd", n_mirror, "top")
-    # Draw the tail xm0 beside it: four 5/1 units, the bias diode's size
-    tail = mos_row("n", 16.0, 3.1, 5, 1, "dTtTtd", {"t": ("NBIAS", "VSS", "tail", "bottom")}, "top")
     # Draw the input pair xm1 (A, INN) and xm2 (B, INP), 11/0.7 units, common centroid ABBA BAAB;
     # the end dummies take d1 and d2, one each
     pair = mos_row("n", -span("daBbA|bAaBd", 0.7) / 2, 19.5, 11, 0.7, "daBbA|bAaBd",
                    {"a": ("INN", "tail", "d1", "top"), "b": ("INP", "tail", "d2", "bottom")}, "top")
-    # Draw the NMOS cascodes xm7c (left) and xm8c (right) beside the pair, twelve 4/1 units each
+    # Draw the tail xm0 beside the pair: four 5/1 units, the bias diode's size
+    tail = mos_row("n", 7.0, 20.0, 5, 1, "dTtTtd", {"t": ("NBIAS", "VSS", "tail", "bottom")}, "top")
+    # Draw the NMOS cascodes xm7c (left) and xm8c (right) above the pair's sides, twelve 4/1 units each
     cascode = "d" + "Cc" * 6 + "d"
     left_c = mos_row("n", -26.0, 26.5, 4, 1, mirrored(cascode), {"c": ("NCAS", "s7", "d5", "bottom")}, "top")
     right_c = mos_row("n", 26.0 - span(cascode, 1), 26.5, 4, 1, cascode, {"c": ("NCAS", "s8", "OUT", "bottom")}, "top")
@@ -235,12 +235,12 @@ def main():
     ring("n", -30.0, 35.0, 30.0, 59.8, "VDD")
 
     print("hoksa_ota: wiring")
-    # Join the NMOS mirror's and the tail's sources to the ring on both sides
-    track([lower, tail], "VSS", 5.6, (-29.8, 29.8))
+    # Join the NMOS mirror's and the tail's sources to the ring
+    track([lower], "VSS", 5.6, (-29.8, 29.8))
     track([upper], "VSS", 12.4, (-29.8, 29.8))
-    for x in (-29.795, 29.795):
-        square(VIA1, x, 5.6, 0.15)
-        square(VIA1, x, 12.4, 0.15)
+    track([tail], "VSS", 23.0, (29.8,))
+    for x, y in ((-29.795, 5.6), (-29.795, 12.4), (29.795, 5.6), (29.795, 12.4), (29.795, 23.0)):
+        square(VIA1, x, y, 0.15)
     # Take s7 and s8 from both mirror rows up to the NMOS cascodes' sources
     track([lower], "s8", 3.4, (11.0,))
     track([lower], "s7", 7.6, (-11.0,))
@@ -250,10 +250,8 @@ def main():
     track([right_c], "s8", 27.4)
     trunk(-11.0, 7.6, 27.4, (7.6, 10.4, 27.4))
     trunk(11.0, 3.4, 27.4, (3.4, 14.4, 27.4))
-    # Take the tail's drains up to the pair's sources
-    track([tail], "tail", 7.4, (20.0,))
-    track([pair], "tail", 20.5, (20.0,))
-    trunk(20.0, 7.4, 20.5, (7.4, 20.5))
+    # Join the tail's drains to the pair's sources
+    track([pair, tail], "tail", 20.5)
     # Gather the pair's drains: d1 out to the left, d2 to the right, as mirror images
     track([pair], "d1", 24.7, (-4.7,))
     track([pair], "d2", 25.3, (4.7,))
@@ -294,17 +292,18 @@ def main():
         trunk(x, 17.0 if x < 0 else -1.0, y_ncas, (17.0, y_ncas))
     wire(MET2, -23.5, 17.0, 23.5, 17.0)
     # Take the inputs and NBIAS to the lower edge
-    for x, y in ((-0.6, pair.head_y("top")), (0.6, pair.head_y("bottom")), (21.5, tail.head_y("bottom"))):
+    for x, y in ((-0.6, pair.head_y("top")), (0.6, pair.head_y("bottom")), (9.6, tail.head_y("bottom"))):
         stack(x, y, LI, MET3)
         trunk(x, -1.0, y)
 
     print("hoksa_ota: labels")
     # Label the ports at the edges, and the inner nets that the benches probe on their trunks
-    for text, x, y in (("INN", -0.6, -0.8), ("INP", 0.6, -0.8), ("OUT", 8.0, -0.8), ("NBIAS", 21.5, -0.8),
-                       ("NCAS", 23.5, -0.8), ("PCAS", 0.0, 60.8), ("tail", 20.0, 15.0), ("d1", -4.7, 33.5),
-                       ("d2", 4.7, 33.5), ("d5", -8.0, 20.0), ("s5", -18.0, 46.0), ("s6", 18.0, 46.0),
-                       ("s7", -11.0, 20.0), ("s8", 11.0, 20.0)):
+    for text, x, y in (("INN", -0.6, -0.8), ("INP", 0.6, -0.8), ("OUT", 8.0, -0.8), ("NBIAS", 9.6, -0.8),
+                       ("NCAS", 23.5, -0.8), ("PCAS", 0.0, 60.8), ("d1", -4.7, 33.5), ("d2", 4.7, 33.5),
+                       ("d5", -8.0, 20.0), ("s5", -18.0, 46.0), ("s6", 18.0, 46.0), ("s7", -11.0, 20.0),
+                       ("s8", 11.0, 18.0)):
         label(text, MET3, x, y)
+    label("tail", MET2, 6.2, 20.5)
 
 
 if __name__ == "__main__":
