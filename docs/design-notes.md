@@ -43,21 +43,21 @@ layout). Fix: a p-tap bar with li and met1 across the region between the NMOS mi
 pair, joined to the ring; drc is then clean in both decks, and lvs matched throughout.
 
 **Settling with the OTA extracted: up to 6.3 ns slower than the schematic.** Extraction puts
-470 fF of wiring in the OTA, 197 fF of it the n-well to substrate; the nodes that set the
+471 fF of wiring in the OTA, 197 fF of it the n-well to substrate; the nodes that set the
 settling carry 33 fF on each of d1 and d2 (equal within 0.1 fF: the routing is symmetric), 49 fF
-on d5 and 27 fF on OUT, against the 4, 2, 4 and 6 fF estimates that the layout replaced, and the
+on d5 and 28 fF on OUT, against the 4, 2, 4 and 6 fF estimates that the layout replaced, and the
 end dummies add their junctions to d1, d2 and the mirrors' drains. Settling times in ns, rise /
-fall; extracted from `signoff run signoff/hoksa_ota.toml -j 2` on commit 121641f
+fall; extracted from `signoff run signoff/hoksa_ota.toml -j 2` on commit fba5d27
 (build/signoff/hoksa_ota/spec/values.csv), schematic from `signoff sim signoff/hoksa_ota.toml
 settle --corner C --schematic` on the sources of that commit (the schematic without wire
 capacitors):
 
 | corner | extracted | schematic |
 |---|---|---|
-| tt | 248.5 / 238.3 | 245.8 / 236.6 |
-| ss_cold | 270.7 / 255.8 | 264.4 / 251.3 |
-| ss_hot | 336.9 / 329.5 | 332.0 / 324.7 |
-| ff_hot | 251.8 / 244.7 | 252.0 / 245.1 |
+| tt | 248.4 / 238.4 | 245.8 / 236.6 |
+| ss_cold | 270.7 / 255.9 | 264.4 / 251.3 |
+| ss_hot | 336.9 / 329.6 | 332.0 / 324.7 |
+| ff_hot | 251.8 / 244.8 | 252.0 / 245.1 |
 
 At ff_hot the two agree within 0.5 ns. The worst, ss_hot rise, keeps 113 ns of the 450 ns limit,
 so nothing was changed for it.
