@@ -14,6 +14,7 @@ tables:
 
 # layouts drawn by the blocks' gdstk scripts, into build/gds
 layout:
+	$(PYTHON) layout/hoksa_ota.py
 	$(PYTHON) layout/hoksa_bias.py
 
 # Python tests of the measures and the sizing scripts (no ngspice)
