@@ -5,7 +5,8 @@
 
 * tail
 * 20 uA from NBIAS (bias diode W=5 L=1 at 5 uA, ratio 4 by width), so I_b = 10 uA a side;
-* L=1 keeps Vdsat near 70 mV for the ss_cold tail headroom; drawn as four 5/1 units, the diode's size
+* L=1 keeps Vdsat near 70 mV for the ss_cold tail headroom; four 5/1 fingers: its V_DS of 0.16
+* to 0.25 V against the diode's 0.65 V leaves it 18.4 to 20.1 uA over the corners (ota bench)
 xm0 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * input pair

@@ -271,15 +271,16 @@ gain at the swing ends reads 75.76 (tt), 77.69 (ss_cold), 67.94 (ss_hot) and 68.
 above every earlier figure; that change belongs to the OTA cell. The row ota_gain_ends stays
 pending.
 
-**The OTA's tail kept as two 10/1 fingers (ota, supply and settle benches, schematic, bias
+**The OTA's tail drawn as four 5/1 fingers (ota, supply and settle benches, schematic, bias
 drawn in 2.5/1 units).** The tail drawn from the bias diode's own unit, eight 2.5/1 fingers,
 copies 18.0 uA at tt, 17.3 uA at ss_cold and 18.6 uA at ss_hot instead of 20: its V_DS of 0.16
 to 0.25 V against the diode's 0.65 V costs 8 to 13 % at L = 1. That cut the supply to 65.7 uA
 but slowed settling at ss_hot from 319 to 340 ns; nine units would bring back the current but
-read 72.2 uA at tt, past the 72 uA kept under the supply row. The two 10/1 fingers, 2 % stronger
-per width, offset the V_DS loss and copy 20.0 (tt), 20.2 (ss_cold), 21.0 (ss_hot) and 20.4 uA
-(ff_hot), with the supply at 71.5 uA; the tail stays so, and the bias's own mirror keeps its
-units.
+read 72.2 uA at tt, past the 72 uA kept under the supply row. Wider fingers are a little stronger
+per width and offset part of the V_DS loss: two 10/1 fingers copy 20.0 (tt) to 21.0 uA (ss_hot)
+at 71.5 uA of supply, and the four 5/1 fingers that the layout draws beside the pair copy 18.8
+(tt), 18.4 (ss_cold), 20.1 (ss_hot) and 19.7 uA (ff_hot), with the supply at 67.8 uA and the
+settling at ss_hot 317.6 ns; the tail stays so, and the bias's own mirror keeps its units.
 
 **nf outside signoff's settings (single-device op runs, tt).** Run with plain ngspice, a pfet
 w=4 l=4 nf=2 stops ("Vsat at current temperature = -4141.52 is not positive") and an nfet w=5
