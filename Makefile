@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/hoksa.toml
+# every configuration in signoff/: the whole circuit and each drawn block
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables layout test sim signoff check crossings plots clean
 
@@ -22,20 +24,20 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole circuit at tt over the input staircase, printing the held samples
-sim:
+sim: layout
 	signoff sim $(CONFIG) transfer --corner tt
 
-# the whole sign-off, every bench at every corner, faults included
-signoff:
-	signoff run $(CONFIG)
+# the whole sign-off of every configuration, every bench at every corner, faults included
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs: build from source, test, sign off, print what is still open
 check: tables layout test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI: doc/crossings.md
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
 
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
