@@ -319,6 +319,17 @@ def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020, signal="out"):
     return figures
 
 
+def tone_floor(none, count, tone=10e3, signal="out"):
+    """Content at one tone frequency of the run without tones alone, by the psrr measure's method."""
+    if len(none.adc) < count:
+        raise MeasureError(f"{len(none.adc)} held samples, {count} needed")
+    period = np.diff(none.start[:count])
+    if count > 1 and np.ptp(period) > 1e-9:
+        raise MeasureError(f"sampling period varies from {period.min() * 1e9:.3f} to {period.max() * 1e9:.3f} ns")
+    held = getattr(none, signal)[:count]
+    return tone_amplitudes(held - np.mean(held), 1 / np.mean(period), (tone,), count == 100)[0]
+
+
 def offset_mv(samples, vcm, tolerance=10e-3, signal="out"):
     """Mean held output (or ADC sample) minus the sampled input, with VIN at VCM."""
     if np.max(np.abs(samples.vin - vcm)) > tolerance:

@@ -16,8 +16,8 @@ rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
 * enable at 1 us, clock from 2.5 us: hold j starts at 2.5 + j us
-* held samples from 10 us after enable: holds 9 to 108 (11.5 to 110.5 us), 100 samples
-* 10 kHz falls at bin 1 of the 100, 730 kHz at 270 kHz, bin 27
+* held samples from 10 us after enable: holds 9 to 58 (11.5 to 60.5 us), 50 samples, to which
+* the post script fits the two tones (730 kHz appears at 270 kHz) with a constant
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
@@ -40,13 +40,13 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin)
 
 * with tones
-tran 0.5n 111.1u
+tran 0.5n 61.1u
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin)
 
 * the same run without them
 alterparam tone=0
 reset
-tran 0.5n 111.1u
+tran 0.5n 61.1u
 wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin)
 .endc
 .end

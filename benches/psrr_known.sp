@@ -13,7 +13,7 @@ vcm vcm_src 0 0.8
 rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
-* enable at 1 us, clock from 2.5 us: hold j starts at 2.5 + j us; samples from 11.5 us
+* enable at 1 us, clock from 2.5 us: hold j starts at 2.5 + j us; 50 samples from 11.5 us
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
@@ -36,38 +36,14 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin)
 
 * with the VIN tone, written where the psrr post reads the run with tones
-tran 0.5n 111.1u
+tran 0.5n 61.1u
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin)
 
 * the same run without it
 alterparam vtone=0
 reset
-tran 0.5n 111.1u
+tran 0.5n 61.1u
 wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin)
 
-* the no-tone run alone: its 10 kHz content over the same 100 held samples (DFT bin 1)
-* OUT 2 ns before HOLD falls, HOLD's fall taken in the first hold of the window
-let vddv = v(clk)[0]
-let half = vddv/2
-let hold_fall = -1
-meas tran hold_fall when v(hold)=$&half fall=1 td=11.5u
-if hold_fall lt 11.5u or hold_fall gt 12.5u
-  echo "psrr_known: no HOLD fall in the first hold of the window"
-  quit 1
-end
-set t_fall = "$&hold_fall"
-linearize out
-let re = 0
-let im = 0
-let j = 0
-while j lt 100
-  let k = floor(($t_fall - 2n + j*1u)/0.5n + 0.5)
-  let x = out[k]
-  let re = re + x*cos(2*pi*j/100)
-  let im = im + x*sin(2*pi*j/100)
-  let j = j + 1
-end
-let none_10k_uv = 2*sqrt(re*re + im*im)/100*1e6
-echo "none_10k_uv = $&none_10k_uv"
 .endc
 .end

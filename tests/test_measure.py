@@ -325,6 +325,22 @@ def test_psrr_known_tone_by_dft_and_fit(tmp_path):
     assert dft["psrr_10k_db"] == pytest.approx(fit["psrr_10k_db"], abs=0.05)
 
 
+def test_psrr_floor_reads_the_run_without_tones(tmp_path):
+    # a 3 uV 10 kHz residue in the run without tones, and none in a second case
+    holds = periodic_holds(int(ENABLE_US + 10) + 101)
+    starts = np.array([fall for fall, _ in holds])
+    for residue in (3e-6, 0.0):
+        held = 1.0 + residue * np.sin(2 * np.pi * 10e3 * starts + 0.4)
+        stop = holds[-1][0] + 100e-9
+        tones = 63e-6 * np.sin(2 * np.pi * 10e3 * starts) + 1e-3 * np.cos(2 * np.pi * 730e3 * starts)
+        write(tmp_path / "psrr_tone.dat", waveform(holds, [1.0] * len(holds), list(held + tones), stop, step=20e-9))
+        write(tmp_path / "psrr_none.dat", waveform(holds, [1.0] * len(holds), list(held), stop, step=20e-9))
+        for count in ("100", "50"):
+            status, figures, _ = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US), "--samples", count, "--floor")
+            assert status == 0
+            assert figures["none_10k_uv"] == pytest.approx(residue * 1e6, abs=0.05)
+
+
 def test_psrr_dft_agrees_with_fit_in_library():
     rate, index = 1e6, np.arange(100)
     difference = 63.2456e-6 * np.sin(2 * np.pi * 0.01 * index + 0.7) + 1e-3 * np.cos(2 * np.pi * 0.27 * index)

@@ -8,9 +8,10 @@ from SKY130 1.8 V devices at transistor level: a symmetrical cascode OTA with mi
 gain, sized by Enz's large-signal sinh settling form, closed around a bottom-plate-sampled
 capacitor network of MIM capacitors and low-threshold transmission gates.
 
-This first cut is the whole circuit on transistors, as schematics with estimated wire loads; the
-bias block alone is drawn so far (layout/hoksa_bias.py, checked by signoff/hoksa_bias.toml), and
-the model and the sequencer are still to come (signoff/pending).
+The whole circuit runs on transistors at every corner. Its core, the OTA and its bias, is drawn
+by a gdstk script a block, checked in Magic and netgen, and simulated extracted in every run of
+the whole circuit; the switch network and the clock generator are still schematics with estimated
+wire loads. The model and the sequencer are still to come (signoff/pending).
 
 ## Block diagram
 
@@ -25,7 +26,7 @@ the model and the sequencer are still to come (signoff/pending).
  VCM 0.8 V ---------------->| + ota   |
         S1 (P1)    C_S 1 pF |         |--+-- OUT --> ADC 0.5 pF
  VIN --/TG/--- B ---||-- X->| -       |  |
-        S2 (P2)  |          +---------+  |        C_L 2.5 pF (noise) at OUT
+        S2 (P2)  |          +---------+  |        C_L 5.5 pF (noise) at OUT
  VCM --/TG/------+       X --||--------- +        C_F 1 pF, top plates on X
                          X --/TG/------- +        S3 (P1E): unity-gain reset
                               hoksa_sc
@@ -40,10 +41,26 @@ after P2 and falls at least 1 ns before P2 falls, so the ADC has sampled before 
 | cell | file | what it is |
 |---|---|---|
 | hoksa | cells/hoksa.spice | top level (VDD VSS VIN VCM IBIAS CLK EN OUT HOLD HOLDB) |
-| hoksa_ota | cells/hoksa_ota.spice | symmetrical cascode OTA, NMOS pair 44/0.7, 10 uA a side, mirror gains A1 = A3 = 1, every mirror output cascoded |
-| hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS |
-| hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 2.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
+| hoksa_ota | cells/hoksa_ota.spice | symmetrical cascode OTA, NMOS pair 44/0.7, 10 uA a side, 1:2 PMOS mirrors (current gain B = 2) and a 1:1 NMOS mirror at 20 uA, every mirror output cascoded; drawn (layout/hoksa_ota.py) |
+| hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS; drawn (layout/hoksa_bias.py) |
+| hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 5.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
 | hoksa_clkgen | cells/hoksa_clkgen.spice | cross-coupled NOR non-overlap generator with long-channel delays, P1E lead, HOLD = P2 and not CLK |
+
+## Drawn blocks
+
+The OTA and its bias are drawn by one short gdstk script each, which writes build/gds/CELL.gds
+(`make layout`). `signoff run signoff/hoksa_ota.toml` and `signoff/hoksa_bias.toml` check each
+layout against its schematic (KLayout's deck and Magic's full rules for DRC, Magic and netgen for
+LVS), extract it with its wiring capacitance, and hold the block's own rows on the extracted
+netlist: settling for the OTA, start-up for the bias. signoff/hoksa.toml gives both layouts too,
+so every run of the whole circuit simulates them extracted.
+
+| block | script | matching |
+|---|---|---|
+| hoksa_ota | layout/hoksa_ota.py | input pair ABBA BAAB with a dummy at each end and mirror-image drain wiring; each PMOS mirror A BBB, A, BBB A of 8/1 units, so the 1:2 ratio is set by unit count and both centroids sit on the row's centre; NMOS mirror in two cross-coupled rows ABBAAB over BAABBA; cascodes beside their mirrors; p-tap ring and bar around the NMOS devices, n-well with an n-tap ring around the PMOS devices; the inner nets tail, d1, d2, d5 and s5 to s8 labelled for the benches |
+| hoksa_bias | layout/hoksa_bias.py | NMOS mirror in 2.5/1 units with end dummies; PMOS self-cascodes' upper devices A BB A with dummies, their 4/4 lower devices side by side; tap rings; two 22 um MIM squares on NBIAS |
+
+![OTA layout](doc/hoksa_ota_layout.png) ![bias layout](doc/hoksa_bias_layout.png)
 
 ## Results
 
@@ -98,48 +115,56 @@ Figures from `.ci/run` on a clean clone of commit f1de733, 2026-12-25 (`signoff 
 
 <!-- RESULTS END -->
 
-offset is the sigma of 30 fixed-seed mismatch samples at tt; gain_mismatch is the worst of 30
-samples with the kit's MIM mismatch on. noise is an estimate: .noise of the hold and the sample
-configurations added in power, which counts the OTA's flicker noise twice where the reset
-would cancel part of it. The gain, transfer and offset rows read OUT 2 ns before HOLD falls
-with the ADC connected; the bench ADC switch's own pedestal (-7 to +16 mV, about 2 to 3 % of
-gain, a top-plate TG) is printed apart by the gain and transfer benches.
+offset is the sigma of 30 fixed-seed mismatch samples at tt, offset_hot the sigma of the same 30
+seeds at ss_hot and ff_hot; gain_mismatch is the worst of 30 samples with the kit's MIM mismatch
+on. The rows named fast_cold run at ff, 1.98 V, -40 C, a crossing of the specification's ranges,
+and stand in the ff_hot column. noise is an estimate: .noise of the hold and the sample
+configurations added in power, which counts the OTA's flicker noise twice where the reset would
+cancel part of it. The gain, transfer and offset rows read OUT 2 ns before HOLD falls with the
+ADC connected; the bench ADC switch's own pedestal (a top-plate TG, 2 to 3 % of gain) is printed
+apart by the gain and transfer benches. The supply-rejection rows fit the two tones to 50 held
+samples; the known-answer rows show that fit reading a 50 dB tone on VIN.
 
-![settling at the four corners](docs/settle.png)
+![settling at the four corners](doc/settle.png)
 
-![held staircase at tt](docs/transfer.png)
+![held staircase at tt](doc/transfer.png)
 
-Both plots: docs/plots.py from the same run's settle and transfer folders (schematic).
+PLOTS_RUN
 
 ## Run it
 
 On a fresh machine with the tools below, from the repository's root:
 
 ```
-make sim      # the main job: the whole circuit at tt over the input staircase, printing the held samples
-.ci/run       # the tests: installs what it uses, then runs `make check`
+make sim        # the main job: the whole circuit at tt over the input staircase, printing the held samples
+.ci/run         # the tests: installs what it uses, then runs `make check`
 make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
+make plots      # the plots of doc/ from the last sign-off run and the layouts
 ```
 
 `make check` (the test command) builds the sizing tables from ngspice sweeps (`make tables`),
-draws the layouts into build/gds (`make layout`), runs the Python tests (`make test`), runs `signoff run signoff/hoksa.toml` whole, every bench at
-every corner with the planted faults, and prints signoff/pending.
+draws the layouts into build/gds (`make layout`), runs the Python tests (`make test`), runs
+`signoff run` whole on each configuration in signoff/ (the whole circuit, hoksa_ota and
+hoksa_bias: every bench at every corner, the drawn checks and the planted faults), and prints
+signoff/pending.
 
-The whole sign-off run took 511 s of its spec check and 579 s for `make check` in all (9 min 40 s for `.ci/run`, 8 cores), on a clean clone of commit f1de733 on 2026-12-25. Its verdict is SIGNOFF OPEN: every row that fails stands in signoff/pending (the model, the logic and flow rows not built yet, and the OTA's gain budget line), so nothing is signed off yet.
+RUN_TIMES
 
 ## Tools it needs
 
-- `signoff`, the sign-off command of this machine: it simulates every bench of
-  signoff/hoksa.toml at the corners of the locked signoff/hoksa.limits.toml and judges each row.
-  Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
-  all that fails stands in signoff/pending.
-- ngspice 45, the sky130A kit under $PDK_ROOT, Python 3 with numpy and pytest (matplotlib for
-  `make plots`), make and patch.
+- `signoff`, the sign-off command of this machine: it simulates every bench of a configuration
+  at the corners of its locked limits file, checks the drawn blocks, and judges each row. Its
+  last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
+  that fails stands in signoff/pending.
+- ngspice 45, Magic, netgen and KLayout, the sky130A kit under $PDK_ROOT, Python 3 with numpy,
+  pytest and gdstk (matplotlib and the klayout module for `make plots`), make and patch.
 
 ## Repository
 
 cells/ one block a file; benches/ one plain ngspice deck a row, with the post scripts that read
-the held samples (benches/measure.py); sizing/ gm/ID, gamma, delay and R_on sweeps and the sinh
-sizing script; layout/ the gdstk scripts of the drawn blocks; signoff/ the configurations, the
-locked limits and the pending list; tests/ the Python tests, their cases and the planted faults;
-docs/ the design notes, the review table and the plots (docs/plots.py). Built files go to build/.
+the held samples (benches/measure.py) and the crossings' configuration and script; sizing/ gm/ID,
+gamma, delay and R_on sweeps and the sinh sizing script; layout/ the gdstk scripts of the drawn
+blocks; signoff/ the configurations, the locked limits and the pending list; tests/ the Python
+tests, their cases and the planted faults; doc/ the design notes, the design review
+(doc/design_review.rst), the crossings' record and the plots (doc/plots.py). Built files go to
+build/.

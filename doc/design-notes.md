@@ -147,6 +147,17 @@ those two operating points. Fix: both currents come from the same slewing operat
 tail from the VSS pin (source side, where the NMOS mirror is off) or the VDD pin less the output
 (sink side): 1.999 to 2.007 at every corner (ota bench, schematic).
 
+**Supply-rejection runs of 17 minutes with the core extracted.** The psrr bench at tt took
+16.8 minutes once the OTA and the bias were extracted (`signoff sim signoff/hoksa.toml psrr
+--corner tt`; the extraction draws every finger and dummy as a device, 232 in the amplifier's
+blocks against about 100), which put five such runs on CI's critical path past its 30 minutes.
+A 2 ns time step in place of 0.5 ns ran slower, not faster. Fix: 50 held samples with the tones
+fitted by least squares, as the plan allows where CI's time asks for it, so each run simulates
+61 us instead of 111 us; the known-answer bench uses the same fit, and its floor, the 10 kHz
+content of the run without tones, now comes from the post script by that fit. The fit was shown
+equal to the DFT on a known case in the measure's tests (40 samples with a drift, within
+0.05 dB).
+
 ## Sizing scripts (sizing/)
 
 **Stale sweep output used.** ngspice exits 0 after errors such as a missing vector, and the
