@@ -12,7 +12,7 @@ xms IBIAS EN NBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.62 as=0.62 pd=4.6
 * bench current diode: the 5 uA from IBIAS sets NBIAS
 * W/L 5/1 at 5 uA; the OTA's tail copies it by its width ratio
 * drawn as two 2.5/1 units beside xmb2's one, between two dummies (nf=2, W/L kept), so the 2:1 ratio
-* holds by construction; the tail can reuse the unit
+* holds by construction
 xmb1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.83 as=1.24 pd=5.66 ps=8.49
 
 * PCAS branch: 2.5 uA sink into a PMOS self-cascode (two such branches: 5 + 2.5 + 2.5 = 10 uA of bias

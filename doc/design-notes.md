@@ -297,7 +297,8 @@ settling at ss_hot 317.6 ns; the tail stays so, and the bias's own mirror keeps 
 w=4 l=4 nf=2 stops ("Vsat at current temperature = -4141.52 is not positive") and an nfet w=5
 l=1 nf=2 reads 1 % below two separate 2.5/1 devices: the model bin follows the total width. With
 signoff's .spiceinit (ngbehavior=hsa) nf and separate fingers agree to 1e-6. Decks run outside
-signoff with nf > 1 need that setting.
+signoff with nf > 1 need that setting. Fix: sizing/sweep.py writes it into its run folder's
+.spiceinit, so the gamma table reads the OTA's multi-finger devices as the sign-off does.
 
 **Start-up from the OTA's pin current drifted (first `signoff sim signoff/hoksa.toml startup
 --corner tt` of the rewritten bench, schematic).** "the OTA's pin current still drifts":
