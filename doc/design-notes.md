@@ -158,6 +158,15 @@ content of the run without tones, now comes from the post script by that fit. Th
 equal to the DFT on a known case in the measure's tests (40 samples with a drift, within
 0.05 dB).
 
+**Supply rejection at 730 kHz under its 30 dB stretch at ff_hot.** The stretch row reads
+29.06 dB at ff_hot with the OTA and the bias extracted (CI run of commit d41b8e7, 50-sample fit),
+where the B = 2 schematic read 30.8 dB (psrr bench, 100-sample DFT) and the first cut 30.9 dB;
+tt, ss_cold and ss_hot keep 30.3 to 31.4 dB. The two methods agree at tt on the extracted core
+(30.25 dB both), so the loss is not the fit's; between the two ff_hot runs the bias and the OTA
+were drawn and the clock delays lengthened, and which of them costs the 1.7 dB has not been run
+apart. The 10 kHz row keeps 14.6 dB of margin. No attempt has been made
+on it yet; it stays in signoff/pending as a missed stretch.
+
 ## Sizing scripts (sizing/)
 
 **Stale sweep output used.** ngspice exits 0 after errors such as a missing vector, and the
