@@ -178,7 +178,8 @@ Review of the first cut
      - C_L 5.5 pF, the first load under 280 uV on the schematic at ff_hot; the 300 ns settling
        stretch is given up for it and stays printed as missed.
      - ``benches/noise.sp`` at ss_hot and ff_hot and ``benches/settle.sp`` at every corner,
-       extracted; the schematic figures are in ``doc/design-notes.md``.
+       extracted: 283.3 uV at ff_hot (277.3 uV on the schematic) and 318.4 ns at ss_hot in the
+       CI run of commit d41b8e7; the schematic sweep of C_L is in ``doc/design-notes.md``.
    * - R3
      - Benches that probe devices by instance name void their runs once the OTA is extracted.
      - high
