@@ -264,6 +264,12 @@ and brings the 1.2 V end to 71.4 dB, as at ss_hot, so no crossing reads below ss
 (hoksa:spec:ota_gain_ends, signoff/pending) while the OTA is resized: a regulated cascode on the
 NMOS output cascode xm8c, or a lower current density in xm8 and xm8c, is the fix proposed there.
 
+**Crossings on the final design (make crossings of commit b9a3e61, OTA and bias extracted).**
+Every block works at every crossing and every row is met there but ota_gain_ends, which reads
+68.0, 67.2 and 68.1 dB at the three 125 C crossings, as at ss_hot and ff_hot. The thinnest
+margins: P1E lead 1.24 ns at ff, 1.98 V, -40 C (kept as the rows named fast_cold), the sample
+phase margin 58.3 deg at ss with res and cap low, and the noise 279.8 uV at ff, 1.62 V, 125 C.
+
 ## Bias layout (layout/hoksa_bias.py, signoff/hoksa_bias.toml)
 
 **DRC at the corners of the n-tap ring (first `signoff run signoff/hoksa_bias.toml --only
