@@ -43,8 +43,9 @@ xcf4 X OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * C_L 5.5 pF load at OUT
 * noise budget with the mirror gain B = 2: C_out about 6.7 pF in hold (cap typical), so the
-* noise bench reads 233 uV at ss_hot and 277 uV at ff_hot (5.0 pF read 286 uV); four 1.375 pF
-* units, 26.07 um square; bottom plate on VSS keeps the substrate off OUT
+* noise bench reads 233 uV at ss_hot and 277 uV at ff_hot on the schematic (5.0 pF read 286 uV),
+* 236 and 283 uV with the OTA and bias extracted; four 1.375 pF units, 26.07 um square; bottom
+* plate on VSS keeps the substrate off OUT
 xcl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.07 l=26.07
 xcl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.07 l=26.07
 xcl3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.07 l=26.07
