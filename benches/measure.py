@@ -118,12 +118,27 @@ def clock_edges(data, vdd):
     return crossings(t, clk, vdd / 2, "fall"), crossings(t, clk, vdd / 2, "rise")
 
 
-def held_samples(data, vdd, skip_cycles=0, least=1, after=None):
+def ready_rise(data, vdd):
+    """READY's one rising crossing; it must stay high to the end of the run."""
+    if "ready" not in data:
+        raise MeasureError("no READY column in the data (save and write v(ready))")
+    t, ready = data["time"], data["ready"]
+    rises = crossings(t, ready, vdd / 2, "rise")
+    falls = crossings(t, ready, vdd / 2, "fall")
+    if not len(rises):
+        raise MeasureError(f"READY never rises (it spans {ready.min():.3f} to {ready.max():.3f} V)")
+    if len(rises) > 1 or len(falls):
+        raise MeasureError(f"READY rises {len(rises)} times and falls {len(falls)} times; it should rise once")
+    return float(rises[0])
+
+
+def held_samples(data, vdd, skip_cycles=0, least=1, after=None, ready=False):
     """The held samples of every complete hold phase, skipping the first skip_cycles of them.
 
     A hold phase in which HOLD neither rises nor falls (clock generator disabled) gives no
     sample, nor does one that the run ends before HOLD falls and the ADC window closes.
-    after drops the phases that start before that time (s).
+    after drops the phases that start before that time (s). ready keeps only the phases that
+    end with READY high: the samples that the ADC is told to convert.
     """
     t, hold = data["time"], data["hold"]
     starts, _ = clock_edges(data, vdd)
@@ -149,6 +164,11 @@ def held_samples(data, vdd, skip_cycles=0, least=1, after=None):
         kept.append((start, fall))
     if after is not None:
         kept = [(start, fall) for start, fall in kept if start >= after]
+    if ready:
+        valid = ready_rise(data, vdd)
+        dropped = sum(fall <= valid for _, fall in kept)
+        kept = [(start, fall) for start, fall in kept if fall > valid]
+        progress(f"READY rises at {valid * 1e6:.4f} us: {dropped} held samples before it dropped")
     kept = kept[skip_cycles:]
     progress(f"{len(starts)} hold phases, {idle} idle, {len(kept)} held samples after skipping {skip_cycles}")
     if len(kept) < least:
@@ -338,8 +358,9 @@ def offset_mv(samples, vcm, tolerance=10e-3, signal="out"):
 
 
 def options(description):
-    """Command line shared by the post scripts: the run folder and the supply."""
+    """Command line shared by the post scripts: the run folder, the supply, READY."""
     parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--ready", action="store_true", help="keep only the held samples that end with READY high")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply, V (default $SIGNOFF_VDD)")
     return parser

@@ -12,7 +12,7 @@ def run():
     arguments = parser.parse_args()
     folder, vdd = measure.setting(arguments)
     data = measure.read_wrdata(folder / arguments.file)
-    samples = measure.held_samples(data, vdd, skip_cycles=arguments.skip, least=arguments.samples)
+    samples = measure.held_samples(data, vdd, skip_cycles=arguments.skip, least=arguments.samples, ready=arguments.ready)
     offset = measure.offset_mv(samples, arguments.vcm)
     measure.report({"offset_mv": offset, "offset_abs_mv": abs(offset),
                     "adc_offset_mv": measure.offset_mv(samples, arguments.vcm, signal="adc")})

@@ -16,7 +16,7 @@ def run():
     runs = []
     for name in ("psrr_tone.dat", "psrr_none.dat"):
         data = measure.read_wrdata(folder / name)
-        runs.append(measure.held_samples(data, vdd, after=after, least=arguments.samples))
+        runs.append(measure.held_samples(data, vdd, after=after, least=arguments.samples, ready=arguments.ready))
     figures = measure.psrr(*runs, count=arguments.samples, level=arguments.tone_mv * 1e-3)
     measure.progress("DFT of 100 samples" if figures["method_dft"] else f"least-squares fit over {arguments.samples} samples")
     if arguments.floor:

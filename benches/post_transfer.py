@@ -11,7 +11,7 @@ def run():
     arguments = parser.parse_args()
     folder, vdd = measure.setting(arguments)
     data = measure.read_wrdata(folder / arguments.file)
-    samples = measure.held_samples(data, vdd, skip_cycles=arguments.skip, least=arguments.samples)
+    samples = measure.held_samples(data, vdd, skip_cycles=arguments.skip, least=arguments.samples, ready=arguments.ready)
     measure.report(measure.transfer(samples))
 
 

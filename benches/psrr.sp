@@ -1,6 +1,11 @@
 psrr: 20 mV supply tones at 10 kHz and 730 kHz in the held samples
 
 .include $ROOT/cells/hoksa.spice
+.include $ROOT/cells/hoksa_seq.spice
+.include $ROOT/cells/hoksa_ota.spice
+.include $ROOT/cells/hoksa_bias.spice
+.include $ROOT/cells/hoksa_sc.spice
+.include $ROOT/cells/hoksa_clkgen.spice
 .include $ROOT/benches/adc_load.spice
 
 * tone amplitude on VDD: 20 mV in the first run, none in the second
@@ -15,21 +20,23 @@ vcm vcm_src 0 0.8
 rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
-* enable at 1 us, clock from 2.5 us: hold j starts at 2.5 + j us
-* held samples from 10 us after enable: holds 9 to 58 (11.5 to 60.5 us), 50 samples, to which
+* RST_N high at 0.2 us, EN at 0.4 us; CLK rises at 1, 2 and 3 us, where the sequencer's RUN rises:
+* hold j starts at 3.5 + j us, and READY rises with hold 1
+* held samples from 10 us after enable: holds 7 to 56 (10.5 to 59.5 us), 50 samples, to which
 * the post script fits the two tones (730 kHz appears at 270 kHz) with a constant
-ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n 498n 1u)
+vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
+ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
+vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 vvin vin_src 0 1.0
 rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale in each sample phase
 vpre vpre 0 0.4
-vpr pre 0 pulse(0 {vdd} 2.1u 2n 2n 0.3u 1u)
-vprb preb 0 pulse({vdd} 0 2.1u 2n 2n 0.3u 1u)
+vpr pre 0 pulse(0 {vdd} 3.1u 2n 2n 0.3u 1u)
+vprb preb 0 pulse({vdd} 0 3.1u 2n 2n 0.3u 1u)
 
-xdut vdd 0 vin vcm ibias clk en out hold holdb hoksa
+xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
@@ -37,16 +44,16 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(hold) v(out) v(adc) v(vin)
+save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * with tones
 tran 0.5n 61.1u
-wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin)
+wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * the same run without them
 alterparam tone=0
 reset
 tran 0.5n 61.1u
-wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin)
+wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

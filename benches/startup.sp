@@ -2,6 +2,7 @@ startup: bias start-up from enable after a supply ramp, clock running
 
 * the amplifier is built here from its leaf cells, wired as cells/hoksa.spice wires them, so that
 * the OTA's VSS pin can be fed through a 0 V source: the start-up is timed from that pin current
+.include $ROOT/cells/hoksa_seq.spice
 .include $ROOT/cells/hoksa_bias.spice
 .include $ROOT/cells/hoksa_ota.spice
 .include $ROOT/cells/hoksa_sc.spice
@@ -17,7 +18,9 @@ xib sup ibias ibias_source
 vvin vin_src 0 pwl(0 0 10u 1.0)
 rvin vin_src vin 1k
 
-* EN low through the ramp and 5 us after it, rises at 15 us
+* RST_N low through the ramp, released at 12 us; EN rises at 15 us (BIAS_EN with it, RUN three
+* CLK rising edges later)
+vrst rst_n 0 pwl(0 0 12u 0 12.002u {vdd})
 ven en 0 pwl(0 0 15u 0 15.002u {vdd})
 
 * clock runs from t = 0 at the supply's level (a driver in the same supply domain)
@@ -33,16 +36,18 @@ vpu pu 0 pulse(0 1 0.1u 2n 2n 0.3u 1u)
 bpr pre 0 v = v(sup)*v(pu)
 bprb preb 0 v = v(sup)*(1 - v(pu))
 
-* the top's blocks on the top's nets (EN drives the bias enable and the clock generator's run input)
-xbias vdd 0 ibias en nbias ncas pcas hoksa_bias
+* the top's blocks on the top's nets
+xseq vdd 0 clk rst_n en bias_en run ready hoksa_seq
+xbias vdd 0 ibias bias_en nbias ncas pcas hoksa_bias
 xota vdd ota_vss vcm x out nbias ncas pcas hoksa_ota
 xsc vdd 0 vin vcm x out p1 p1b p1e p1eb p2 p2b hoksa_sc
-xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
+xclk vdd 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
 
 * read the OTA's supply current at its VSS pin: the tail plus the mirror branches, each a copy of the tail
 vota_vss ota_vss 0 0
 
-* the top's wire loads between blocks, at 0.1 fF/um: bias lines 60 um, X 30 um, phases 150 um
+* the top's wire loads between blocks, at 0.1 fF/um: bias lines 60 um, X 30 um, phases 150 um,
+* enables 100 and 50 um
 cw_nbias nbias 0 6f
 cw_ncas ncas 0 6f
 cw_pcas pcas 0 6f
@@ -53,14 +58,16 @@ cw_p1e p1e 0 15f
 cw_p1eb p1eb 0 15f
 cw_p2 p2 0 15f
 cw_p2b p2b 0 15f
+cw_bias_en bias_en 0 10f
+cw_run run 0 5f
 
 xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
-save v(sup) v(en) v(ibias) i(vsup) i(vota_vss)
-tran 0.5n 34u
+save v(sup) v(en) v(run) v(ibias) i(vsup) i(vota_vss)
+tran 0.5n 18.6u
 * the OTA's VSS pin current, out of the pin: every branch in it is a copy of the tail
 let pin_current = i(vota_vss)
 * the corner's supply, read from the end of the ramp
@@ -86,75 +93,62 @@ if ibias_dis_v_min lt -0.3 or ibias_dis_v_max gt vddv + 0.3
   quit 1
 end
 
-* EN's rising 50 % crossing
+* EN's rising 50 % crossing, and RUN's: the clock generator starts switching at RUN
 let t_en = -1
+let t_run = -1
 meas tran t_en when v(en)=$&ven_half rise=1
-if t_en lt 0
-  echo "startup: EN never rises"
+meas tran t_run when v(run)=$&ven_half rise=1
+if t_en lt 0 or t_run lt 0
+  echo "startup: EN or RUN never rises"
   quit 1
 end
+let run_after_en_us = (t_run - t_en)*1e6
+echo "run_after_en_us = $&run_after_en_us"
 
-* with the clock running the pin current carries a periodic ripple from the switching (the output
-* stage's slewing every phase), so its final value is the last whole cycle's waveform: a 0.5 ns grid,
-* 2000 points a cycle
-set t_en_s = "$&t_en"
-linearize pin_current
-let np = 2000
-let k_en = floor($t_en_s/0.5n)
-
-* average over a trailing 10 ns window (20 points): the slewing edges move by a fraction of a time
-* step from cycle to cycle, which read point by point differed by up to 0.7 % of the mean at tt; the
-* average removes that and delays the figure by 10 ns at most. pin_average[k] ends at point k + lag
-let window = 20
-let lag = window - 1
-let last = length(pin_current) - 1
-let pin_average = pin_current[lag, last]
-let j = 1
-while j lt window
-  let pin_average = pin_average + pin_current[lag - j, last - j]
-  let j = j + 1
-end
-let pin_average = pin_average/window
-
-let ref = pin_average[33*np - lag, 34*np - 1 - lag]
-let ifin = mean(ref)
+* between EN and RUN the clock generator holds the sample phase, so the OTA's VSS pin current, the
+* tail and the NMOS mirror's copies of it, is a quiet copy of the bias: its settled level is the
+* mean over the 100 ns that end 5 ns before RUN
+let t_a = t_run - 105n
+let t_b = t_run - 5n
+let ifin = -1
+meas tran ifin avg pin_current from=$&t_a to=$&t_b
 if ifin le 0
-  echo "startup: no current out of the OTA's VSS pin"
+  echo "startup: no current out of the OTA's VSS pin before RUN"
   quit 1
 end
 let ota_vss_final_ua = ifin*1e6
-let ota_vss_ripple_pct = (vecmax(ref) - vecmin(ref))/ifin*100
 echo "ota_vss_final_ua = $&ota_vss_final_ua"
-echo "ota_vss_ripple_pct = $&ota_vss_ripple_pct"
 
-* settled: the cycle 4 us before the last agrees with it within 0.1 % of the mean
-let early = pin_average[29*np - lag, 30*np - 1 - lag]
-let ota_vss_drift_pct = vecmax(abs(early - ref))/ifin*100
+* settled: the 100 ns that end 0.5 us before RUN agree with it within 0.1 %
+let t_c = t_run - 605n
+let t_d = t_run - 505n
+let early = -1
+meas tran early avg pin_current from=$&t_c to=$&t_d
+let ota_vss_drift_pct = abs(early - ifin)/ifin*100
 echo "ota_vss_drift_pct = $&ota_vss_drift_pct"
 if ota_vss_drift_pct gt 0.1
-  echo "startup: the OTA's pin current still drifts at the end of the run"
+  echo "startup: the OTA's pin current still drifts when RUN rises"
   quit 1
 end
 
-* last point after EN that lies more than 1 % of the final mean from the final waveform
-* cycles 15 to 32 us, each compared point by point with the last one
-let place = vector(np)
-let k_out = -1
-let c = 15
-while c lt 33
-  let seg = pin_average[c*np - lag, (c + 1)*np - 1 - lag]
-  let out_of_band = abs(seg - ref) gt 0.01*ifin
-  let idx = out_of_band*(place + c*np + 1) - 1
-  if vecmax(idx) gt k_out
-    let k_out = vecmax(idx)
-  end
-  let c = c + 1
-end
-if k_out lt k_en
+* last point between EN and RUN that lies more than 1 % of the settled level from it, on a 0.5 ns grid
+* (linearize makes a new plot: carry the times and the level across as strings)
+set t_en_s = "$&t_en"
+set t_b_s = "$&t_b"
+set ifin_s = "$&ifin"
+linearize pin_current
+let ifin = $ifin_s
+let k_en = floor($t_en_s/0.5n)
+let k_run = floor($t_b_s/0.5n)
+let seg = pin_current[k_en, k_run]
+let place = vector(length(seg))
+let out_of_band = abs(seg - ifin) gt 0.01*ifin
+let k_out = vecmax(out_of_band*(place + 1)) - 1
+if k_out lt 0
   echo "startup: the OTA's pin current never leaves its band after EN"
   quit 1
 end
-let bias_us = ((k_out + 1)*0.5n - $t_en_s)*1e6
+let bias_us = (k_out + 1)*0.5n*1e6
 echo "bias_us = $&bias_us"
 .endc
 .end

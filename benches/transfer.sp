@@ -1,6 +1,11 @@
 transfer: held output against the sampled input over a staircase
 
 .include $ROOT/cells/hoksa.spice
+.include $ROOT/cells/hoksa_seq.spice
+.include $ROOT/cells/hoksa_ota.spice
+.include $ROOT/cells/hoksa_bias.spice
+.include $ROOT/cells/hoksa_sc.spice
+.include $ROOT/cells/hoksa_clkgen.spice
 .include $ROOT/benches/adc_load.spice
 
 * supply and references
@@ -10,33 +15,35 @@ vcm vcm_src 0 0.8
 rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
-* enable at 1 us, clock from 2.5 us: hold j starts at 2.5 + j us
-ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vclk clk_src 0 pulse({vdd} 0 2.5u 2n 2n 498n 1u)
+* RST_N high at 0.2 us, EN at 0.4 us; CLK rises at 1, 2 and 3 us, where the sequencer's RUN rises:
+* hold j starts at 3.5 + j us, and READY rises with hold 1
+vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
+ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
+vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
 * staircase: hold 0 warms up at 0.8 V, holds 1 to 5 carry 0.4 1.2 0.8 0.6 1.0 V
 * each step lands 0.3 us before its sample phase starts, 10 ns edges
-vvin vin_src 0 pwl(0 0.8 2.7u 0.8 2.71u 0.4 3.7u 0.4 3.71u 1.2 4.7u 1.2 4.71u 0.8
-+ 5.7u 0.8 5.71u 0.6 6.7u 0.6 6.71u 1.0)
+vvin vin_src 0 pwl(0 0.8 3.7u 0.8 3.71u 0.4 4.7u 0.4 4.71u 1.2 5.7u 1.2 5.71u 0.8
++ 6.7u 0.8 6.71u 0.6 7.7u 0.6 7.71u 1.0)
 rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale in each sample phase
-vpre vpre 0 pwl(0 0.4 3.05u 0.4 3.06u 1.2 4.05u 1.2 4.06u 0.4
-+ 6.05u 0.4 6.06u 1.2 7.05u 1.2 7.06u 0.4)
-vpr pre 0 pulse(0 {vdd} 2.1u 2n 2n 0.3u 1u)
-vprb preb 0 pulse({vdd} 0 2.1u 2n 2n 0.3u 1u)
+vpre vpre 0 pwl(0 0.4 4.05u 0.4 4.06u 1.2 5.05u 1.2 5.06u 0.4
++ 7.05u 0.4 7.06u 1.2 8.05u 1.2 8.06u 0.4)
+vpr pre 0 pulse(0 {vdd} 3.1u 2n 2n 0.3u 1u)
+vprb preb 0 pulse({vdd} 0 3.1u 2n 2n 0.3u 1u)
 
-xdut vdd 0 vin vcm ibias clk en out hold holdb hoksa
+xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
-save v(clk) v(hold) v(out) v(adc) v(vin)
-tran 0.5n 8.1u
+save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
+tran 0.5n 9.1u
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat v(clk) v(hold) v(out) v(adc) v(vin)
+wrdata transfer.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

@@ -1,17 +1,20 @@
 * hoksa sample-and-hold amplifier
 
-* until the sequencer exists, EN drives the bias enable and the clock generator's run input
-.subckt hoksa VDD VSS VIN VCM IBIAS CLK EN OUT HOLD HOLDB
+* ports as the architecture lists them; READY rises with the second hold phase after RUN
+.subckt hoksa VDD VSS VIN VCM IBIAS CLK EN RST_N OUT HOLD HOLDB READY
+
+* sequencer, the flow's netlist of kit cells: BIAS_EN at once, RUN three CLK rising edges later
+xseq VDD VSS CLK RST_N EN bias_en run READY hoksa_seq
 
 * bias and OTA
-xbias VDD VSS IBIAS EN nbias ncas pcas hoksa_bias
+xbias VDD VSS IBIAS bias_en nbias ncas pcas hoksa_bias
 xota VDD VSS VCM X OUT nbias ncas pcas hoksa_ota
 
 * sampling network
 xsc VDD VSS VIN VCM X OUT p1 p1b p1e p1eb p2 p2b hoksa_sc
 
 * phases
-xclk VDD VSS CLK EN p1 p1b p1e p1eb p2 p2b HOLD HOLDB hoksa_clkgen
+xclk VDD VSS CLK run p1 p1b p1e p1eb p2 p2b HOLD HOLDB hoksa_clkgen
 
 * wire loads between blocks, estimated at 0.1 fF/um
 * bias lines to the OTA: 60 um each
@@ -27,4 +30,7 @@ cw_p1e p1e VSS 15f
 cw_p1eb p1eb VSS 15f
 cw_p2 p2 VSS 15f
 cw_p2b p2b VSS 15f
+* enables from the sequencer: 100 um to the bias, 50 um to the clock generator
+cw_bias_en bias_en VSS 10f
+cw_run run VSS 5f
 .ends hoksa
