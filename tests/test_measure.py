@@ -415,3 +415,36 @@ def test_inverted_hold_fails(tmp_path):
     data["hold"] = VDD - data["hold"]
     with pytest.raises(measure.MeasureError, match="without rising"):
         measure.held_samples(data, VDD)
+
+
+# READY: the held samples that the ADC is told to convert
+
+def ready_waveform(data, rise, fall=None):
+    """READY low, rising at rise (s), and falling again at fall if given."""
+    t = data["time"]
+    ready = ramp(t, rise, 1e-9, 0.0, VDD)
+    if fall is not None:
+        ready = np.where(t >= fall, ramp(t, fall, 1e-9, VDD, 0.0), ready)
+    return dict(data, ready=ready)
+
+
+def test_ready_keeps_the_samples_that_end_with_ready_high():
+    # hold 0 warms up, holds 1 to 5 carry the staircase, the run cuts hold 6 short
+    holds = periodic_holds(len(STAIRCASE) + 2)
+    inputs = [0.8] + STAIRCASE + [1.0]
+    data = waveform(holds, inputs, inputs, holds[-1][0] + 100e-9)
+    data = ready_waveform(data, holds[1][0] + 1.5e-9)
+    samples = measure.held_samples(data, VDD, ready=True)
+    assert len(samples.start) == len(STAIRCASE)
+    assert samples.vin == pytest.approx(STAIRCASE, abs=1e-3)
+
+
+def test_ready_never_rising_or_falling_again_is_refused(tmp_path):
+    holds = periodic_holds(4)
+    data = waveform(holds, [0.8] * 5, [0.8] * 5, holds[-1][0] + 100e-9)
+    with pytest.raises(measure.MeasureError, match="no READY column"):
+        measure.held_samples(data, VDD, ready=True)
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.held_samples(ready_waveform(data, 1.0), VDD, ready=True)
+    with pytest.raises(measure.MeasureError, match="falls 1 times"):
+        measure.held_samples(ready_waveform(data, holds[1][0], holds[2][0]), VDD, ready=True)
