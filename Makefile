@@ -5,7 +5,7 @@ CONFIG := signoff/hoksa.toml
 # every configuration in signoff/: the whole circuit and each drawn block
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout test sim signoff check crossings plots clean
+.PHONY: all tables layout test sim signoff check crossings plots datasheet clean
 
 all: check
 
@@ -43,6 +43,15 @@ crossings: layout
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# datasheet from a finished sign-off run: RUN is the clean clone that made it (default this checkout);
+# ALLOW_MISSING="model sequencer logic flow" drafts one from a run without those parts
+RUN ?= .
+COMMIT ?= $(shell git -C $(RUN) rev-parse --short HEAD)
+DATE ?= $(shell date -r $(RUN)/build/signoff/hoksa/report.json +%F 2>/dev/null)
+ALLOW_MISSING ?=
+datasheet:
+	$(PYTHON) doc/datasheet.py --run $(RUN) --commit $(COMMIT) --date "$(DATE)" $(if $(ALLOW_MISSING),--allow-missing $(ALLOW_MISSING))
 
 clean:
 	rm -rf build

@@ -2,14 +2,14 @@
 
 Writes doc/settle.png and doc/transfer.png from the runs under build/signoff/hoksa/spec (make
 signoff first; the OTA and the bias are extracted there), and doc/CELL_layout.png from
-build/gds/CELL.gds (make layout first).
+build/gds/CELL.gds (make layout first). doc/datasheet.py draws the datasheet's plots with the
+functions here, from the figures that it reads.
 """
 import os
 import argparse
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -23,10 +23,17 @@ DRAWN = ("hoksa_ota", "hoksa_bias")
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def settle_plot(spec, out):
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+def source_note(fig, note):
+    """Name the run and the view a plot comes from, in its lower left corner."""
+    if note:
+        fig.text(0.01, 0.01, note, fontsize=7, color="0.35", ha="left", va="bottom")
+
+
+def settle_plot(spec, out, corners=None, note=None):
+    """Settling of both full-scale steps at each corner ({name: vdd}) from the settle runs."""
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
     for ax, edge in zip(axes, ("rise", "fall")):
-        for corner, vdd in VDD.items():
+        for corner, vdd in (corners or VDD).items():
             data = measure.read_wrdata(spec / "settle" / corner / f"settle_{edge}.dat")
             t, v = data["time"], data["adc"]
             start = measure.clock_edges(data, vdd)[0]
@@ -42,8 +49,10 @@ def settle_plot(spec, out):
         ax.set_title(f"{edge}, full-scale step")
     axes[0].set_ylabel("ADC capacitor - final value (mV)")
     axes[1].legend(fontsize=8)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.05 if note else 0, 1, 1))
+    source_note(fig, note)
     fig.savefig(out / "settle.png", dpi=90)
+    plt.close(fig)
 
 
 def transfer_plot(spec, out):
@@ -59,10 +68,69 @@ def transfer_plot(spec, out):
     ax.legend(fontsize=8, loc="upper left")
     fig.tight_layout()
     fig.savefig(out / "transfer.png", dpi=90)
+    plt.close(fig)
+
+
+def held_error_plot(held, out, note=None):
+    """Held OUT minus VIN against VIN at each corner: held = {corner: (vin V, held V)}."""
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    for corner, (vin, out_v) in held.items():
+        order = np.argsort(vin)
+        vin, error = np.asarray(vin)[order], (np.asarray(out_v) - np.asarray(vin))[order] * 1e3
+        ax.plot(vin, error, marker="o", ms=4, lw=1, label=corner)
+    ax.axhline(0, color="k", lw=0.6)
+    ax.set_xlabel("sampled VIN (V)")
+    ax.set_ylabel("held OUT - VIN (mV)")
+    ax.set_title("held-sample error over the input range")
+    ax.legend(fontsize=8)
+    fig.tight_layout(rect=(0, 0.05 if note else 0, 1, 1))
+    source_note(fig, note)
+    fig.savefig(out / "held_error.png", dpi=90)
+    plt.close(fig)
+
+
+def noise_plot(contributions, totals, out, note=None):
+    """Bars of each noise contribution (uV rms) at each corner: contributions = {corner: {name: uV}}."""
+    names = list(dict.fromkeys(name for found in contributions.values() for name in found))
+    fig, ax = plt.subplots(figsize=(6, 0.9 + 0.32 * len(names) * max(1, len(contributions) / 2)))
+    height = 0.8 / len(contributions)
+    for k, (corner, found) in enumerate(contributions.items()):
+        place = np.arange(len(names)) + k * height
+        ax.barh(place, [found.get(name, 0.0) for name in names], height,
+                label=f"{corner}: total {totals[corner]:.1f} uV rms")
+    ax.set_yticks(np.arange(len(names)) + height * (len(contributions) - 1) / 2, names, fontsize=8)
+    ax.invert_yaxis()
+    ax.set_xlabel("output noise (uV rms), estimate")
+    ax.set_title("noise contributions at 125 C, added in power")
+    ax.legend(fontsize=8, loc="lower right")
+    fig.tight_layout(rect=(0, 0.05 if note else 0, 1, 1))
+    source_note(fig, note)
+    fig.savefig(out / "noise.png", dpi=90)
+    plt.close(fig)
+
+
+def offset_plot(offsets, sigma, corner, out, note=None):
+    """Histogram of the mismatch samples' offsets (mV), with the mean and +-sigma marked."""
+    offsets = np.asarray(offsets)
+    mean = float(np.mean(offsets))
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    ax.hist(offsets, bins=np.linspace(mean - 4 * sigma, mean + 4 * sigma, 17), color="0.6", edgecolor="k")
+    ax.axvline(mean, color="k", lw=1)
+    for side in (-1, 1):
+        ax.axvline(mean + side * sigma, color="C3", lw=1, ls="--")
+    ax.set_xlabel("held OUT - VIN at VIN = VCM (mV)")
+    ax.set_ylabel("samples")
+    ax.set_title(f"offset of {len(offsets)} mismatch samples at {corner}: sigma {sigma:.3f} mV (dashed)")
+    fig.tight_layout(rect=(0, 0.05 if note else 0, 1, 1))
+    source_note(fig, note)
+    fig.savefig(out / "offset.png", dpi=90)
+    plt.close(fig)
 
 
 def layout_plot(gds, out, cell):
     """Render CELL's GDS with the kit's layer colours."""
+    import klayout.lay as lay
+
     path = gds / f"{cell}.gds"
     if not path.is_file():
         sys.exit(f"plots: {path}: no such file (make layout)")

@@ -1,0 +1,127 @@
+"""Datasheet generator: the pin table, the run's table of figures and missing parts."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet  # noqa: E402
+
+CORNERS = {name: {"name": name} for name in ("tt", "ss_cold", "ss_hot", "ff_hot")}
+ROWS = {row.name: row for row in (
+    datasheet.Row("function", "transfer", "transfer.error_mv", high=2, unit="mV"),
+    datasheet.Row("offset", "offset", "offset.offset_mv", high=3, unit="mV", samples=30, statistic="sigma"),
+    datasheet.Row("gain_mismatch", "gain", "gain.error_pct", high=0.15, unit="%", samples=30),
+    datasheet.Row("clk_gap_fast_cold", "clkgen", "clkgen.gap_ns", low=2, unit="ns"),
+)}
+
+
+def test_ports_all_described():
+    ports = datasheet.read_ports(CASES / "datasheet_top.spice", "hoksa")
+    table = datasheet.check_ports(ports)
+    assert [port for port, _ in table] == ports
+    assert len(ports) == 12
+    assert all(about is not None for _, about in table)
+
+
+def test_port_without_description_fails():
+    ports = datasheet.read_ports(CASES / "datasheet_top_extra_port.spice", "hoksa")
+    assert ports[-1] == "TRIM"
+    with pytest.raises(datasheet.DatasheetError, match="TRIM"):
+        datasheet.check_ports(ports)
+
+
+def test_description_without_port_fails():
+    ports = datasheet.read_ports(CASES / "datasheet_top_no_sequencer.spice", "hoksa")
+    with pytest.raises(datasheet.DatasheetError, match="RST_N, READY"):
+        datasheet.check_ports(ports)
+
+
+def test_sequencer_ports_allowed_missing_are_listed():
+    ports = datasheet.read_ports(CASES / "datasheet_top_no_sequencer.spice", "hoksa")
+    table = dict(datasheet.check_ports(ports, ("sequencer",)))
+    assert table["RST_N"] is None and table["READY"] is None
+    assert table["OUT"].direction == "analog out"
+
+
+def test_no_subckt_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no .subckt hoksa_top"):
+        datasheet.read_ports(CASES / "datasheet_top.spice", "hoksa_top")
+
+
+def test_values_read():
+    values = datasheet.read_values(CASES / "datasheet_values_good.csv", ROWS, CORNERS)
+    assert [(value.row, value.corner, value.changes) for value in values] == [
+        ("function", "tt", ""), ("function", "ff_hot", ""), ("offset", "tt", ""),
+        ("gain_mismatch", "tt", ""), ("clk_gap_fast_cold", "ff_hot", "temp=-40")]
+    assert values[1].value == pytest.approx(0.237383462)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("datasheet_values_garbled.csv", "not a number"),
+    ("datasheet_values_short.csv", "3 fields"),
+    ("datasheet_values_unknown_corner.csv", "names no corner"),
+    ("datasheet_values_bad_header.csv", "header"),
+    ("datasheet_values_absent.csv", "no such file"),
+])
+def test_values_rejected(case, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.read_values(CASES / case, ROWS, CORNERS)
+
+
+def test_unit_mismatch_rejected():
+    rows = dict(ROWS)
+    rows["function"] = datasheet.Row("function", "transfer", "transfer.error_mv", high=2, unit="uV")
+    with pytest.raises(datasheet.DatasheetError, match="unit"):
+        datasheet.read_values(CASES / "datasheet_values_good.csv", rows, CORNERS)
+
+
+def test_missing_run_folder_rejected(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="build/signoff/hoksa: no such folder"):
+        datasheet.load_run(tmp_path, ())
+
+
+def test_missing_sample_folders_rejected(tmp_path):
+    values = datasheet.read_values(CASES / "datasheet_values_good.csv", ROWS, CORNERS)
+    offset = [value for value in values if value.row == "offset"][0]
+    for k in range(1, 30):
+        (tmp_path / "offset" / f"tt_sample_{k}").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="tt_sample_30: no such folder"):
+        datasheet.run_folders(tmp_path, "offset", offset)
+    (tmp_path / "offset" / "tt_sample_30").mkdir()
+    assert len(datasheet.run_folders(tmp_path, "offset", offset)) == 30
+
+
+def model_run(tmp_path, allowed):
+    config = datasheet.Config("hoksa", "models", CORNERS, list(ROWS.values()), {}, [])
+    run = datasheet.Run(tmp_path, tuple(allowed), configs={"hoksa": config},
+                        pending=[("hoksa:spec:model", "not built yet")])
+    return run
+
+
+def test_model_absent_fails_unless_allowed(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="--allow-missing model"):
+        datasheet.model_section(model_run(tmp_path, ()))
+    assert datasheet.model_section(model_run(tmp_path, ("model",)))[0] == "Not in this run: not built yet."
+
+
+def test_model_figures_rendered_by_corner(tmp_path):
+    for corner, rise in (("tt", 240.0), ("ss_hot", 310.0)):
+        folder = tmp_path / "build" / "signoff" / "hoksa" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"model: running\nrise_ns = {rise}\nsettle_error_pct = 4.5\n")
+    lines = datasheet.model_section(model_run(tmp_path, ()))
+    assert "| figure | tt | ss_hot |" in lines
+    assert "| model.rise_ns | 240 | 310 |" in lines
+    assert "| model.settle_error_pct | 4.5 | 4.5 |" in lines
+
+
+def test_model_log_without_figures_fails(tmp_path):
+    folder = tmp_path / "build" / "signoff" / "hoksa" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("model: simulation failed\n")
+    with pytest.raises(datasheet.DatasheetError, match="no figure printed"):
+        datasheet.model_section(model_run(tmp_path, ()))
