@@ -322,3 +322,35 @@ slewing every phase (peak to peak 99.6 % of its mean, against 3.4 to 7.9 % for t
 those edges move by a fraction of a time step from cycle to cycle. Fix: both comparisons read a
 trailing 10 ns average of the pin current, which delays the figure by 10 ns at most: drift 0.047 %
 (schematic) and 0.013 % (bias extracted), bias_us 1.0905 us in both at tt.
+
+**Start-up with the sequencer (`signoff sim signoff/hoksa.toml startup --corner tt`, OTA and bias
+extracted).** With the sequencer the clock generator starts at RUN, three CLK rising edges after
+EN, so between EN and RUN the OTA sits in the sample phase and its VSS pin current has none of the
+output stage's slewing (112 to 134 % peak to peak once the clock runs, CI run of b848e1f). Timed
+against the running clock's waveform, every point before RUN would lie out of the 1 % band. The
+bench now takes the settled level from the 100 ns before RUN, fails unless the 100 ns 0.5 us
+earlier agree within 0.1 %, and times the last exit from the 1 % band between EN and RUN: 1.053 us
+at tt (1.11 us with the old definition in the CI run of b848e1f), RUN 3.0 us after EN.
+
+**The 730 kHz supply stretch (psrr_730k, 29.06 dB at ff_hot extracted): attempt 1, the cause.**
+A diagnostic AC run of the stability bench's slices with each block on its own supply (ff_hot,
+not committed) reads OUT in hold at -35.0 dB of the OTA's supply (extracted; -37.0 dB on the
+schematic), flat from 10 kHz to 730 kHz, against -52.8 dB from the switch gate levels and
+-61.8 dB from the rest. Flat means a capacitive divider: X is a virtual ground in hold, so a
+capacitance C_p from X to a node that follows VDD moves OUT by C_p/C_F of the tone, about 18 fF.
+It is the X-side pair device's gate-drain capacitance to its PMOS diode's drain d1, which sits a
+fixed V_SG below VDD. In sample X is driven, so what the held sample keeps is C_p/C_F times the
+tone's change between the sampling instant and the ADC's sample, half a period later: a factor
+2 sin(pi f 0.5 us), -30 dB at 10 kHz (-35 - 30 = -65 dB, read 64.6 dB) and +5.2 dB at 730 kHz
+(-35 + 5.2 = -29.8 dB, read 29.06 dB). The fix is to shield d1 from the pair's gate or to make
+C_p smaller; C_S = C_F = 1 pF is the specification's.
+
+**The 730 kHz supply stretch: attempt 2, a narrower pair (schematic, ff_hot, a copy of the OTA
+outside the project).** The pair at 22/0.7 (nf=2) in place of 44/0.7 halves C_p: the same AC run
+reads -42.8 dB in place of -37.0 dB, so about 35 dB is expected in transient. It costs the noise
+row its margin: 286.1 uV at ff_hot on the schematic (277.3 uV at 44/0.7; extraction has added
+about 6 uV), and the pair's share of the offset rises by 1.41. Not taken: the binding noise row's
+margin is worth more than a stretch row. Left as attempt 3: cascode the pair (NMOS cascodes
+between the pair and the PMOS diodes, gates from a new bias line about 1 V, which fits at ss_cold:
+d1 about 0.9 V, pair drain about 0.45 V), which shields d1 without touching the pair, at the cost
+of a bias output and both drawn blocks redrawn.
