@@ -1,0 +1,25 @@
+# HOKSA sequencer on sky130hd, through the stock ORFS flow
+
+export DESIGN_NAME     = hoksa_seq
+export DESIGN_NICKNAME = hoksa_seq
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/hoksa_seq.sv
+export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# Time both library extremes in every repair step, not the typical one alone.
+LIB_DIR              = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Size the die by hand: a dozen cells, but the grid's met4 and met5 straps sit on a 27 um pitch.
+export DIE_AREA  = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.74 54.4
+export PLACE_DENSITY = 0.35
+
+# Keep the flow repeatable: one thread, no random start.
+export NUM_CORES = 1
+export ABC_AREA  = 1
