@@ -5,7 +5,7 @@ CONFIG := signoff/hoksa.toml
 # every configuration in signoff/: the whole circuit and each drawn block
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout test sim signoff check crossings plots clean
+.PHONY: all tables layout test sim signoff check crossings logic flow seq-netlist plots clean
 
 all: check
 
@@ -39,6 +39,19 @@ check: tables layout test
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI: doc/crossings.md
 crossings: layout
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
+
+# the sequencer's random bench and reset test in Icarus, on the RTL and on cells/hoksa_seq.spice
+logic:
+	tb/run.sh build/logic
+
+# the sequencer through the stock ORFS flow: routing violations, slack at slow and fast, and
+# whether the netlist just built still equals cells/hoksa_seq.spice (signoff runs both as benches)
+flow:
+	flow/run.sh build/flow
+
+# type the flow's last netlist out again as cells/hoksa_seq.spice, after a change to the RTL
+seq-netlist:
+	$(PYTHON) flow/seq_spice.py build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.v -o cells/hoksa_seq.spice
 
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:

@@ -15,6 +15,12 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# Keep out the cells with 0.5 um pfet_01v8_hvt devices: the kit's ss model of that device leaks
+# 0.66 uA at 125 C with its gate off, so three hold-repair delay gates drew 1.9 uA idle.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd* sky130_fd_sc_hd__clkdlybuf4s18* \
+    sky130_fd_sc_hd__clkdlybuf4s25* sky130_fd_sc_hd__clkdlybuf4s50* sky130_fd_sc_hd__clkinvlp* \
+    sky130_fd_sc_hd__sdfr*
+
 # Size the die by hand: a dozen cells, but the grid's met4 and met5 straps sit on a 27 um pitch.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4

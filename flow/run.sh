@@ -41,7 +41,7 @@ if ! RESULTS="$results" SLOW_LIB="$lib/sky130_fd_sc_hd__ss_100C_1v60.lib" \
 fi
 setup=$(sed -n 's/^worst_setup_ns = \(-\?[0-9.]\+\)$/\1/p' "$work/sta.log")
 hold=$(sed -n 's/^worst_hold_ns = \(-\?[0-9.]\+\)$/\1/p' "$work/sta.log")
-antenna=$(sed -n 's/^antenna_nets = \([0-9]\+\)$/\1/p' "$work/sta.log")
+antenna=$(sed -n 's/.*ANT-0002\] Found \([0-9]\+\) net violations.*/\1/p' "$work/sta.log")
 if [ -z "$setup" ] || [ -z "$hold" ] || [ -z "$antenna" ]; then
   echo "flow: can't read the slack or antenna lines of $work/sta.log" >&2
   exit 1

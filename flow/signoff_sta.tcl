@@ -25,8 +25,7 @@ foreach corner {slow fast} {
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # Check antennas on the routed wires.
-set antenna [check_antennas]
+check_antennas
 
 puts "worst_setup_ns = [format %.3f $worst_setup]"
 puts "worst_hold_ns = [format %.3f $worst_hold]"
-puts "antenna_nets = $antenna"

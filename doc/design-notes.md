@@ -322,3 +322,49 @@ slewing every phase (peak to peak 99.6 % of its mean, against 3.4 to 7.9 % for t
 those edges move by a fraction of a time step from cycle to cycle. Fix: both comparisons read a
 trailing 10 ns average of the pin current, which delays the figure by 10 ns at most: drift 0.047 %
 (schematic) and 0.013 % (bias extracted), bias_us 1.0905 us in both at tt.
+
+## Sequencer (rtl/hoksa_seq.sv, tb/, flow/, cells/hoksa_seq.spice)
+
+The sequencer's SPICE netlist is the flow's placed and routed cells as the kit's transistor
+netlists, with no wiring parasitics (flow/seq_spice.py); "transistors" below means that netlist.
+
+**Power-up unknowns in the RTL bench (tb/run.sh, RTL, first run).** The random bench read RUN
+and READY as X from time zero until the first release, 23 failures. Cause: the bench's inputs
+were declared with their initial values, so RST_N and EN never fell, and the asynchronous clear,
+written on the falling edge of EN and RST_N as synthesis expects, never ran. A supply ramp gives
+that edge. Fix: both benches start every input unknown for 1 ns, as the supply ramps, then drive
+it; the reset test checks that no output stays unknown.
+
+**Gate netlist read too early (tb/run.sh, gates from cells/hoksa_seq.spice).** Three failures
+in the random bench on the gates alone: a check landed 1 to 5 ns after an input change, inside
+the five unit delays from EN to READY through the input buffer, the NAND, the inverter, the
+flop's clear and the output buffer. Fix: checks wait 10 ns after every change, and the periodic
+check skips the 10 ns after one. Inputs still change 20 ns or more from a clock edge.
+
+**Release with an undriven clock (tb/run.sh, reset test on the gates).** Released with CLK
+floating, the gate netlist's flops went unknown (2 unknown outputs) while the RTL's held 0. The
+gates are right: an undriven clock may clock the chain. Such a release is no operating case, so
+the test keeps that unit in reset while its clock goes unknown, high and floating, and releases
+only units whose clock is driven.
+
+**A flop passed its data half a period early (seq bench, tt, transistors).** With a 2 ns largest
+step, RUN rose at the second CLK edge (2.0 us) and READY at 2.5 us: warm[1] changed at CLK's
+falling edge, which a rising-edge flop cannot do. The 2 ns step equals the clock's edge, so
+ngspice crossed the flop's master-slave handover in one step. With a 0.05 ns step over the first
+1.6 us the chain is right, and with 0.2 ns the whole run is (RUN at 3.0017 us, READY at
+4.5020 us at tt). Fix: the bench's largest step is 0.2 ns; a run takes about a minute.
+
+**ngspice wrote files named after measures (seq bench, tt).** `let run_edges = (tr1 > tbias)...`
+redirected the output to a file named tbias and left the vector unset. Fix: the comparisons in
+let and if lines use gt and lt.
+
+**1.9 uA idle at ss_hot (seq bench, ss_hot, transistors).** The sequencer drew 1924 nA with EN
+low and CLK stopped at ss, 1.62 V, 125 C, against 0.38 nA at tt and 54 nA at ss_cold. Operating
+points of each cell alone at ss_hot put 641 nA in each of the three dlygate4sd3_1 cells that hold
+repair had put in the shift chain, against 3 to 42 pA in every other cell. Cause: the kit's ss
+model of the pfet_01v8_hvt at 0.42/0.5 um, which those gates use, conducts 0.66 uA with its gate
+off at 125 C (0.011 nA for the nfet_01v8 of the same size); plain ngspice refuses that bin's
+parameters (Dsub and Pclm negative), and signoff's runs skip the check. Fix: flow/config.mk
+keeps every cell with such 0.5 um devices out of the flow (the delay gates, the 18 to 50 ps
+clock delay buffers, the low-power clock inverters, the scan flops); hold repair now uses
+buf_1 and buf_2 (28 cells, hold slack 0.120 ns at the fast corner).
