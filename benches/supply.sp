@@ -36,7 +36,7 @@ xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save i(vsup) v(clk)
-tran 1n 11u
+tran 0.5n 11u
 
 * five whole cycles, 6 to 11 us; the bench current is counted, as it comes from VDD
 meas tran idd_avg avg i(vsup) from=6u to=11u
