@@ -18,10 +18,10 @@ xib sup ibias ibias_source
 vvin vin_src 0 pwl(0 0 10u 1.0)
 rvin vin_src vin 1k
 
-* RST_N low through the ramp, released at 12 us; EN rises at 15 us (BIAS_EN with it, RUN three
-* CLK rising edges later)
-vrst rst_n 0 pwl(0 0 12u 0 12.002u {vdd})
-ven en 0 pwl(0 0 15u 0 15.002u {vdd})
+* RST_N low through the ramp, released at 12.25 us; EN rises at 15.25 us, a quarter period from
+* CLK's edges (BIAS_EN with it, RUN three CLK rising edges later, at 18 us)
+vrst rst_n 0 pwl(0 0 12.25u 0 12.252u {vdd})
+ven en 0 pwl(0 0 15.25u 0 15.252u {vdd})
 
 * clock runs from t = 0 at the supply's level (a driver in the same supply domain)
 * hold j starts at 0.5 + j us; the unit pulse is scaled by the supply
