@@ -350,10 +350,19 @@ outside the project).** The pair at 22/0.7 (nf=2) in place of 44/0.7 halves C_p:
 reads -42.8 dB in place of -37.0 dB, so about 35 dB is expected in transient. It costs the noise
 row its margin: 286.1 uV at ff_hot on the schematic (277.3 uV at 44/0.7; extraction has added
 about 6 uV), and the pair's share of the offset rises by 1.41. Not taken: the binding noise row's
-margin is worth more than a stretch row. Left as attempt 3: cascode the pair (NMOS cascodes
-between the pair and the PMOS diodes, gates from a new bias line about 1 V, which fits at ss_cold:
-d1 about 0.9 V, pair drain about 0.45 V), which shields d1 without touching the pair, at the cost
-of a bias output and both drawn blocks redrawn.
+margin is worth more than a stretch row.
+
+**The 730 kHz supply stretch: attempt 3, cascodes on the pair (schematic, a copy of the OTA
+outside the project).** Low-threshold NMOS cascodes between the pair and the PMOS diodes shield d1
+from X. To spare a bias line their gates sat on INP (VCM). At 20/0.5 the AC run reads the OTA's
+term at -57.8 dB at 730 kHz (from -37.0 dB), so the switch gates' -52.8 dB would lead; the noise
+read 283.5 uV at ff_hot. But VCM less the cascode's V_GS leaves the pair under 0.15 V of V_DS: at
+ff_hot C_X read 169 fF against its 150 fF budget (the pair's gate-drain capacitance of a device
+near triode), and at ss_cold the slewing OTA sank only 1.08 times its tail (ota bench). At 80/0.5
+C_X read 138 fF and the sink gain 1.61 at ff_hot: still short. The cascodes need their own gate
+voltage, about 1 V (d1 is about 0.9 V at ss_cold, the pair's drain wants about 0.45 V): a new bias
+output, a ninth OTA port and both drawn blocks redrawn. That is a revision of the drawn core, left
+open: the row stays a missed stretch, with its cause and fix written here.
 ## Sequencer (rtl/hoksa_seq.sv, tb/, flow/, cells/hoksa_seq.spice)
 
 The sequencer's SPICE netlist is the flow's placed and routed cells as the kit's transistor
