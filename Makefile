@@ -5,7 +5,7 @@ CONFIG := signoff/hoksa.toml
 # every configuration in signoff/: the whole circuit and each drawn block
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout test sim signoff check crossings plots clean
+.PHONY: all tables layout test sim signoff check crossings plots linearity clean
 
 all: check
 
@@ -39,6 +39,13 @@ check: tables layout test
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI: doc/crossings.md
 crossings: layout
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
+
+# outside CI: the model's transfer over the ADC's 1024 codes at each corner, from the model bench's
+# records of the last sign-off run, written to doc/linearity.md
+MODEL_RUNS ?= build/signoff/hoksa/spec/model
+MODEL_RUN ?= the last `signoff run signoff/hoksa.toml`
+linearity:
+	$(PYTHON) model/linearity.py --runs $(MODEL_RUNS) --run "$(MODEL_RUN)" --doc doc/linearity.md
 
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:

@@ -322,3 +322,28 @@ slewing every phase (peak to peak 99.6 % of its mean, against 3.4 to 7.9 % for t
 those edges move by a fraction of a time step from cycle to cycle. Fix: both comparisons read a
 trailing 10 ns average of the pin current, which delays the figure by 10 ns at most: drift 0.047 %
 (schematic) and 0.013 % (bias extracted), bias_us 1.0905 us in both at tt.
+
+## Model (model/hoksa_model.py, benches/model.py)
+
+**Model 11 % fast with the mirror pole taken at Gm's -45 degree point (`signoff sim
+signoff/hoksa.toml model --corner ss_hot`, branch model from b6b2228, OTA and bias extracted).**
+The first cut read the mirror pole where Gm's phase reaches -45 degrees, 17.7 MHz. Against
+tau = 44.6 ns that puts the closed loop's poles at 32 and 12.6 ns, and the model gave 283 ns
+(rise) against the transistors' 318 ns, -11.1 %. Cause: Gm's lag is not one pole's (the
+symmetrical OTA's mirror doublet). Its phase at 1, 3.6 and 10 MHz implies a pole at 23.5, 23.2
+and 21.4 MHz, and its magnitude is still flat at 3.6 MHz, so the -45 degree point overstates the
+lag where the loop crosses over. Fix: the bench takes the one pole that gives Gm's phase at the
+hold loop's crossover, 1 / (2 pi tau). That gives 23.2 MHz and 305 ns, -4.1 %.
+
+**The output step is 0.46 V, not the architecture's 0.73 V (same run).** The OTA's output starts
+the hold at its reset level, VCM, and the ADC's 0.5 pF, precharged to the opposite full scale,
+pulls it 60 mV further away. So the step that the OTA slews and settles is 0.46 V at every
+corner, not the ADC's own excursion. The settle deck shows the same thing: at ss_cold OUT falls
+from 0.800 to 0.744 V as HOLD rises, then settles to 1.200 V. The model takes dV_eff from charge
+conservation with the measured capacitances (0.4599 to 0.4607 V). B is therefore 1.9 to 2.8,
+not 4, and the slew budget line reads 69 to 93 ns against 150 ns.
+
+**The clock deck's threshold from {vdd} inside .control (first run at ss_hot).** ngspice does
+not substitute parameters there ("RHS vdd / 2 invalid"), so both measures failed and the bench
+stopped, as it must. This is the clock-generator bench's old slip, written again. Fix: the bench
+writes the threshold into the deck as a number.
