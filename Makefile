@@ -43,9 +43,9 @@ crossings: layout
 # outside CI: the model's transfer over the ADC's 1024 codes at each corner, from the model bench's
 # records of the last sign-off run, written to doc/linearity.md
 MODEL_RUNS ?= build/signoff/hoksa/spec/model
-MODEL_RUN ?= the last `signoff run signoff/hoksa.toml`
+MODEL_RUN ?= the last signoff run of signoff/hoksa.toml
 linearity:
-	$(PYTHON) model/linearity.py --runs $(MODEL_RUNS) --run "$(MODEL_RUN)" --doc doc/linearity.md
+	$(PYTHON) model/linearity.py --runs $(MODEL_RUNS) --run '$(MODEL_RUN)' --doc doc/linearity.md
 
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:

@@ -52,7 +52,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--runs", default="build/signoff/hoksa/spec/model", help="the model bench's corner folders")
     parser.add_argument("--doc", default="doc/linearity.md", help="Markdown record to write")
-    parser.add_argument("--run", default="the last `signoff run signoff/hoksa.toml`", help="the run that wrote the records, for the record")
+    parser.add_argument("--run", default="the last signoff run of signoff/hoksa.toml", help="the run that wrote the records, for the record")
     arguments = parser.parse_args()
     folder = Path(arguments.runs)
     rows, failed = [], []
