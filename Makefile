@@ -5,7 +5,7 @@ CONFIG := signoff/hoksa.toml
 # every configuration in signoff/: the whole circuit and each drawn block
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout test sim signoff check crossings logic flow seq-netlist plots datasheet clean
+.PHONY: all tables layout test sim signoff check crossings logic flow seq-netlist linearity plots datasheet clean
 
 all: check
 
@@ -52,6 +52,13 @@ flow:
 # type the flow's last netlist out again as cells/hoksa_seq.spice, after a change to the RTL
 seq-netlist:
 	$(PYTHON) flow/seq_spice.py build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.v -o cells/hoksa_seq.spice
+
+# outside CI: the model's transfer over the ADC's 1024 codes at each corner, from the model bench's
+# records of the last sign-off run, written to doc/linearity.md
+MODEL_RUNS ?= build/signoff/hoksa/spec/model
+MODEL_RUN ?= the last signoff run of signoff/hoksa.toml
+linearity:
+	$(PYTHON) model/linearity.py --runs $(MODEL_RUNS) --run '$(MODEL_RUN)' --doc doc/linearity.md
 
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:
