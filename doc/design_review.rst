@@ -45,7 +45,8 @@ Review of the plan
        stretched to 2.1 us, a line fitted over its last 0.8 us; OUT at 450 ns is printed too.
      - ``benches/settle.sp`` with ``benches/post_settle.py``; rows ``settle_rise`` and
        ``settle_fall`` at every corner, with the OTA extracted in ``hoksa.toml`` and
-       ``hoksa_ota.toml``.
+       ``hoksa_ota.toml``; the model adds the clock generator's CLK-to-P2 delay, measured at
+       the corner, so that it is timed from the same start (``benches/model.py``).
    * - O3
      - The inner PMOS mirror is unshielded from VDD: at tt its V_SD is 1.2 V against 0.65 V on
        its diode, about 2 mV of systematic offset and -47 dB of supply rejection.
@@ -89,8 +90,13 @@ Review of the plan
    * - L5
      - The sequencer's BIAS_EN needs a clock edge to clear.
      - medium
-     - Every flop resets asynchronously from RST_N; EN or RST_N low clears its outputs at once.
-     - Not built: ``hoksa_seq`` in ``signoff/pending``.
+     - Every flop resets asynchronously from RST_N; EN or RST_N low clears its outputs at once;
+       BIAS_EN is EN and RST_N, with no flop; the benches hold RST_N low through the supply ramp.
+     - ``tb/run.sh`` (bench ``logic``): the random bench with clock stops and the reset test on
+       unknown outputs, on the RTL and on the flow's cells (rows ``logic``, ``logic_reset``);
+       ``benches/seq.sp`` on the cells' transistors at every corner: EN low with CLK stopped
+       clears all three outputs (row ``seq_clear_delay``); the planted fault ``seq_ready_early``
+       fails ``logic``.
    * - B1
      - The noise budget cannot be met as split: 350 to 380 uV at ff_hot with cap low.
      - high
@@ -120,8 +126,12 @@ Review of the plan
        the model errs -17 to +67 %.
      - medium
      - S2 held under 2 kohm at ss_cold; the settle bench keeps the 500 ohm VCM source; the
-       model is to take B from measured Gm and I_slew with R_B C_S and the mirror pole.
-     - Row ``s2_ron``; the model is not built: ``model`` in ``signoff/pending``.
+       model takes B from Gm and I_slew measured at the corner, dV_eff from charge
+       conservation, and R_B C_S and the mirror pole as second-order terms.
+     - Row ``s2_ron``; ``benches/model.py`` (row ``model``, the model's settling against the
+       settle deck's at every corner); ``tests/test_model.py`` checks a two-time-constant case;
+       the planted fault ``model_linear_settling`` (the linear estimate in place of the sinh
+       form) fails ``model``.
 
 Second review of the plan
 -------------------------
