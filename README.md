@@ -8,21 +8,30 @@ from SKY130 1.8 V devices at transistor level: a symmetrical cascode OTA with mi
 gain, sized by Enz's large-signal sinh settling form, closed around a bottom-plate-sampled
 capacitor network of MIM capacitors and low-threshold transmission gates.
 
-The whole circuit runs on transistors at every corner. Its core, the OTA and its bias, is drawn
+The whole circuit runs on transistors at every corner, its start-up sequencer included as the
+kit's standard cells from the OpenROAD flow's netlist. Its core, the OTA and its bias, is drawn
 by a gdstk script a block, checked in Magic and netgen, and simulated extracted in every run of
-the whole circuit; the switch network and the clock generator are still schematics with estimated
-wire loads. The model and the sequencer are still to come (signoff/pending).
+the whole circuit; the switch network and the clock generator are schematics with estimated
+wire loads. A Python model of the amplifier, fed at each corner by block simulations, predicts
+its settling within 15 % of the transistors and gives the records too long for CI (the
+transfer over the ADC's 1024 codes). doc/datasheet.md is the datasheet, generated from the
+sign-off run that it names.
 
 ## Block diagram
 
 ```
-   IBIAS 5 uA                                   CLK 1 MHz   EN
-      |                                             |        |
- +----v-------+ NBIAS NCAS PCAS          +----------v--------v-----+
- | hoksa_bias |------------------+       |      hoksa_clkgen       |--> HOLD HOLDB (ADC switch)
- +----^-------+                  |       | P1E P1 P2 + inverses    |
-      | EN                       v       +-------------------------+
-                            +---------+
+   IBIAS 5 uA                                   CLK 1 MHz   EN   RST_N
+      |                                             |        |      |
+      |                                      +------v--------v------v---+
+      |                                      | hoksa_seq (kit cells)    |--> READY
+      |                      BIAS_EN         | BIAS_EN at once, RUN at  |
+      |      +-------------------------------| the 3rd CLK rise         |
+ +----v------v+ NBIAS NCAS PCAS              +------------+-------------+
+ | hoksa_bias |------------------+                        | RUN
+ +------------+                  |       +----------------v--------+
+                                 |       |      hoksa_clkgen       |--> HOLD HOLDB (ADC switch)
+                                 v       | P1E P1 P2 + inverses    |
+                            +---------+  +-------------------------+
  VCM 0.8 V ---------------->| + ota   |
         S1 (P1)    C_S 1 pF |         |--+-- OUT --> ADC 0.5 pF
  VIN --/TG/--- B ---||-- X->| -       |  |
@@ -40,11 +49,12 @@ after P2 and falls at least 1 ns before P2 falls, so the ADC has sampled before 
 
 | cell | file | what it is |
 |---|---|---|
-| hoksa | cells/hoksa.spice | top level (VDD VSS VIN VCM IBIAS CLK EN OUT HOLD HOLDB) |
+| hoksa | cells/hoksa.spice | top level (VDD VSS VIN VCM IBIAS CLK EN RST_N OUT HOLD HOLDB READY) |
 | hoksa_ota | cells/hoksa_ota.spice | symmetrical cascode OTA, NMOS pair 44/0.7, 10 uA a side, 1:2 PMOS mirrors (current gain B = 2) and a 1:1 NMOS mirror at 20 uA, every mirror output cascoded; drawn (layout/hoksa_ota.py) |
 | hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS; drawn (layout/hoksa_bias.py) |
 | hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 5.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
 | hoksa_clkgen | cells/hoksa_clkgen.spice | cross-coupled NOR non-overlap generator with long-channel delays, P1E lead, HOLD = P2 and not CLK |
+| hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit); READY with the second hold phase after RUN; EN or RST_N low clears all three at once, with or without a clock. In every run it is the flow's final netlist of sky130_fd_sc_hd cells, typed out as transistors by flow/seq_spice.py |
 
 ## Drawn blocks
 
@@ -61,6 +71,32 @@ so every run of the whole circuit simulates them extracted.
 | hoksa_bias | layout/hoksa_bias.py | NMOS mirror in 2.5/1 units with end dummies; PMOS self-cascodes' upper devices A BB A with dummies, their 4/4 lower devices side by side; tap rings; two 22 um MIM squares on NBIAS |
 
 ![OTA layout](doc/hoksa_ota_layout.png) ![bias layout](doc/hoksa_bias_layout.png)
+
+## Model
+
+model/hoksa_model.py writes the amplifier as its equations: the gain error 1/(beta A);
+settling by Enz's sinh form, t = tau ln[sinh(B)/sinh(B eps)] with B = beta dV_eff Gm / I_slew,
+beside Boser's slew-then-linear form, with R_B C_S and the mirror pole as second-order terms and
+the clock generator's delay, so that it is timed from CLK's falling edge as the settle bench is;
+the offset from the pair's and mirrors' V_T sigma and gm ratios; the noise from the OTA's
+measured noise factor and the sampled kT/C terms. The command bench `model` (benches/model.py)
+measures its parameters on the blocks at each corner (Gm, I_slew, the open-loop gain, C_X, C_out,
+the mirror pole, S2 and the clock delay), runs the settle deck on the transistors, and prints
+the row model.settle_error_pct with the model's gain error, offset and noise beside them.
+`make linearity` takes those parameters to the transfer over the ADC's 1024 codes
+(doc/linearity.md, the model alone). tests/test_model.py checks the forms against cases worked
+by hand and Enz's worked example, and that bad corner data is refused.
+
+## Sequencer and flow
+
+rtl/hoksa_seq.sv is the start-up sequencer (finding L5 of the review): every flop clears
+asynchronously while EN or RST_N is low. tb/run.sh (bench `logic`) runs a fixed-seed random
+bench with clock stops against a reference model, and a reset test that counts unknown
+outputs, in Icarus, on the RTL and on the flow's cells. flow/run.sh (bench `flow`) takes it
+through the stock OpenROAD flow on sky130hd with the slow and fast corners and a 5 % derate,
+prints the violations and both slacks, and checks that the committed cells/hoksa_seq.spice is
+the netlist it has just built, typed out by flow/seq_spice.py. benches/seq.sp runs those cells'
+transistors at every corner.
 
 ## Results
 
@@ -169,6 +205,9 @@ On a fresh machine with the tools below, from the repository's root:
 ```
 make sim        # the main job: the whole circuit at tt over the input staircase, printing the held samples
 .ci/run         # the tests: installs what it uses, then runs `make check`
+make logic      # the sequencer's random bench and reset test in Icarus (also a bench of the sign-off)
+make flow       # the sequencer through the stock OpenROAD flow (also a bench of the sign-off)
+make linearity  # outside CI: the model's transfer over 1024 codes, written to doc/linearity.md
 make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
 make plots      # the plots of doc/ from the last sign-off run and the layouts
 make datasheet  # doc/datasheet.md and its plots from a finished sign-off run (RUN=clone COMMIT=hash)
@@ -194,15 +233,18 @@ signed off as a whole yet.
   last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
   that fails stands in signoff/pending.
 - ngspice 45, Magic, netgen and KLayout, the sky130A kit under $PDK_ROOT, Python 3 with numpy,
-  pytest and gdstk (matplotlib and the klayout module for `make plots`), make and patch.
+  pytest, gdstk and matplotlib (the klayout module for `make plots`), make and patch.
+- Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, for the sequencer.
 
 ## Repository
 
-cells/ one block a file; benches/ one plain ngspice deck a row, with the post scripts that read
-the held samples (benches/measure.py) and the crossings' configuration and script; sizing/ gm/ID,
-gamma, delay and R_on sweeps and the sinh sizing script; layout/ the gdstk scripts of the drawn
-blocks; signoff/ the configurations, the locked limits and the pending list; tests/ the Python
-tests, their cases and the planted faults; doc/ the datasheet (doc/datasheet.md, generated by
-doc/datasheet.py), the design notes, the design review (doc/design_review.rst), the crossings'
-record and the plots (doc/plots.py). Built files go to
-build/.
+cells/ one block a file (cells/hoksa_seq.spice generated by flow/seq_spice.py); benches/ one
+plain ngspice deck a row, with the post scripts that read the held samples (benches/measure.py),
+the model's command bench (benches/model.py) and the crossings' configuration and script; sizing/
+gm/ID, gamma, delay and R_on sweeps and the sinh sizing script; model/ the amplifier's model and
+its linearity record; rtl/ the sequencer; tb/ its Icarus benches; flow/ its OpenROAD flow;
+layout/ the gdstk scripts of the drawn blocks; signoff/ the configurations, the locked limits and
+the pending list; tests/ the Python tests, their cases and the planted faults; doc/ the
+datasheet (doc/datasheet.md, generated by doc/datasheet.py), the design notes, the design review
+(doc/design_review.rst), the crossings' and linearity records and the plots (doc/plots.py).
+Built files go to build/.
