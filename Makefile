@@ -71,7 +71,7 @@ COMMIT ?= $(shell git -C $(RUN) rev-parse --short HEAD)
 DATE ?= $(shell date -r $(RUN)/build/signoff/hoksa/report.json +%F 2>/dev/null)
 ALLOW_MISSING ?=
 datasheet:
-	$(PYTHON) doc/datasheet.py --run $(RUN) --commit $(COMMIT) --date "$(DATE)" $(if $(ALLOW_MISSING),--allow-missing $(ALLOW_MISSING))
+	$(PYTHON) doc/datasheet.py --run $(RUN) --commit $(COMMIT) --date "$(DATE)" --readme README.md $(if $(ALLOW_MISSING),--allow-missing $(ALLOW_MISSING))
 
 clean:
 	rm -rf build
