@@ -162,13 +162,16 @@ def held_samples(data, vdd, skip_cycles=0, least=1, after=None, ready=False):
         if fall + ADC_WINDOW[1] > t[-1]:
             continue
         kept.append((start, fall))
-    if after is not None:
-        kept = [(start, fall) for start, fall in kept if start >= after]
     if ready:
+        # READY rises with the second hold phase after the clock generator starts: one before it
         valid = ready_rise(data, vdd)
         dropped = sum(fall <= valid for _, fall in kept)
+        if dropped != 1:
+            raise MeasureError(f"READY rises at {valid * 1e6:.4f} us after {dropped} hold phases; one is expected")
         kept = [(start, fall) for start, fall in kept if fall > valid]
-        progress(f"READY rises at {valid * 1e6:.4f} us: {dropped} held samples before it dropped")
+        progress(f"READY rises at {valid * 1e6:.4f} us: the held sample before it dropped")
+    if after is not None:
+        kept = [(start, fall) for start, fall in kept if start >= after]
     kept = kept[skip_cycles:]
     progress(f"{len(starts)} hold phases, {idle} idle, {len(kept)} held samples after skipping {skip_cycles}")
     if len(kept) < least:

@@ -43,13 +43,14 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * with the VIN tone, written where the psrr post reads the run with tones
-tran 0.5n 61.1u
+* largest step 1 ns: the tolerances above set the step where it matters
+tran 0.5n 61.1u 0 1n
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * the same run without it
 alterparam vtone=0
 reset
-tran 0.5n 61.1u
+tran 0.5n 61.1u 0 1n
 wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 .endc

@@ -50,14 +50,15 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * rising step
-tran 0.5n 7.7u
+* largest step 1 ns: the tolerances above set the step where it matters
+tran 0.5n 7.7u 0 1n
 wrdata settle_rise.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * falling step
 alterparam vstep=0.4
 alterparam vopp=1.2
 reset
-tran 0.5n 7.7u
+tran 0.5n 7.7u 0 1n
 wrdata settle_fall.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

@@ -67,7 +67,8 @@ xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save v(sup) v(en) v(run) v(ibias) i(vsup) i(vota_vss)
-tran 0.5n 18.6u
+* largest step 1 ns: the tolerances above set the step where it matters
+tran 0.5n 18.6u 0 1n
 * the OTA's VSS pin current, out of the pin: every branch in it is a copy of the tail
 let pin_current = i(vota_vss)
 * the corner's supply, read from the end of the ramp

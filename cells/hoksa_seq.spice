@@ -1,39 +1,24 @@
 * HOKSA sequencer as sky130_fd_sc_hd cells
 * Generated, do not edit: typed out by flow/seq_spice.py from the OpenROAD flow's final
 * netlist build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.v
-* by the command: python3 flow/seq_spice.py build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.v -o cells/hoksa_seq.spice
+* by the command: python3 flow/seq_spice.py build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.v -o build/flow/hoksa_seq.spice
 * Tap and fill cells are physical only: the kit's subcircuits of them hold no device, and
 * the flow's final netlist leaves them out, so this one does too. The kit's cells below carry
 * no junction areas, as the kit gives them.
 .subckt hoksa_seq VDD VSS clk rst_n en bias_en run ready
-X_2_ net1 net2 VSS VSS VDD VDD _0_ sky130_fd_sc_hd__nand2_1
-X_3_ _0_ VSS VSS VDD VDD net3 sky130_fd_sc_hd__inv_1
-Xclkbuf_0_clk clk VSS VSS VDD VDD clknet_0_clk sky130_fd_sc_hd__clkbuf_8
-Xclkbuf_1_0__f_clk clknet_0_clk VSS VSS VDD VDD clknet_1_0__leaf_clk sky130_fd_sc_hd__clkbuf_8
-Xclkbuf_1_1__f_clk clknet_0_clk VSS VSS VDD VDD clknet_1_1__leaf_clk sky130_fd_sc_hd__clkbuf_8
-Xclkload0 clknet_1_0__leaf_clk VSS VSS VDD VDD clkload0_X_open sky130_fd_sc_hd__clkbuf_1
-Xhold10 net15 VSS VSS VDD VDD net9 sky130_fd_sc_hd__buf_2
-Xhold11 net6 VSS VSS VDD VDD net10 sky130_fd_sc_hd__buf_2
-Xhold12 net16 VSS VSS VDD VDD net11 sky130_fd_sc_hd__buf_2
-Xhold13 net7 VSS VSS VDD VDD net12 sky130_fd_sc_hd__buf_2
-Xhold14 warm_0_ VSS VSS VDD VDD net13 sky130_fd_sc_hd__buf_2
-Xhold15 net8 VSS VSS VDD VDD net14 sky130_fd_sc_hd__buf_2
-Xhold16 hold_0_ VSS VSS VDD VDD net15 sky130_fd_sc_hd__buf_2
-Xhold17 warm_1_ VSS VSS VDD VDD net16 sky130_fd_sc_hd__buf_2
-Xhold7 net9 VSS VSS VDD VDD net6 sky130_fd_sc_hd__buf_2
-Xhold8 net11 VSS VSS VDD VDD net7 sky130_fd_sc_hd__buf_2
-Xhold9 net13 VSS VSS VDD VDD net8 sky130_fd_sc_hd__buf_2
-Xhold_0___DFF_NN0_ clknet_1_1__leaf_clk net5 net3 VSS VSS VDD VDD hold_0_ sky130_fd_sc_hd__dfrtn_1
-Xhold_1___DFF_NN0_ clknet_1_1__leaf_clk net10 net3 VSS VSS VDD VDD net4 sky130_fd_sc_hd__dfrtn_1
-Xinput2 en VSS VSS VDD VDD net1 sky130_fd_sc_hd__buf_1
-Xinput3 rst_n VSS VSS VDD VDD net2 sky130_fd_sc_hd__buf_1
-Xoutput4 net3 VSS VSS VDD VDD bias_en sky130_fd_sc_hd__buf_1
-Xoutput5 net4 VSS VSS VDD VDD ready sky130_fd_sc_hd__buf_1
-Xoutput6 net5 VSS VSS VDD VDD run sky130_fd_sc_hd__buf_1
-Xwarm_0___DFF_PN0_ clknet_1_0__leaf_clk net net3 VSS VSS VDD VDD warm_0_ sky130_fd_sc_hd__dfrtp_1
+X_2_ en rst_n VSS VSS VDD VDD _0_ sky130_fd_sc_hd__nand2_1
+X_3_ _0_ VSS VSS VDD VDD net1 sky130_fd_sc_hd__inv_1
+Xclkbuf_0_clk clk VSS VSS VDD VDD clknet_0_clk sky130_fd_sc_hd__clkbuf_2
+Xclkbuf_1_0__f_clk clknet_0_clk VSS VSS VDD VDD clknet_1_0__leaf_clk sky130_fd_sc_hd__clkbuf_2
+Xclkbuf_1_1__f_clk clknet_0_clk VSS VSS VDD VDD clknet_1_1__leaf_clk sky130_fd_sc_hd__clkbuf_2
+Xclkload0 clknet_1_0__leaf_clk VSS VSS VDD VDD clkload0_X_open sky130_fd_sc_hd__clkbuf_2
+Xhold_0___DFF_NN0_ clknet_1_1__leaf_clk run net1 VSS VSS VDD VDD hold_0_ sky130_fd_sc_hd__dfrtn_1
+Xhold_1___DFF_NN0_ clknet_1_1__leaf_clk hold_0_ net1 VSS VSS VDD VDD ready sky130_fd_sc_hd__dfrtn_1
+Xplace2 net1 VSS VSS VDD VDD bias_en sky130_fd_sc_hd__buf_1
+Xwarm_0___DFF_PN0_ clknet_1_0__leaf_clk net net1 VSS VSS VDD VDD warm_0_ sky130_fd_sc_hd__dfrtp_1
 Xwarm_0___DFF_PN0__1 VSS VSS VDD VDD net warm_0___DFF_PN0__1_LO_open sky130_fd_sc_hd__conb_1
-Xwarm_1___DFF_PN0_ clknet_1_0__leaf_clk net14 net3 VSS VSS VDD VDD warm_1_ sky130_fd_sc_hd__dfrtp_1
-Xwarm_2___DFF_PN0_ clknet_1_1__leaf_clk net12 net3 VSS VSS VDD VDD net5 sky130_fd_sc_hd__dfrtp_1
+Xwarm_1___DFF_PN0_ clknet_1_0__leaf_clk warm_0_ net1 VSS VSS VDD VDD warm_1_ sky130_fd_sc_hd__dfrtp_1
+Xwarm_2___DFF_PN0_ clknet_1_1__leaf_clk warm_1_ net1 VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_1
 .ends hoksa_seq
 
 * the kit's cells, copied from sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -44,43 +29,13 @@ X2 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
 X3 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
 .ends
 
-.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
-X0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
-X2 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X3 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X4 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X5 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-.ends
-
-.subckt sky130_fd_sc_hd__clkbuf_1 A VGND VNB VPB VPWR X
-X0 VGND A a_75_212# VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
-X1 X a_75_212# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
-X2 X a_75_212# VGND VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
-X3 VPWR A a_75_212# VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u
-.ends
-
-.subckt sky130_fd_sc_hd__clkbuf_8 A VGND VNB VPB VPWR X
-X0 X a_110_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X1 a_110_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X2 X a_110_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X3 VPWR A a_110_47# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X4 VGND a_110_47# X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X5 VGND A a_110_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X6 X a_110_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X7 X a_110_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X8 VPWR a_110_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X9 VPWR a_110_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X10 VGND a_110_47# X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X11 X a_110_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X12 X a_110_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X13 VPWR a_110_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X14 VPWR a_110_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X15 X a_110_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X16 X a_110_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X17 a_110_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X18 VGND a_110_47# X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X19 VGND a_110_47# X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.subckt sky130_fd_sc_hd__clkbuf_2 A VGND VNB VPB VPWR X
+X0 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X5 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
 
 .subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO

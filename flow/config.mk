@@ -21,6 +21,12 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd* sky130_fd_sc_hd__clkdlybuf
     sky130_fd_sc_hd__clkdlybuf4s25* sky130_fd_sc_hd__clkdlybuf4s50* sky130_fd_sc_hd__clkinvlp* \
     sky130_fd_sc_hd__sdfr*
 
+# Keep the netlist small, for it is simulated as transistors in every run of the whole circuit:
+# the ports drive and are driven by blocks a few tens of um away at 1 MHz, so no port buffers,
+# and five flops need no more than the smallest clock buffers.
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+
 # Size the die by hand: a dozen cells, but the grid's met4 and met5 straps sit on a 27 um pitch.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4

@@ -4,7 +4,10 @@ current_design hoksa_seq
 
 set period 1000.0
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+# Jitter and skew budget: 0.25 ns for setup; hold is checked on the same edge, where jitter
+# cancels, so it keeps the skew part alone
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 2.0 [get_clocks clk]
 
 # Budget a fifth of the period outside the block on each side; EN and RST_N arrive

@@ -448,3 +448,7 @@ def test_ready_never_rising_or_falling_again_is_refused(tmp_path):
         measure.held_samples(ready_waveform(data, 1.0), VDD, ready=True)
     with pytest.raises(measure.MeasureError, match="falls 1 times"):
         measure.held_samples(ready_waveform(data, holds[1][0], holds[2][0]), VDD, ready=True)
+    with pytest.raises(measure.MeasureError, match="after 2 hold phases; one is expected"):
+        measure.held_samples(ready_waveform(data, holds[2][0] + 1.5e-9), VDD, ready=True)
+    with pytest.raises(measure.MeasureError, match="after 0 hold phases; one is expected"):
+        measure.held_samples(ready_waveform(data, holds[0][0] + 1.5e-9), VDD, ready=True)
