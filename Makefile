@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoksa.toml
 # every configuration in signoff/: the whole circuit and each drawn block
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 .PHONY: all tables layout test sim signoff check crossings logic flow seq-netlist linearity plots datasheet clean
 
@@ -32,8 +33,15 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs: build from source, test, sign off, print what is still open
+# (the drawn blocks' configurations run beside the whole circuit's, their logs printed after it)
 check: tables layout test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=""; mkdir -p build; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI: doc/crossings.md
