@@ -433,3 +433,22 @@ not 4, and the slew budget line reads 69 to 93 ns against 150 ns.
 not substitute parameters there ("RHS vdd / 2 invalid"), so both measures failed and the bench
 stopped, as it must. This is the clock-generator bench's old slip, written again. Fix: the bench
 writes the threshold into the deck as a number.
+
+## CI time with the sequencer
+
+**The sequencer doubled the cost of every whole-circuit run (first `.ci/run` with it, clean clone
+of 07fdae8, 8 cores).** The transfer bench at tt took 106 s against 43 s before (24.1 and 20.9
+thousand time points: the cost per point went from 2.1 to 4.4 ms), and one 61 us run of the psrr
+deck took 12 min. Cause: the flow's netlist had 298 devices, about as many as the rest of the
+circuit: six hold buffers, five port buffers and three clkbuf_8 in a clock tree for five flops.
+The run would have taken about 45 minutes. Fixes: (1) the flow keeps the ports unbuffered
+(DONT_BUFFER_PORTS: they drive blocks tens of um away at 1 MHz), builds its tree of clkbuf_2, and
+holds 0.05 ns of uncertainty for hold (jitter cancels on one edge) with 0.25 ns for setup: no hold
+buffers, 5 flops and 11 other cells, hold slack 0.126 ns, setup 298 ns; (2) the held-sample decks
+step at most 1 ns, where 0.5 ns forced about 70 % of their points: 15.0 against 23.8 thousand
+points for the transfer bench at tt, with the same held samples to 0.01 uV (0.14833 against
+0.14834 mV worst error) and settling at ss_hot 318.36 and 311.49 ns against 318.39 and 311.53 ns;
+(3) signoff starts the psrr benches first, and the drawn blocks' configurations run beside the
+whole circuit's. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
+held-sample bench now fails unless READY rises after exactly one hold phase, so a flop that a
+long step let through early cannot pass unseen.
