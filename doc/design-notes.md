@@ -444,7 +444,7 @@ circuit: six hold buffers, five port buffers and three clkbuf_8 in a clock tree 
 The run would have taken about 45 minutes. Fixes: (1) the flow keeps the ports unbuffered
 (DONT_BUFFER_PORTS: they drive blocks tens of um away at 1 MHz), builds its tree of clkbuf_2, and
 holds 0.05 ns of uncertainty for hold (jitter cancels on one edge) with 0.25 ns for setup: no hold
-buffers, 5 flops and 8 other cells (172 devices), hold slack 0.126 ns, setup 298 ns; (2) the held-sample decks
+buffers, 5 flops and 8 other cells (176 devices), hold slack 0.126 ns, setup 298 ns; (2) the held-sample decks
 step at most 1 ns, where 0.5 ns forced about 70 % of their points: 15.0 against 23.8 thousand
 points for the transfer bench at tt, with the same held samples to 0.01 uV (0.14833 against
 0.14834 mV worst error) and settling at ss_hot 318.36 and 311.49 ns against 318.39 and 311.53 ns;
