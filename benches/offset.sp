@@ -22,7 +22,7 @@ ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
 vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
-* VIN at VCM from its own 0.8 V source, holds 1 to 3 are read
+* VIN at VCM from its own 0.8 V source, holds 1 and 2 are read (after READY), one after each precharge level
 vvin vin_src 0 0.8
 rvin vin_src vin 1k
 
@@ -40,7 +40,7 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 * largest step 1 ns: the tolerances above set the step where it matters
-tran 0.5n 7.1u 0 1n
+tran 0.5n 6.1u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)

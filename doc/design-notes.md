@@ -449,6 +449,7 @@ step at most 1 ns, where 0.5 ns forced about 70 % of their points: 15.0 against 
 points for the transfer bench at tt, with the same held samples to 0.01 uV (0.14833 against
 0.14834 mV worst error) and settling at ss_hot 318.36 and 311.49 ns against 318.39 and 311.53 ns;
 (3) signoff starts the psrr benches first, and the drawn blocks' configurations run beside the
-whole circuit's. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
+whole circuit's; (4) the offset bench, run 90 times for the mismatch rows, ends after two held
+samples, one after each precharge level, in place of three: 0.045034 against 0.045025 mV at tt. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
 held-sample bench now fails unless READY rises after exactly one hold phase, so a flop that a
 long step let through early cannot pass unseen.
