@@ -141,7 +141,22 @@ linearize pin_current
 let ifin = $ifin_s
 let k_en = floor($t_en_s/0.5n)
 let k_run = floor($t_b_s/0.5n)
-let seg = pin_current[k_en, k_run]
+
+* average over a trailing 10 ns window (20 points): each CLK edge puts a spike of about 11 % and
+* 0.2 ns on the pin while the clock generator is held (a diagnostic run at tt, with the logic's
+* cells on the same supply); the average takes it under 0.3 % and delays the figure by 10 ns at
+* most. pin_average[k] is the window that ends at point k + lag
+let window = 20
+let lag = window - 1
+let last = length(pin_current) - 1
+let pin_average = pin_current[lag, last]
+let j = 1
+while j lt window
+  let pin_average = pin_average + pin_current[lag - j, last - j]
+  let j = j + 1
+end
+let pin_average = pin_average/window
+let seg = pin_average[k_en - lag, k_run - lag]
 let place = vector(length(seg))
 let out_of_band = abs(seg - ifin) gt 0.01*ifin
 let k_out = vecmax(out_of_band*(place + 1)) - 1

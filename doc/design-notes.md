@@ -332,6 +332,14 @@ bench now takes the settled level from the 100 ns before RUN, fails unless the 1
 earlier agree within 0.1 %, and times the last exit from the 1 % band between EN and RUN: 1.053 us
 at tt (1.11 us with the old definition in the CI run of b848e1f), RUN 3.0 us after EN.
 
+**Start-up read 2.25 us at ss_cold and ff_hot (`.ci/run` on a clean clone of 07fdae8, the flow's
+sequencer in place of the first stand-in).** The last exit from the band fell on a CLK edge
+(17.0 or 17.5 us, EN at 15.25 us): every CLK edge puts a spike of about 11 % and 0.2 ns on the
+OTA's VSS pin while the clock generator is held (a diagnostic run at tt), which the first
+stand-in, without a clock tree, did not. Fix: the comparison reads a trailing 10 ns average of the
+pin current again, as the bench did before the sequencer: 1.0585 (tt), 1.2455 (ss_cold) and
+0.9485 us (ff_hot), with the OTA and bias extracted.
+
 **The 730 kHz supply stretch (psrr_730k, 29.06 dB at ff_hot extracted): attempt 1, the cause.**
 A diagnostic AC run of the stability bench's slices with each block on its own supply (ff_hot,
 not committed) reads OUT in hold at -35.0 dB of the OTA's supply (extracted; -37.0 dB on the
