@@ -12,7 +12,7 @@ all: check
 
 # gm/ID, gamma, delay and R_on tables from ngspice sweeps, then the sinh sizing of the OTA
 tables:
-	$(PYTHON) sizing/sweep.py --out build/sizing -j 2
+	$(PYTHON) sizing/sweep.py --out build/sizing -j 8
 	$(PYTHON) sizing/size_ota.py --tables build/sizing
 
 # layouts drawn by the blocks' gdstk scripts, into build/gds
@@ -33,11 +33,12 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs: build from source, test, sign off, print what is still open
-# (the drawn blocks' configurations run beside the whole circuit's, their logs printed after it)
+# (the drawn blocks' configurations run beside the whole circuit's at a lower priority, on the cores
+# that it leaves idle, their logs printed after it)
 check: tables layout test
 	@status=0; pids=""; mkdir -p build; \
 	for config in $(BLOCK_CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  nice -n 19 signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -22,7 +22,7 @@ xib sup ibias ibias_source
 
 * RST_N high at 0.2 us, EN at 0.4 us; CLK rises at 1, 2 and 3 us, where the sequencer's RUN rises:
 * hold j starts at 3.5 + j us, and READY rises with hold 1
-* held samples from 10 us after enable: holds 7 to 56 (10.5 to 59.5 us), 50 samples, to which
+* held samples from 10 us after enable: holds 7 to 46 (10.5 to 49.5 us), 40 samples, to which
 * the post script fits the two tones (730 kHz appears at 270 kHz) with a constant
 vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
 ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
@@ -47,14 +47,14 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * with tones
-* largest step 1 ns: the tolerances above set the step where it matters
-tran 0.5n 61.1u 0 1n
+* largest step 2 ns: the tolerances above set the step where it matters
+tran 0.5n 51.1u 0 2n
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * the same run without them
 alterparam tone=0
 reset
-tran 0.5n 61.1u 0 1n
+tran 0.5n 51.1u 0 2n
 wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

@@ -19,7 +19,7 @@ rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
 * RST_N high at 0.2 us, EN at 0.4 us; CLK rises at 1, 2 and 3 us, where the sequencer's RUN rises:
-* hold j starts at 3.5 + j us, and READY rises with hold 1; 50 samples from 10.5 us
+* hold j starts at 3.5 + j us, and READY rises with hold 1; 40 samples from 10.5 us
 vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
 ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
 vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
@@ -43,14 +43,14 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * with the VIN tone, written where the psrr post reads the run with tones
-* largest step 1 ns: the tolerances above set the step where it matters
-tran 0.5n 61.1u 0 1n
+* largest step 2 ns: the tolerances above set the step where it matters
+tran 0.5n 51.1u 0 2n
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * the same run without it
 alterparam vtone=0
 reset
-tran 0.5n 61.1u 0 1n
+tran 0.5n 51.1u 0 2n
 wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 .endc

@@ -50,15 +50,15 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * rising step
-* largest step 1 ns: the tolerances above set the step where it matters
-tran 0.5n 7.7u 0 1n
+* largest step 2 ns: the tolerances above set the step where it matters
+tran 0.5n 7.7u 0 2n
 wrdata settle_rise.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * falling step
 alterparam vstep=0.4
 alterparam vopp=1.2
 reset
-tran 0.5n 7.7u 0 1n
+tran 0.5n 7.7u 0 2n
 wrdata settle_fall.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

@@ -41,8 +41,8 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
-* largest step 1 ns: the tolerances above set the step where it matters
-tran 0.5n 9.1u 0 1n
+* largest step 2 ns: the tolerances above set the step where it matters
+tran 0.5n 9.1u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)

@@ -458,6 +458,20 @@ points for the transfer bench at tt, with the same held samples to 0.01 uV (0.14
 0.14834 mV worst error) and settling at ss_hot 318.36 and 311.49 ns against 318.39 and 311.53 ns;
 (3) signoff starts the psrr benches first, and the drawn blocks' configurations run beside the
 whole circuit's; (4) the offset bench, run 90 times for the mismatch rows, ends after two held
-samples, one after each precharge level, in place of three: 0.045034 against 0.045025 mV at tt. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
+samples, one after each precharge level, in place of three: 0.045034 against 0.045025 mV at tt.
+
+**Still 35 min 8 s (`.ci/run` on a clean clone of b8de70b, green, SIGNOFF OPEN with only pending
+rows failing, all five faults caught).** The whole circuit's spec took 1567 s and its faults 477 s.
+ngspice's own count (rusage, transfer bench at tt) put 42 of 61 s in device evaluation, at 3.5
+iterations a point: the cost is the devices, not the solver. Its bypass option cut the time by
+a fifth but moved the held samples by 6 uV (0.14187 against 0.14831 mV worst error), too much
+for a bench that reads 12 uV tones, so it is not used. Fixes: (5) the held-sample decks step at
+most 2 ns: the transfer bench at tt reads 0.14831 against 0.14833 mV (1 ns) with 10.8 against
+15.0 thousand points, the settling at ss_hot 318.25 and 311.36 ns (1 ns: 318.36 and 311.49),
+the gain error at ss_hot 0.04717 % as before, the offset at tt 0.045037 mV; (6) the psrr rows
+fit 40 held samples in place of 50 (the architecture allows fewer where CI's time asks for it,
+shown on the known answer), 51.1 us runs in place of 61.1 us; (7) the drawn blocks' sign-off
+runs at a lower priority, on the cores that the whole circuit's leaves idle in its faults, where
+each fault's corners run two at a time; (8) the sizing sweep runs 8 at once. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
 held-sample bench now fails unless READY rises after exactly one hold phase, so a flop that a
 long step let through early cannot pass unseen.
