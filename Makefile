@@ -12,7 +12,7 @@ all: check
 
 # gm/ID, gamma, delay and R_on tables from ngspice sweeps, then the sinh sizing of the OTA
 tables:
-	$(PYTHON) sizing/sweep.py --out build/sizing -j 8
+	$(PYTHON) sizing/sweep.py --out build/sizing -j 2
 	$(PYTHON) sizing/size_ota.py --tables build/sizing
 
 # layouts drawn by the blocks' gdstk scripts, into build/gds

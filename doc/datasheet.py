@@ -48,6 +48,7 @@ RECOMPUTED = 1e-3
 NOISE_SUM = 0.01
 
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.M)
+KIT_CELL_PREFIX = "sky130_fd_sc_hd__"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 WHERE = re.compile(r"^(?P<corner>\w+)(?P<changes>(?: [\w.]+=\S+)*)(?: sample (?P<sample>\d+))?"
@@ -368,7 +369,11 @@ class Run:
         """Blocks simulated extracted in a run folder, from the headers of its cells.spice."""
         if folder not in self.views:
             cells = need_file(folder / "cells.spice", "the cells that signoff gave the run")
-            found = sorted(set(EXTRACTED.findall(cells.read_text(errors="replace"))))
+            found = set(EXTRACTED.findall(cells.read_text(errors="replace")))
+            # Name the kit's standard cells once: in a drawn block's configuration signoff extracts
+            # the sequencer's cells from the kit's own layouts
+            kit_cells = {cell for cell in found if cell.startswith(KIT_CELL_PREFIX)}
+            found = sorted(found - kit_cells) + (["the sequencer's kit cells"] if kit_cells else [])
             self.views[folder] = " and ".join(found) + " extracted" if found else "schematic"
         return self.views[folder]
 
@@ -586,6 +591,36 @@ def model_section(run):
             values = figures[path.name].get(name)
             cells.append(" / ".join(fmt(value) for value in dict.fromkeys(values)) if values else "-")
         lines.append(f"| model.{name} | " + " | ".join(cells) + " |")
+    return lines + [""] + model_against_benches(run, {path.name: figures[path.name] for path in runs})
+
+
+# The model's own figures beside the transistor benches' rows of the same quantity
+MODEL_BESIDE = [("gain error", "gain_error_pct", ("gain_error",), "%"),
+                ("offset sigma", "offset_sigma_mv", ("offset", "offset_hot"), "mV"),
+                ("noise", "noise_uv", ("noise", "noise_every_corner"), "uV rms")]
+
+
+def model_against_benches(run, figures):
+    """Rows of the model's gain error, offset and noise against the benches' figures, corner by corner."""
+    by_row = {}
+    for value in run.values[TOP]:
+        by_row.setdefault(value.row, {}).setdefault(value.corner, []).append(value.value)
+    corners = [corner for corner in CORNER_ORDER if corner in figures]
+    lines = ["The model's gain error, offset and noise beside the transistor benches' rows of the same "
+             "quantity (model / transistors; a dash where the row does not run at that corner):", "",
+             "| quantity | unit | " + " | ".join(corners) + " |", "|---" * (len(corners) + 2) + "|"]
+    for label, name, rows, unit in MODEL_BESIDE:
+        missing = [row for row in rows if row not in by_row]
+        if missing:
+            raise DatasheetError(f"no figure of row {', '.join(missing)} in the run, to set beside model.{name}")
+        cells = []
+        for corner in corners:
+            model = figures[corner].get(name)
+            if not model:
+                raise DatasheetError(f"the model bench printed no {name} at {corner}")
+            bench = next((by_row[row][corner] for row in rows if corner in by_row[row]), None)
+            cells.append(f"{fmt(model[0])} / {fmt(max(bench))}" if bench else f"{fmt(model[0])} / -")
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
     return lines + [""]
 
 

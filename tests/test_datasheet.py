@@ -112,11 +112,22 @@ def test_model_figures_rendered_by_corner(tmp_path):
     for corner, rise in (("tt", 240.0), ("ss_hot", 310.0)):
         folder = tmp_path / "build" / "signoff" / "hoksa" / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text(f"model: running\nrise_ns = {rise}\nsettle_error_pct = 4.5\n")
-    lines = datasheet.model_section(model_run(tmp_path, ()))
+        (folder / "command.log").write_text(f"model: running\nrise_ns = {rise}\nsettle_error_pct = 4.5\n"
+                                            "gain_error_pct = 0.04\noffset_sigma_mv = 1.8\nnoise_uv = 240\n")
+    run = model_run(tmp_path, ())
+    run.values = {"hoksa": [datasheet.Value("gain_error", "tt", "tt", "", 0.03),
+                            datasheet.Value("offset", "tt, sigma of 30 samples", "tt", "", 1.7),
+                            datasheet.Value("offset_hot", "ss_hot, sigma of 30 samples", "ss_hot", "", 1.75),
+                            datasheet.Value("noise", "ss_hot", "ss_hot", "", 236.0),
+                            datasheet.Value("noise_every_corner", "tt", "tt", "", 225.0)]}
+    lines = datasheet.model_section(run)
     assert "| figure | tt | ss_hot |" in lines
     assert "| model.rise_ns | 240 | 310 |" in lines
     assert "| model.settle_error_pct | 4.5 | 4.5 |" in lines
+    # the model beside the transistor benches' rows, a dash where a row does not run
+    assert "| gain error | % | 0.04 / 0.03 | 0.04 / - |" in lines, lines
+    assert "| offset sigma | mV | 1.8 / 1.7 | 1.8 / 1.75 |" in lines
+    assert "| noise | uV rms | 240 / 225 | 240 / 236 |" in lines
 
 
 def test_model_log_without_figures_fails(tmp_path):

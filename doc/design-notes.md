@@ -472,6 +472,6 @@ the gain error at ss_hot 0.04717 % as before, the offset at tt 0.045037 mV; (6) 
 fit 40 held samples in place of 50 (the architecture allows fewer where CI's time asks for it,
 shown on the known answer), 51.1 us runs in place of 61.1 us; (7) the drawn blocks' sign-off
 runs at a lower priority, on the cores that the whole circuit's leaves idle in its faults, where
-each fault's corners run two at a time; (8) the sizing sweep runs 8 at once. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
+each fault's corners run two at a time. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
 held-sample bench now fails unless READY rises after exactly one hold phase, so a flop that a
 long step let through early cannot pass unseen.

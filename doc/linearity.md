@@ -9,13 +9,13 @@ between the open-loop gains measured at OUT = 0.4, 0.8 and 1.2 V, at each corner
 finite gain alone: offset, charge injection, the ADC switch's pedestal and settling are left
 out. INL is against the endpoint line, DNL over each step, both in LSB of 0.78125 mV.
 
-Parameters from the model bench's records in build/signoff/hoksa.model/spec/model/CORNER/model.json, written by
-signoff sim signoff/hoksa.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/signoff/hoksa.model on branch model (the bench of commit 67bdd50), with the OTA and bias extracted and the switch network and the clock
-generator schematic; this record was made at checkout 38b3e6d.
+Parameters from the model bench's records in build/signoff/hoksa/spec/model/CORNER/model.json, written by
+the signoff run on a clean clone of commit e06a85e, 2026-12-25, with the OTA and bias extracted and the switch network and the clock
+generator schematic; this record was made at checkout e06a85e.
 
 | corner | record written | INL (LSB) | DNL (LSB) | endpoint gain error (%) | mid-scale error (mV) |
 |---|---|---|---|---|---|
-| tt | 2026-12-25 12:39 UTC | 0.0527 | 3.38e-04 | -0.0309 | -0.0001 |
-| ss_cold | 2026-12-25 12:39 UTC | 0.0213 | 1.50e-04 | -0.0302 | -0.0001 |
-| ss_hot | 2026-12-25 12:41 UTC | 0.1608 | 1.41e-03 | -0.0781 | -0.0001 |
-| ff_hot | 2026-12-25 12:41 UTC | 0.1886 | 1.39e-03 | -0.0576 | -0.0001 |
+| tt | 2026-12-25 14:57 UTC | 0.0527 | 3.38e-04 | -0.0309 | -0.0001 |
+| ss_cold | 2026-12-25 14:57 UTC | 0.0213 | 1.50e-04 | -0.0302 | -0.0001 |
+| ss_hot | 2026-12-25 14:57 UTC | 0.1608 | 1.41e-03 | -0.0781 | -0.0001 |
+| ff_hot | 2026-12-25 14:58 UTC | 0.1886 | 1.39e-03 | -0.0576 | -0.0001 |
