@@ -403,7 +403,7 @@ def mirror_pole(folder, gm, c_s, c_f, c_x, c_o, c_adc):
 
 def settle_transistors(folder, vdd):
     """rise_ns and fall_ns of the settle deck's post script."""
-    done = subprocess.run([sys.executable, str(SETTLE_POST), "--dir", str(folder), "--vdd", f"{vdd:g}"],
+    done = subprocess.run([sys.executable, str(SETTLE_POST), "--ready", "--dir", str(folder), "--vdd", f"{vdd:g}"],
                           capture_output=True, text=True)
     (folder / "post_settle.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

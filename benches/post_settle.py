@@ -12,6 +12,10 @@ def run():
     figures = {}
     for edge, direction in (("rise", 1), ("fall", -1)):
         data = measure.read_wrdata(folder / f"settle_{edge}.dat")
+
+        # Check the sequencer: READY rises after one hold, and the stretched hold is one it marks valid
+        if arguments.ready:
+            measure.held_samples(data, vdd, ready=True, least=2)
         seconds, check, step = measure.settle(data, vdd, tolerance=arguments.band_mv * 1e-3, signal=arguments.signal)
 
         # Catch swapped files

@@ -472,6 +472,15 @@ the gain error at ss_hot 0.04717 % as before, the offset at tt 0.045037 mV; (6) 
 fit 40 held samples in place of 50 (the architecture allows fewer where CI's time asks for it,
 shown on the known answer), 51.1 us runs in place of 61.1 us; (7) the drawn blocks' sign-off
 runs at a lower priority, on the cores that the whole circuit's leaves idle in its faults, where
-each fault's corners run two at a time. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
+each fault's corners run two at a time.
+
+**The 2 ns step against the sequencer's flops (review of the change).** benches/seq.sp keeps a
+0.2 ns step because, at the default tolerances and a 2 ns step, a flop of the chain passed its
+data half a period early. The whole-circuit decks run at reltol 1e-5, which sets the step at every
+edge: in the CI run of 17b4d73 all 142 held-sample runs (transfer, gain, offset, psrr and their
+mismatch samples, every corner) saw RUN at 3 us (three idle hold phases before the first) and
+READY after one hold. The settle bench, which read no READY, now checks it the same way
+(post_settle.py --ready, also in the model bench): READY at 4.5016 us at tt and 4.5019 us at
+ss_hot in that run, the stretched hold after it. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
 held-sample bench now fails unless READY rises after exactly one hold phase, so a flop that a
 long step let through early cannot pass unseen.
