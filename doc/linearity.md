@@ -10,12 +10,12 @@ finite gain alone: offset, charge injection, the ADC switch's pedestal and settl
 out. INL is against the endpoint line, DNL over each step, both in LSB of 0.78125 mV.
 
 Parameters from the model bench's records in build/signoff/hoksa/spec/model/CORNER/model.json, written by
-the signoff run on a clean clone of commit e06a85e, 2026-12-25, with the OTA and bias extracted and the switch network and the clock
-generator schematic; this record was made at checkout e06a85e.
+the signoff run on a clean clone of commit c6df16f, 2026-12-25, with the OTA and bias extracted and the switch network and the clock
+generator schematic; this record was made at checkout c6df16f.
 
 | corner | record written | INL (LSB) | DNL (LSB) | endpoint gain error (%) | mid-scale error (mV) |
 |---|---|---|---|---|---|
-| tt | 2026-12-25 14:57 UTC | 0.0527 | 3.38e-04 | -0.0309 | -0.0001 |
-| ss_cold | 2026-12-25 14:57 UTC | 0.0213 | 1.50e-04 | -0.0302 | -0.0001 |
-| ss_hot | 2026-12-25 14:57 UTC | 0.1608 | 1.41e-03 | -0.0781 | -0.0001 |
-| ff_hot | 2026-12-25 14:58 UTC | 0.1886 | 1.39e-03 | -0.0576 | -0.0001 |
+| tt | 2026-12-25 16:02 UTC | 0.0527 | 3.38e-04 | -0.0309 | -0.0001 |
+| ss_cold | 2026-12-25 16:02 UTC | 0.0213 | 1.50e-04 | -0.0302 | -0.0001 |
+| ss_hot | 2026-12-25 16:02 UTC | 0.1608 | 1.41e-03 | -0.0781 | -0.0001 |
+| ff_hot | 2026-12-25 16:03 UTC | 0.1886 | 1.39e-03 | -0.0576 | -0.0001 |
