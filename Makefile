@@ -6,7 +6,7 @@ CONFIG := signoff/hoksa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-.PHONY: all tables layout test sim signoff check crossings logic flow seq-netlist linearity plots datasheet clean
+.PHONY: all tables layout test model-slips sim signoff check crossings logic flow seq-netlist linearity plots datasheet clean
 
 all: check
 
@@ -23,6 +23,10 @@ layout:
 # Python tests of the measures and the sizing scripts (no ngspice)
 test:
 	$(PYTHON) -m pytest -q tests
+
+# outside CI: each slip of the model's review applied to a scratch copy, and the model tests that catch it
+model-slips:
+	$(PYTHON) tests/model_slips.py
 
 # the main job: the whole circuit at tt over the input staircase, printing the held samples
 sim: layout

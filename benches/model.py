@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "sizing"))
 sys.path.insert(0, str(ROOT / "benches"))
 import hoksa_model as model  # noqa: E402
+from measure import gain_error_pct, gains  # noqa: E402
 import tables  # noqa: E402
 
 OTA_CELL = ROOT / "cells" / "hoksa_ota.spice"
@@ -30,6 +31,7 @@ ADC_LOAD = ROOT / "benches" / "adc_load.spice"
 CAP_FREQUENCY = 1e5          # Hz, capacitances read where every switch and source is a short
 NOISE_BAND = (0.5e6, 5e6)    # Hz, white part of the OTA's input noise, under the mirror pole
 NOISE_FIT_RESIDUAL = 0.05    # relative, white-plus-1/f fit
+GAIN_INPUTS = (0.4, 0.6, 0.8, 1.0, 1.2)   # V, the gain bench's held input levels
 DIODE_STEP = 0.05            # relative current step of the diode gm measure
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                         r"no such vector|failed!|Unable to open|^Undefined parameter|is not a valid")
@@ -464,12 +466,13 @@ def main():
     path = folder / "model.json"
     path.write_text(json.dumps(record, indent=1) + "\n")
     progress(f"wrote {path}")
-    parameters = model.read_corner(path)
+    parameters = model.read_corner(path, corner, vdd, temp)
 
-    # Model
+    # Model: both edges, and the held outputs at the gain bench's inputs, judged as that bench does
     edges = {"rise": model.rise(parameters), "fall": model.fall(parameters)}
     beta = edges["rise"]["beta"]
-    gain_error = max(model.gain_error(beta, parameters[name]) for name in ("a_0v4", "a_0v8", "a_1v2"))
+    held = model.held_transfer(parameters, GAIN_INPUTS)
+    endpoint, segments = gains(GAIN_INPUTS, held)
 
     # Transistors: the settle deck as a file, and its post script
     run_ngspice(folder, "model_settle", settle_deck(header, netlist))
@@ -482,7 +485,8 @@ def main():
         "settle_error_rise_pct": errors["rise"] * 100, "settle_error_fall_pct": errors["fall"] * 100,
         "model_rise_ns": edges["rise"]["t_total"] * 1e9, "model_fall_ns": edges["fall"]["t_total"] * 1e9,
         "transistor_rise_ns": transistor["rise"] * 1e9, "transistor_fall_ns": transistor["fall"] * 1e9,
-        "gain_error_pct": gain_error * 100,
+        "gain_error_pct": gain_error_pct(GAIN_INPUTS, held),
+        "endpoint_gain": endpoint,
         "offset_sigma_mv": model.offset_sigma(parameters) * 1e3,
         "noise_uv": model.noise_total(parameters) * 1e6,
         "gm_uav": min(parameters["gm_0v4"], parameters["gm_1v2"]) * 1e6,
@@ -499,9 +503,12 @@ def main():
         "f_mirror_mhz": parameters["f_mirror"] * 1e-6,
         "gamma_ota": parameters["gamma_ota"],
     }
+    figures |= {f"segment_{k}_gain": float(value) for k, value in enumerate(segments, 1)}
     for edge, result in edges.items():
         figures |= {f"dv_eff_{edge}_v": result["dv_eff"], f"b_{edge}": result["b"], f"tau_{edge}_ns": result["tau"] * 1e9,
                     f"slew_{edge}_ns": result["slew"] * 1e9, f"sinh_{edge}_ns": result["t_sinh"] * 1e9,
+                    f"sinh_slew_part_{edge}_ns": result["t_slew_part"] * 1e9,
+                    f"sinh_linear_part_{edge}_ns": result["t_linear_part"] * 1e9,
                     f"slew_linear_{edge}_ns": result["t_slew_linear"] * 1e9,
                     f"second_order_{edge}_ns": result["t_second"] * 1e9}
     record["results"] = figures

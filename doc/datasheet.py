@@ -256,13 +256,22 @@ def run_folders(spec, bench, value):
     return folders
 
 
-def read_figures(path):
-    """{name: [values]} of the 'name = number' lines of a log."""
+ASSIGNMENT = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
+
+
+def read_figures(path, strict=False):
+    """{name: [values]} of the 'name = number' lines of a log.
+
+    strict: any other 'name = ...' line, such as a garbled number or a nan, is an error, for a
+    log whose every such line is a figure (a command bench's).
+    """
     figures = {}
-    for line in need_file(path).read_text(errors="replace").splitlines():
+    for number, line in enumerate(need_file(path).read_text(errors="replace").splitlines(), 1):
         match = FIGURE.match(line)
         if match:
             figures.setdefault(match[1], []).append(float(match[2]))
+        elif strict and ASSIGNMENT.match(line):
+            raise DatasheetError(f"{path}:{number}: unparsed figure line {line.strip()!r}")
     return figures
 
 
@@ -575,21 +584,23 @@ def model_section(run):
         raise DatasheetError(f"{folder}: no run folder")
     figures = {}
     for path in runs:
-        figures[path.name] = read_figures(run_log(path))
+        figures[path.name] = read_figures(run_log(path), strict=True)
         if (path / "post.log").is_file():
-            for name, values in read_figures(path / "post.log").items():
+            for name, values in read_figures(path / "post.log", strict=True).items():
                 figures[path.name].setdefault(name, []).extend(values)
         if not figures[path.name]:
             raise DatasheetError(f"{run_log(path)}: no figure printed")
     names = list(dict.fromkeys(name for found in figures.values() for name in found))
+    for path in runs:
+        missing = [name for name in names if name not in figures[path.name]]
+        if missing:
+            raise DatasheetError(f"{run_log(path)}: no figure {', '.join(missing)}, which another corner prints")
+    views = sorted({run.view(path) for path in runs})
     lines = ["Figures printed by the model bench at each corner (model.NAME); the transistors' figures "
-             "are those that the bench prints beside the model's.", "",
+             f"are those that the bench prints beside the model's. View: model; transistors: {' and '.join(views)}.", "",
              "| figure | " + " | ".join(path.name for path in runs) + " |", "|---" * (len(runs) + 1) + "|"]
     for name in names:
-        cells = []
-        for path in runs:
-            values = figures[path.name].get(name)
-            cells.append(" / ".join(fmt(value) for value in dict.fromkeys(values)) if values else "-")
+        cells = [" / ".join(fmt(value) for value in dict.fromkeys(figures[path.name][name])) for path in runs]
         lines.append(f"| model.{name} | " + " | ".join(cells) + " |")
     return lines + [""] + model_against_benches(run, {path.name: figures[path.name] for path in runs})
 

@@ -8,13 +8,16 @@ Feedback and loads (architecture, "Budgets"; Enz, "OTA with capacitive feedback"
     beta = C_F / (C_S + C_F + C_X)
     C_out = C_o + C_ADC + C_F (1 - beta)        hold-phase load with the ADC connected
     C_phi1 = C_o + C_X + C_S                    sample-phase load, OTA in unity gain
-Gain error:  1 / (beta A)
+Held output, the OTA's input v_d(OUT) = integral from VCM to OUT of dv / A(v):
+    OUT = VCM + (C_S / C_F)(VIN - VCM) - v_d(OUT) / beta
+Gain error:  1 / (beta A) for a flat A; the bench's figure is the worst slope of the held outputs
 Settling, timed from CLK falling at the pin (finding O2):
     t = t_p2 + tau ln[sinh(B) / sinh(B eps)] + dt_2
     B = beta dV_eff Gm / I_slew,  tau = C_out / (beta Gm),  eps = 0.4 mV / dV_eff
     dV_eff from charge conservation at P2, ADC precharged to the opposite full scale;
     dt_2: R_B C_S and the mirror pole as second-order terms (finding B4), the linear settling of
-    the closed loop's real poles and R_B C_S less the one-pole tau ln(1/eps).
+    the closed loop's real poles and R_B C_S less the one-pole tau ln(1/eps_lin), over the linear
+    part alone: slewing leaves the error dV / B, so eps_lin = B eps for B > 1.
 Slew then linear settling (Boser, "Slewing"):
     t = tau (B - 1) + tau ln[1 / (B eps)] for B >= 1; tau ln(1/eps) otherwise
 Offset (Enz, "Input-referred Offset Voltage", V_T terms):
@@ -112,8 +115,12 @@ def check_corner(data, source="corner data"):
     return checked
 
 
-def read_corner(path):
-    """Checked parameters of a corner record written by the model bench."""
+def read_corner(path, corner=None, vdd=None, temp=None):
+    """Checked parameters of a corner record written by the model bench.
+
+    Where corner, vdd or temp (C) is given, the record must be of that corner, supply and
+    temperature, so that a record filed under another corner's folder is refused.
+    """
     path = Path(path)
     if not path.is_file():
         raise CornerDataError(f"{path}: no such file")
@@ -121,7 +128,14 @@ def read_corner(path):
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise CornerDataError(f"{path}: garbled ({error})") from None
-    return check_corner(data, str(path))
+    checked = check_corner(data, str(path))
+    if corner is not None and data["corner"] != corner:
+        raise CornerDataError(f"{path}: a record of corner {data['corner']!r}, not {corner!r}")
+    for name, unit, expected in (("vdd", "V", vdd), ("temp_c", "C", temp)):
+        if expected is not None and abs(checked[name] - expected) > 1e-6 * max(1.0, abs(expected)):
+            raise CornerDataError(f"{path}: {name} = {checked[name]:g} {unit}, not {expected:g} {unit} "
+                                  f"of corner {corner or data['corner']}")
+    return checked
 
 
 def corner_record(corner, parameters):
@@ -258,14 +272,18 @@ def settling(p, vin, v_adc, gm, i_slew):
     tau = time_constant(c_out, beta, gm)
     large = t_settle(tau, b, eps)
 
-    # Add the second-order terms: the loop's real poles with its mirror pole, and R_B C_S
+    # Add the second-order terms over the linear part: the loop's real poles with its mirror
+    # pole, and R_B C_S. While the OTA slews its current is fixed, so they act from dV / B on.
     tau_mirror = 1 / (2 * math.pi * p["f_mirror"])
     tau_b = (p["r_on_s2"] + R_VCM) * p["c_s"]
     slow, fast = closed_loop_poles(tau, tau_mirror)
-    second = settle_linear_poles([slow, fast, tau_b], eps) - t_linear(tau, eps)
+    eps_linear = min(eps * max(b, 1.0), 1.0)
+    linear = t_linear(tau, eps_linear)
+    second = settle_linear_poles([slow, fast, tau_b], eps_linear) - linear
     return {"beta": beta, "c_out": c_out, "dv_eff": dv, "eps": eps, "b": b, "tau": tau,
             "tau_mirror": tau_mirror, "tau_b": tau_b, "slew": slew_time(c_out, dv, i_slew),
             "t_sinh": large, "t_slew_linear": settle_slew_linear(tau, b, eps), "t_second": second,
+            "t_linear_part": linear, "t_slew_part": large - linear,
             "t_total": p["t_clk_p2"] + large + second}
 
 
@@ -286,25 +304,59 @@ def gain_error(beta, a):
     return 1 / (beta * a)
 
 
+GAIN_LEVELS = (V_LO, VCM, V_HI)
+GAIN_NAMES = ("a_0v4", "a_0v8", "a_1v2")
+
+
 def open_loop_gain(p, vout):
-    """A at vout, interpolated linearly in dB between the three measured levels."""
-    levels = (V_LO, VCM, V_HI)
-    gains_db = [20 * math.log10(p[name]) for name in ("a_0v4", "a_0v8", "a_1v2")]
+    """A at vout, interpolated linearly in dB between the three measured levels, flat beyond them."""
+    gains_db = [20 * math.log10(p[name]) for name in GAIN_NAMES]
     vout = min(max(vout, V_LO), V_HI)
     index = 0 if vout <= VCM else 1
-    share = (vout - levels[index]) / (levels[index + 1] - levels[index])
+    share = (vout - GAIN_LEVELS[index]) / (GAIN_LEVELS[index + 1] - GAIN_LEVELS[index])
     return 10 ** ((gains_db[index] + share * (gains_db[index + 1] - gains_db[index])) / 20)
 
 
+def inverse_gain_integral(a_start, a_end, width, share):
+    """Integral of dv / A(v) over share of a segment of width, A going from a_start to a_end in dB.
+
+    A(v) = a_start r^(v / width) with r = a_end / a_start, so the integral to s width is
+    width (1 - r^-s) / (a_start ln r), and s width / a_start for a flat A.
+    """
+    ratio = a_end / a_start
+    if abs(math.log(ratio)) < 1e-9:
+        return share * width / a_start
+    return width * (1 - ratio ** -share) / (a_start * math.log(ratio))
+
+
+def input_voltage(p, vout):
+    """The OTA's input v_d(OUT), the integral of dv / A(v) from VCM to OUT (negative below VCM)."""
+    # Integrate from VCM out over the segment on OUT's side, then at the end's gain beyond it
+    sign, end, a_end = (1, V_HI, p["a_1v2"]) if vout >= VCM else (-1, V_LO, p["a_0v4"])
+    width, reach = abs(end - VCM), abs(vout - VCM)
+    inside = inverse_gain_integral(p["a_0v8"], a_end, width, min(reach, width) / width)
+    beyond = max(reach - width, 0.0) / a_end
+    return sign * (inside + beyond)
+
+
 def held_output(p, vin, vcm=VCM):
-    """Held OUT for an input vin: VCM + (C_S/C_F)(VIN - VCM) / (1 + 1/(beta A(OUT)))."""
+    """Held OUT for an input vin: VCM + (C_S/C_F)(VIN - VCM) - v_d(OUT) / beta.
+
+    Charge on X from the sample to the hold: C_S (VCM - VIN) = -(C_S + C_F + C_X) v_d + C_F (VCM - OUT),
+    with X at VCM - v_d in hold and at VCM in sample (offset left out).
+    """
     beta = feedback_factor(p["c_s"], p["c_f"], p["c_x"])
     ideal = vcm + (p["c_s"] / p["c_f"]) * (vin - vcm)
     out = ideal
-    # Iterate A(OUT): the gain changes by a fraction of a dB over one step
+    # Iterate: v_d / beta is a fraction of a mV, so OUT moves by a part in 1e4 a step
     for _ in range(20):
-        out = vcm + (ideal - vcm) / (1 + gain_error(beta, open_loop_gain(p, out)))
+        out = ideal - input_voltage(p, out) / beta
     return out
+
+
+def held_transfer(p, levels):
+    """Held outputs at the given input levels."""
+    return [held_output(p, vin) for vin in levels]
 
 
 # ---- offset and noise --------------------------------------------------------------

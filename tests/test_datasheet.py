@@ -114,6 +114,7 @@ def test_model_figures_rendered_by_corner(tmp_path):
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(f"model: running\nrise_ns = {rise}\nsettle_error_pct = 4.5\n"
                                             "gain_error_pct = 0.04\noffset_sigma_mv = 1.8\nnoise_uv = 240\n")
+        (folder / "cells.spice").write_text("* hoksa_ota, extracted by signoff\n")
     run = model_run(tmp_path, ())
     run.values = {"hoksa": [datasheet.Value("gain_error", "tt", "tt", "", 0.03),
                             datasheet.Value("offset", "tt, sigma of 30 samples", "tt", "", 1.7),
@@ -121,6 +122,7 @@ def test_model_figures_rendered_by_corner(tmp_path):
                             datasheet.Value("noise", "ss_hot", "ss_hot", "", 236.0),
                             datasheet.Value("noise_every_corner", "tt", "tt", "", 225.0)]}
     lines = datasheet.model_section(run)
+    assert lines[0].endswith("View: model; transistors: hoksa_ota extracted.")
     assert "| figure | tt | ss_hot |" in lines
     assert "| model.rise_ns | 240 | 310 |" in lines
     assert "| model.settle_error_pct | 4.5 | 4.5 |" in lines
@@ -135,4 +137,26 @@ def test_model_log_without_figures_fails(tmp_path):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("model: simulation failed\n")
     with pytest.raises(datasheet.DatasheetError, match="no figure printed"):
+        datasheet.model_section(model_run(tmp_path, ()))
+
+
+def model_logs(tmp_path, logs):
+    for corner, text in logs.items():
+        folder = tmp_path / "build" / "signoff" / "hoksa" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+        (folder / "cells.spice").write_text("* hoksa_ota, extracted by signoff\n")
+
+
+@pytest.mark.parametrize("line", ["model_rise_ns = 24x3.1", "model_rise_ns = nan", "model_rise_ns ="])
+def test_model_garbled_figure_fails(tmp_path, line):
+    good = "model_rise_ns = 240\nsettle_error_pct = 4.5\n"
+    model_logs(tmp_path, {"tt": good, "ss_hot": f"settle_error_pct = 4.5\n{line}\n"})
+    with pytest.raises(datasheet.DatasheetError, match="ss_hot/command.log:2: unparsed figure line"):
+        datasheet.model_section(model_run(tmp_path, ()))
+
+
+def test_model_figure_missing_at_a_corner_fails(tmp_path):
+    model_logs(tmp_path, {"tt": "model_rise_ns = 240\nsettle_error_pct = 4.5\n", "ss_hot": "settle_error_pct = 4.5\n"})
+    with pytest.raises(datasheet.DatasheetError, match="ss_hot/command.log: no figure model_rise_ns"):
         datasheet.model_section(model_run(tmp_path, ()))

@@ -154,3 +154,126 @@ def test_linearity_measure_known_bow():
     held[600:] += model.LSB
     _, dnl, _ = linearity.linearity(held)
     assert np.argmax(dnl) == 599 and dnl[599] == pytest.approx(1, abs=0.01)
+
+
+def worked_corner(**changes):
+    """The good record with a round hold network: beta = 0.5, C_out = 2 pF, both steps 0.6 V."""
+    parameters = model.read_corner(CASES / "model_corner_good.json")
+    parameters |= {"c_s": 1e-12, "c_f": 1e-12, "c_x": 0.0, "c_o": 1e-12, "c_adc": 0.5e-12,
+                   "gm_0v4": 50e-6, "gm_0v8": 75e-6, "gm_1v2": 100e-6,
+                   "i_slew_source": 10e-6, "i_slew_sink": 20e-6,
+                   "f_mirror": 1 / (2 * math.pi * 4e-9), "r_on_s2": 1500.0, "t_clk_p2": 10e-9}
+    return parameters | changes
+
+
+def test_feedback_and_hold_load_hand_case():
+    # C_S = C_F = 1 pF, C_X = 0.2 pF: beta = 1 / 2.2 = 0.4545; the hold load with C_o = 1 pF and
+    # the 0.5 pF ADC is 1 + 0.5 + 1 (1 - 0.4545) = 2.0455 pF; the sample load 1 + 0.2 + 1 = 2.2 pF
+    beta = model.feedback_factor(1e-12, 1e-12, 0.2e-12)
+    assert beta == pytest.approx(0.454545, abs=1e-6)
+    assert model.hold_load(1e-12, 0.5e-12, 1e-12, beta) == pytest.approx(2.04545e-12, abs=1e-17)
+    assert model.hold_load(1e-12, 0.5e-12, 1e-12, 0.4) == pytest.approx(2.1e-12, abs=1e-18)
+    assert model.sample_load(1e-12, 1e-12, 0.2e-12) == pytest.approx(2.2e-12, abs=1e-18)
+
+
+def test_two_unequal_whole_edges():
+    # Both steps: X: 2 dX - dO = -/+0.4, OUT: -dX + 2.5 dO = -/+0.2, so dO = -/+0.2 V and each
+    # edge has 0.6 V left, eps = 0.4 mV / 0.6 V = 6.667e-4.
+    # Rise (gm_1v2 100 uA/V, source 10 uA): B = 0.5 0.6 100 / 10 = 3, tau = 2 pF / 50 uA/V = 40 ns;
+    #   sinh form 40 ln(sinh 3 / sinh 0.002) = 340.76 ns. Linear part from dV/B: eps_lin = 2e-3,
+    #   40 ln 500 = 248.58 ns. Poles of 1 + 40 s + 160 s^2 (tau_m 4 ns): 35.492 and 4.508 ns, with
+    #   R_B C_S = (1500 + 500) 1 pF = 2 ns: the slow weight 35.492^2 / (30.984 x 33.492) = 1.2139,
+    #   35.492 ln(1.2139 / 2e-3) = 227.45 ns, so the second-order term is -21.14 ns.
+    #   Total 10 + 340.76 - 21.14 = 329.62 ns.
+    # Fall (gm_0v4 50 uA/V, sink 20 uA): B = 0.75 (no slewing part), tau = 80 ns; sinh form
+    #   80 ln(sinh 0.75 / sinh 0.0005) = 592.42 ns; poles 75.777 and 4.223 ns, weight 1.08773,
+    #   75.777 ln(1.08773 / 6.667e-4) = 560.55 against 80 ln 1500 = 585.06 ns: -24.51 ns.
+    #   Total 10 + 592.42 - 24.51 = 577.91 ns.
+    parameters = worked_corner()
+    rise, fall = model.rise(parameters), model.fall(parameters)
+    assert (rise["dv_eff"], fall["dv_eff"]) == (pytest.approx(0.6), pytest.approx(0.6))
+    assert (rise["b"], fall["b"]) == (pytest.approx(3.0), pytest.approx(0.75))
+    assert (rise["tau"], fall["tau"]) == (pytest.approx(40e-9), pytest.approx(80e-9))
+    assert rise["t_sinh"] == pytest.approx(340.76e-9, abs=0.01e-9)
+    assert rise["t_linear_part"] == pytest.approx(248.58e-9, abs=0.01e-9)
+    assert rise["t_second"] == pytest.approx(-21.14e-9, abs=0.02e-9)
+    assert fall["t_second"] == pytest.approx(-24.51e-9, abs=0.02e-9)
+    assert rise["t_total"] == pytest.approx(329.62e-9, abs=0.02e-9)
+    assert fall["t_total"] == pytest.approx(577.91e-9, abs=0.02e-9)
+
+
+def test_held_error_integrates_the_gain():
+    # Beta 0.5, A 2000 at 0.4 V rising in dB to 8000 at 0.8 V and flat to 1.2 V. The OTA's input
+    # at OUT = 0.4 V is the integral of dv / A(v) over 0.4 V with A = 8000 4^(-v / 0.4 V):
+    # 0.4 (1 - 1/4) / (2000 ln 4) = 0.1082 mV, so OUT sits 0.2164 mV above 0.4 V (0.2162 mV at
+    # the held level itself), where A at the final level alone gives 0.3996 mV. At 1.2 V, flat
+    # 8000: 0.4 / 8000 / 0.5 = 0.1 mV low (0.09998 mV at the held level).
+    parameters = model.read_corner(CASES / "model_corner_good.json")
+    parameters |= {"a_0v4": 2000.0, "a_0v8": 8000.0, "a_1v2": 8000.0, "c_s": 1e-12, "c_f": 1e-12, "c_x": 0.0}
+    assert model.held_output(parameters, 0.4) - 0.4 == pytest.approx(0.21619e-3, abs=0.05e-6)
+    assert 1.2 - model.held_output(parameters, 1.2) == pytest.approx(0.099975e-3, abs=0.05e-6)
+    assert model.held_output(parameters, 0.8) == pytest.approx(0.8, abs=1e-12)
+
+
+def test_noise_terms_hand_case():
+    # 27 C: kT = 1.380649e-23 x 300.15 = 4.1440e-21 J. gamma_ota 4, C_S = C_F = 1 pF, C_X 0.2 pF,
+    # C_o 1 pF, ADC 0.5 pF: beta 0.4545, hold load 2.0455 pF, sample load 2.2 pF, frozen gain 1.2.
+    # hold 4 kT / (beta 2.0455 pF) = 1.7829e-8, sample 4 kT / 2.2 pF x 1.44 = 1.0850e-8,
+    # S3 kT / 1.2 pF x 1.44 = 4.9728e-9, S2 and S1 kT / 1 pF = 4.1440e-9 each, the ADC switch
+    # kT / 0.5 pF = 8.2880e-9 V^2: 224.11 uV rms in all
+    parameters = model.read_corner(CASES / "model_corner_good.json")
+    parameters |= {"temp_c": 27.0, "gamma_ota": 4.0, "c_s": 1e-12, "c_f": 1e-12, "c_x": 0.2e-12,
+                   "c_o": 1e-12, "c_adc": 0.5e-12}
+    terms = model.noise_terms(parameters)
+    expected = {"ota_hold": 1.7829e-8, "ota_sample": 1.0850e-8, "s3": 4.9728e-9, "s2": 4.1440e-9,
+                "s1": 4.1440e-9, "adc_switch": 8.2880e-9}
+    assert set(terms) == set(expected)
+    for name, value in expected.items():
+        assert terms[name] == pytest.approx(value, rel=2e-4), name
+    assert model.noise_total(parameters) == pytest.approx(224.11e-6, abs=0.01e-6)
+
+
+def test_record_of_another_corner_is_refused():
+    path = CASES / "model_corner_good.json"
+    assert model.read_corner(path, "ss_hot", 1.62, 125.0)["temp_c"] == 125.0
+    for corner, vdd, temp, message in (("ff_hot", None, None, "corner 'ss_hot', not 'ff_hot'"),
+                                       ("ss_hot", 1.98, None, "vdd = 1.62 V, not 1.98 V"),
+                                       ("ss_hot", 1.62, -40.0, "temp_c = 125 C, not -40 C")):
+        with pytest.raises(model.CornerDataError) as error:
+            model.read_corner(path, corner, vdd, temp)
+        assert message in str(error.value)
+
+
+def model_bench():
+    """benches/model.py as a module, for its measures."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def write_phase(folder, rows):
+    (folder / "model_gm.dat").write_text("frequency phase08\n" + "".join(f"{f:.6e} {p:.9e}\n" for f, p in rows))
+
+
+def test_mirror_pole_known_phase(tmp_path):
+    # Gm with one pole at 30 MHz: its lag at the hold crossover (Gm 100 uA/V, beta 0.5, C_out
+    # 2 pF: tau 40 ns, 3.979 MHz) is atan(3.979 / 30), and the measure gives the pole back
+    bench = model_bench()
+    frequencies = [10 ** (k / 20) for k in range(0, 181)]
+    write_phase(tmp_path, [(f, -math.atan(f / 30e6)) for f in frequencies])
+    pole = bench.mirror_pole(tmp_path, 100e-6, 1e-12, 1e-12, 0.0, 1e-12, 0.5e-12)
+    assert pole == pytest.approx(30e6, rel=2e-3)
+
+    # A pole at 60 MHz reads twice as high: not a fixed answer
+    write_phase(tmp_path, [(f, -math.atan(f / 60e6)) for f in frequencies])
+    assert bench.mirror_pole(tmp_path, 100e-6, 1e-12, 1e-12, 0.0, 1e-12, 0.5e-12) == pytest.approx(60e6, rel=2e-3)
+
+    # A lead in place of a lag, or a garbled row, is refused
+    write_phase(tmp_path, [(f, math.atan(f / 30e6)) for f in frequencies])
+    with pytest.raises(bench.BenchError, match="phase at the crossover"):
+        bench.mirror_pole(tmp_path, 100e-6, 1e-12, 1e-12, 0.0, 1e-12, 0.5e-12)
+    (tmp_path / "model_gm.dat").write_text("frequency phase08\n1e3 -0.01\n1e4 x\n")
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        bench.mirror_pole(tmp_path, 100e-6, 1e-12, 1e-12, 0.0, 1e-12, 0.5e-12)
