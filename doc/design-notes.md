@@ -442,6 +442,45 @@ not substitute parameters there ("RHS vdd / 2 invalid"), so both measures failed
 stopped, as it must. This is the clock-generator bench's old slip, written again. Fix: the bench
 writes the threshold into the deck as a number.
 
+**The held error took A at the final level for the whole step (finding M1).** The model held
+OUT at VCM + (C_S/C_F)(VIN - VCM) / (1 + 1/(beta A(OUT))), as if the OTA had the gain of the
+final level all the way from VCM. Its input is the integral of dv / A(v) from VCM to OUT, so
+where A falls towards the swing's end the old form counted the end's low gain over the whole
+step: with A 2000 at 0.4 V and 8000 at 0.8 V, beta 0.5, it gave 0.3996 mV where the integral gives
+0.2162 mV (tests/test_model.py, test_held_error_integrates_the_gain). Fix: the model integrates
+1/A(v) over the measured gains, in dB between 0.4, 0.8 and 1.2 V, and the model bench judges its
+held outputs at the gain bench's five inputs with the gain bench's own endpoint and segment
+slopes. At ss_hot the model's gain error reads 0.0707 % against the transistors' 0.0472 %
+(`signoff sim signoff/hoksa.toml model --corner ss_hot` on 08054bb, OTA and bias extracted;
+0.0925 % with the old form in the CI run of c6df16f).
+
+**The mirror pole's second-order term acted through slewing too (finding M3).** The term was the
+settling of the loop's real poles and R_B C_S less the one-pole tau ln(1/eps), over the whole band,
+while the slewing OTA's current is fixed for B - 1 time constants and the poles act only on what
+is left after it, an error of dV / B. Fix: the term runs over the linear part alone, from the
+band eps B (eps where B <= 1); the bench prints each edge's sinh time split into its slew and
+linear parts. At ss_hot the model now reads 310.8 / 307.9 ns against the transistors' 318.3 /
+311.4 ns, -2.3 % (same run; -4.1 % before, 5.6 ns faster).
+
+**The model's tests missed factor-of-2 and swapped-edge slips (finding M2).** The only whole-edge
+test bracketed 200 to 400 ns. New hand-worked cases in tests/test_model.py: two unequal whole
+edges through the rise and fall forms (329.62 and 577.91 ns, every step written out), the
+held-error case above, a noise-terms case at 27 C (224.11 uV), the hold and sample loads with C_X
+in beta, and a known-phase case for the bench's mirror-pole measure (a one-pole Gm at 30 and
+60 MHz read back, a lead and a garbled row refused). `make model-slips` (tests/model_slips.py)
+applies each slip to a scratch copy and runs the tests: all 11 caught on 08054bb (slew edges
+swapped, Gm levels swapped, clock delay doubled, C_F beta for C_F (1 - beta), R_VCM dropped, the
+second-order term dropped or applied through slewing, kT in Celsius, beta dropped from the hold
+noise, C_X dropped from beta, A at the final level). No slip is a listed miss.
+
+**A corner record filed under another corner was accepted (finding M5), and the datasheet took
+garbled model figures (finding M4).** read_corner now compares the record's corner name, supply
+and temperature with the corner it is read for: the model bench with its own corner, make
+linearity with the folder's corner in the locked limits file. doc/datasheet.py reads the model
+bench's logs strictly: any `name =` line that is not a number (`24x3.1`, `nan`) is an error, as
+is a figure that one corner prints and another does not, and the model table names its view
+(tests/test_datasheet.py).
+
 ## CI time with the sequencer
 
 **The sequencer doubled the cost of every whole-circuit run (first `.ci/run` with it, clean clone
