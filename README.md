@@ -74,10 +74,13 @@ so every run of the whole circuit simulates them extracted.
 
 ## Model
 
-model/hoksa_model.py writes the amplifier as its equations: the gain error 1/(beta A);
-settling by Enz's sinh form, t = tau ln[sinh(B)/sinh(B eps)] with B = beta dV_eff Gm / I_slew,
-beside Boser's slew-then-linear form, with R_B C_S and the mirror pole as second-order terms and
-the clock generator's delay, so that it is timed from CLK's falling edge as the settle bench is;
+model/hoksa_model.py writes the amplifier as its equations: the held error, 1/beta times the
+OTA's input, the integral of dv/A(v) from VCM to OUT over the measured gains (1/(beta A) where A
+is flat), judged by the gain bench's endpoint and segment slopes; settling by Enz's sinh form,
+t = tau ln[sinh(B)/sinh(B eps)] with B = beta dV_eff Gm / I_slew, beside Boser's
+slew-then-linear form, with R_B C_S and the mirror pole as second-order terms over the linear
+part and the clock generator's delay, so that it is timed from CLK's falling edge as the settle
+bench is;
 the offset from the pair's and mirrors' V_T sigma and gm ratios; the noise from the OTA's
 measured noise factor and the sampled kT/C terms. The command bench `model` (benches/model.py)
 measures its parameters on the blocks at each corner (Gm, I_slew, the open-loop gain, C_X, C_out,
@@ -85,7 +88,9 @@ the mirror pole, S2 and the clock delay), runs the settle deck on the transistor
 the row model.settle_error_pct with the model's gain error, offset and noise beside them.
 `make linearity` takes those parameters to the transfer over the ADC's 1024 codes
 (doc/linearity.md, the model alone). tests/test_model.py checks the forms against cases worked
-by hand and Enz's worked example, and that bad corner data is refused.
+by hand (two unequal whole edges, the held error, the noise terms, the loads, the mirror-pole
+measure) and Enz's worked example, and that bad corner data, or a record of another corner, is
+refused; `make model-slips` shows which test catches each slip of the model's review.
 
 ## Sequencer and flow
 
@@ -210,6 +215,7 @@ make sim        # the main job: the whole circuit at tt over the input staircase
 make logic      # the sequencer's random bench and reset test in Icarus (also a bench of the sign-off)
 make flow       # the sequencer through the stock OpenROAD flow (also a bench of the sign-off)
 make linearity  # outside CI: the model's transfer over 1024 codes, written to doc/linearity.md
+make model-slips # outside CI: each slip of the model's review on a scratch copy, and the test that catches it
 make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
 make plots      # the plots of doc/ from the last sign-off run and the layouts
 make datasheet  # doc/datasheet.md and its plots from a finished sign-off run (RUN=clone COMMIT=hash)
