@@ -1,16 +1,21 @@
 """hoksa_bias layout"""
-# Writes build/gds/hoksa_bias.gds, top cell hoksa_bias, from the devices of cells/hoksa_bias.spice.
+# Writes build/gds/hoksa_bias.gds, top cell hoksa_bias, from the devices of cells/hoksa_bias.spice,
+# and build/layout/hoksa_bias_fingers.spice, one instance a drawn finger with its distances to its
+# diffusion's ends (sa, sb), which the extraction does not carry; stops if the schematic's widths,
+# finger counts or junction areas differ from the drawing.
 # Each row of devices has its gate tracks (met2) below the diffusion and its source/drain tracks
 # above; every track runs left to its net's vertical met1 spine, where the ports are labelled.
 # Layers: the kit's klayout/tech/sky130A.lyp; rules: sky130A_mr.drc and the Magic tech file.
 import os
+import re
+import sys
 
 import gdstk
 
 NWELL, DIFF, TAP, POLY, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (95, 20)
 NSDM, PSDM, LICON, LI, MCON = (93, 44), (94, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-VIA3, MET4, CAPM = (70, 44), (71, 20), (89, 44)
+VIA3, MET4, CAPM, LVTN = (70, 44), (71, 20), (89, 44), (125, 44)
 MET1_PIN, MET1_LABEL = (68, 16), (68, 5)
 
 GRID = 0.005   # manufacturing grid, um
@@ -23,6 +28,7 @@ PORTS = ["VDD", "VSS", "IBIAS", "EN", "NBIAS", "NCAS", "PCAS"]
 
 cell = gdstk.Cell("hoksa_bias")
 reach = {net: [] for net in SPINES}  # y of every via on each spine
+FINGERS = []  # every drawn finger, dummies too, in drawing order
 
 
 def snap(value):
@@ -73,15 +79,21 @@ def track(net, y, xs):
         reach[net].append(y)
 
 
-def mos(x, y, L, W, cols, gates, gate_y, sd_y, vias):
+def mos(x, y, island, gate_y, sd_y, vias, nmos):
     """One diffusion island of fingers from x, bottom edge at y: source/drain columns (nets cols)
-    between gates (nets gates). A gate named None is a dummy tied to its outer column.
-    Records the via places by net in vias; returns the island's right edge."""
-    pitch = L + 0.33  # gate plus 0.08 clearance, 0.17 contact, 0.08 clearance
-    column_x = [snap(x + 0.145 + i * pitch) for i in range(len(cols))]
-    gate_x = [snap(c + pitch / 2) for c in column_x[:-1]]
+    between gates (nets gates, lengths L, device names devs). A gate named None is a dummy tied to
+    the column on its outer side. Records the via places by net in vias and each finger in FINGERS;
+    returns the island's right edge."""
+    W, lengths, cols, gates = island["W"], island["L"], island["cols"], island["gates"]
+    # columns: 0.17 contact with 0.08 to each gate; the end columns reach 0.31 past the outer gates
+    column_x = [snap(x + 0.145)]
+    for L in lengths:
+        column_x.append(snap(column_x[-1] + L + 0.33))
+    gate_x = [snap(c + 0.165 + L / 2) for c, L in zip(column_x, lengths)]
     right = column_x[-1] + 0.145
     box(DIFF, x, y, right, y + W)
+    if island.get("lvt"):
+        box(LVTN, x - 0.18, y - 0.18, right + 0.18, y + W + 0.18)
     # contact the columns: licons, li strip, mcons, met1 strip up to the net's track
     licons = [snap(v) for v in centred(y + 0.06, y + W - 0.06, 0.17, 0.34)]
     li_low, li_high = licons[0] - 0.165, licons[-1] + 0.165
@@ -94,26 +106,37 @@ def mos(x, y, L, W, cols, gates, gate_y, sd_y, vias):
         box(LI, c - 0.085, li_low, c + 0.085, li_high)
         box(MET1, c - 0.13, mcons[0] - 0.145, c + 0.13, sd_y[net])
         vias.setdefault(("sd", net), []).append(c)
+    # record every finger: its distances to the island's ends and its share of each column
+    # (a column's area and perimeter split between the gates beside it, as Magic extracts them)
+    width = [0.31] + [0.33] * (len(cols) - 2) + [0.31]
+    sharing = [1] + [2] * (len(cols) - 2) + [1]
+    share = [(w * W / n, 2 * (w + W) / n) for w, n in zip(width, sharing)]
+    for i, (g, L, net) in enumerate(zip(gate_x, lengths, gates)):
+        FINGERS.append(dict(dev=island["devs"][i], nmos=nmos, lvt=bool(island.get("lvt")), gate=net,
+                            left=cols[i], right=cols[i + 1], w=W, l=L,
+                            sa=round(g - L / 2 - x, 3), sb=round(right - g - L / 2, 3),
+                            left_share=share[i], right_share=share[i + 1]))
     # draw the gates; active ones are joined by a poly bar and contacted on their track
+    active = [i for i, net in enumerate(gates) if net is not None]
     contacts = []
-    for i, (g, net) in enumerate(zip(gate_x, gates)):
+    for i, (g, L, net) in enumerate(zip(gate_x, lengths, gates)):
         level = y - 0.45 if net is None else gate_y[net]
         box(POLY, g - L / 2, level - 0.165 if L >= 0.27 else level, g + L / 2, y + W + 0.13)
         square(LICON, g, level, 0.17)
         contacts.append((g, level))
         if net is None:
-            # tie a dummy's gate to its outer column in li
-            c = column_x[0] if i == 0 else column_x[-1]
+            # tie a dummy's gate in li to the column on its outer side
+            c = column_x[i] if i < active[0] else column_x[i + 1]
             box(LI, min(c - 0.085, g - 0.165), level - 0.115, max(c + 0.085, g + 0.165), level + 0.115)
             box(LI, c - 0.085, level, c + 0.085, li_low)
             continue
         square(MCON, g, level, 0.17)
         vias.setdefault(("gate", net), []).append(g)
     # join the active gates below the diffusion: poly bar, li and met1 over their contacts
-    active = [(g, level) for (g, level), net in zip(contacts, gates) if net is not None]
-    low, high, level = active[0][0], active[-1][0], active[0][1]
-    assert all(v == level for _, v in active), "one gate net an island"
-    box(POLY, low - max(L / 2, 0.165), level - 0.165, high + max(L / 2, 0.165), level + 0.165)
+    (low, level), high = contacts[active[0]], contacts[active[-1]][0]
+    assert all(contacts[i][1] == level for i in active), "one gate net an island"
+    half = max(max(lengths[i] for i in active) / 2, 0.165)
+    box(POLY, low - half, level - 0.165, high + half, level + 0.165)
     box(LI, low - 0.165, level - 0.115, high + 0.165, level + 0.115)
     box(MET1, low - 0.16, level - 0.16, high + 0.16, level + 0.16)
     # cover every poly contact with npc
@@ -134,7 +157,7 @@ def row(x, bottom, nmos, islands):
     # place the islands left to right, then the implant over them all
     vias, left = {}, x
     for island in islands:
-        x = mos(x, y, island["L"], island["W"], island["cols"], island["gates"], gate_y, sd_y, vias) + GAP
+        x = mos(x, y, island, gate_y, sd_y, vias, nmos) + GAP
     right = x - GAP
     box(NSDM if nmos else PSDM, left - 0.125, y - 0.125, right + 0.125, y + height + 0.125)
     # run the tracks through the vias to the spines
@@ -194,29 +217,125 @@ def mim_pair(x, y):
     return island + 1.0
 
 
-# NMOS row: the bias mirror of 2.5/1 units, xmb1 (two) beside xmb2 (one) with a dummy at each end;
-# the NMOS self-cascode xmn_b, xmn_a; the switches xmd2, xmd1 + xmd4, xms, xmi1
+def unit(dev, gate, source, drain, W, L):
+    """An island of one matched finger between two 1 um dummies on each side: the finger's gate
+    edges sit 2.97 um from the diffusion's ends, next to the 3 um at which the kit's model has no
+    stress shift (saref = sbref), so every unit drawn so matches the schematic and its partners."""
+    return dict(W=W, L=[1, 1, L, 1, 1], cols=[source] * 3 + [drain] * 3,
+                gates=[None, None, gate, None, None], devs=[None, None, dev, None, None])
+
+
+def switch(devs, cols, gates, W, lvt=False):
+    """An island of minimum-length switch fingers, which match nothing."""
+    return dict(W=W, L=[0.15] * len(gates), cols=cols, gates=gates, devs=devs, lvt=lvt)
+
+
+# NMOS row: the bias mirror of 2.5/1 units A B A (xmb1, xmb2, xmb1); the NMOS self-cascode xmn_b,
+# xmn_a; the switches xmd2, xmd1 + xmd4, xms (low threshold, in its LVTN), xmi1
 NMOS = [
-    dict(L=1, W=2.5, cols=["VSS", "VSS", "NBIAS", "VSS", "PCAS", "PCAS"],
-         gates=[None, "NBIAS", "NBIAS", "NBIAS", None]),
-    dict(L=4, W=1.1, cols=["VSS", "nmid"], gates=["NCAS"]),
-    dict(L=1, W=5.7, cols=["nmid", "NCAS"], gates=["NCAS"]),
-    dict(L=0.15, W=1, cols=["VSS", "NCAS"], gates=["enb"]),
-    dict(L=0.15, W=1, cols=["IBIAS", "VSS", "NBIAS"], gates=["enb", "enb"]),
-    dict(L=0.15, W=2, cols=["NBIAS", "IBIAS"], gates=["EN"]),
-    dict(L=0.15, W=0.42, cols=["VSS", "enb"], gates=["EN"]),
+    unit("xmb1", "NBIAS", "VSS", "NBIAS", 2.5, 1),
+    unit("xmb2", "NBIAS", "VSS", "PCAS", 2.5, 1),
+    unit("xmb1", "NBIAS", "VSS", "NBIAS", 2.5, 1),
+    unit("xmn_b", "NCAS", "VSS", "nmid", 1.1, 4),
+    unit("xmn_a", "NCAS", "nmid", "NCAS", 5.7, 1),
+    switch(["xmd2"], ["VSS", "NCAS"], ["enb"], 1),
+    switch(["xmd1", "xmd4"], ["IBIAS", "VSS", "NBIAS"], ["enb", "enb"], 1),
+    switch(["xms"], ["NBIAS", "IBIAS"], ["EN"], 2, lvt=True),
+    switch(["xmi1"], ["VSS", "enb"], ["EN"], 0.42),
 ]
-# PMOS row: the lower self-cascode devices xmp_b (P) and xmq_b (Q), 4/4 each, side by side on a
-# shared VDD source between dummies; the upper ones xmp_a and xmq_a, two 5.7/1 fingers each, in
-# islands A BB A (they share no diffusion net), every finger between two gates; the switches xmd3, xmi2
+# PMOS row: the self-cascodes' upper 5.7/1 units P Q (xmp_a, xmq_a), their lower 4/4 devices
+# xmp_b and xmq_b, then Q P again, so each branch's pair of upper units shares the row's centre;
+# the switches xmd3, xmi2
 PMOS = [
-    dict(L=4, W=4, cols=["pmid", "pmid", "VDD", "qmid", "qmid"], gates=[None, "PCAS", "PCAS", None]),
-    dict(L=1, W=5.7, cols=["pmid", "pmid", "PCAS", "PCAS"], gates=[None, "PCAS", None]),
-    dict(L=1, W=5.7, cols=["qmid", "qmid", "NCAS", "qmid", "qmid"], gates=[None, "PCAS", "PCAS", None]),
-    dict(L=1, W=5.7, cols=["PCAS", "PCAS", "pmid", "pmid"], gates=[None, "PCAS", None]),
-    dict(L=0.15, W=1, cols=["PCAS", "VDD"], gates=["EN"]),
-    dict(L=0.15, W=0.84, cols=["enb", "VDD"], gates=["EN"]),
+    unit("xmp_a", "PCAS", "pmid", "PCAS", 5.7, 1),
+    unit("xmq_a", "PCAS", "qmid", "NCAS", 5.7, 1),
+    unit("xmp_b", "PCAS", "VDD", "pmid", 4, 4),
+    unit("xmq_b", "PCAS", "VDD", "qmid", 4, 4),
+    unit("xmq_a", "PCAS", "qmid", "NCAS", 5.7, 1),
+    unit("xmp_a", "PCAS", "pmid", "PCAS", 5.7, 1),
+    switch(["xmd3"], ["PCAS", "VDD"], ["EN"], 1),
+    switch(["xmi2"], ["enb", "VDD"], ["EN"], 0.84),
 ]
+
+
+def schematic(path):
+    """MOS devices of the schematic: name -> drain, gate, source, body, model and parameters."""
+    devices = {}
+    for line in open(path):
+        field = line.split()
+        if len(field) < 6 or not field[0].startswith("xm") or "fet" not in field[5]:
+            continue
+        params = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+        devices[field[0]] = dict(d=field[1], g=field[2], s=field[3], b=field[4], model=field[5],
+                                 **{k: float(v) for k, v in params.items()})
+    return devices
+
+
+def orient(finger, devices):
+    """Drain and source nets of a drawn finger: a dummy's sides share one net, an active finger
+    takes its device's drain on the side where the schematic has it."""
+    if finger["dev"] is None:
+        return finger["left"], finger["left"]
+    d = devices[finger["dev"]]["d"]
+    return (finger["right"], finger["left"]) if finger["right"] == d else (finger["left"], finger["right"])
+
+
+def fingers_netlist(devices, path):
+    """The bias as subckt hoksa_bias_fingers: one nf=1 instance a drawn finger with its w, l, sa,
+    sb and column shares; the capacitors as in the schematic."""
+    lines = ["* hoksa_bias_fingers: generated by layout/hoksa_bias.py from the drawing, one instance a",
+             "* drawn finger (dummies too) with its distances to its diffusion's ends; do not edit",
+             ".subckt hoksa_bias_fingers VDD VSS IBIAS EN NBIAS NCAS PCAS"]
+    count = {}
+    for f in FINGERS:
+        d, s = orient(f, devices)
+        area = {f["left"]: f["left_share"], f["right"]: f["right_share"]}
+        if f["left"] == f["right"]:
+            area = {f["left"]: f["left_share"]}
+        ad, pd = f["right_share"] if d == f["right"] else f["left_share"]
+        as_, ps = f["left_share"] if d == f["right"] else f["right_share"]
+        name = f["dev"] or "xdum"
+        count[name] = count.get(name, 0) + 1
+        gate = f["gate"] or d
+        body = "VSS" if f["nmos"] else "VDD"
+        model = "sky130_fd_pr__%sfet_01v8%s" % ("n" if f["nmos"] else "p", "_lvt" if f["lvt"] else "")
+        lines.append(f"{name}_{count[name]} {d} {gate} {s} {body} {model} w={f['w']:g} l={f['l']:g} "
+                     f"sa={f['sa']:g} sb={f['sb']:g} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+    for line in open("cells/hoksa_bias.spice"):
+        if line.startswith("xcn"):
+            lines.append(line.rstrip())
+    lines.append(".ends hoksa_bias_fingers")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    open(path, "w").write("\n".join(lines) + "\n")
+
+
+def check_schematic(devices):
+    """The schematic's w (over fingers), l, nf and junction areas against the drawing's; returns the
+    differences."""
+    drawn, errors = {}, []
+    for f in FINGERS:
+        if f["dev"] is None:
+            continue
+        d, s = orient(f, devices)
+        t = drawn.setdefault(f["dev"], dict(w=0, l=f["l"], nf=0, ad=0, pd=0, **{"as": 0, "ps": 0}))
+        model = "sky130_fd_pr__%sfet_01v8%s" % ("n" if f["nmos"] else "p", "_lvt" if f["lvt"] else "")
+        if f["dev"] in devices and devices[f["dev"]]["model"] != model:
+            errors.append(f"{f['dev']}: {devices[f['dev']]['model']} in the schematic, {model} drawn")
+        t["w"] += f["w"]
+        t["nf"] += 1
+        for side, share in ((f["left"], f["left_share"]), (f["right"], f["right_share"])):
+            key = ("ad", "pd") if side == d else ("as", "ps")
+            t[key[0]] += share[0]
+            t[key[1]] += share[1]
+    for name in sorted(set(drawn) | set(devices)):
+        if name not in drawn or name not in devices:
+            errors.append(f"{name}: in {'the schematic' if name in devices else 'the drawing'} only")
+            continue
+        for key, value in drawn[name].items():
+            have = devices[name].get(key, 1 if key == "nf" else None)
+            if have is None or abs(have - value) > 0.006 + 0.001 * value:
+                errors.append(f"{name}: {key} {have} in the schematic, {value:.4g} drawn")
+    return errors
 
 
 def main():
@@ -242,6 +361,13 @@ def main():
     library.add(cell)
     os.makedirs("build/gds", exist_ok=True)
     library.write_gds("build/gds/hoksa_bias.gds")
+    devices = schematic("cells/hoksa_bias.spice")
+    fingers_netlist(devices, "build/layout/hoksa_bias_fingers.spice")
+    errors = check_schematic(devices)
+    for error in errors:
+        print("hoksa_bias: " + error, file=sys.stderr)
+    if errors:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
