@@ -105,6 +105,11 @@ echo "ncas_v = $&ncas_v"
 echo "nbias_drawn_mv = $&nbias_drawn_mv"
 echo "pcas_drawn_mv = $&pcas_drawn_mv"
 echo "ncas_drawn_mv = $&ncas_drawn_mv"
+let cascodes_drawn_mv = abs(pcas_drawn_mv)
+if abs(ncas_drawn_mv) gt cascodes_drawn_mv
+  let cascodes_drawn_mv = abs(ncas_drawn_mv)
+end
+echo "cascodes_drawn_mv = $&cascodes_drawn_mv"
 echo "tail_drawn_ua = $&tail_drawn_ua"
 echo "tail_drawn_pct = $&tail_drawn_pct"
 .endc

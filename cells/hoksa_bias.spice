@@ -45,10 +45,13 @@ xmn_a NCAS NCAS nmid VSS sky130_fd_pr__nfet_01v8 w=5.7 l=1 ad=0.9405 as=0.9405 p
 xmn_b nmid NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4 ad=0.1815 as=0.1815 pd=1.43 ps=1.43
 
 * disable: IBIAS, NBIAS and NCAS to VSS, PCAS to VDD
-xmd1 IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.17 pd=2.62 ps=1.33
-xmd4 NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.17 pd=2.62 ps=1.33
-xmd2 NCAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.31 pd=2.62 ps=2.62
-xmd3 PCAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.31 as=0.31 pd=2.62 ps=2.62
+* xmd2 and xmd3 0.5 um long: at 0.15 um their off leakage at ff_hot moved NCAS by -3.6 mV and
+* PCAS by +3.3 mV, and by -5.5 and +5.2 mV with their drawn 0.31 um diffusion ends (bias bench,
+* finger netlist); at 0.5 um neither moves them by 0.1 mV
+xmd1 IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.165 pd=2.62 ps=1.33
+xmd4 NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.31 as=0.165 pd=2.62 ps=1.33
+xmd2 NCAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.31 as=0.31 pd=2.62 ps=2.62
+xmd3 PCAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.31 as=0.31 pd=2.62 ps=2.62
 
 * NBIAS decoupling to VSS, the rail the tail's gate is referred to: 2 pF puts the
 * diode's noise corner (gm_b1 / C, about 75 uS / 2 pF) near 6 MHz; 2 pF at 5 uA charges in 0.3 us

@@ -225,27 +225,27 @@ def unit(dev, gate, source, drain, W, L):
                 gates=[None, None, gate, None, None], devs=[None, None, dev, None, None])
 
 
-def switch(devs, cols, gates, W, lvt=False):
-    """An island of minimum-length switch fingers, which match nothing."""
-    return dict(W=W, L=[0.15] * len(gates), cols=cols, gates=gates, devs=devs, lvt=lvt)
+def switch(devs, cols, gates, W, L=0.15, lvt=False):
+    """An island of switch fingers, which match nothing."""
+    return dict(W=W, L=[L] * len(gates), cols=cols, gates=gates, devs=devs, lvt=lvt)
 
 
 # NMOS row: the bias mirror of 2.5/1 units A B A (xmb1, xmb2, xmb1); the NMOS self-cascode xmn_b,
-# xmn_a; the switches xmd2, xmd1 + xmd4, xms (low threshold, in its LVTN), xmi1
+# xmn_a; the switches xmd2 (0.5 um long), xmd1 + xmd4, xms (low threshold, in its LVTN), xmi1
 NMOS = [
     unit("xmb1", "NBIAS", "VSS", "NBIAS", 2.5, 1),
     unit("xmb2", "NBIAS", "VSS", "PCAS", 2.5, 1),
     unit("xmb1", "NBIAS", "VSS", "NBIAS", 2.5, 1),
     unit("xmn_b", "NCAS", "VSS", "nmid", 1.1, 4),
     unit("xmn_a", "NCAS", "nmid", "NCAS", 5.7, 1),
-    switch(["xmd2"], ["VSS", "NCAS"], ["enb"], 1),
+    switch(["xmd2"], ["VSS", "NCAS"], ["enb"], 1, L=0.5),
     switch(["xmd1", "xmd4"], ["IBIAS", "VSS", "NBIAS"], ["enb", "enb"], 1),
     switch(["xms"], ["NBIAS", "IBIAS"], ["EN"], 2, lvt=True),
     switch(["xmi1"], ["VSS", "enb"], ["EN"], 0.42),
 ]
 # PMOS row: the self-cascodes' upper 5.7/1 units P Q (xmp_a, xmq_a), their lower 4/4 devices
 # xmp_b and xmq_b, then Q P again, so each branch's pair of upper units shares the row's centre;
-# the switches xmd3, xmi2
+# the switches xmd3 (0.5 um long), xmi2
 PMOS = [
     unit("xmp_a", "PCAS", "pmid", "PCAS", 5.7, 1),
     unit("xmq_a", "PCAS", "qmid", "NCAS", 5.7, 1),
@@ -253,7 +253,7 @@ PMOS = [
     unit("xmq_b", "PCAS", "VDD", "qmid", 4, 4),
     unit("xmq_a", "PCAS", "qmid", "NCAS", 5.7, 1),
     unit("xmp_a", "PCAS", "pmid", "PCAS", 5.7, 1),
-    switch(["xmd3"], ["PCAS", "VDD"], ["EN"], 1),
+    switch(["xmd3"], ["PCAS", "VDD"], ["EN"], 1, L=0.5),
     switch(["xmi2"], ["enb", "VDD"], ["EN"], 0.84),
 ]
 
