@@ -372,6 +372,91 @@ voltage, about 1 V (d1 is about 0.9 V at ss_cold, the pair's drain wants about 0
 output, a ninth OTA port and both drawn blocks redrawn. That is a revision of the drawn core, left
 open: the row stays a missed stretch, with its cause and fix written here.
 
+**The IBIAS pin sat near VDD at ss_cold (finding D2; single-device op runs, ss, 1.62 V, -40 C,
+an ideal 5 uA into two 2.5/1 diode units, signoff's ngspice settings).** The input switch xms, a
+regular-threshold nfet 2/0.15 with its gate at VDD, has its source on NBIAS (0.71 V) and so little
+overdrive: the pin read 0.94 V with the kit's combined library (the one signoff loads), 1.38 V
+with the drawn island's distances to the diffusion's ends (sa = sb = 0.31 um), and 1.45 and
+2.16 V with the older libs.tech/ngspice library. A host's PMOS current source needs about 0.4 V
+under VDD, and the bench's tanh source, which gave 5 uA down to 0.1 V, hid the shortfall. Fix:
+xms is an nfet_01v8_lvt 2/0.15: 0.727 V (0.732 V with the distances) with the combined library,
+0.736 V (0.743 V) with the older one, 13 to 24 mV above NBIAS. The switch stays rather than IBIAS
+joining NBIAS, which would make the cell's two ports one net. While disabled, xmd1 still takes the
+host's current to VSS and xmd4 holds NBIAS low (startup bench: IBIAS at 4 mV, disabled supply
+5.1 uA at tt). The bias bench (`signoff sim signoff/hoksa.toml bias --corner C`, bias extracted,
+the host's source below) reads the headroom under VDD, tt / ss_cold / ss_hot / ff_hot:
+
+| bias | extracted | finger netlist (drawn distances) |
+|---|---|---|
+| before: the schematic and islands of d7511ae, in a copy with the new bench | 1.138 / 0.682 / 0.978 / 1.384 V | 1.136 / 0.251 / 0.975 / 1.384 V |
+| xms low threshold, redrawn | 1.139 / 0.893 / 0.982 / 1.385 V | 1.139 / 0.888 / 0.981 / 1.384 V |
+
+**Bench IBIAS from a host's source (benches/adc_load.spice, ibias_source).** An ideal 5 uA into a
+self-biased pfet_01v8 cascode stack (lower 8/4, upper 32/1, both gates on the upper drain), copied
+1:1 by a stack of the same sizes to the pin, from the bench supply; the reference branch runs from
+a copy of that supply's voltage, so the supply rows count the pin's 5 uA as before and not the
+host's reference. The copy's current with the pin 0.4 V under VDD differs from its current into
+the pin by 0.28, 0.20, 0.34 and 0.42 % (row bias_source_saturation, at most 1 %), and the OTA's
+tail (four 5/1 units on NBIAS, drain at 0.2 V) from it reads 19.06, 19.54, 20.18 and 19.50 uA
+against 19.07, 19.56, 20.19 and 19.49 uA from an ideal 5 uA: 0.04 to 0.12 % (row
+bias_tail_source, at most 2 %). The other rows with the new source and the redrawn bias, OTA and
+bias extracted: see "Stress" below.
+
+**Stress: matched units drawn at unequal distances from their diffusion's ends (finding D1 for
+the bias; single-device op runs, tt, the combined library).** The kit's MOS models shift V_T and
+mobility with a gate's distance to its diffusion's ends (instance parameters sa, sb), and are
+calibrated at 3 um (saref = sbref in every bin used here): at 0.31 um from both ends an nfet 2.5/1
+needs 17 mV more V_GS at its current, a pfet 5.7/1 60 mV less V_SG and a pfet 4/4 15 mV less; at
+1.64 um 3.2, 11.5 and 4.8 mV. The first drawing had xmb1's units at 1.64/4.30 and 2.97/2.97 um,
+xmb2's at 4.30/1.64, xmp_a's at 1.64/1.64 and xmq_a's at 1.64/2.97 um, the NMOS self-cascode alone
+at 0.31 um. signoff's extraction writes no sa or sb, so every extracted run has the effect off;
+the bias bench's finger netlist (build/layout/hoksa_bias_fingers.spice, written by
+layout/hoksa_bias.py, one instance a drawn finger with its distances, dummies too) stands in for
+it. That first drawing read, against the extracted bias, tt / ss_cold / ss_hot / ff_hot: tail
++0.74 / +0.08 / +0.61 / +0.62 %, NCAS +5.5 / +3.9 / +5.1 / +0.4 mV, PCAS -1.1 / +0.2 / -0.8 /
++3.8 mV. Fix: every matched finger (xmb1, xmb2, xmn_a, xmn_b, xmp_a, xmp_b, xmq_a, xmq_b) sits in
+its own island between two 1 um dummies a side, so both its gate edges are 2.97 um from the ends,
+next to the model's reference: each unit then behaves as the schematic's and as its partners. The
+mirror is drawn A B A (xmb1, xmb2, xmb1), the upper self-cascode units P Q, the two 4/4 devices,
+Q P. The finger netlist now reads the tail within 0.005 % and NBIAS, PCAS and NCAS within 0.1 mV
+of the extracted bias at every corner (rows bias_tail_drawn, at most 2 %, and
+bias_cascodes_drawn, at most 1 mV). Planted faults with one unit at a diffusion's end: an xmb1
+unit moves the tail by 5.8 to 8.1 % (tests/faults/bias_unit_at_break.patch), an xmq_a unit moves
+NCAS by 2.9 to 3.2 mV (tests/faults/bias_cascode_unit_at_break.patch). The bench's tail copy has
+its four units at the same 2.97 um; the OTA's tail as drawn in this commit (one island dTtTtd,
+0.29 um ends, 1.29 um pitch) reads 0.04 to 0.07 % from the same comparison, its outer and inner
+units averaging out. Dummies are tied to the net of the diffusion they share, so none leaks.
+
+**Off switches leaked into PCAS and NCAS at 125 C (bias bench, ff_hot).** With the finger netlist
+PCAS read +5.2 mV and NCAS -5.5 mV from the extracted bias; with the switches' distances removed
+from it, +0.02 and +0.06 mV. The minimum-length disable switches xmd3 (PCAS to VDD) and xmd2 (NCAS
+to VSS), off, leak into the two self-cascode nodes at 2.5 uA: the schematic already moved PCAS by
++3.3 mV and NCAS by -3.6 mV at ff_hot, and the drawn 0.31 um ends' stress raised the leakage. Fix:
+xmd2 and xmd3 are 0.5 um long; both shifts are then under 0.1 mV, with and without distances.
+
+**Start-up 50 to 70 ns slower with the redrawn bias (startup bench, OTA and bias extracted).**
+tt / ss_cold / ss_hot / ff_hot: 1.119 / 1.3155 / 1.142 / 0.994 us against 1.058 / 1.246 / 1.082 /
+0.9485 us in the CI run of c6df16f (`signoff sim signoff/hoksa.toml startup --corner C`); with
+the OTA from its schematic (signoff/hoksa_bias.toml) 1.085 / 1.274 / 1.1075 / 0.963 against
+1.025 / 1.203 / 1.048 / 0.917 us. Not the source: the schematic and islands of d7511ae with the
+new source read 1.0605 us at tt; not the schematic: the old and new schematics read 0.963 and
+0.961 us at tt (`--schematic`). The dummies: the extracted netlist of the first redraw (0.9965 us
+at ff_hot), run by hand with its 44 dummies deleted, reads 0.9455 us. Their gates and junctions
+load PCAS and NCAS, which start from the rails; the extracted wiring adds 7 fF on PCAS and 17 fF on
+NCAS. The row keeps 0.68 us of its 2 us, so the dummies stay as they are.
+
+**The whole circuit with the new source and the redrawn bias (OTA and bias extracted,
+`signoff sim signoff/hoksa.toml BENCH --corner C` on the sources of this note's commit, against
+the CI run of c6df16f).** Mirror gain 1.999 / 1.998 / 1.998 / 2.000 (ota_mirror_gain; 2.003 / 1.998 / 2.002 / 2.007 for
+the high side), systematic offset 13.0 / 8.6 / 20.9 / 24.3 uV (13.0 / 8.6 / 21.0 / 25.1 before),
+the gain at the swing ends 75.40 / 77.21 / 67.21 / 68.11 dB (75.40 / 77.21 / 67.21 / 68.14 dB
+before; still pending), all at tt / ss_cold / ss_hot / ff_hot; supply at tt 67.85 uA (67.87);
+psrr at tt 65.68 dB at 10 kHz and 30.28 dB at 730 kHz (65.67 and 30.26 dB); function at ss_cold
+0.115 mV (0.115 mV); noise 235.4 uV at ss_hot and 282.9 uV at ff_hot (235.6 and 283.3 uV), the
+host source's devices now counted in the bench's "other" term (11.9 uV at ff_hot). The bias's
+drawn checks: `signoff run signoff/hoksa_bias.toml --only drc,lvs`, no violation in KLayout's
+deck or Magic's, LVS matched.
+
 ## Sequencer (rtl/hoksa_seq.sv, tb/, flow/, cells/hoksa_seq.spice)
 
 The sequencer's SPICE netlist is the flow's placed and routed cells as the kit's transistor
