@@ -399,20 +399,20 @@ host's reference. The copy's current with the pin 0.4 V under VDD differs from i
 the pin by 0.28, 0.20, 0.34 and 0.42 % (row bias_source_saturation, at most 1 %), and the OTA's
 tail (four 5/1 units on NBIAS, drain at 0.2 V) from it reads 19.06, 19.54, 20.18 and 19.50 uA
 against 19.07, 19.56, 20.19 and 19.49 uA from an ideal 5 uA: 0.04 to 0.12 % (row
-bias_tail_source, at most 2 %). The other rows with the new source and the redrawn bias, OTA and
-bias extracted: see "Stress" below.
+bias_tail_source, at most 2 %). The whole circuit's rows with it: the last note of this section.
 
 **Stress: matched units drawn at unequal distances from their diffusion's ends (finding D1 for
 the bias; single-device op runs, tt, the combined library).** The kit's MOS models shift V_T and
 mobility with a gate's distance to its diffusion's ends (instance parameters sa, sb), and are
 calibrated at 3 um (saref = sbref in every bin used here): at 0.31 um from both ends an nfet 2.5/1
 needs 17 mV more V_GS at its current, a pfet 5.7/1 60 mV less V_SG and a pfet 4/4 15 mV less; at
-1.64 um 3.2, 11.5 and 4.8 mV. The first drawing had xmb1's units at 1.64/4.30 and 2.97/2.97 um,
+1.64 um 3.2, 11.5 and 4.8 mV. The drawing of d7511ae had xmb1's units at 1.64/4.30 and 2.97/2.97 um,
 xmb2's at 4.30/1.64, xmp_a's at 1.64/1.64 and xmq_a's at 1.64/2.97 um, the NMOS self-cascode alone
 at 0.31 um. signoff's extraction writes no sa or sb, so every extracted run has the effect off;
 the bias bench's finger netlist (build/layout/hoksa_bias_fingers.spice, written by
 layout/hoksa_bias.py, one instance a drawn finger with its distances, dummies too) stands in for
-it. That first drawing read, against the extracted bias, tt / ss_cold / ss_hot / ff_hot: tail
+it. On the bias bench, against the extracted bias, that drawing read (tt / ss_cold / ss_hot /
+ff_hot) tail
 +0.74 / +0.08 / +0.61 / +0.62 %, NCAS +5.5 / +3.9 / +5.1 / +0.4 mV, PCAS -1.1 / +0.2 / -0.8 /
 +3.8 mV. Fix: every matched finger (xmb1, xmb2, xmn_a, xmn_b, xmp_a, xmp_b, xmq_a, xmq_b) sits in
 its own island between two 1 um dummies a side, so both its gate edges are 2.97 um from the ends,
