@@ -378,10 +378,10 @@ regular-threshold nfet 2/0.15 with its gate at VDD, has its source on NBIAS (0.7
 overdrive: the pin read 0.94 V with the kit's combined library (the one signoff loads), 1.38 V
 with the drawn island's distances to the diffusion's ends (sa = sb = 0.31 um), and 1.45 and
 2.16 V with the older libs.tech/ngspice library. A host's PMOS current source needs about 0.4 V
-under VDD, and the bench's tanh source, which gave 5 uA down to 0.1 V, hid the shortfall. Fix:
-xms is an nfet_01v8_lvt 2/0.15: 0.727 V (0.732 V with the distances) with the combined library,
-0.736 V (0.743 V) with the older one, 13 to 24 mV above NBIAS. The switch stays rather than IBIAS
-joining NBIAS, which would make the cell's two ports one net. While disabled, xmd1 still takes the
+under VDD, and the bench's tanh source, which gave 96 % of its 5 uA 0.1 V under its supply, hid
+the shortfall. Fix: xms is an nfet_01v8_lvt 2/0.15: 0.727 V (0.732 V with the distances) with
+the combined library, 0.736 V (0.743 V) with the older one, 13 to 24 mV above NBIAS. The switch
+stays rather than IBIAS joining NBIAS, which would make the cell's two ports one net. While disabled, xmd1 still takes the
 host's current to VSS and xmd4 holds NBIAS low (startup bench: IBIAS at 4 mV, disabled supply
 5.1 uA at tt). The bias bench (`signoff sim signoff/hoksa.toml bias --corner C`, bias extracted,
 the host's source below) reads the headroom under VDD, tt / ss_cold / ss_hot / ff_hot:
