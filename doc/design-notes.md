@@ -372,19 +372,20 @@ voltage, about 1 V (d1 is about 0.9 V at ss_cold, the pair's drain wants about 0
 output, a ninth OTA port and both drawn blocks redrawn. That is a revision of the drawn core, left
 open: the row stays a missed stretch, with its cause and fix written here.
 
-**The IBIAS pin sat near VDD at ss_cold (finding D2; single-device op runs, ss, 1.62 V, -40 C,
-an ideal 5 uA into two 2.5/1 diode units, signoff's ngspice settings).** The input switch xms, a
+**The IBIAS pin sat near VDD at ss_cold (finding D2; single-device op runs, ss, 1.62 V, -40 C, an
+ideal 5 uA into two 2.5/1 diode units, signoff's ngspice settings).** The input switch xms, a
 regular-threshold nfet 2/0.15 with its gate at VDD, has its source on NBIAS (0.71 V) and so little
 overdrive: the pin read 0.94 V with the kit's combined library (the one signoff loads), 1.38 V
-with the drawn island's distances to the diffusion's ends (sa = sb = 0.31 um), and 1.45 and
-2.16 V with the older libs.tech/ngspice library. A host's PMOS current source needs about 0.4 V
-under VDD, and the bench's tanh source, which gave 96 % of its 5 uA 0.1 V under its supply, hid
-the shortfall. Fix: xms is an nfet_01v8_lvt 2/0.15: 0.727 V (0.732 V with the distances) with
-the combined library, 0.736 V (0.743 V) with the older one, 13 to 24 mV above NBIAS. The switch
-stays rather than IBIAS joining NBIAS, which would make the cell's two ports one net. While disabled, xmd1 still takes the
-host's current to VSS and xmd4 holds NBIAS low (startup bench: IBIAS at 4 mV, disabled supply
-5.1 uA at tt). The bias bench (`signoff sim signoff/hoksa.toml bias --corner C`, bias extracted,
-the host's source below) reads the headroom under VDD, tt / ss_cold / ss_hot / ff_hot:
+with the drawn island's distances to the diffusion's ends (sa = sb = 0.31 um), and 1.45 and 2.16 V
+with the older libs.tech/ngspice library. A host's PMOS current source needs about 0.4 V under
+VDD, and the bench's tanh source, which gave 96 % of its 5 uA 0.1 V under its supply, hid the
+shortfall. Fix: xms is an nfet_01v8_lvt 2/0.15: 0.727 V (0.732 V with the distances) with the
+combined library, 0.736 V (0.743 V) with the older one, 13 to 24 mV above NBIAS. The switch stays
+rather than IBIAS joining NBIAS, which would make the cell's two ports one net. While disabled,
+xmd1 still takes the host's current to VSS and xmd4 holds NBIAS low (startup bench: IBIAS at 4 mV,
+disabled supply 5.1 uA at tt). The bias bench (`signoff sim signoff/hoksa.toml bias --corner C`,
+bias extracted, the host's source below) reads the headroom under VDD, tt / ss_cold / ss_hot /
+ff_hot:
 
 | bias | extracted | finger netlist (drawn distances) |
 |---|---|---|
@@ -445,17 +446,17 @@ at ff_hot), run by hand with its 44 dummies deleted, reads 0.9455 us. Their gate
 load PCAS and NCAS, which start from the rails; the extracted wiring adds 7 fF on PCAS and 17 fF on
 NCAS. The row keeps 0.68 us of its 2 us, so the dummies stay as they are.
 
-**The whole circuit with the new source and the redrawn bias (OTA and bias extracted,
-`signoff sim signoff/hoksa.toml BENCH --corner C` on the sources of this note's commit, against
-the CI run of c6df16f).** Mirror gain 1.999 / 1.998 / 1.998 / 2.000 (ota_mirror_gain; 2.003 / 1.998 / 2.002 / 2.007 for
-the high side), systematic offset 13.0 / 8.6 / 20.9 / 24.3 uV (13.0 / 8.6 / 21.0 / 25.1 before),
-the gain at the swing ends 75.40 / 77.21 / 67.21 / 68.11 dB (75.40 / 77.21 / 67.21 / 68.14 dB
-before; still pending), all at tt / ss_cold / ss_hot / ff_hot; supply at tt 67.85 uA (67.87);
-psrr at tt 65.68 dB at 10 kHz and 30.28 dB at 730 kHz (65.67 and 30.26 dB); function at ss_cold
-0.115 mV (0.115 mV); noise 235.4 uV at ss_hot and 282.9 uV at ff_hot (235.6 and 283.3 uV), the
-host source's devices now counted in the bench's "other" term (11.9 uV at ff_hot). The bias's
-drawn checks: `signoff run signoff/hoksa_bias.toml --only drc,lvs`, no violation in KLayout's
-deck or Magic's, LVS matched.
+**The whole circuit with the new source and the redrawn bias (OTA and bias extracted, `signoff sim
+signoff/hoksa.toml BENCH --corner C` on the sources of this note's commit, against the CI run of
+c6df16f).** Mirror gain 1.999 / 1.998 / 1.998 / 2.000 (ota_mirror_gain; 2.003 / 1.998 / 2.002 /
+2.007 for the high side), systematic offset 13.0 / 8.6 / 20.9 / 24.3 uV (13.0 / 8.6 / 21.0 / 25.1
+before), the gain at the swing ends 75.40 / 77.21 / 67.21 / 68.11 dB (75.40 / 77.21 / 67.21 /
+68.14 dB before; still pending), all at tt / ss_cold / ss_hot / ff_hot; supply at tt 67.85 uA
+(67.87); psrr at tt 65.68 dB at 10 kHz and 30.28 dB at 730 kHz (65.67 and 30.26 dB); function at
+ss_cold 0.115 mV (0.115 mV); noise 235.4 uV at ss_hot and 282.9 uV at ff_hot (235.6 and 283.3 uV),
+the host source's devices now counted in the bench's "other" term (11.9 uV at ff_hot). The bias's
+drawn checks: `signoff run signoff/hoksa_bias.toml --only drc,lvs`, no violation in KLayout's deck
+or Magic's, LVS matched.
 
 ## Sequencer (rtl/hoksa_seq.sv, tb/, flow/, cells/hoksa_seq.spice)
 
