@@ -14,7 +14,7 @@ xcadc ADC VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * bench current as a host makes it: a PMOS cascode current source from the bench supply
 * an ideal 5 uA reference into a self-biased cascode stack (lower 8/4, upper 32/1, both gates on
 * the upper one's drain), copied 1:1 by a stack of the same sizes to the pin; both sit in weak
-* inversion, so the copy stays within 0.4 % of its current with the pin 0.4 V under SUP at every
+* inversion, so the copy stays within 0.5 % of its current with the pin 0.4 V under SUP at every
 * corner (bias bench); the reference branch runs from a copy of SUP's voltage, so that the bench's
 * supply current counts the pin's 5 uA, as the IP draws it, and not the host's reference
 .subckt ibias_source SUP PIN
