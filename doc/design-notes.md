@@ -426,7 +426,8 @@ unit moves the tail by 5.8 to 8.1 % (tests/faults/bias_unit_at_break.patch), an 
 NCAS by 2.9 to 3.2 mV (tests/faults/bias_cascode_unit_at_break.patch). The bench's tail copy has
 its four units at the same 2.97 um; the OTA's tail as drawn in this commit (one island dTtTtd,
 0.29 um ends, 1.29 um pitch) reads 0.04 to 0.07 % from the same comparison, its outer and inner
-units averaging out. Dummies are tied to the net of the diffusion they share, so none leaks.
+units averaging out. Dummies are tied to the net of the diffusion they share, so none leaks. The
+bias grows from 2443 to 3265 um2 (`signoff run signoff/hoksa_bias.toml`, SIGNOFF PASS).
 
 **Off switches leaked into PCAS and NCAS at 125 C (bias bench, ff_hot).** With the finger netlist
 PCAS read +5.2 mV and NCAS -5.5 mV from the extracted bias; with the switches' distances removed
