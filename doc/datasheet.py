@@ -88,7 +88,7 @@ CONDITIONS = [
     ("VDD", "the corner's supply through 1 ohm; the psrr bench adds 20 mV tones at 10 and 730 kHz"),
     ("VIN", "bench source through 1 kohm, 10 ns edges"),
     ("VCM", "0.8 V through 500 ohm"),
-    ("IBIAS", "5 uA from a source that cannot drive the pin past the rails"),
+    ("IBIAS", "5 uA from a kit PMOS cascode current source on the bench supply, as a host builds it (benches/adc_load.spice); the pin must stay 0.4 V under VDD"),
     ("CLK", "1 MHz, 50 %, 0 to VDD, 2 ns edges, through 100 ohm; every time is taken from CLK's falling 50 % crossing at the pin"),
     ("EN, RST_N", "RST_N low through the supply ramp, then EN high"),
     ("OUT load", "the ADC: a kit transmission gate closed by HOLD and HOLDB into a 0.5 pF cap_mim_m3_1, precharged during sample to the opposite full scale"),

@@ -68,7 +68,7 @@ so every run of the whole circuit simulates them extracted.
 | block | script | matching |
 |---|---|---|
 | hoksa_ota | layout/hoksa_ota.py | input pair ABBA BAAB with a dummy at each end and mirror-image drain wiring; each PMOS mirror A BBB, A, BBB A of 8/1 units, so the 1:2 ratio is set by unit count and both centroids sit on the row's centre; NMOS mirror in two cross-coupled rows ABBAAB over BAABBA; cascodes beside their mirrors; p-tap ring and bar around the NMOS devices, n-well with an n-tap ring around the PMOS devices; the inner nets tail, d1, d2, d5 and s5 to s8 labelled for the benches |
-| hoksa_bias | layout/hoksa_bias.py | NMOS mirror in 2.5/1 units with end dummies; PMOS self-cascodes' upper devices A BB A with dummies, their 4/4 lower devices side by side; tap rings; two 22 um MIM squares on NBIAS |
+| hoksa_bias | layout/hoksa_bias.py | NMOS mirror of 2.5/1 units A B A; every matched unit between two 1 um dummies a side, its gate edges 2.97 um from the diffusion's ends, where the kit's stress shift is nil; PMOS self-cascodes' upper units P Q, the 4/4 pair, Q P; low-threshold input switch; tap rings; two 22 um MIM squares on NBIAS |
 
 ![OTA layout](doc/hoksa_ota_layout.png) ![bias layout](doc/hoksa_bias_layout.png)
 
