@@ -17,19 +17,19 @@ xm1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 w=44 l=0.7 nf=4 ad=6.38 as=6.38 pd=4
 xm2 d2 INP tail VSS sky130_fd_pr__nfet_01v8 w=44 l=0.7 nf=4 ad=6.38 as=6.38 pd=45.16 ps=45.16
 
 * PMOS diodes, low-voltage cascoded
-* W/L 24/1 (four 6/1 units) at 10 uA: gm/ID near 13, for mirror offset and noise; Vsg below
+* W/L 24/1 (two 12/1 units) at 10 uA: gm/ID near 13, for mirror offset and noise; Vsg below
 * 1.2 V at ss_cold for M1's drain. The mirror gate sits on the cascode's drain, so every PMOS
 * mirror device sees the same Vsd (no VDD-following Vds)
-xm3 s3 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xm3 s3 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm3c d1 PCAS s3 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74
-xm4 s4 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xm4 s4 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm4c d2 PCAS s4 VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74
 
 * inner mirror A1 = B = 2 into the NMOS diode
-* eight 6/1 units against the diode's four, each device and cascode at the diode's density; every
-* unit drawn at one of the same two pairs of distances to its diffusion's ends, A and B alike, as
-* the kit's stress model (sa, sb) reads them (benches/stress.sp, on the layout's per-finger netlist)
-xm5 s5 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* four 12/1 units against the diode's two, each device and cascode at the diode's density; every
+* unit drawn at the same distances to its diffusion's ends, as the kit's stress model (sa, sb)
+* reads them (benches/stress.sp, on the layout's per-finger netlist)
+xm5 s5 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xm5c d5 PCAS s5 VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * output source A3 = B = 2
@@ -38,7 +38,7 @@ xm5c d5 PCAS s5 VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=13.92 pd=
 * cascode W/L 96/1 in weak inversion: at OUT = 1.2 V, ss_hot, 1.62 V it keeps 90 mV over V_dsat
 * and the mirror device 81 mV (ota bench, first cut at the same density); L = 1 for output
 * resistance (L = 2 cost noise, design notes)
-xm6 s6 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xm6 s6 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xm6c OUT PCAS s6 VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * NMOS mirror 1 : 1 at B I_b = 20 uA, low-voltage cascoded

@@ -240,15 +240,14 @@ def main():
     left_c = mos_row("n", -26.0, 26.5, 4, 1, mirrored(cascode), {"c": ("xm7c", "NCAS", "s7", "d5", "bottom")}, "top", "xdc")
     right_c = mos_row("n", 26.0 - span(cascode, 1), 26.5, 4, 1, cascode, {"c": ("xm8c", "NCAS", "s8", "OUT", "bottom")},
                       "top", "xdc")
-    # Draw each PMOS side in three rows: the output cascode (12 units 8/1 on two islands, each the diode
-    # cascode's island), the diode cascode (6 units 8/1), and the mirror (A = xm3 or xm4, 4 units;
-    # B = xm5 or xm6, 8 units; 6/1) on three islands of four units with a dummy at each end, A A B B,
-    # B B B B and B B A A: every unit sees one of the same two pairs of distances to its island's ends,
-    # A and B each half of one and half of the other, and both centroids sit on the row's centre.
+    # Draw each PMOS side: the mirror row (A = xm3 or xm4, 2 units; B = xm5 or xm6, 4 units; 12/1) as
+    # B B | A A | B B, each pair of units on an island of its own with a dummy at each end, so that every
+    # unit sees the same distances to its diffusion's ends and both centroids sit on the row's centre;
+    # the diode cascode beside it, the output cascode below on two islands, each the diode cascode's.
     # Each row is given as seen from the centre line looking out, and drawn mirrored on the left
     p_rows = {}
-    sides = ((-1, "d1", "s3", "s5", "d5", "xm3", "xm5", "dAaBbd|dBbBbd|dBbAad"),
-             (1, "d2", "s4", "s6", "OUT", "xm4", "xm6", "dAaBbd|dBbBbd|dBbAad"))
+    sides = ((-1, "d1", "s3", "s5", "d5", "xm3", "xm5", "dBbd|dAad|dBbd"),
+             (1, "d2", "s4", "s6", "OUT", "xm4", "xm6", "dBbd|dAad|dBbd"))
     for sign, d, s_in, s_out, drain, m_in, m_out, array in sides:
         def place(u0, pattern, devices, y0, w, dummy_side):
             x0 = u0 if sign > 0 else -u0 - span(pattern, 1)
@@ -257,17 +256,14 @@ def main():
         p_rows[sign, "outer"] = place(4.0, "dEeEeEed|dEeEeEed", {"e": (m_out + "c", "PCAS", s_out, drain, "bottom")},
                                       36.5, 8, "top")
         p_rows[sign, "inner"] = place(1.0, "dCcCcCcd", {"c": (m_in + "c", "PCAS", s_in, d, "bottom")}, 47.5, 8, "top")
-        p_rows[sign, "mirror"] = place(2.0, array, mirror, 58.5, 6, "bottom")
+        p_rows[sign, "mirror"] = place(12.61, array, mirror, 47.5, 12, "bottom")
 
     print("hoksa_ota: wells and rings")
     ring("p", -30.0, 0.0, 30.0, 33.0, "VSS")
     # Tie the substrate between the NMOS mirror and the pair too, so that no n diffusion lies 15 um from a tap
     tap_bar("p", -29.59, 16.1, 29.59, 16.51, (0.5, 0))
-    box(NWELL, -31.0, 34.5, 31.0, 67.3)
-    ring("n", -30.0, 35.0, 30.0, 66.8, "VDD")
-    # Tie the well beside the diode cascodes too, so that no p diffusion lies 15 um from a tap
-    for sign in (-1, 1):
-        tap_bar("n", min(sign * 13.0, sign * 29.59), 51.3, max(sign * 13.0, sign * 29.59), 51.71, (0.5, 0))
+    box(NWELL, -31.6, 34.5, 31.6, 62.0)
+    ring("n", -30.6, 35.0, 30.6, 61.5, "VDD")
 
     print("hoksa_ota: wiring")
     # Join the NMOS mirror's and the tail's sources to the ring
@@ -312,14 +308,12 @@ def main():
         track([outer], drain, 37.5, (sign * 8.0,))
         trunk(sign * 8.0, lower.head_y("top") if sign < 0 else -1.0, 37.5, (29.6, 37.5))
         # Join the mirror's sources to the ring, and its drains to the cascodes' sources
-        track([mirror], "VDD", 59.5, (sign * 29.8,))
-        square(VIA1, sign * 29.795, 59.5, 0.15)
-        track([inner], s_in, 48.3)
-        track([mirror], s_in, 61.5, (sign * 10.5,))
-        trunk(sign * 10.5, 48.3, 61.5, (48.3, 61.5))
-        track([mirror], s_out, 63.5, (sign * 18.0,))
+        track([mirror], "VDD", 50.5, (sign * 30.4,))
+        square(VIA1, sign * 30.395, 50.5, 0.15)
+        track([mirror, inner], s_in, 48.3)
+        track([mirror], s_out, 52.5, (sign * 18.0,))
         track([outer], s_out, 43.0, (sign * 18.0,))
-        trunk(sign * 18.0, 43.0, 63.5, (43.0, 63.5))
+        trunk(sign * 18.0, 43.0, 52.5, (43.0, 52.5))
         # Join the mirror's gate line, the diode cascode's drains and the pair's drain on one trunk
         track([inner], d, 54.5, (sign * 4.7,))
         bar = mirror.bars[d, "top"]
@@ -334,7 +328,7 @@ def main():
         trunk(sign * 7.0, outer.head_y("bottom"), inner.head_y("bottom"), (outer.head_y("bottom"), inner.head_y("bottom")))
     y_pcas = p_rows[1, "outer"].head_y("bottom")
     wire(MET2, -7.0, y_pcas, 7.0, y_pcas)
-    trunk(0.0, y_pcas, 68.0, (y_pcas,))
+    trunk(0.0, y_pcas, 62.5, (y_pcas,))
     # Join both NMOS cascodes' gate lines under the pair, and take NCAS to the lower edge
     y_ncas = left_c.head_y("bottom")
     for x in (-23.5, 23.5):
@@ -348,7 +342,7 @@ def main():
     print("hoksa_ota: labels")
     # Label the ports at the edges, and the inner nets that the benches probe on their trunks
     for text, x, y in (("INN", -0.6, -0.8), ("INP", 0.6, -0.8), ("OUT", 8.0, -0.8), ("NBIAS", 9.6, -0.8),
-                       ("NCAS", 23.5, -0.8), ("PCAS", 0.0, 67.8), ("d1", -4.7, 33.5), ("d2", 4.7, 33.5),
+                       ("NCAS", 23.5, -0.8), ("PCAS", 0.0, 62.3), ("d1", -4.7, 33.5), ("d2", 4.7, 33.5),
                        ("d5", -8.0, 20.0), ("s5", -18.0, 46.0), ("s6", 18.0, 46.0), ("s7", -11.0, 20.0),
                        ("s8", 11.0, 18.0)):
         label(text, MET3, x, y)
