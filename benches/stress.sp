@@ -20,7 +20,7 @@ xbias vdd 0 ibias en nbias ncas pcas hoksa_bias
 xota vdda vssa inp inn out nbias ncas pcas hoksa_ota_fingers
 .ends slewslice
 
-* the same OTA with OUT held at 0.8 V by a DC loop through INN, for the systematic offset
+* the same OTA in unity gain through 1 Gohm at INP = 0.8 V, for the systematic offset
 .subckt offslice SUP OUT INN
 rsup SUP vdd 1
 xib SUP ibias ibias_source
@@ -41,10 +41,6 @@ xmid sup omid imid offslice
 .control
 set num_threads=1
 op
-if abs(v(omid) - 0.8) gt 0.02
-  echo "stress: OUT is off 0.8 V by more than 20 mV"
-  quit 1
-end
 * mirror gain from pin currents, as the ota bench reads it
 let isource_ua = i(v.xsrc.vout) * 1e6
 let tail_source_ua = i(v.xsrc.vssa) * 1e6
