@@ -97,6 +97,78 @@ capacitors):
 At ff_hot the two agree within 0.5 ns. The worst, ss_hot rise, keeps 113 ns of the 450 ns limit,
 so nothing was changed for it.
 
+**The 1:2 PMOS mirrors were not 1:2 under the kit's stress model (finding D1).** The kit's
+pfet_01v8 and nfet_01v8 carry the stress of a gate's distance to its diffusion's ends (sa, sb):
+a pfet 8/1 at 0.29 um from both ends conducts 27.1 nA against 7.4 nA without the distances at
+Vsg = 0.75 V, tt (a one-device ngspice op, combined library). Each PMOS mirror row was drawn
+A BBB | A | BBB A of 8/1 units: an odd diode count cannot share every drain, so the centre diode
+unit stood alone on its own diffusion, 0.29 um from both ends, while the other units sat 1.6 to
+5.5 um from theirs. signoff's extraction writes no sa or sb, so every extracted run had the effect
+off and the ota bench read 2.00. Fix: every mirror row drawn as B B | A A | B B of 12/1 units, each
+pair of units on an island of its own with a dummy at each end, so that every unit of xm3 to xm6
+sees the same distances (1.58 and 2.87 um) and both centroids sit on the row's centre; 12/1 keeps
+the units in the 8/1 units' model bin (W of 7 um and more). The output cascodes are drawn on two
+islands, each the diode cascode's island, so the cascodes that set the mirror devices' V_SD see
+the same distances too. The pair gets a dummy at its break (ABBA BAAB, each island ending on a
+drain). The NMOS mirror's rows already gave A and B the same set of distances and are unchanged.
+The layout script now writes build/layout/hoksa_ota_fingers.spice, one instance a drawn finger
+with its sa, sb and its share of the S/D regions, and benches/stress.sp reads the mirror gain on
+it from pin currents as the ota bench does (rows ota_stress_mirror_gain and
+ota_stress_mirror_gain_max). Signoff's extraction still carries no stress parameters: that bench
+stands in for it. Mirror gain, lower / higher of source and sink, from `signoff sim
+signoff/hoksa.toml stress --corner C` (per-finger netlist; before: the previous script with the
+same finger writer, in a scratch copy) and `signoff sim signoff/hoksa.toml ota --corner C`
+(extracted, no stress):
+
+| corner | per-finger before | per-finger after | extracted after |
+|---|---|---|---|
+| tt | 1.708 / 1.729 | 1.999 / 2.003 | 1.999 / 2.003 |
+| ss_cold | 1.662 / 1.690 | 1.998 / 1.998 | 1.998 / 1.998 |
+| ss_hot | 1.772 / 1.787 | 1.998 / 2.002 | 1.998 / 2.001 |
+| ff_hot | 1.762 / 1.781 | 2.000 / 2.007 | 2.000 / 2.007 |
+
+With the stress on, the systematic offset reads -0.013, -0.009, -0.021 and -0.025 mV and the tail
+18.7, 18.5, 20.1 and 19.6 uA (slewing, source side), tt to ff_hot. The planted fault
+tests/faults/ota_mirror_unit_at_break.patch moves one xm4 unit alone to a break: DRC and LVS pass
+and the extracted ota bench still reads 1.999 at tt, while the stress row reads 1.374 (tt) and
+1.281 (ss_cold).
+
+**A first redraw with 6/1 mirror units cost gain at the swing ends.** The first cut of the fix kept
+the 3:6 ratio as 4:8 units of 6/1 on islands A A B B, B B B B and B B A A. Its mirror gain was as
+good, but 6 um fingers fall in another model bin than 8 um ones (5 to 7 um): ota_gain_ends read
+67.16 dB at ss_hot and 68.10 dB at ff_hot extracted against 67.21 and 68.14 dB before, and the
+1.2 V end 70.89 against 71.41 dB on the schematic at ss_hot (ota bench). Fix: 12/1 units, two and
+four a side, in the 8/1 bin; the row then reads 75.40, 77.21, 67.21 and 68.14 dB (tt, ss_cold,
+ss_hot, ff_hot, extracted), as before.
+
+**The redrawn mirrors cost 1 to 2 degrees of phase margin.** With the OTA extracted, `signoff sim
+signoff/hoksa.toml stability --corner ff_hot` reads 78.22 deg in hold and 62.77 deg in sample
+against 79.20 and 64.60 deg on the previous drawing (the same command on its sources), at the same
+loop bandwidth (9.09 against 9.16 MHz in sample); tt reads 78.68 and 62.32 deg (79.69 and 64.20 in
+the CI run of c6df16f). Two scratch runs at ff_hot put part of it on the dummies that the fix adds:
+without the pair's break dummies (d1 and d2 each carry one more) 78.47 and 63.26 deg; with the
+output cascode on one island (two dummies fewer on s5 and s6) 78.48 and 63.28 deg, but that
+cascode then stands at other distances than the diode cascode and the mirror gain on the
+per-finger netlist reads 1.983 to 1.993. Both were kept; the rest of the loss, with the mirror row,
+was not run apart. The rows keep 18 deg of margin, and the settle bench at ss_hot reads 313.3 ns
+rise and 306.1 ns fall against 318.2 and 311.4 ns before (both extracted).
+
+**INN carried more coupling to d1 and d2 than INP (finding D3).** INN's gate contacts were on the
+pair's upper side, and its met3 trunk ran up over the pair across the met2 tracks of d1 and d2,
+whose trunks then crossed INN's gate bar; INP's bar and trunk stayed below the row. Coupling
+capacitors of build/extracted/hoksa_ota.spice after `signoff extract signoff/hoksa_ota.toml
+hoksa_ota`, summed for each pair of nets: INN to d1 + d2 3.205 fF (2.657 + 0.548) against INP
+2.444 fF (0.232 + 2.212). Fix: the pair's islands are mirror images with INN and INP exchanged,
+gate contacts included: in the left island INN's gates are contacted on the line just below the
+row and INP's on a second line under it, in the right island the other way round; each input joins
+its two lines under the pair and comes up from the lower edge on met3, the two crossing once there,
+more than 1.4 um below the diffusion, and no input wire runs above the row. After: INN 2.542 fF
+(2.287 + 0.254), INP 2.516 fF (0.248 + 2.268), equal within 0.03 fF. psrr_730k at ff_hot (`signoff
+sim signoff/hoksa.toml psrr --corner ff_hot`, OTA and bias extracted) reads 29.36 dB against
+29.03 dB before (CI run of c6df16f), psrr_10k 64.79 dB (64.43). The stretch stays missed: what X
+sees is mostly the pair device's own gate-drain capacitance to d1, about 18 fF (the 730 kHz notes
+below), and 0.66 fF less of it is 0.32 dB by hand, as read.
+
 ## Benches
 
 **Settle bench: precharge during the stretched hold.** The ADC precharge pulse was periodic, so
