@@ -131,7 +131,8 @@ With the stress on, the systematic offset reads -0.013, -0.009, -0.021 and -0.02
 18.7, 18.5, 20.1 and 19.6 uA (slewing, source side), tt to ff_hot. The planted fault
 tests/faults/ota_mirror_unit_at_break.patch moves one xm4 unit alone to a break: DRC and LVS pass
 and the extracted ota bench still reads 1.999 at tt, while the stress row reads 1.374 (tt) and
-1.281 (ss_cold).
+1.281 (ss_cold) by `signoff sim` on a patched copy, and 1.28 to 1.50 over the four corners in
+signoff's own run of that fault (`--only faults` on a copy with that fault alone).
 
 **A first redraw with 6/1 mirror units cost gain at the swing ends.** The first cut of the fix kept
 the 3:6 ratio as 4:8 units of 6/1 on islands A A B B, B B B B and B B A A. Its mirror gain was as
@@ -165,7 +166,8 @@ its two lines under the pair and comes up from the lower edge on met3, the two c
 more than 1.4 um below the diffusion, and no input wire runs above the row. After: INN 2.542 fF
 (2.287 + 0.254), INP 2.516 fF (0.248 + 2.268), equal within 0.03 fF. psrr_730k at ff_hot (`signoff
 sim signoff/hoksa.toml psrr --corner ff_hot`, OTA and bias extracted) reads 29.36 dB against
-29.03 dB before (CI run of c6df16f), psrr_10k 64.79 dB (64.43). The stretch stays missed: what X
+29.03 dB before (the same command on the previous sources, as in the CI run of c6df16f), psrr_10k
+64.79 dB (64.43). The stretch stays missed: what X
 sees is mostly the pair device's own gate-drain capacitance to d1, about 18 fF (the 730 kHz notes
 below), and 0.66 fF less of it is 0.32 dB by hand, as read.
 
