@@ -58,9 +58,10 @@ logic:
 flow:
 	flow/run.sh build/flow
 
-# type the flow's last netlist out again as cells/hoksa_seq.spice, after a change to the RTL
+# type the flow's last netlist and its SPEF out again as cells/hoksa_seq.spice, after a change to the RTL
 seq-netlist:
-	$(PYTHON) flow/seq_spice.py build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.v -o cells/hoksa_seq.spice
+	$(PYTHON) flow/seq_spice.py build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.v \
+	  --spef build/flow/orfs/results/sky130hd/hoksa_seq/base/6_final.spef -o cells/hoksa_seq.spice
 
 # outside CI: the model's transfer over the ADC's 1024 codes at each corner, from the model bench's
 # records of the last sign-off run, written to doc/linearity.md

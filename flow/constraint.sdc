@@ -10,12 +10,18 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 2.0 [get_clocks clk]
 
-# Budget a fifth of the period outside the block on each side; EN and RST_N arrive
-# from the chip's control logic, and RUN and READY drive the clock generator and a flag.
-set_input_delay  [expr 0.2 * $period] -clock clk [get_ports {en rst_n}]
-set_output_delay [expr 0.2 * $period] -clock clk [get_ports {bias_en run ready}]
+# EN and RST_N are asynchronous to CLK, so they get no arrival on it and their recovery
+# and removal at the flops' clears are not timed. The release is resynchronised by the
+# warm-up chain itself: a release near a rising edge may miss that edge or leave the
+# first stage metastable, with two more stages to settle, so RUN comes at the third or
+# fourth edge.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {en rst_n}]
+set_false_path -from [get_ports {en rst_n}] -to [all_registers -async_pins]
+
+# Bound every path to the outputs instead of budgeting against CLK: the clear from EN or
+# RST_N and CLK to RUN and READY, which drive the clock generator and the converter's flag.
 set_load 0.05 [get_ports {bias_en run ready}]
+set_max_delay 5.0 -to [get_ports {bias_en run ready}]
 
 # Derate every path by 5 %: early arrivals faster, late ones slower.
 set_timing_derate -early 0.95

@@ -47,8 +47,8 @@ if [ -z "$setup" ] || [ -z "$hold" ] || [ -z "$antenna" ]; then
   exit 1
 fi
 
-# Type the netlist just built, and compare it with the committed one.
-python3 "$root/flow/seq_spice.py" "$results/6_final.v" -o "$work/hoksa_seq.spice"
+# Type the netlist just built with its wire capacitance, and compare it with the committed one.
+python3 "$root/flow/seq_spice.py" "$results/6_final.v" --spef "$results/6_final.spef" -o "$work/hoksa_seq.spice"
 [ -f "$root/cells/hoksa_seq.spice" ] || { echo "flow: no committed cells/hoksa_seq.spice" >&2; exit 1; }
 if diff -q <(sed '/^\*/d' "$work/hoksa_seq.spice") <(sed '/^\*/d' "$root/cells/hoksa_seq.spice") >/dev/null; then
   changed=0

@@ -3,6 +3,7 @@
 
 Writes the X lines of .subckt hoksa_seq in cells/hoksa_seq.spice as a Verilog module of
 sky130_fd_sc_hd cells, so that the logic bench simulates the very netlist that ngspice does.
+Its wire capacitors are left out.
 """
 
 import argparse
@@ -35,6 +36,9 @@ def main():
     # Connect each cell by pin name; supplies become constants.
     nets, instances = set(), []
     for words in elements:
+        # Skip the wire capacitors, which carry no logic.
+        if words[0].upper().startswith("C") and len(words) == 4:
+            continue
         if not words[0].upper().startswith("X"):
             raise SystemExit(f"spice_verilog: {words[0]} in {TOP} is not a cell")
         name, nodes, cell = words[0], words[1:-1], words[-1]
