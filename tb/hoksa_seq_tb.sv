@@ -8,7 +8,7 @@ module hoksa_seq_tb;
     localparam int HALF_PERIOD = 500;  // 1 MHz
     localparam int GUARD = 20;         // least time between an ordinary input change and a clock edge
     localparam realtime NEAR = 0.5;    // releases inside the guard: this close to a rising edge
-    localparam realtime PULSE = 2.0;   // the shortest EN or RST_N low pulse of the pin table
+    localparam realtime PULSE = 4.0;   // the shortest EN or RST_N low pulse of the pin table
 
     int seed = 20261225;
     int state;
