@@ -112,7 +112,7 @@ def read_spef(path, nodes):
         if net not in nodes:
             raise SystemExit(f"seq_spice: SPEF net {spef_name(key, names)} is no net of the netlist")
         net_of[key] = net
-        conn = re.search(r"^\*CONN\s*\n(.*?)(?=^\*(?:CAP|RES|END)\b)", body, re.M | re.S)
+        conn = re.search(r"^\*CONN\s*\n(.*?)(?=^\*(?:CAP|RES)\b|\Z)", body, re.M | re.S)
         for line in (conn[1].splitlines() if conn else []):
             words = line.split()
             if len(words) >= 2 and words[0] in ("*P", "*I"):
@@ -131,9 +131,13 @@ def read_spef(path, nodes):
     for key, body in sections:
         net = net_of[key]
         ground.setdefault(net, 0.0)
-        cap = re.search(r"^\*CAP\s*\n(.*?)(?=^\*(?:RES|END)\b)", body, re.M | re.S)
-        for line in (cap[1].splitlines() if cap else []):
+        cap = re.search(r"^\*CAP\s*\n(.*?)(?=^\*RES\b|\Z)", body, re.M | re.S)
+        if not cap:
+            raise SystemExit(f"seq_spice: net {spef_name(key, names)} has no *CAP in {path}")
+        for line in cap[1].splitlines():
             words = line.split()
+            if words and (len(words) not in (3, 4) or not re.fullmatch(r"[\d.]+(?:[eE][+-]?\d+)?", words[-1])):
+                raise SystemExit(f"seq_spice: can't read the capacitance line '{line}' in {path}")
             if len(words) == 3:
                 ground[net_of_node(words[1])] += float(words[2]) * scale
             elif len(words) == 4:
@@ -142,8 +146,6 @@ def read_spef(path, nodes):
                 value = float(words[3]) * scale
                 if coupling.setdefault(pair, value) != value:
                     raise SystemExit(f"seq_spice: coupling {pair} is given twice with two values in {path}")
-            elif words:
-                raise SystemExit(f"seq_spice: can't read the capacitance line '{line}' in {path}")
 
     # Sum the couplings between each pair of nets; a coupling within one net is shorted by its wire.
     between = {}

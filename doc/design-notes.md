@@ -375,7 +375,10 @@ open: the row stays a missed stretch, with its cause and fix written here.
 ## Sequencer (rtl/hoksa_seq.sv, tb/, flow/, cells/hoksa_seq.spice)
 
 The sequencer's SPICE netlist is the flow's placed and routed cells as the kit's transistor
-netlists, with no wiring parasitics (flow/seq_spice.py); "transistors" below means that netlist.
+netlists (flow/seq_spice.py), with the wire capacitance of the flow's SPEF since finding Q4 and
+with no wiring parasitics before it; "transistors" below means that netlist. It is a netlist of
+kit cells with the flow's wire capacitance, never an extraction: the kit's cell netlists carry
+no junction areas.
 
 **Power-up unknowns in the RTL bench (tb/run.sh, RTL, first run).** The random bench read RUN
 and READY as X from time zero until the first release, 23 failures. Cause: the bench's inputs
@@ -417,6 +420,69 @@ parameters (Dsub and Pclm negative), and signoff's runs skip the check. Fix: flo
 keeps every cell with such 0.5 um devices out of the flow (the delay gates, the 18 to 50 ps
 clock delay buffers, the low-power clock inverters, the scan flops); hold repair now uses
 buf_1 and buf_2 (28 cells, hold slack 0.120 ns at the fast corner).
+**READY outlived RUN after a short clear pulse (finding Q1; seq_pulse bench, transistors).**
+A low pulse on EN or RST_N shorter than the flops' reset pulse could clear the rising-edge chain
+(RUN) and leave the falling-edge chain (READY) set: the kit's minimum reset pulse is 0.18 ns for
+dfrtp_1 and 0.31 ns for dfrtn_1 at tt, 0.37 and 0.64 ns at ss, 100 C, 1.60 V, with sharp edges.
+The clock generator then sat in sample while READY said valid. Cause: both chains were cleared
+by the same short pulse, and READY was the hold chain's flop alone. Fix: the hold chain is
+cleared while RUN is low, and READY is that chain's output gated with RUN and with EN and
+RST_N, so it can only be high while RUN is. The pin table's minimum low pulse on EN and RST_N
+is 4 ns: the kit's dfrtp_1 figure at ss, 100 C, 1.60 V is 0.37 ns at a sharp edge and 1.07 ns
+at the 0.47 ns transition that the reset net has at that corner with BIAS_EN's 23 fF (OpenSTA
+on the flow's database and SPEF), and the rest is margin for 125 C and 1.62 V. The seq_pulse
+bench gives six sequencers one clock, after READY: EN and RST_N low for 4 ns and for 1 ns, and
+EN or RST_N falling mid-hold. No time point has READY above VDD/2 with RUN below it at any corner;
+after the 4 ns pulses RUN and READY stay under 0.0001 % of VDD until the next edge, and RUN returns
+at the third edge (`signoff sim signoff/hoksa.toml seq seq_pulse --corner X`, each corner). The
+netlist from before the fix, run in the same deck, gave one such time point at ss_hot; in its
+mid-hold stops READY fell 0.52 ns after EN, 10 ps after RUN.
+
+**A 0.5 ns pulse left a runt on READY (seq_pulse bench, ss_hot, transistors, first run).** With
+the minimum first set at 2 ns, from the 0.64 ns of dfrtn_1 at a sharp edge, the quarter pulse of
+0.5 ns gave one time point of READY high with RUN low at ss_hot: READY fell with the pulse, rose
+again when EN returned, to 0.85 V, and fell 0.2 ns after RUN crossed VDD/2. Cause: the pulse was
+longer than the flop needs to start its clear and shorter than its clear to Q, so RUN fell after
+EN had returned, and READY's gate follows RUN two gates late. A pulse in that window, under the
+minimum, can still do this; it was seen at ss_hot at 0.5 ns only. Fix: the minimum was derived
+again with the reset net's transition, as above (4 ns), so the quarter pulse of 1 ns sits at the
+kit's own figure for that transition. RUN falls 0.45 to 0.84 ns after EN over the corners (the
+mid-hold stops below), before a 1 ns pulse ends.
+
+**Reset release timed against an invented arrival (finding Q2; flow, seq_release bench, logic
+bench).** flow/constraint.sdc gave EN and RST_N a 200 ns input delay on CLK, so their recovery
+and removal slacks held only for that arrival. Fix: no arrival on CLK; EN and RST_N are false
+paths to the flops' clears, the warm-up chain being their synchroniser, and every path to the
+outputs is bounded to 5 ns instead of the 200 ns output budget, the clear from EN and RST_N
+included. The flow's worst setup slack is now that bound's, 2.131 ns (CLK to READY at the slow
+corner), and hold 0.122 ns at the fast one, with no violation and the netlist unchanged on a
+rerun (`signoff sim signoff/hoksa.toml flow`). Four sequencers released 0.45 and 0.15 ns before
+and 0.15 and 0.45 ns after the rising edge at 3 us (seq_release, transistors): at ss_hot RUN
+came at edges 3, 3, 3 and 4 counted from the one next to the release, at ff_hot at 3, 3, 4 and
+4. The logic bench releases within 0.5 ns of a rising edge about 800 times a seed; its model
+keeps two counts, with and without the edge next to the release, and accepts either.
+
+**READY raced a runt HOLD (finding Q3; seq_pulse bench, transistors).** EN falling 50 ns into a
+hold cleared RUN and READY together, 0.55 ns after EN at tt, and HOLD fell 0.3 ns later, a 42 ns
+HOLD pulse that READY called valid. Fix: READY's gate takes EN and RST_N directly, so READY falls
+two gates after them, ahead of RUN and of the clock generator's HOLD. With the clock generator
+and the ADC's switch on RUN, READY falls 0.17, 0.26, 0.24 and 0.15 ns after EN at tt, ss_cold,
+ss_hot and ff_hot, RUN 0.55, 0.82, 0.84 and 0.45 ns, HOLD 0.89, 1.37, 1.32 and 0.71 ns: READY
+leads HOLD by 0.728, 1.111, 1.092 and 0.564 ns (the smaller of EN and RST_N), against 0.3 ns,
+the setup of a kit flop (dfxtp_1, 0.26 ns at ss, 100 C, 1.60 V) that captures READY on HOLD's
+fall. The netlist from before the fix gave 0.467 ns at ss_hot and 0.248 ns at ff_hot.
+
+**No wire loads in the sequencer's netlist (finding Q4; flow/seq_spice.py).** The netlist had
+the kit's cells alone, and the flow's SPEF was unused. Fix: flow/seq_spice.py reads the SPEF
+and adds each net's ground capacitance to VSS and each coupling between two nets once, 25.6 fF
+over 17 nets (the SPEF's net totals add to 28.7 fF, counting each coupling under both nets);
+resistance is left out, tens of ohms at most. The kit's cell netlists still carry no junction
+areas, so the netlist is the flow's cells with their wire capacitance, not an extraction. With
+the new netlist, where BIAS_EN also shares its inverter with the flops' clears, the seq bench's
+clear delay is 0.924, 1.452, 1.238 and 0.624 ns at tt, ss_cold, ss_hot and ff_hot (0.374 to
+1.014 ns before), against 5 ns. The whole circuit's function_tt row reads 0.1483 mV at tt as
+before (`signoff sim signoff/hoksa.toml transfer --corner tt`, OTA and bias extracted).
+
 ## Model (model/hoksa_model.py, benches/model.py)
 
 **Model 11 % fast with the mirror pole taken at Gm's -45 degree point (`signoff sim
