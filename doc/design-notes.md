@@ -443,11 +443,16 @@ the minimum first set at 2 ns, from the 0.64 ns of dfrtn_1 at a sharp edge, the 
 0.5 ns gave one time point of READY high with RUN low at ss_hot: READY fell with the pulse, rose
 again when EN returned, to 0.85 V, and fell 0.2 ns after RUN crossed VDD/2. Cause: the pulse was
 longer than the flop needs to start its clear and shorter than its clear to Q, so RUN fell after
-EN had returned, and READY's gate follows RUN two gates late. A pulse in that window, under the
-minimum, can still do this; it was seen at ss_hot at 0.5 ns only. Fix: the minimum was derived
-again with the reset net's transition, as above (4 ns), so the quarter pulse of 1 ns sits at the
-kit's own figure for that transition. RUN falls 0.45 to 0.84 ns after EN over the corners (the
-mid-hold stops below), before a 1 ns pulse ends.
+EN had returned, and READY's gate follows RUN two gates late. Fix: the minimum was derived again
+with the reset net's transition, as above (4 ns), so the quarter pulse of 1 ns sits at the kit's
+own figure for that transition. RUN falls 0.45 to 0.84 ns after EN over the corners (the
+mid-hold stops below), before a 1 ns pulse ends. A pulse in that window, under the minimum, still
+gives such a runt. Four units of the seq_pulse deck with EN pulses of 0.15, 0.3, 0.5 and 0.7 ns
+(a run outside the project's benches) gave READY runts of 1.33 V at tt after 0.3 ns (10 time
+points with RUN under VDD/2), 1.42 V at ss_hot after 0.5 and 0.7 ns (one point, after 0.5 ns) and
+0.69 V at ff_hot, while 0.15 ns cleared nothing; READY was low at the next edge wherever RUN was.
+The netlist from before the fix, in the same run, kept READY high with RUN low until the next edge
+after 0.15 ns at tt and after 0.3 ns at ss_hot.
 
 **Reset release timed against an invented arrival (finding Q2; flow, seq_release bench, logic
 bench).** flow/constraint.sdc gave EN and RST_N a 200 ns input delay on CLK, so their recovery
