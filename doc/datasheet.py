@@ -74,12 +74,12 @@ PORTS = {
     "VCM": Port("analog in", "0.8 V", "signal ground from a buffered reference (up to 500 ohm), the held output's reset level"),
     "IBIAS": Port("current in", "5 uA into the pin", "bias reference current; steered to VSS while the bias is disabled"),
     "CLK": Port("digital in", "0 / VDD, 1 MHz, 50 %", "sample while high, hold while low"),
-    "EN": Port("digital in", "0 / VDD", "enable: with RST_N high it starts the bias at once and the clock generator at the third rising CLK edge; low stops both at once, with or without a clock"),
-    "RST_N": Port("digital in", "0 / VDD", "asynchronous reset of the sequencer, active low: clears the bias enable, the clock generator's run and READY at once; held low through the supply ramp"),
+    "EN": Port("digital in", "0 / VDD", "enable: with RST_N high it starts the bias at once and the clock generator at the third rising CLK edge (the third or fourth for a release within 0.5 ns of a rising edge); low for at least 4 ns stops both at once, with or without a clock"),
+    "RST_N": Port("digital in", "0 / VDD", "asynchronous reset of the sequencer, active low: low for at least 4 ns, it clears the bias enable, the clock generator's run and READY at once; held low through the supply ramp"),
     "OUT": Port("analog out", "0.4 to 1.2 V", "held sample, unity gain around VCM, for the SAR ADC's 0.5 pF sampling capacitor"),
     "HOLD": Port("digital out", "0 / VDD", "high while the ADC may take the held sample (its switch's NMOS gate)"),
     "HOLDB": Port("digital out", "0 / VDD", "inverse of HOLD (the ADC switch's PMOS gate and its precharge)"),
-    "READY": Port("digital out", "0 / VDD", "rises with the second hold phase after the clock generator starts: the held samples from then on are valid; falls at once with EN or RST_N"),
+    "READY": Port("digital out", "0 / VDD", "rises with the second hold phase after the clock generator starts: the held samples from then on are valid; falls two gates after EN or RST_N, at least 0.3 ns before HOLD falls, and never stays high while the clock generator is stopped"),
 }
 SEQUENCER_PORTS = ("RST_N", "READY")
 
@@ -379,11 +379,15 @@ class Run:
         if folder not in self.views:
             cells = need_file(folder / "cells.spice", "the cells that signoff gave the run")
             found = set(EXTRACTED.findall(cells.read_text(errors="replace")))
-            # Name the kit's standard cells once: in a drawn block's configuration signoff extracts
-            # the sequencer's cells from the kit's own layouts
+            # Name the kit's standard cells apart: in a drawn block's configuration signoff extracts
+            # the sequencer's cells from the kit's own layouts, while the wiring between them is the
+            # flow's capacitance in cells/hoksa_seq.spice, so the sequencer is not extracted
             kit_cells = {cell for cell in found if cell.startswith(KIT_CELL_PREFIX)}
-            found = sorted(found - kit_cells) + (["the sequencer's kit cells"] if kit_cells else [])
-            self.views[folder] = " and ".join(found) + " extracted" if found else "schematic"
+            blocks = sorted(found - kit_cells)
+            view = " and ".join(blocks) + " extracted" if blocks else "schematic"
+            if kit_cells:
+                view += "; the sequencer's kit cells from the kit's layouts, with the flow's wire capacitance"
+            self.views[folder] = view
         return self.views[folder]
 
 
@@ -528,6 +532,8 @@ def blocks_section(run):
     for block in blocks:
         path = run.root / "cells" / f"{block}.spice"
         view = "drawn, simulated extracted" if block in extracted else "netlist"
+        if block == SEQUENCER_CELL:
+            view = "netlist of kit cells with the flow's wire capacitance, never extracted"
         title = title_of(path).removeprefix(block).strip()
         lines.append(f"| {block} | cells/{block}.spice | {title} | {view} |")
     if SEQUENCER_CELL not in blocks:

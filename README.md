@@ -54,12 +54,16 @@ after P2 and falls at least 1 ns before P2 falls, so the ADC has sampled before 
 | hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS; drawn (layout/hoksa_bias.py) |
 | hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 5.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
 | hoksa_clkgen | cells/hoksa_clkgen.spice | cross-coupled NOR non-overlap generator with long-channel delays, P1E lead, HOLD = P2 and not CLK |
-| hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit); READY with the second hold phase after RUN; EN or RST_N low clears all three at once, with or without a clock. In every run it is the flow's final netlist of sky130_fd_sc_hd cells, typed out as transistors by flow/seq_spice.py |
+| hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit; the third or fourth for a release within 0.5 ns of an edge); READY with the second hold phase after RUN, cleared with RUN and gated by EN and RST_N, so that it falls ahead of HOLD and never outlives RUN; EN or RST_N low for at least 4 ns clears all three at once, with or without a clock. In every run it is the flow's final netlist of sky130_fd_sc_hd cells with the flow's wire capacitance, typed out as transistors by flow/seq_spice.py (not extracted) |
 
 ## Drawn blocks
 
 The OTA and its bias are drawn by one short gdstk script each, which writes build/gds/CELL.gds
-(`make layout`). `signoff run signoff/hoksa_ota.toml` and `signoff/hoksa_bias.toml` check each
+(`make layout`) and build/layout/CELL_fingers.spice, the block a finger an instance with each
+finger's drawn distances to its diffusion's edges (sa, sb). The kit's models carry the stress that
+those distances set, and signoff's extraction writes none of them, so the benches stress
+(the OTA's mirror gain) and bias (the tail current, PCAS and NCAS) run the finger netlists at every
+corner in its place. `signoff run signoff/hoksa_ota.toml` and `signoff/hoksa_bias.toml` check each
 layout against its schematic (KLayout's deck and Magic's full rules for DRC, Magic and netgen for
 LVS), extract it with its wiring capacitance, and hold the block's own rows on the extracted
 netlist: settling for the OTA, start-up for the bias. signoff/hoksa.toml gives both layouts too,
@@ -67,7 +71,7 @@ so every run of the whole circuit simulates them extracted.
 
 | block | script | matching |
 |---|---|---|
-| hoksa_ota | layout/hoksa_ota.py | input pair ABBA BAAB with a dummy at each end and mirror-image drain wiring; each PMOS mirror A BBB, A, BBB A of 8/1 units, so the 1:2 ratio is set by unit count and both centroids sit on the row's centre; NMOS mirror in two cross-coupled rows ABBAAB over BAABBA; cascodes beside their mirrors; p-tap ring and bar around the NMOS devices, n-well with an n-tap ring around the PMOS devices; the inner nets tail, d1, d2, d5 and s5 to s8 labelled for the benches |
+| hoksa_ota | layout/hoksa_ota.py | input pair ABBA BAAB with dummies at its ends and at the break, INN and INP drawn as mirror images; each PMOS mirror B B, A A, B B of 12/1 units, a pair to an island between end dummies, so every unit sees the same diffusion-edge distances, the 1:2 ratio is set by unit count and both centroids sit on the row's centre; output cascodes on two islands like the diode cascode's; NMOS mirror in two cross-coupled rows ABBAAB over BAABBA; p-tap ring and bar around the NMOS devices, n-well with an n-tap ring around the PMOS devices; the inner nets tail, d1, d2, d5 and s5 to s8 labelled for the benches |
 | hoksa_bias | layout/hoksa_bias.py | NMOS mirror of 2.5/1 units A B A; every matched unit between two 1 um dummies a side, its gate edges 2.97 um from the diffusion's ends, where the kit's stress shift is nil; PMOS self-cascodes' upper units P Q, the 4/4 pair, Q P; low-threshold input switch; tap rings; two 22 um MIM squares on NBIAS |
 
 ![OTA layout](doc/hoksa_ota_layout.png) ![bias layout](doc/hoksa_bias_layout.png)
