@@ -2,7 +2,8 @@ HOKSA design review
 ===================
 
 The findings below come from the review of the plan, held before any design work, its second
-review, and the review of the first cut, held before the core was drawn. Each finding gives the case that fails, its severity, the fix taken (or the reason for none)
+review, the review of the first cut, held before the core was drawn, and the review of the built
+specification, held with the core drawn and extracted. Each finding gives the case that fails, its severity, the fix taken (or the reason for none)
 and the test or run that shows it. A run named here is a bench of ``signoff/hoksa.toml`` (the
 whole circuit, with ``hoksa_ota`` and ``hoksa_bias`` extracted from their layouts),
 ``signoff/hoksa_ota.toml`` or ``signoff/hoksa_bias.toml`` (the drawn blocks), or
@@ -198,3 +199,126 @@ Review of the first cut
        tail, d1, d2, d5 and s5 to s8 are labelled in its layout's top cell.
      - Every bench of ``signoff/hoksa.toml`` runs with both blocks extracted in CI; the
        planted layout fault is caught by a check, not by a crash.
+
+Review of the built specification
+---------------------------------
+
+M are the model's findings, Q the sequencer's and D the drawn blocks'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - M1
+     - The model's held error takes A at the final level for the whole step: with A 2000 at
+       0.4 V and 8000 at 0.8 V, beta 0.5, it gives 0.40 mV where the integral of dv/A(v) gives
+       0.22 mV, so the model's gain error and INL read about twice too large.
+     - low
+     - The held output is VCM + (C_S/C_F)(VIN - VCM) - v_d/beta with v_d the integral of dv/A(v)
+       from VCM to OUT over the measured gains; the model bench judges its held outputs at the
+       gain bench's inputs by the gain bench's endpoint and segment slopes.
+     - ``tests/test_model.py`` (a hand-worked held-error case); the model's gain error beside the
+       transistors' at every corner in ``doc/datasheet.md``; ``make linearity``.
+   * - M2
+     - The model's tests miss factor-of-2 and swapped-edge slips: 12 of 14 one-line mutations
+       passed them.
+     - low
+     - Hand-worked cases: two unequal whole edges through the rise and fall forms, the held
+       error, the noise terms, the hold and sample loads, a known-phase case for the mirror-pole
+       measure.
+     - ``make model-slips`` (``tests/model_slips.py``) applies each slip of the review to a
+       scratch copy: all 11 caught; none is a listed miss.
+   * - M3
+     - The mirror pole's second-order term acts through slewing too, so the model reads 5 to
+       7 ns fast.
+     - low
+     - The term acts on the linear part alone, from the band B eps; each edge's sinh time is
+       printed split into its slew and linear parts.
+     - Row ``model`` at every corner; ``tests/test_model.py`` (the whole-edge cases and the
+       slip that applies the term through slewing).
+   * - M4
+     - The datasheet writes a garbled or missing model figure as "-", which it defines as "not
+       run at that corner", and names no view for the model's table.
+     - low
+     - Any ``name =`` line of the model bench's logs that is not a number is an error, as is a
+       figure that one corner prints and another does not; the table names its view.
+     - ``tests/test_datasheet.py`` (a garbled, a ``nan`` and a missing figure, each refused).
+   * - M5
+     - A model record of one corner filed under another corner's folder is accepted by the model
+       and by ``make linearity``.
+     - low
+     - A record's corner name, supply and temperature are compared with the corner it is read
+       for (the bench's own, or the locked limits file's for the folder).
+     - ``tests/test_model.py`` (a record read for another corner, supply or temperature, each
+       refused).
+   * - Q1
+     - A short EN or RST_N low pulse (0.15 ns at tt) clears RUN but not READY, so the clock
+       generator stops in sample while READY says the held sample is valid.
+     - medium
+     - READY's chain is cleared by RUN too, and READY is gated by RUN, EN and RST_N; the pin
+       table states a 4 ns minimum low pulse, from the kit flops' reset pulse widths at ss
+       with the block's reset net's transition.
+     - ``benches/seq_pulse.sp``: EN and RST_N pulses at 4 ns and at 1 ns at every corner (rows
+       ``seq_pulse_ready_orphan``, ``seq_pulse_min_clear``, ``seq_pulse_min_restart``); the
+       logic bench's 4 ns pulses. Pulses under the minimum can still leave a READY runt under
+       1 ns (``doc/design-notes.md``).
+   * - Q2
+     - Reset release is timed against an invented 200 ns input delay, and no bench releases
+       near a CLK edge.
+     - medium
+     - EN and RST_N false-pathed to the flops' clears, every path to the outputs bounded at
+       5 ns; a release near an edge gives RUN at the third or fourth edge.
+     - ``benches/seq_release.sp`` at ss_hot and ff_hot (rows ``seq_release_edges_least`` and
+       ``seq_release_edges_most``, 3 to 4); the logic bench's releases within 0.5 ns of an edge;
+       rows ``flow_violations``, ``flow_setup``, ``flow_hold``.
+   * - Q3
+     - EN falling mid-hold leaves READY 0.3 ns ahead of a runt HOLD at tt, unchecked at ss and
+       ff.
+     - medium
+     - READY falls two gates after EN or RST_N, ahead of RUN and the clock generator's HOLD.
+     - Row ``seq_ready_lead`` (at least 0.3 ns, a kit flop's setup at ss) at every corner, with
+       the clock generator and the ADC's switch on HOLD.
+   * - Q4
+     - The sequencer's netlist carries no wire loads, and the drawn blocks' tables call the run
+       "the sequencer's kit cells extracted".
+     - low
+     - ``flow/seq_spice.py`` adds the flow's SPEF capacitance to every net; the datasheet calls
+       the sequencer a netlist of kit cells with the flow's wire capacitance, and in the drawn
+       blocks' runs names the kit cells as signoff takes them, from the kit's layouts.
+     - ``tests/test_seq_spice.py``; row ``flow_netlist`` (the committed netlist is the flow's,
+       with its capacitance); the seq decks at every corner.
+   * - D1
+     - The drawn 1:2 PMOS mirrors read 1.66 to 1.77 under the kit's stress model, since the
+       centre diode unit stood alone 0.29 um from both diffusion ends; signoff's extraction
+       writes no sa or sb, so the extracted row read 2.00. The bias's units sat at unequal
+       distances too.
+     - high
+     - Every matched unit of the OTA at the same diffusion-edge distances (PMOS mirrors
+       B B, A A, B B of 12/1 units with end dummies, dummies at the pair's break); every matched
+       unit of the bias between two dummies a side, at the model's reference distance. The
+       layout scripts write finger netlists with each finger's sa and sb.
+     - ``benches/stress.sp`` (rows ``ota_stress_mirror_gain``, ``ota_stress_mirror_gain_max``,
+       1.9 to 2.1) and ``benches/bias.sp`` (rows ``bias_tail_drawn``, ``bias_cascodes_drawn``)
+       on the finger netlists at every corner; planted faults ``ota_mirror_unit_at_break``,
+       ``bias_unit_at_break`` and ``bias_cascode_unit_at_break``.
+   * - D2
+     - The bias input switch works near its threshold at ss_cold: the IBIAS pin sits at 0.94 V
+       (1.38 V with its drawn distances), where a host's PMOS source needs 0.4 V under VDD; the
+       bench's tanh source hid it.
+     - high
+     - A low-threshold input switch; every bench's IBIAS from a kit PMOS cascode source.
+     - Rows ``bias_pin_headroom`` and ``bias_pin_headroom_drawn`` (at least 0.4 V),
+       ``bias_source_saturation`` and ``bias_tail_source`` at every corner (``benches/bias.sp``);
+       the startup bench's check of the pin while disabled.
+   * - D3
+     - INN carries 3.20 fF to d1 and d2 against INP's 2.44 fF; d1 and d2 follow VDD in hold.
+     - low
+     - INN and INP drawn as mirror images: 2.54 against 2.52 fF.
+     - ``signoff extract signoff/hoksa_ota.toml hoksa_ota``, recorded in ``doc/design-notes.md``;
+       row ``psrr_730k`` (stretch) read again, still missed and listed in ``signoff/pending``.
+
