@@ -27,7 +27,8 @@ cw_p1eb p1eb 0 15f
 cw_p2 p2 0 15f
 cw_p2b p2b 0 15f
 
-.options method=gear
+* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
+.options klu method=gear
 .control
 set num_threads=1
 save v(sup) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(hold) v(holdb) i(vsup)

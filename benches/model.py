@@ -309,11 +309,12 @@ cw_p1eb p1eb 0 15f
 cw_p2 p2 0 15f
 cw_p2b p2b 0 15f
 
-.options method=gear
+.options klu method=gear
 .control
 set num_threads=1
 save v(clk) v(p2)
-tran 0.02n 1.7u
+* steps of at most 0.1 ns on 2 ns clock edges: the delay within 25 ps of 0.02 ns steps, at a third of the time
+tran 0.02n 1.7u 0 0.1n
 let h = {vdd / 2:g}
 * the second hold phase, well after enable
 meas tran tclkf when v(clk)=h fall=2

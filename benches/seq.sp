@@ -31,7 +31,8 @@ cw_run run 0 15f
 c_bias_en bias_en 0 23f
 cw_ready ready 0 20f
 
-.options method=gear
+* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
+.options klu method=gear
 .control
 set num_threads=1
 save v(sup) v(clk) v(en) v(bias_en) v(run) v(ready) i(vsup)

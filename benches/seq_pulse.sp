@@ -75,7 +75,8 @@ xd vdd vdda clk en_d rst_d run_d ready_d hold_d seq_unit
 xe vdd vdda clk en_e rst_e run_e ready_e hold_e seq_unit
 xf vdd vdda clk en_f rst_f run_f ready_f hold_f seq_unit
 
-.options method=gear
+* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
+.options klu method=gear
 .control
 set num_threads=1
 save v(vdd) v(clk) v(en_a) v(en_b) v(rst_c) v(rst_d) v(en_e) v(rst_f)

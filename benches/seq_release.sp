@@ -45,7 +45,8 @@ xb vdd vdda clk en_b rst_n run_b ready_b seq_unit
 xc vdd vdda clk en_c rst_n run_c ready_c seq_unit
 xd vdd vdda clk en_d rst_n run_d ready_d seq_unit
 
-.options method=gear
+* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
+.options klu method=gear
 .control
 set num_threads=1
 save v(vdd) v(clk) v(en_a) v(en_b) v(en_c) v(en_d) v(run_a) v(run_b) v(run_c) v(run_d)

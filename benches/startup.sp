@@ -63,7 +63,8 @@ cw_run run 0 5f
 
 xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 
-.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+* the sparse solver: under KLU this run had not ended after 16 min at tt, against 86 s (design notes, "CI time")
+.options sparse reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
 save v(sup) v(en) v(run) v(ibias) i(vsup) i(vota_vss)

@@ -33,6 +33,8 @@ vadcsup adcsup 0 {vdd}
 xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 
+* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
+.options klu
 .control
 set num_threads=1
 save i(vsup) v(clk)

@@ -37,7 +37,8 @@ vprb preb 0 pulse({vdd} 0 3.1u 2n 2n 0.3u 1u)
 xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
-.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
+.options klu reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)

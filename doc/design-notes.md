@@ -755,3 +755,25 @@ READY after one hold. The settle bench, which read no READY, now checks it the s
 ss_hot in that run, the stretched hold after it. The supply bench keeps its 0.5 ns step, as it runs at the default tolerances. Every
 held-sample bench now fails unless READY rises after exactly one hold phase, so a flop that a
 long step let through early cannot pass unseen.
+
+**Over the 30 minutes again with the redrawn blocks (`.ci/run` on a clean clone of 397ab29, green,
+SIGNOFF OPEN with only pending rows failing, all eight faults caught): 31 min 19 s.** The whole
+circuit's spec took 1337 s (1181 s on c6df16f) and its faults 489 s. Causes, read from the run
+folders' times: the dummies of the stress-matched layouts, which ngspice evaluates like any device
+(82 of the 198 extracted devices of the OTA and bias, against 15 and 17 instances in their
+schematics), and the new seq_pulse and seq_release benches (about 340 core-seconds). The faults
+take the longest of their runs: signoff gives each of the eight faults one core, so the two
+model-bench faults (model_linear_settling, ota_tail_half_width) run the model bench's four
+corners one after another, about 120 s each (its blocks deck 30 s, its clock deck 20 s, the
+settle deck 60 s). Fixes: (8) the transient decks run ngspice's KLU solver in place of the sparse
+one: the transfer deck at tt took 44.2 s against 49.4 s alone on an idle machine, and every
+figure of transfer, settle, gain, offset, supply, clkgen, seq, seq_pulse, psrr, psrr_known and the
+model bench at tt (`signoff sim ... --corner tt` of the change) equals the CI run's to numerical
+noise: held samples within 15 nV, the gain error 0.03043 against 0.03043 %, the psrr tones within
+6 nV (the no-tone floor 0.5 against 6.5 nV, its bound 6 uV), settling to 0.1 ps; (9) the model
+bench's clock deck steps at most 0.1 ns in place of 0.02 ns: 7 to 9 s against 24 to 26 s a corner,
+the CLK-to-P2 delay within 25 ps at every corner (tt 8.961 against 8.986 ns, ff_hot 6.394 against
+6.418 ns), and the model's settling error at tt 3.285 against 3.275 %. The startup bench keeps the
+sparse solver: under KLU its run at tt had not ended after 16 min (86 s with the sparse solver),
+so it was stopped and left as it was. The noise decks keep the sparse solver as before (KLU breaks
+`.noise`).
