@@ -48,6 +48,8 @@ RECOMPUTED = 1e-3
 NOISE_SUM = 0.01
 
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.M)
+# the finger netlists that layout/*.py write, as signoff copies them into a run's deck
+FINGERS = re.compile(r"^\.subckt\s+(\w+)_fingers\b", re.M | re.I)
 KIT_CELL_PREFIX = "sky130_fd_sc_hd__"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
@@ -387,6 +389,12 @@ class Run:
             view = " and ".join(blocks) + " extracted" if blocks else "schematic"
             if kit_cells:
                 view += "; the sequencer's kit cells from the kit's layouts, with the flow's wire capacitance"
+            # The stress and bias benches also simulate the layout scripts' finger netlists (each
+            # finger's drawn sa and sb, no wiring), which signoff's extraction does not carry
+            deck = folder / "run.sp"
+            if deck.exists():
+                for cell in sorted(set(FINGERS.findall(deck.read_text(errors="replace")))):
+                    view += f"; {cell} as its layout's finger netlist with each finger's drawn sa and sb"
             self.views[folder] = view
         return self.views[folder]
 

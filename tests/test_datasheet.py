@@ -160,3 +160,19 @@ def test_model_figure_missing_at_a_corner_fails(tmp_path):
     model_logs(tmp_path, {"tt": "model_rise_ns = 240\nsettle_error_pct = 4.5\n", "ss_hot": "settle_error_pct = 4.5\n"})
     with pytest.raises(datasheet.DatasheetError, match="ss_hot/command.log: no figure model_rise_ns"):
         datasheet.model_section(model_run(tmp_path, ()))
+
+
+def test_view_names_the_finger_netlist(tmp_path):
+    """A run whose deck holds a layout script's finger netlist says so beside the extracted blocks."""
+    run = datasheet.Run(tmp_path, ())
+    folder = tmp_path / "stress" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* hoksa_bias, extracted by Magic\n.subckt hoksa_bias A B\n.ends\n")
+    (folder / "run.sp").write_text("stress\n.subckt hoksa_ota_fingers VDD VSS\n.ends hoksa_ota_fingers\n")
+    assert run.view(folder) == ("hoksa_bias extracted; hoksa_ota as its layout's finger netlist "
+                                "with each finger's drawn sa and sb")
+    plain = tmp_path / "settle" / "tt"
+    plain.mkdir(parents=True)
+    (plain / "cells.spice").write_text("* hoksa_bias, extracted by Magic\n* hoksa_ota, extracted by Magic\n")
+    (plain / "run.sp").write_text("settle\nxdut a b hoksa\n")
+    assert run.view(plain) == "hoksa_bias and hoksa_ota extracted"

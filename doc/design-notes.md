@@ -777,3 +777,11 @@ the CLK-to-P2 delay within 25 ps at every corner (tt 8.961 against 8.986 ns, ff_
 sparse solver: under KLU its run at tt had not ended after 16 min (86 s with the sparse solver),
 so it was stopped and left as it was. The noise decks keep the sparse solver as before (KLU breaks
 `.noise`).
+
+**Result: 24 min 41 s (`.ci/run` on a clean clone of c56a63a with an empty HOME, green).** The
+whole circuit's spec took 1080 s against 1337 s and its faults 354 s against 489 s; every figure
+of the spec table moved by no more than the noise of a rerun (settling at ss_hot 314.15 and 306.39
+ns as before, psrr_730k at ff_hot 29.380 dB as before, the psrr floor 0.47 nV against 6.5 nV
+under its 6 uV bound), and the model's error at tt moved from 3.275 to 3.285 % with the clock
+deck's step. SIGNOFF OPEN for the whole circuit (ota_gain_ends alone fails, as pending), SIGNOFF
+PASS for hoksa_ota and hoksa_bias, all eight faults caught.
