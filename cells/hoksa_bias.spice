@@ -18,8 +18,9 @@ xms IBIAS EN NBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.62 as=0.62 pd
 * bench current diode: the 5 uA from IBIAS sets NBIAS
 * W/L 5/1 at 5 uA; the OTA's tail copies it by its width ratio
 * drawn as two 2.5/1 units, A B A with xmb2's one, each unit between two 1 um dummies a side: its
-* gate edges 2.97 um from the diffusion's ends, where the kit's stress shift is nil (saref 3 um), so
-* the 2:1 ratio holds by construction and each unit is the schematic's (bias bench, finger netlist)
+* gate edges 2.97 um from the diffusion's ends, next to the kit's 3 um stress reference (saref), so
+* its stress shift is near nil, the 2:1 ratio holds by construction and each unit is the
+* schematic's (bias bench, finger netlist)
 xmb1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.825 as=0.825 pd=5.66 ps=5.66
 
 * PCAS branch: 2.5 uA sink into a PMOS self-cascode (two such branches: 5 + 2.5 + 2.5 = 10 uA of bias

@@ -87,7 +87,7 @@ def read_spef(path, nodes):
 
     Resistance is left out: the largest in this block is tens of ohms, a few femtoseconds on its loads.
     """
-    text = Path(path).read_text()
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())  # SPEF's comments
     unit = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(PF|FF)\s*$", text, re.M)
     if not unit:
         raise SystemExit(f"seq_spice: no *C_UNIT in PF or FF in {path}")

@@ -72,7 +72,7 @@ so every run of the whole circuit simulates them extracted.
 | block | script | matching |
 |---|---|---|
 | hoksa_ota | layout/hoksa_ota.py | input pair ABBA BAAB with dummies at its ends and at the break, INN and INP drawn as mirror images; each PMOS mirror B B, A A, B B of 12/1 units, a pair to an island between end dummies, so every unit sees the same diffusion-edge distances, the 1:2 ratio is set by unit count and both centroids sit on the row's centre; output cascodes on two islands like the diode cascode's; NMOS mirror in two cross-coupled rows ABBAAB over BAABBA; p-tap ring and bar around the NMOS devices, n-well with an n-tap ring around the PMOS devices; the inner nets tail, d1, d2, d5 and s5 to s8 labelled for the benches |
-| hoksa_bias | layout/hoksa_bias.py | NMOS mirror of 2.5/1 units A B A; every matched unit between two 1 um dummies a side, its gate edges 2.97 um from the diffusion's ends, where the kit's stress shift is nil; PMOS self-cascodes' upper units P Q, the 4/4 pair, Q P; low-threshold input switch; tap rings; two 22 um MIM squares on NBIAS |
+| hoksa_bias | layout/hoksa_bias.py | NMOS mirror of 2.5/1 units A B A; every matched unit between two 1 um dummies a side, its gate edges 2.97 um from the diffusion's ends, next to the kit's 3 um stress reference, so the finger netlist reads the tail within 0.005 % of the extracted view (bias bench, CI run of c56a63a); PMOS self-cascodes' upper units P Q, the 4/4 pair, Q P; low-threshold input switch; tap rings; two 22 um MIM squares on NBIAS |
 
 ![OTA layout](doc/hoksa_ota_layout.png) ![bias layout](doc/hoksa_bias_layout.png)
 
