@@ -785,3 +785,10 @@ ns as before, psrr_730k at ff_hot 29.380 dB as before, the psrr floor 0.47 nV ag
 under its 6 uV bound), and the model's error at tt moved from 3.275 to 3.285 % with the clock
 deck's step. SIGNOFF OPEN for the whole circuit (ota_gain_ends alone fails, as pending), SIGNOFF
 PASS for hoksa_ota and hoksa_bias, all eight faults caught.
+
+**A comment edit broke a planted fault's patch (`.ci/run` on a clean clone of fbf396b: SIGNOFF
+FAIL, faults 7 of 8).** Rewording the stress comment beside xmb1 in cells/hoksa_bias.spice left
+tests/faults/bias_unit_at_break.patch with stale context lines, so `patch` refused its cells hunk
+and signoff counted the fault as an error; every spec row read as in the run of c56a63a. Fix: the
+patch's context follows the new comment; every patch in tests/faults/ applies to a fresh copy of
+the tree (`patch -p1 --dry-run`), checked before the next run.
