@@ -10,13 +10,13 @@ OUT = 0.4, 0.8 and 1.2 V, at each corner. It holds
 finite gain alone: offset, charge injection, the ADC switch's pedestal and settling are left
 out. INL is against the endpoint line, DNL over each step, both in LSB of 0.78125 mV.
 
-Parameters from the model bench's records in /work/ci/c/build/signoff/hoksa/spec/model/CORNER/model.json, written by
-the signoff run on a clean clone of commit c56a63a, 2026-12-25, with the OTA and bias extracted and the switch network and the clock
-generator schematic; this record was made at checkout 2edbfcc.
+Parameters from the model bench's records in /work/ci4/c/build/signoff/hoksa/spec/model/CORNER/model.json, written by
+the signoff run on a clean clone of commit 641320b, 2026-12-25, with the OTA and bias extracted and the switch network and the clock
+generator schematic; this record was made at checkout 641320b-dirty.
 
 | corner | record written | INL (LSB) | DNL (LSB) | endpoint gain error (%) | mid-scale error (mV) |
 |---|---|---|---|---|---|
-| tt | 2026-12-25 22:08 UTC | 0.0230 | 1.39e-04 | -0.0273 | -0.0001 |
-| ss_cold | 2026-12-25 22:08 UTC | 0.0096 | 6.56e-05 | -0.0271 | -0.0001 |
-| ss_hot | 2026-12-25 22:08 UTC | 0.0584 | 4.78e-04 | -0.0487 | -0.0001 |
-| ff_hot | 2026-12-25 22:09 UTC | 0.0742 | 5.01e-04 | -0.0406 | -0.0001 |
+| tt | 2026-12-25 23:48 UTC | 0.0230 | 1.39e-04 | -0.0273 | -0.0001 |
+| ss_cold | 2026-12-25 23:48 UTC | 0.0096 | 6.56e-05 | -0.0271 | -0.0001 |
+| ss_hot | 2026-12-25 23:48 UTC | 0.0584 | 4.78e-04 | -0.0487 | -0.0001 |
+| ff_hot | 2026-12-25 23:48 UTC | 0.0742 | 5.01e-04 | -0.0406 | -0.0001 |
