@@ -12,7 +12,7 @@ out. INL is against the endpoint line, DNL over each step, both in LSB of 0.7812
 
 Parameters from the model bench's records in /work/ci4/c/build/signoff/hoksa/spec/model/CORNER/model.json, written by
 the signoff run on a clean clone of commit 641320b, 2026-12-25, with the OTA and bias extracted and the switch network and the clock
-generator schematic; this record was made at checkout 641320b-dirty.
+generator schematic; this record was made at checkout 3894032.
 
 | corner | record written | INL (LSB) | DNL (LSB) | endpoint gain error (%) | mid-scale error (mV) |
 |---|---|---|---|---|---|
