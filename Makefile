@@ -36,17 +36,28 @@ sim: layout
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# what CI runs: build from source, test, sign off, print what is still open
-# (the drawn blocks' configurations run beside the whole circuit's at a lower priority, on the cores
-# that it leaves idle, their logs printed after it)
+# what CI runs: build from source, test, sign off, print what is still open.
+# Every configuration gets its share of the cores that this process may use (nproc reads its
+# affinity), none at a lower priority: the drawn blocks' configurations side by side with -j
+# shares that add up to the cores (one after another, each with all of them, if there are more
+# configurations than cores), then the whole circuit's with all of them; then each bench's
+# summed run time from the run folders (.ci/bench_time.py)
+CORES ?= $(shell nproc)
 check: tables layout test
-	@status=0; pids=""; mkdir -p build; \
-	for config in $(BLOCK_CONFIGS); do \
-	  nice -n 19 signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	signoff run $(CONFIG) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(BLOCK_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	@status=0; mkdir -p build; cores=$(CORES); set -- $(BLOCK_CONFIGS); n=$$#; \
+	if [ $$n -gt 0 ] && [ $$n -le $$cores ]; then \
+	  share=$$(( cores / n )); extra=$$(( cores - share * n )); pids=""; \
+	  for config; do \
+	    j=$$share; if [ $$extra -gt 0 ]; then j=$$(( j + 1 )); extra=$$(( extra - 1 )); fi; \
+	    signoff run -j $$j $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  for pid in $$pids; do wait $$pid || status=1; done; \
+	else \
+	  for config; do signoff run -j $$cores $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; done; \
+	fi; \
+	for config; do cat build/$$(basename $$config .toml).signoff.log; done; \
+	signoff run -j $$cores $(CONFIG) || status=1; \
+	$(PYTHON) .ci/bench_time.py build/signoff || status=1; \
 	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI: doc/crossings.md

@@ -15,23 +15,25 @@ vcm vcm_src 0 0.8
 rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
-* RST_N high at 0.2 us, EN at 0.4 us; CLK rises at 1, 2 and 3 us, where the sequencer's RUN rises:
-* hold j starts at 3.5 + j us, and READY rises with hold 1
-vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
-ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
-vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+* RST_N high at 0.05 us, EN at 0.1 us; CLK rises at 0.15, 1.15 and 2.15 us, where the sequencer's
+* RUN rises, 2.05 us after EN, the least that the sequencer gives the bias: hold j starts at
+* 2.65 + j us, and READY rises with hold 1. (The warm-up is 0.85 us shorter than the other held-sample
+* decks': the same held samples, design notes, "CI time".)
+vrst rst_n 0 pwl(0 0 0.05u 0 0.052u {vdd})
+ven en 0 pwl(0 0 0.1u 0 0.102u {vdd})
+vclk clk_src 0 pulse(0 {vdd} 0.15u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
 * hold 0 warms up at 0.8 V, holds 1 to 5 carry 0.4 0.6 0.8 1.0 1.2 V
 * each step lands 0.3 us before its sample phase starts, 10 ns edges
-vvin vin_src 0 pwl(0 0.8 3.7u 0.8 3.71u 0.4 4.7u 0.4 4.71u 0.6 5.7u 0.6 5.71u 0.8
-+ 6.7u 0.8 6.71u 1.0 7.7u 1.0 7.71u 1.2)
+vvin vin_src 0 pwl(0 0.8 2.85u 0.8 2.86u 0.4 3.85u 0.4 3.86u 0.6 4.85u 0.6 4.86u 0.8
++ 5.85u 0.8 5.86u 1.0 6.85u 1.0 6.86u 1.2)
 rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale in each sample phase
-vpre vpre 0 pwl(0 0.4 4.05u 0.4 4.06u 1.2 6.05u 1.2 6.06u 0.4)
-vpr pre 0 pulse(0 {vdd} 3.1u 2n 2n 0.3u 1u)
-vprb preb 0 pulse({vdd} 0 3.1u 2n 2n 0.3u 1u)
+vpre vpre 0 pwl(0 0.4 3.20u 0.4 3.21u 1.2 5.20u 1.2 5.21u 0.4)
+vpr pre 0 pulse(0 {vdd} 2.25u 2n 2n 0.3u 1u)
+vprb preb 0 pulse({vdd} 0 2.25u 2n 2n 0.3u 1u)
 
 xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
@@ -42,7 +44,7 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 * largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 9.1u 0 2n
+tran 0.5n 8.25u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata gain.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)

@@ -316,22 +316,22 @@ def tone_amplitudes(difference, rate, tones, dft):
     return [float(math.hypot(fitted[1 + 2 * k], fitted[2 + 2 * k])) for k in range(len(frequencies))]
 
 
-def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020, signal="out"):
-    """Supply rejection of each tone from held samples (OUT before HOLD falls, or the ADC's) with tones minus those without."""
-    if len(tone.adc) < count or len(none.adc) < count:
-        raise MeasureError(f"{len(tone.adc)} and {len(none.adc)} held samples, {count} needed")
-    tone_start, none_start = tone.start[:count], none.start[:count]
-    if np.max(np.abs(tone_start - none_start)) > 1e-9:
-        raise MeasureError("the runs with and without tones sample at different times")
-    period = np.diff(tone_start)
+def psrr(tone, count, tones=(10e3, 730e3), level=0.020, signal="out"):
+    """Supply rejection of each tone from the held samples (OUT before HOLD falls, or the ADC's) of one run
+    with the tones on the supply: the tones and a constant fitted to them (or DFT bins of 100). What the
+    samples hold without tones, the known-answer bench's run without them reads at the same settings
+    (tone_floor)."""
+    if len(tone.adc) < count:
+        raise MeasureError(f"{len(tone.adc)} held samples, {count} needed")
+    period = np.diff(tone.start[:count])
     if count > 1 and np.ptp(period) > 1e-9:
         raise MeasureError(f"sampling period varies from {period.min() * 1e9:.3f} to {period.max() * 1e9:.3f} ns")
     rate = 1 / np.mean(period)
-    difference = getattr(tone, signal)[:count] - getattr(none, signal)[:count]
-    if not np.any(difference):
-        raise MeasureError("the runs with and without tones hold exactly the same samples")
+    held = getattr(tone, signal)[:count]
+    if not np.ptp(held):
+        raise MeasureError("the held samples are all equal: the run holds no tone")
     dft = count == 100
-    amplitudes = tone_amplitudes(difference, rate, tones, dft)
+    amplitudes = tone_amplitudes(held - np.mean(held), rate, tones, dft)
     figures = {"method_dft": int(dft)}
     for frequency, amplitude in zip(tones, amplitudes):
         if amplitude == 0:
@@ -342,15 +342,15 @@ def psrr(tone, none, count, tones=(10e3, 730e3), level=0.020, signal="out"):
     return figures
 
 
-def tone_floor(none, count, tone=10e3, signal="out"):
-    """Content at one tone frequency of the run without tones alone, by the psrr measure's method."""
+def tone_floor(none, count, tones=(10e3, 730e3), signal="out"):
+    """Content at each tone frequency of the run without tones alone, by the psrr measure's fit (V)."""
     if len(none.adc) < count:
         raise MeasureError(f"{len(none.adc)} held samples, {count} needed")
     period = np.diff(none.start[:count])
     if count > 1 and np.ptp(period) > 1e-9:
         raise MeasureError(f"sampling period varies from {period.min() * 1e9:.3f} to {period.max() * 1e9:.3f} ns")
     held = getattr(none, signal)[:count]
-    return tone_amplitudes(held - np.mean(held), 1 / np.mean(period), (tone,), count == 100)[0]
+    return tone_amplitudes(held - np.mean(held), 1 / np.mean(period), tones, count == 100)
 
 
 def offset_mv(samples, vcm, tolerance=10e-3, signal="out"):

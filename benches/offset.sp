@@ -15,11 +15,13 @@ vcm vcm_src 0 0.8
 rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
-* RST_N high at 0.2 us, EN at 0.4 us; CLK rises at 1, 2 and 3 us, where the sequencer's RUN rises:
-* hold j starts at 3.5 + j us, and READY rises with hold 1
-vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
-ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
-vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+* RST_N high at 0.05 us, EN at 0.1 us; CLK rises at 0.15, 1.15 and 2.15 us, where the sequencer's
+* RUN rises, 2.05 us after EN, the least that the sequencer gives the bias: hold j starts at
+* 2.65 + j us, and READY rises with hold 1. (The warm-up is 0.85 us shorter than the other held-sample
+* decks': the same held samples, design notes, "CI time".)
+vrst rst_n 0 pwl(0 0 0.05u 0 0.052u {vdd})
+ven en 0 pwl(0 0 0.1u 0 0.102u {vdd})
+vclk clk_src 0 pulse(0 {vdd} 0.15u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
 * VIN at VCM from its own 0.8 V source, holds 1 and 2 are read (after READY), one after each precharge level
@@ -28,9 +30,9 @@ rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale in each sample phase
 * alternate precharge levels so that any memory of the ADC's last value shows
-vpre vpre 0 pwl(0 0.4 4.05u 0.4 4.06u 1.2 5.05u 1.2 5.06u 0.4 6.05u 0.4 6.06u 1.2)
-vpr pre 0 pulse(0 {vdd} 3.1u 2n 2n 0.3u 1u)
-vprb preb 0 pulse({vdd} 0 3.1u 2n 2n 0.3u 1u)
+vpre vpre 0 pwl(0 0.4 3.20u 0.4 3.21u 1.2 4.20u 1.2 4.21u 0.4 5.20u 0.4 5.21u 1.2)
+vpr pre 0 pulse(0 {vdd} 2.25u 2n 2n 0.3u 1u)
+vprb preb 0 pulse({vdd} 0 2.25u 2n 2n 0.3u 1u)
 
 xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
@@ -41,7 +43,7 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 * largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 6.1u 0 2n
+tran 0.5n 5.25u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)

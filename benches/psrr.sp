@@ -8,7 +8,9 @@ psrr: 20 mV supply tones at 10 kHz and 730 kHz in the held samples
 .include $ROOT/cells/hoksa_clkgen.spice
 .include $ROOT/benches/adc_load.spice
 
-* tone amplitude on VDD: 20 mV in the first run, none in the second
+* tone amplitude on VDD. One run, with the tones: the known-answer bench's run without tones
+* (psrr_known) reads the held samples' own content at both tone frequencies in nanovolts at the
+* same settings, so no second run here subtracts it (design notes, "CI time")
 .param tone=20m
 
 * supply with both tones in series with it, before the 1 ohm
@@ -47,15 +49,8 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
-* with tones
 * largest step 2 ns: the tolerances above set the step where it matters
 tran 0.5n 51.1u 0 2n
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
-
-* the same run without them
-alterparam tone=0
-reset
-tran 0.5n 51.1u 0 2n
-wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

@@ -8,7 +8,7 @@ psrr_known: known answer of the psrr measure, a 63.2 uV 10 kHz tone on VIN reads
 .include $ROOT/cells/hoksa_clkgen.spice
 .include $ROOT/benches/adc_load.spice
 
-* VIN tone: 20 mV at -50 dB, 63.2456 uV, in the first run; none in the second
+* VIN tone: 20 mV at -50 dB, 63.2456 uV; the run without it is the psrr_floor bench
 .param vtone=63.2456u
 
 * supply and references, as the psrr bench without its supply tones
@@ -47,12 +47,6 @@ save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 * largest step 2 ns: the tolerances above set the step where it matters
 tran 0.5n 51.1u 0 2n
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
-
-* the same run without it
-alterparam vtone=0
-reset
-tran 0.5n 51.1u 0 2n
-wrdata psrr_none.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 .endc
 .end

@@ -300,16 +300,17 @@ ENABLE_US = 2.0
 
 
 def psrr_files(folder, tone_10k, tone_730k=0.0, noise=0.0, count=100):
-    """Held samples of VIN = 1.0 V with a common drift, with and without tones in the held value."""
+    """Held samples of VIN = 1.0 V with tones in the held value (the run with tones), and the same
+    level without them (the run without tones, which only the known-answer bench makes)."""
     holds = periodic_holds(int(ENABLE_US + 10) + count + 1)
     starts = np.array([fall for fall, _ in holds])
-    drift = 1.0 + 0.4e-3 * np.sin(2 * np.pi * starts / 300e-6) + 50e-6 * starts / 1e-6 * 1e-2
+    level = np.full(len(starts), 1.0004)
     tone = tone_10k * np.sin(2 * np.pi * 10e3 * starts + 0.3) + tone_730k * np.cos(2 * np.pi * 730e3 * starts + 1.1)
     tone += noise * np.random.default_rng(7).standard_normal(len(starts))
     stop = holds[-1][0] + 100e-9
     inputs = [1.0] * len(holds)
-    write(folder / "psrr_tone.dat", waveform(holds, inputs, list(drift + tone), stop, step=20e-9))
-    write(folder / "psrr_none.dat", waveform(holds, inputs, list(drift), stop, step=20e-9))
+    write(folder / "psrr_tone.dat", waveform(holds, inputs, list(level + tone), stop, step=20e-9))
+    write(folder / "psrr_none.dat", waveform(holds, inputs, list(level), stop, step=20e-9))
 
 
 def test_psrr_known_tone_by_dft_and_fit(tmp_path):
@@ -332,8 +333,6 @@ def test_psrr_floor_reads_the_run_without_tones(tmp_path):
     for residue in (3e-6, 0.0):
         held = 1.0 + residue * np.sin(2 * np.pi * 10e3 * starts + 0.4)
         stop = holds[-1][0] + 100e-9
-        tones = 63e-6 * np.sin(2 * np.pi * 10e3 * starts) + 1e-3 * np.cos(2 * np.pi * 730e3 * starts)
-        write(tmp_path / "psrr_tone.dat", waveform(holds, [1.0] * len(holds), list(held + tones), stop, step=20e-9))
         write(tmp_path / "psrr_none.dat", waveform(holds, [1.0] * len(holds), list(held), stop, step=20e-9))
         for count in ("100", "50"):
             status, figures, _ = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US), "--samples", count, "--floor")
@@ -364,10 +363,38 @@ def test_psrr_window_starts_after_enable(tmp_path):
     assert status != 0 and not figures and "100 needed" in error
 
 
-def test_psrr_refuses_identical_runs(tmp_path):
+def test_psrr_refuses_a_run_without_tones(tmp_path):
     psrr_files(tmp_path, 0.0)
     status, figures, error = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US))
-    assert status != 0 and not figures and "same samples" in error
+    assert status != 0 and not figures and "holds no tone" in error
+
+
+def test_psrr_reads_the_run_with_tones_alone(tmp_path):
+    # the psrr rows read no run without tones: a garbled one changes nothing, and the floor fails on it
+    amplitude = 0.020 * 10 ** (-50 / 20)
+    psrr_files(tmp_path, amplitude, tone_730k=0.020 * 10 ** (-35 / 20))
+    (tmp_path / "psrr_none.dat").write_text("garbled\n")
+    status, figures, _ = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US), "--samples", "40")
+    assert status == 0
+    assert figures["psrr_10k_db"] == pytest.approx(50.0, abs=0.1)
+    assert figures["psrr_730k_db"] == pytest.approx(35.0, abs=0.1)
+    status, figures, error = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US), "--samples", "40", "--floor")
+    assert status != 0 and not figures and "psrr_none.dat" in error
+
+
+def test_psrr_floor_reads_both_tones(tmp_path):
+    # residues of 3 uV at 10 kHz and 5 uV at 730 kHz in the run without tones; unequal, both orders;
+    # the run with tones is not read
+    holds = periodic_holds(int(ENABLE_US + 10) + 41)
+    starts = np.array([fall for fall, _ in holds])
+    stop = holds[-1][0] + 100e-9
+    for low, high in ((3e-6, 5e-6), (5e-6, 3e-6)):
+        held = 1.0 + low * np.sin(2 * np.pi * 10e3 * starts + 0.4) + high * np.sin(2 * np.pi * 730e3 * starts + 0.9)
+        write(tmp_path / "psrr_none.dat", waveform(holds, [1.0] * len(holds), list(held), stop, step=20e-9))
+        status, figures, _ = post("post_psrr.py", tmp_path, "--enable-us", str(ENABLE_US), "--samples", "40", "--floor")
+        assert status == 0 and set(figures) == {"none_10k_uv", "none_730k_uv"}
+        assert figures["none_10k_uv"] == pytest.approx(low * 1e6, abs=0.05)
+        assert figures["none_730k_uv"] == pytest.approx(high * 1e6, abs=0.05)
 
 
 # Missing and garbled input
