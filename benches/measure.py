@@ -402,3 +402,73 @@ def main(body):
     except MeasureError as error:
         print(f"{Path(sys.argv[0]).stem}: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+# Sampling instant (aperture delay)
+
+# Fit each ramp over the last 200 ns before CLK falls: S1 has tracked for some 40 input time constants
+RAMP_FIT = 200e-9
+# Refuse a ramp that strays from its line by more than this share of its rise over the fit
+RAMP_STRAIGHT = 0.01
+# Refuse a rising and a falling ramp whose slopes differ by more than this share
+RAMP_MATCH = 0.05
+# Look for the sampling phase's edge at S3's gate this long after CLK falls
+GATE_WINDOW = 50e-9
+
+
+def ramp_slope(data, when, fit=RAMP_FIT):
+    """Slope (V/s) of VIN at the pin, a line fitted over the fit seconds before when."""
+    t, vin = data["time"], data["vin"]
+    inside = (t >= when - fit) & (t <= when)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"{np.count_nonzero(inside)} points of VIN in the {fit * 1e9:g} ns before {when * 1e6:.4f} us")
+    slope, level = np.polyfit(t[inside] - when, vin[inside], 1)
+    stray = float(np.max(np.abs(vin[inside] - (level + slope * (t[inside] - when)))))
+    if stray > RAMP_STRAIGHT * abs(slope) * fit:
+        raise MeasureError(f"VIN strays {stray * 1e6:.2f} uV from its line before {when * 1e6:.4f} us: not a ramp")
+    return float(slope)
+
+
+def aperture(data, samples, vcm, tolerance=2e-3, least_slope=1e3):
+    """Delay from CLK's fall to the effective sampling instant, from one held sample on each ramp.
+
+    On a ramp of slope s through VCM at CLK's fall, a sample taken d seconds after the fall holds
+    e = OUT - VIN = offset + s d (VIN at the pin at CLK's fall), so a rising and a falling ramp give
+    d = (e_up - e_down) / (s_up - s_down), which is (e_up - e_down) / (2 s) for equal slopes, and
+    the offset (s_up e_down - s_down e_up) / (s_up - s_down). A gain error g - 1 adds
+    (g - 1) (VIN - VCM) / s: 0.05 % of 2 mV over 25 mV/us is 40 ps, hence the tolerance on VIN.
+    Returns (d, offset, s_up, s_down) in s, V and V/s; d is negative for an instant before the fall.
+    """
+    if len(samples.start) != 2:
+        raise MeasureError(f"{len(samples.start)} held samples; one on a rising and one on a falling ramp are needed")
+    far = np.abs(samples.vin - vcm)
+    if np.max(far) > tolerance:
+        raise MeasureError(f"VIN is {samples.vin[np.argmax(far)]:.5f} V at CLK's fall, more than "
+                           f"{tolerance * 1e3:g} mV from VCM {vcm:g} V")
+    slopes = np.array([ramp_slope(data, when) for when in samples.start])
+    if np.min(np.abs(slopes)) < least_slope:
+        raise MeasureError(f"VIN slopes of {np.round(slopes / 1e3, 4).tolist()} mV/us: not a ramp")
+    if np.sign(slopes[0]) == np.sign(slopes[1]):
+        raise MeasureError(f"VIN slopes of {np.round(slopes / 1e3, 4).tolist()} mV/us: one rising and one falling ramp are needed")
+    if abs(abs(slopes[0]) - abs(slopes[1])) > RAMP_MATCH * np.max(np.abs(slopes)):
+        raise MeasureError(f"rising and falling slopes of {np.round(np.abs(slopes) / 1e3, 4).tolist()} mV/us differ")
+    up, down = (0, 1) if slopes[0] > 0 else (1, 0)
+    error = samples.out - samples.vin
+    span = slopes[up] - slopes[down]
+    delay = (error[up] - error[down]) / span
+    offset = (slopes[up] * error[down] - slopes[down] * error[up]) / span
+    return float(delay), float(offset), float(slopes[up]), float(slopes[down])
+
+
+def gate_delay(data, net, starts, vdd, direction):
+    """Mean time from each CLK fall in starts to net's first crossing of vdd/2 (rise or fall) after it."""
+    if net not in data:
+        raise MeasureError(f"no column {net} in the data (save and write v({net}))")
+    edges = crossings(data["time"], data[net], vdd / 2, direction)
+    delays = []
+    for start in starts:
+        after = edges[(edges >= start) & (edges <= start + GATE_WINDOW)]
+        if not len(after):
+            raise MeasureError(f"{net} does not {direction} within {GATE_WINDOW * 1e9:g} ns of CLK's fall at {start * 1e6:.4f} us")
+        delays.append(after[0] - start)
+    return float(np.mean(delays))

@@ -452,3 +452,127 @@ def test_ready_never_rising_or_falling_again_is_refused(tmp_path):
         measure.held_samples(ready_waveform(data, holds[2][0] + 1.5e-9), VDD, ready=True)
     with pytest.raises(measure.MeasureError, match="after 0 hold phases; one is expected"):
         measure.held_samples(ready_waveform(data, holds[0][0] + 1.5e-9), VDD, ready=True)
+
+
+# Sampling instant (aperture delay)
+
+APERTURE_NETS = ("clk", "hold", "out", "adc", "vin", "xdut.p1e", "xdut.p1eb")
+
+
+def aperture_file(folder, lags, offset=0.0, slope=25e3, order="up", gate=(1.3e-9, 1.1e-9), cross=(0.0, 0.0)):
+    """Two held samples of a triangle through VCM, held as VIN lags[k] seconds after CLK's fall plus offset.
+
+    order "up" rises through VCM at the first hold's start and falls through it at the second's;
+    "down" the other way round. lags are (rising ramp, falling ramp); cross moves each crossing of
+    VCM that many seconds after CLK's fall. P1E falls and P1EB rises gate seconds after CLK falls.
+    """
+    holds = periodic_holds(3)
+    starts = [fall for fall, _ in holds[:2]]
+    signs = (1, -1) if order == "up" else (-1, 1)
+    lag_of = {1: lags[0], -1: lags[1]}
+
+    # Triangle: each ramp through VCM at its hold's start (moved by cross), turning halfway between
+    peak = (starts[0] + starts[1]) / 2
+    line = [lambda t, k=k: VCM + signs[k] * slope * (t - starts[k] - cross[k]) for k in range(2)]
+    held = [line[k](starts[k] + lag_of[signs[k]]) + offset for k in range(2)]
+    stop = holds[-1][0] + 100e-9
+    data = waveform(holds, [VCM] * 3, held + [held[-1]], stop)
+    t = data["time"]
+    data["vin"] = np.where(t < peak, line[0](t), line[1](t))
+    p1e, p1eb = np.full_like(t, VDD), np.zeros_like(t)
+    for fall, rise in holds:
+        phase = (t >= fall) & (t < rise + 5e-9)
+        p1e[phase] = np.maximum(ramp(t[phase], fall + gate[0], 0.5e-9, VDD, 0), ramp(t[phase], rise + 3e-9, 0.5e-9, 0, VDD))
+        p1eb[phase] = np.minimum(ramp(t[phase], fall + gate[1], 0.5e-9, 0, VDD), ramp(t[phase], rise + 3e-9, 0.5e-9, VDD, 0))
+    data["xdut.p1e"], data["xdut.p1eb"] = p1e, p1eb
+    return write(folder / "aperture.dat", data, names=APERTURE_NETS)
+
+
+def test_aperture_known_answer(tmp_path):
+    # 20 ns after CLK's fall on both ramps, 0.3 mV offset: a slip of the factor 2 reads 40 or 10 ns,
+    # a swapped difference -20 ns, and an offset left in 32 ns
+    aperture_file(tmp_path, (20e-9, 20e-9), offset=0.3e-3)
+    status, figures, _ = post("post_aperture.py", tmp_path)
+    assert status == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(20.0, abs=0.01)
+    assert figures["p1e_delay_ns"] == pytest.approx(1.3, abs=0.01)
+    assert figures["p1eb_delay_ns"] == pytest.approx(1.1, abs=0.01)
+    assert figures["lag_after_p1e_ns"] == pytest.approx(1.3 - 20.0, abs=0.01)
+    assert figures["slope_mv_per_us"] == pytest.approx(25.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("slope", [25e3, 100e3])
+def test_aperture_instant_before_the_fall_reads_negative(tmp_path, slope):
+    # The input network's tracking lag: the held sample is VIN 6 ns before CLK's fall, at either slope
+    aperture_file(tmp_path, (-6e-9, -6e-9), offset=-0.2e-3, slope=slope)
+    status, figures, _ = post("post_aperture.py", tmp_path)
+    assert status == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(-6.0, abs=0.01)
+    assert figures["lag_after_p1e_ns"] == pytest.approx(7.3, abs=0.01)
+
+
+@pytest.mark.parametrize("order", ["up", "down"])
+def test_aperture_unequal_lags_read_their_mean_either_order(tmp_path, order):
+    aperture_file(tmp_path, (24e-9, 10e-9), offset=0.1e-3, order=order)
+    status, figures, _ = post("post_aperture.py", tmp_path)
+    assert status == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(17.0, abs=0.01)
+    data = measure.read_wrdata(tmp_path / "aperture.dat", names=APERTURE_NETS)
+    samples = measure.held_samples(data, VDD)
+    delay, offset, up, down = measure.aperture(data, samples, VCM)
+    assert (up, down) == pytest.approx((25e3, -25e3), rel=1e-6)
+    # the half difference of the lags lands in the offset: 0.1 mV + 25 mV/us * 7 ns
+    assert offset == pytest.approx(0.1e-3 + 25e3 * 7e-9, abs=1e-8)
+
+
+def test_aperture_crossing_off_clk_reads_at_the_pin(tmp_path):
+    # VCM crossed 0.5 ns after CLK's fall: e is taken against VIN at the fall, so the delay holds
+    aperture_file(tmp_path, (15e-9, 15e-9), cross=(0.5e-9, 0.5e-9))
+    status, figures, _ = post("post_aperture.py", tmp_path)
+    assert status == 0
+    assert figures["aperture_delay_ns"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_aperture_refuses_two_ramps_the_same_way(tmp_path):
+    aperture_file(tmp_path, (20e-9, 20e-9))
+    data = measure.read_wrdata(tmp_path / "aperture.dat", names=APERTURE_NETS)
+    data["vin"] = VCM + 25e3 * (data["time"] - 0.5e-6) - np.where(data["time"] > 1e-6, 25e-3, 0.0)
+    samples = measure.held_samples(data, VDD)
+    with pytest.raises(measure.MeasureError, match="one rising and one falling"):
+        measure.aperture(data, samples, VCM)
+
+
+def test_aperture_refuses_a_flat_input_and_one_far_from_vcm(tmp_path):
+    aperture_file(tmp_path, (20e-9, 20e-9), slope=0.5e3)
+    status, figures, error = post("post_aperture.py", tmp_path)
+    assert status != 0 and not figures and "not a ramp" in error
+    aperture_file(tmp_path, (20e-9, 20e-9), cross=(-200e-9, 0.0))
+    status, figures, error = post("post_aperture.py", tmp_path)
+    assert status != 0 and not figures and "from VCM" in error
+
+
+def test_aperture_refuses_a_gate_that_never_falls(tmp_path):
+    aperture_file(tmp_path, (20e-9, 20e-9), gate=(80e-9, 1.1e-9))
+    status, figures, error = post("post_aperture.py", tmp_path)
+    assert status != 0 and not figures and "xdut.p1e does not fall" in error
+
+
+@pytest.mark.parametrize("case, words", [
+    ("measure_missing_column.dat", "no column"),
+    ("measure_garbled_row.dat", "unreadable row"),
+    ("measure_short_row.dat", "unreadable row"),
+])
+def test_aperture_garbled_input_fails(tmp_path, case, words):
+    (tmp_path / "aperture.dat").write_text((CASES / case).read_text())
+    status, figures, error = post("post_aperture.py", tmp_path)
+    assert status != 0 and not figures and words in error
+
+
+def test_aperture_missing_file_or_gate_column_fails(tmp_path):
+    status, figures, error = post("post_aperture.py", tmp_path)
+    assert status != 0 and not figures and "no such file" in error
+    aperture_file(tmp_path, (20e-9, 20e-9))
+    data = measure.read_wrdata(tmp_path / "aperture.dat", names=APERTURE_NETS)
+    write(tmp_path / "aperture.dat", data, names=APERTURE_NETS[:-1])
+    status, figures, error = post("post_aperture.py", tmp_path)
+    assert status != 0 and not figures and "no column xdut.p1eb" in error
