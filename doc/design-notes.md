@@ -792,3 +792,75 @@ tests/faults/bias_unit_at_break.patch with stale context lines, so `patch` refus
 and signoff counted the fault as an error; every spec row read as in the run of c56a63a. Fix: the
 patch's context follows the new comment; every patch in tests/faults/ applies to a fresh copy of
 the tree (`patch -p1 --dry-run`), checked before the next run.
+
+## Sampling instant (aperture delay)
+
+**How the bench reads it (benches/aperture.sp, benches/post_aperture.py).** With bottom-plate
+sampling the charge on X is fixed when S3 opens, on P1E's fall. The deck drives VIN from its
+source through the bench's 1 kohm with a triangle of 25 mV/us (the steepest slope of a 10 kHz
+full-scale sine) that rises through VCM as hold 1 starts and falls through it as hold 2 starts,
+both with READY high, the ADC precharged to 0.4 V before both. Each held sample gives e = OUT (2
+ns before HOLD falls) minus v(vin) at the pin at CLK's 50 % fall at the pin; a sample taken d
+after that fall holds e = offset + s d, so d = (e_up - e_down) / (s_up - s_down), with each slope
+fitted to the pin over the last 200 ns. The offset cancels: the same runs read 0.0451 mV at tt,
+the offset bench's 0.04512 mV. aperture_delay_ns is d, negative when the effective instant comes
+before CLK's fall; p1e_delay_ns is CLK's fall to P1E's fall at S3's gate (v(xdut.p1e));
+lag_after_p1e_ns = p1e_delay_ns - aperture_delay_ns is how far before P1E's fall the held sample
+was effectively taken. The run is 6.1 us.
+
+**Figures** (`signoff sim signoff/hoksa.toml aperture --corner X`, commit 0316b4b, the schematic
+with the OTA and bias extracted; the wall time is the whole command's, ngspice's from its deck
+written to its log):
+
+| corner | aperture_delay_ns | p1e_delay_ns | p1eb_delay_ns | lag_after_p1e_ns | wall, ngspice |
+|---|---|---|---|---|---|
+| tt | -5.11 | 0.598 | 0.498 | 5.71 | 25.8 s, 22.9 s |
+| ss_cold | -26.47 | 1.049 | 0.914 | 27.51 | 27.0 s, 24.4 s |
+| ss_hot | -12.61 | 0.779 | 0.633 | 13.39 | 25.5 s, 22.8 s |
+| ff_hot | -4.20 | 0.443 | 0.360 | 4.65 | 26.6 s, 23.9 s |
+
+The effective instant lies 4.2 to 26.5 ns before CLK's fall at the pin: the clock generator's 0.4
+to 1.0 ns to P1E is outweighed by the input network's lag. The bench adds about 100 s of ngspice
+over the four corners to the whole circuit's spec run.
+
+**What sets it.** At the instant S3 opens, the ramp drives i = C_S s from the pin through S1, C_S
+and S3 into OUT, and three terms, each an input time constant, put the held charge that far behind
+the pin: B lags the pin by i R_S1 (R_S1 C_S); OUT sits i R_S3 under X, and C_F keeps that drop
+(R_S3 C_S, with C_S = C_F); and the OTA sinks i only with X moved i/Gm off its level, which C_S
+and C_X keep ((C_S + C_X)/C_F times C_S/Gm, with C_X taken as 0.13 pF, the noise bench's 134 fF).
+Read from X, B, OUT and the pin at P1E's fall, up against down, in the same decks run again by
+ngspice in each run folder (its deck and .spiceinit) with v(xdut.x) and v(xdut.xsc.b) saved too,
+which read the same delays:
+
+| corner | S1: R_S1 C_S | S3: R_S3 C_S | X: OTA Gm | sum | lag_after_p1e | rest |
+|---|---|---|---|---|---|---|
+| tt | 0.94 ns | 2.03 ns | 2.74 ns (Gm 0.41 mS) | 5.70 ns | 5.71 ns | 0.01 ns |
+| ss_cold | 7.39 ns | 17.49 ns | 2.71 ns (0.42 mS) | 27.59 ns | 27.51 ns | -0.07 ns |
+| ss_hot | 2.91 ns | 6.82 ns | 3.72 ns (0.30 mS) | 13.45 ns | 13.39 ns | -0.06 ns |
+| ff_hot | 0.55 ns | 1.12 ns | 2.80 ns (0.40 mS) | 4.47 ns | 4.65 ns | 0.18 ns |
+
+The rest, S3's turn-off about P1E's half-supply crossing (P1EB has opened S3's PMOS 0.08 to 0.15
+ns earlier) and the error of the C_X estimate, is within 0.2 ns. S3's on-resistance carrying the
+ramp current is the largest term at the slow corners (17.5 of 27.5 ns at ss_cold, where S3 reads
+15.4 kohm against its 20 kohm budget in the switches bench): S3 was sized for the reset and its
+charge on X, not for the instant. Since S3 passes VCM alone, its term and X's do not move with the
+input; S1's does, and the bench reads it at VCM, where the S1 transmission gate is at its highest
+resistance and the sine is steepest. A wider S3 would shorten the slow corners' instant in
+proportion, at the price of its channel charge, which the dummies must take back under the -65 dB
+supply budget; no row asks for it yet.
+
+**Slope check (ss_cold, commit 0316b4b with `.param slope` changed for the run).** 10, 25 and 100
+mV/us read -26.479, -26.465 and -26.396 ns: the lag is an input time constant, the same at any
+slope, to 0.1 ns.
+
+**The delay read after CLK's fall by the first reckoning; it comes before.** The bench was first
+written on the idea that S3's turn-off puts the sample after P1E's fall; tt read d = -5.11 ns.
+Cause: an RC network that tracks a ramp holds the input of a time constant earlier, so every
+tracking term moves the effective instant before the switch opens. Fix: none in the circuit; the
+post script prints the delay signed and the lag after P1E as a positive time, and the tests hold
+both signs (an instant 20 ns after the fall and one 6 ns before it).
+
+**A rerun outside signoff read 0.18 ns off.** The ss_cold deck run by ngspice in a copy of its run
+folder read a lag of 27.33 ns against signoff's 27.51 ns. Cause: the copy had no .spiceinit, so
+ngspice ran without signoff's settings (ngbehavior=hsa among them). Fix: the run folder's
+.spiceinit copied beside the deck; the reruns then read signoff's figures to 0.1 ps.
