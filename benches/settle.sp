@@ -18,26 +18,28 @@ vcm vcm_src 0 0.8
 rcm vcm_src vcm 500
 xib sup ibias ibias_source
 
-* RST_N high at 0.2 us, EN at 0.4 us; CLK rises at 1, 2 and 3 us, where the sequencer's RUN rises;
-* holds start at 3.5, 4.5 and 5.5 us, the last one stretched to 2.1 us; READY rises with the second
-vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})
-ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
-vclk clk_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 1u 0 1.002u {vdd} 1.5u {vdd} 1.502u 0
-+ 2u 0 2.002u {vdd} 2.5u {vdd} 2.502u 0 3u 0 3.002u {vdd} 3.5u {vdd} 3.502u 0
-+ 4u 0 4.002u {vdd} 4.5u {vdd} 4.502u 0 5u 0 5.002u {vdd} 5.5u {vdd} 5.502u 0 7.6u 0 7.602u {vdd})
+* RST_N high at 0.05 us, EN at 0.1 us; CLK rises at 0.15, 1.15 and 2.15 us, where the sequencer's
+* RUN rises, 2.05 us after EN, the least that the sequencer gives the bias; holds start at 2.65, 3.65
+* and 4.65 us, the last one stretched to 2.1 us; READY rises with the second. (0.85 us shorter than
+* a warm-up from EN at 0.4 us: the same settling, design notes, "CI time".)
+vrst rst_n 0 pwl(0 0 0.05u 0 0.052u {vdd})
+ven en 0 pwl(0 0 0.1u 0 0.102u {vdd})
+vclk clk_src 0 pwl(0 0 0.15u 0 0.152u {vdd} 0.65u {vdd} 0.652u 0
++ 1.15u 0 1.152u {vdd} 1.65u {vdd} 1.652u 0 2.15u 0 2.152u {vdd} 2.65u {vdd} 2.652u 0
++ 3.15u 0 3.152u {vdd} 3.65u {vdd} 3.652u 0 4.15u 0 4.152u {vdd} 4.65u {vdd} 4.652u 0 6.75u 0 6.752u {vdd})
 rclk clk_src clk 100
 
 * the opposite level before, the step level in the sample phase before the stretched hold
-vvin vin_src 0 pwl(0 {vopp} 4.7u {vopp} 4.71u {vstep})
+vvin vin_src 0 pwl(0 {vopp} 3.85u {vopp} 3.86u {vstep})
 rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale
 vpre vpre 0 {vopp}
 * precharge only in the three sample phases before the holds, never in the stretched hold
-vpr pre 0 pwl(0 0 3.1u 0 3.102u {vdd} 3.4u {vdd} 3.402u 0 4.1u 0 4.102u {vdd} 4.4u {vdd} 4.402u 0
-+ 5.1u 0 5.102u {vdd} 5.4u {vdd} 5.402u 0)
-vprb preb 0 pwl(0 {vdd} 3.1u {vdd} 3.102u 0 3.4u 0 3.402u {vdd} 4.1u {vdd} 4.102u 0 4.4u 0 4.402u {vdd}
-+ 5.1u {vdd} 5.102u 0 5.4u 0 5.402u {vdd})
+vpr pre 0 pwl(0 0 2.25u 0 2.252u {vdd} 2.55u {vdd} 2.552u 0 3.25u 0 3.252u {vdd} 3.55u {vdd} 3.552u 0
++ 4.25u 0 4.252u {vdd} 4.55u {vdd} 4.552u 0)
+vprb preb 0 pwl(0 {vdd} 2.25u {vdd} 2.252u 0 2.55u 0 2.552u {vdd} 3.25u {vdd} 3.252u 0 3.55u 0 3.552u {vdd}
++ 4.25u {vdd} 4.252u 0 4.55u 0 4.552u {vdd})
 
 xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
@@ -52,14 +54,14 @@ save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * rising step
 * largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 7.7u 0 2n
+tran 0.5n 6.85u 0 2n
 wrdata settle_rise.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * falling step
 alterparam vstep=0.4
 alterparam vopp=1.2
 reset
-tran 0.5n 7.7u 0 2n
+tran 0.5n 6.85u 0 2n
 wrdata settle_fall.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

@@ -9,19 +9,20 @@ startup: bias start-up from enable after a supply ramp, clock running
 .include $ROOT/cells/hoksa_clkgen.spice
 .include $ROOT/benches/adc_load.spice
 
-* supply ramps 0 to VDD over 10 us from a true zero state; references ramp with it
-vsup sup 0 pwl(0 0 10u {vdd})
+* supply ramps 0 to VDD over 2 us from a true zero state; references ramp with it (a 10 us ramp,
+* with every later time 8 us later, read the same start-up: design notes, "CI time")
+vsup sup 0 pwl(0 0 2u {vdd})
 rsup sup vdd 1
-vcm vcm_src 0 pwl(0 0 10u 0.8)
+vcm vcm_src 0 pwl(0 0 2u 0.8)
 rcm vcm_src vcm 500
 xib sup ibias ibias_source
-vvin vin_src 0 pwl(0 0 10u 1.0)
+vvin vin_src 0 pwl(0 0 2u 1.0)
 rvin vin_src vin 1k
 
-* RST_N low through the ramp, released at 12.25 us; EN rises at 15.25 us, a quarter period from
-* CLK's edges (BIAS_EN with it, RUN three CLK rising edges later, at 18 us)
-vrst rst_n 0 pwl(0 0 12.25u 0 12.252u {vdd})
-ven en 0 pwl(0 0 15.25u 0 15.252u {vdd})
+* RST_N low through the ramp, released at 4.25 us; EN rises at 7.25 us, a quarter period from
+* CLK's edges (BIAS_EN with it, RUN three CLK rising edges later, at 10 us)
+vrst rst_n 0 pwl(0 0 4.25u 0 4.252u {vdd})
+ven en 0 pwl(0 0 7.25u 0 7.252u {vdd})
 
 * clock runs from t = 0 at the supply's level (a driver in the same supply domain)
 * hold j starts at 0.5 + j us; the unit pulse is scaled by the supply
@@ -30,7 +31,7 @@ bclk clk_src 0 v = v(sup)*v(cu)
 rclk clk_src clk 100
 
 * ADC load on its own supply, so that only the IP's current is counted; precharge in the sample phases
-vadcsup adcsup 0 pwl(0 0 10u {vdd})
+vadcsup adcsup 0 pwl(0 0 2u {vdd})
 vpre vpre 0 0.4
 vpu pu 0 pulse(0 1 0.1u 2n 2n 0.3u 1u)
 bpr pre 0 v = v(sup)*v(pu)
@@ -69,7 +70,7 @@ xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 set num_threads=1
 save v(sup) v(en) v(run) v(ibias) i(vsup) i(vota_vss)
 * largest step 1 ns: the tolerances above set the step where it matters
-tran 0.5n 18.6u 0 1n
+tran 0.5n 10.6u 0 1n
 * the OTA's VSS pin current, out of the pin: every branch in it is a copy of the tail
 let pin_current = i(vota_vss)
 * the corner's supply, read from the end of the ramp
@@ -81,9 +82,9 @@ let ven_half = vddv/2
 let ibias_dis_v_min = 99
 let ibias_dis_v_max = -99
 let idd_dis = 99
-meas tran ibias_dis_v_min min v(ibias) from=11u to=15u
-meas tran ibias_dis_v_max max v(ibias) from=11u to=15u
-meas tran idd_dis avg i(vsup) from=11u to=15u
+meas tran ibias_dis_v_min min v(ibias) from=3u to=7u
+meas tran ibias_dis_v_max max v(ibias) from=3u to=7u
+meas tran idd_dis avg i(vsup) from=3u to=7u
 if ibias_dis_v_min gt 90 or ibias_dis_v_max lt -90 or idd_dis gt 90
   echo "startup: disabled measures failed"
   quit 1
