@@ -360,6 +360,149 @@ def offset_mv(samples, vcm, tolerance=10e-3, signal="out"):
     return float(np.mean(getattr(samples, signal) - samples.vin)) * 1e3
 
 
+# Droop of the held output: the clock stopped low, the leakage into X integrating on C_F
+
+# The fitted window starts this long after CLK falls, where OUT has settled far under 1 uV
+DROOP_FROM = 1e-6
+# and lasts at least this long
+DROOP_WINDOW = 1e-6
+# and ends this long before CLK rises: the edge's first half moves OUT by microvolts
+DROOP_BEFORE_EDGE = 10e-9
+# A hold phase this long or longer is a stopped clock, not a 1 MHz cycle
+STOPPED = 2e-6
+# The window's two halves agree within this share of the whole window's slope, or within this
+# rate (V/s, equal to uV/us), which moves OUT by 0.05 uV in a 500 ns hold
+HALVES_AGREE = 0.05
+HALVES_FLOOR = 0.1
+# OUT's band about its value at the normal read time, for the longest hold
+DROOP_BAND = 0.4e-3
+# The two stopped holds are the two ends of the range: this far apart at least
+ENDS_APART = 0.4
+
+
+def hold_phases(data, vdd):
+    """(CLK falls, CLK rises) of every hold phase; the hold that the run ends in has rise None."""
+    falls, rises = clock_edges(data, vdd)
+    phases = []
+    for fall in falls:
+        later = rises[rises > fall]
+        phases.append((float(fall), float(later[0]) if len(later) else None))
+    return phases
+
+
+def read_delay(data, vdd, half=0.5e-6):
+    """Time from CLK falling to the normal read, OUT 2 ns before HOLD falls, in the run's 1 MHz holds.
+
+    A 1 MHz hold is one whose CLK stays low for half (within 1 %) and whose HOLD falls before
+    the next period would start; all of them must agree within 1 ns.
+    """
+    t, hold = data["time"], data["hold"]
+    hold_falls = crossings(t, hold, vdd / 2, "fall")
+    delays = []
+    for fall, rise in hold_phases(data, vdd):
+        if rise is None or abs(rise - fall - half) > 0.01 * half:
+            continue
+        after = hold_falls[(hold_falls > fall) & (hold_falls < fall + 2 * half)]
+        if len(after):
+            delays.append(after[0] - fall)
+    if not delays:
+        raise MeasureError("no 1 MHz hold phase in which HOLD falls: the normal read time is unknown")
+    if np.ptp(delays) > 1e-9:
+        raise MeasureError(f"HOLD falls {min(delays) * 1e9:.3f} to {max(delays) * 1e9:.3f} ns after CLK in the 1 MHz holds")
+    return float(np.mean(delays)) - OUT_BEFORE_HOLD_FALL
+
+
+def line_fit(t, v, start, stop):
+    """Slope (V/s) and value at start of the least-squares line through v over [start, stop]."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{np.count_nonzero(inside)} points from {start * 1e6:.4f} to {stop * 1e6:.4f} us")
+    slope, level = np.polyfit(t[inside] - start, v[inside], 1)
+    return float(slope), float(level)
+
+
+def drift_line(t, v, start, stop):
+    """Slope (V/s) and value at start of the straight line fitted to v over [start, stop].
+
+    The slopes fitted to the window's two halves must agree (HALVES_AGREE, HALVES_FLOOR):
+    a settling tail or a leakage that changes in the hold bends the line, and that fails.
+    """
+    if stop - start < DROOP_WINDOW:
+        raise MeasureError(f"a window of {(stop - start) * 1e6:.3f} us from {start * 1e6:.4f} us, "
+                           f"{DROOP_WINDOW * 1e6:g} us needed")
+    slope, level = line_fit(t, v, start, stop)
+    middle = (start + stop) / 2
+    first, second = line_fit(t, v, start, middle)[0], line_fit(t, v, middle, stop)[0]
+    allowed = max(HALVES_AGREE * abs(slope), HALVES_FLOOR)
+    progress(f"drift from {start * 1e6:.4f} to {stop * 1e6:.4f} us: {slope:.6g} uV/us, halves {first:.6g} and {second:.6g}")
+    if abs(first - second) > allowed:
+        raise MeasureError(f"the drift from {start * 1e6:.4f} to {stop * 1e6:.4f} us is not a straight line: its halves "
+                           f"read {first:.4g} and {second:.4g} uV/us, more than {allowed:.3g} apart")
+    return slope, level
+
+
+def hold_limit(t, v, fall, read, stop, line, band=DROOP_BAND):
+    """Longest hold, from CLK's fall, in which v stays within band of its value at fall + read.
+
+    Where the run leaves the band before stop, that crossing (measured = True); else where the
+    fitted line (slope, start, value at start) leaves it (measured = False).
+    """
+    held = float(value_at(t, v, [fall + read])[0])
+    later = (t > fall + read) & (t <= stop)
+    times = np.concatenate(([fall + read], t[later]))
+    values = np.concatenate(([held], v[later]))
+    away = np.flatnonzero(np.abs(values - held) > band)
+    if len(away):
+        k = away[0]
+        edge = held + math.copysign(band, values[k] - held)
+        cross = times[k - 1] + (edge - values[k - 1]) / (values[k] - values[k - 1]) * (times[k] - times[k - 1])
+        return float(cross - fall), True
+    slope, start, level = line
+    if slope == 0:
+        raise MeasureError(f"no drift at all from {start * 1e6:.4f} us: the hold limit is unbounded")
+    when = start + (held + math.copysign(band, slope) - level) / slope
+    if when < stop:
+        raise MeasureError(f"the fitted line leaves the {band * 1e3:g} mV band at {when * 1e6:.4f} us and the run does not")
+    return float(when - fall), False
+
+
+def droop(data, vdd, after=None, signal="out"):
+    """Drift of the held output in the run's two stopped holds, one at each end of the range.
+
+    Figures: each end's drift rate, signed (uV/us, equal to V/s), and the larger magnitude;
+    the longest hold from CLK's fall in which OUT stays within DROOP_BAND of its value at the
+    normal read time, each end's and the shorter; the droop's share of the gain error in a
+    normal hold, the two ends' drift up to the normal read over their held difference (%),
+    signed and its magnitude. after: READY's rise (s), before which no window may start.
+    """
+    t, v = data["time"], data[signal]
+    read = read_delay(data, vdd)
+    progress(f"normal read {read * 1e9:.2f} ns after CLK falls")
+    stopped = [(fall, rise) for fall, rise in hold_phases(data, vdd) if (rise or t[-1]) - fall >= STOPPED]
+    if len(stopped) != 2:
+        raise MeasureError(f"{len(stopped)} holds of {STOPPED * 1e6:g} us or more; two are expected, one at each end")
+    ends = []
+    for fall, rise in stopped:
+        start, stop = fall + DROOP_FROM, rise - DROOP_BEFORE_EDGE if rise else float(t[-1])
+        if after is not None and start <= after:
+            raise MeasureError(f"the window from {start * 1e6:.4f} us starts before READY rises at {after * 1e6:.4f} us")
+        slope, level = drift_line(t, v, start, stop)
+        held = float(value_at(t, v, [fall + read])[0])
+        limit, measured = hold_limit(t, v, fall, read, stop, (slope, start, level))
+        progress(f"the hold from {fall * 1e6:.4f} us holds {held:.6f} V and stays within {DROOP_BAND * 1e3:g} mV of it "
+                 f"for {limit * 1e6:.5g} us, {'measured in the run' if measured else 'from the fitted line'}")
+        ends.append((held, slope, limit))
+    (low, low_slope, low_limit), (high, high_slope, high_limit) = sorted(ends)
+    if high - low < ENDS_APART:
+        raise MeasureError(f"the stopped holds hold {low:.4f} and {high:.4f} V: not the two ends of the range")
+    share = (high_slope - low_slope) * read / (high - low) * 100
+    return {"droop_low_uv_us": low_slope, "droop_high_uv_us": high_slope,
+            "droop_uv_us": max(abs(low_slope), abs(high_slope)),
+            "hold_max_low_us": low_limit * 1e6, "hold_max_high_us": high_limit * 1e6,
+            "hold_max_us": min(low_limit, high_limit) * 1e6,
+            "droop_gain_error_pct": share, "droop_gain_error_abs_pct": abs(share)}
+
+
 def options(description):
     """Command line shared by the post scripts: the run folder, the supply, READY."""
     parser = argparse.ArgumentParser(description=description)

@@ -452,3 +452,135 @@ def test_ready_never_rising_or_falling_again_is_refused(tmp_path):
         measure.held_samples(ready_waveform(data, holds[2][0] + 1.5e-9), VDD, ready=True)
     with pytest.raises(measure.MeasureError, match="after 0 hold phases; one is expected"):
         measure.held_samples(ready_waveform(data, holds[0][0] + 1.5e-9), VDD, ready=True)
+
+
+# Droop: the clock stopped low at each end of the range
+
+DROOP_READ_NS = 503.0  # HOLD falls 5 ns after CLK rises in these waveforms; OUT is read 2 ns before
+
+
+def droop_file(folder, rates, ends=(0.4, 1.2), hold=3e-6, bend=None, name="droop.dat"):
+    """Hold 0 at 1 MHz, then two stopped holds of ends[0] and ends[1] with one sample phase between.
+
+    rates: drift of OUT in each stopped hold (V/s, equal to uV/us); bend(t) adds to the second
+    one's drift from its start. READY rises with the first stopped hold; the run ends in the second.
+    """
+    first = 1.5e-6
+    second = first + hold + PERIOD / 2
+    holds = [(0.5e-6, 1.0e-6), (first, first + hold), (second, second + 10e-6)]
+    stop = second + hold
+
+    def settle(k, t):
+        final = [VCM] + list(ends)
+        step = final[k] + (VCM - final[k]) * np.exp(-(t - holds[k][0]) / 20e-9)
+        if k == 0:
+            return step
+        drift = rates[k - 1] * (t - holds[k][0])
+        if bend is not None and k == 2:
+            drift = drift + bend(t - holds[k][0])
+        return step + drift
+
+    data = waveform(holds, [VCM] + list(ends), [VCM] + list(ends), stop, step=5e-9, settle=settle)
+    data = ready_waveform(data, first + 1.5e-9)
+    return write(folder / name, data, names=("clk", "hold", "out", "adc", "vin", "ready"))
+
+
+def limit_us(rate):
+    """Longest hold within 0.4 mV of the read value, on a straight drift of rate (V/s)."""
+    return DROOP_READ_NS * 1e-3 + 0.4e-3 / abs(rate) * 1e6
+
+
+def test_droop_known_answer(tmp_path):
+    # +20 uV/us at 0.4 V, -7 uV/us at 1.2 V: a factor 2, a lost sign or swapped ends all read wrong
+    droop_file(tmp_path, (20.0, -7.0))
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status == 0, error
+    assert figures["droop_low_uv_us"] == pytest.approx(20.0, rel=1e-4)
+    assert figures["droop_high_uv_us"] == pytest.approx(-7.0, rel=1e-4)
+    assert figures["droop_uv_us"] == pytest.approx(20.0, rel=1e-4)
+    assert figures["hold_max_low_us"] == pytest.approx(limit_us(20.0), rel=1e-4)
+    assert figures["hold_max_high_us"] == pytest.approx(limit_us(-7.0), rel=1e-4)
+    assert figures["hold_max_us"] == pytest.approx(limit_us(20.0), rel=1e-4)
+    share = (-7.0 - 20.0) * DROOP_READ_NS * 1e-9 / 0.8 * 100
+    assert figures["droop_gain_error_pct"] == pytest.approx(share, rel=1e-3)
+    assert figures["droop_gain_error_abs_pct"] == pytest.approx(-share, rel=1e-3)
+    assert "from the fitted line" in error
+
+
+@pytest.mark.parametrize("ends", [(0.4, 1.2), (1.2, 0.4)])
+@pytest.mark.parametrize("rates", [(5.0, -30.0), (-30.0, 5.0)])
+def test_droop_unequal_ends_either_order(tmp_path, ends, rates):
+    droop_file(tmp_path, rates, ends=ends)
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status == 0, error
+    by_end = dict(zip(ends, rates))
+    assert figures["droop_low_uv_us"] == pytest.approx(by_end[0.4], rel=1e-4)
+    assert figures["droop_high_uv_us"] == pytest.approx(by_end[1.2], rel=1e-4)
+    assert figures["droop_uv_us"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["hold_max_us"] == pytest.approx(limit_us(30.0), rel=1e-4)
+    share = (by_end[1.2] - by_end[0.4]) * DROOP_READ_NS * 1e-9 / 0.8 * 100
+    assert figures["droop_gain_error_pct"] == pytest.approx(share, rel=1e-3)
+
+
+def test_droop_hold_limit_measured_in_the_run(tmp_path):
+    # -300 uV/us leaves the 0.4 mV band 1.33 us after the read, inside the 3 us hold
+    droop_file(tmp_path, (-300.0, 10.0))
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status == 0, error
+    assert figures["hold_max_low_us"] == pytest.approx(limit_us(-300.0), abs=2e-3)
+    assert figures["hold_max_us"] == pytest.approx(limit_us(-300.0), abs=2e-3)
+    assert "measured in the run" in error and "from the fitted line" in error
+
+
+def test_droop_bent_line_fails(tmp_path):
+    # the second hold's drift slows with a 1 us time constant: its halves disagree
+    droop_file(tmp_path, (20.0, 0.0), bend=lambda t: 40.0 * 1e-6 * (1 - np.exp(-t / 1e-6)))
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status != 0 and not figures and "not a straight line" in error
+
+
+def test_droop_line_in_library():
+    t = np.linspace(0, 2e-6, 401)
+    slope, level = measure.drift_line(t, 0.7 + 12.5 * t, 0.0, 2e-6)
+    assert slope == pytest.approx(12.5, rel=1e-9) and level == pytest.approx(0.7, abs=1e-12)
+    with pytest.raises(measure.MeasureError, match="not a straight line"):
+        measure.drift_line(t, 0.7 + 12.5 * t + 5e6 * t ** 2, 0.0, 2e-6)
+    with pytest.raises(measure.MeasureError, match="needed"):
+        measure.drift_line(t, 0.7 + 12.5 * t, 1.5e-6, 2e-6)
+
+
+def test_droop_needs_two_stopped_holds_at_both_ends(tmp_path):
+    droop_file(tmp_path, (20.0, 20.0), ends=(1.0, 1.2))
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status != 0 and not figures and "not the two ends" in error
+    holds = periodic_holds(6)
+    data = ready_waveform(waveform(holds, [0.4] * 6, [0.4] * 6, holds[-1][0] + 100e-9), holds[1][0] + 1.5e-9)
+    write(tmp_path / "droop.dat", data, names=("clk", "hold", "out", "adc", "vin", "ready"))
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status != 0 and not figures and "0 holds of 2 us or more" in error
+
+
+def test_droop_missing_or_garbled_input_fails(tmp_path):
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status != 0 and not figures and "no such file" in error
+    path = droop_file(tmp_path, (20.0, -7.0))
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status != 0 and not figures and "unreadable row" in error
+    # no READY column, and no HOLD column
+    data = measure.read_wrdata(droop_file(tmp_path, (20.0, -7.0)))
+    write(tmp_path / "droop.dat", data, names=("clk", "hold", "out", "adc", "vin"))
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status != 0 and not figures and "no column ready" in error
+    write(tmp_path / "droop.dat", data, names=("clk", "out", "adc", "vin", "ready"))
+    status, figures, error = post("post_droop.py", tmp_path, "--ready")
+    assert status != 0 and not figures and "no column hold" in error
+
+
+def test_droop_without_a_1mhz_hold_fails(tmp_path):
+    data = measure.read_wrdata(droop_file(tmp_path, (20.0, -7.0)))
+    data["hold"] = np.where(data["time"] < 1.2e-6, 0.0, data["hold"])
+    with pytest.raises(measure.MeasureError, match="normal read time is unknown"):
+        measure.droop(data, VDD)
