@@ -792,3 +792,83 @@ tests/faults/bias_unit_at_break.patch with stale context lines, so `patch` refus
 and signoff counted the fault as an error; every spec row read as in the run of c56a63a. Fix: the
 patch's context follows the new comment; every patch in tests/faults/ applies to a fresh copy of
 the tree (`patch -p1 --dry-run`), checked before the next run.
+
+## Droop of the held output (benches/droop.sp, benches/post_droop.py)
+
+A check that stopped CLK low for 20.5 us saw OUT drift 19.3 uV/us at ss_hot and 23.8 uV/us at
+ff_hot, and the sample read at the restart, READY high, 0.46 and 0.64 mV off: READY does not time
+the hold. The droop bench holds 0.4 V and then 1.2 V for 3 us each with the clock stopped, fits
+OUT from 1 us after CLK falls to 10 ns before it rises (the edge's first half moves OUT by
+microvolts), and fails unless the slopes of the window's halves agree. Runs: `signoff sim
+signoff/hoksa.toml droop --corner C` of commit 9445b46, the schematic with the OTA and the bias
+extracted, one run at a time on an 8-core machine under a load of 8 to 10:
+
+| corner | drift at 0.4 V | drift at 1.2 V | hold within 0.4 mV | share of gain error | points | wall |
+|---|---|---|---|---|---|---|
+| ss_hot | 19.358 uV/us | 18.288 uV/us | 21.24 us | -6.7e-5 % | 8585 | 32.3 s |
+| ff_hot | 25.132 uV/us | 25.089 uV/us | 16.41 us | -2.7e-6 % | 8670 | 31.7 s |
+| tt | 0.0015 uV/us | 0.0015 uV/us | 0.26 s | -4.8e-10 % | 8843 | 30.0 s |
+| ss_cold | 0.0049 uV/us | 0.0049 uV/us | 82 ms | -1.9e-10 % | 9003 | 37.4 s |
+
+The hold limits come from the fitted lines (post_droop.py says so in its log); OUT rises at both
+ends. In a 1 MHz cycle the droop adds 12.5 uV (ff_hot) and 9.7 uV (ss_hot) to the held value at
+the read, the same at both ends to 0.6 uV, so it is a part of the offset rows and moves the gain
+by under 1e-4 %.
+
+**Cause: the junctions of S3 and its dummies on X.** In hold X is the OTA's virtual ground, so a
+current I out of X flows through C_F and OUT ramps at I/C_F. Device probes (ngspice's @m...[ibd],
+[ibs], [id], the gate and GIDL currents) on every device that touches X, in a scratch copy of
+commit 9445b46's run decks at ff_hot and ss_hot whose OUT equals the bench's to the last digit:
+
+- out of X, n+ to the substrate: S3's NMOS drain 13.42 pA, the NMOS dummy's two diffusions
+  16.28 pA; into X, p+ from the n-well at VDD: S3's PMOS drain 3.49 pA, the PMOS dummy 4.24 pA.
+  Net 21.97 pA at both hot corners: the kit's MOSFET junction parameters move with temperature,
+  not with the process corner. Solved for area and edge from S3's NMOS (0.29 um2, 2.58 um) and
+  the dummy's (2 x 0.145 um2, 2 x 1.58 um), the NMOS junctions leak about 4.9 pA/um of edge and
+  2.4 pA/um2: the edges carry 95 %.
+- S3's off channel, OUT to X, the only part that moves with the output: ff_hot 0.037 pA out of X
+  at 0.4 V (through the NMOS) and 0.014 pA in at 1.2 V; ss_hot 0.002 pA and 1.221 pA, the PMOS
+  at 1.2 V having its gate at VDD = 1.62 V, 0.42 V above its source. That 1.22 pA is the ss_hot
+  difference between the ends, 1.07 uV/us.
+- the OTA's input gates: zero (the kit's models set igcmod = igbmod = 0); S3's gate and GIDL
+  currents: zero; S1 and S2 on B: V(B) moves by under 1e-7 uV/us, since S2 carries B's leakage to
+  VCM, so nothing reaches OUT.
+- check: the net current over the measured slope gives 875.7 fF at ff_hot against C_F at cap low
+  (874.9 fF) and 1135.1 fF at ss_hot against C_F at cap high (1133.9 fF).
+
+At ss_cold the probes find no current into X (junctions of 1 to 2 fA that cancel); the
+4.9 nV/us left is 5.5 fA on C_F, under the solver's abstol of 10 fA at X, and is taken as the
+floor of the run. The circuits are not changed here. The levers, for a later change of
+hoksa_sc: the NMOS dummy's diffusions carry three quarters of the net current, and the NMOS edge
+on X could be shortened or a PMOS edge sized to cancel it, each against S3's charge-injection
+budget (switches bench).
+
+**ngspice's gmin read as leakage.** The first runs, with the held-sample decks' options (`signoff
+sim` of the deck before gmin was set, at ff_hot and ss_hot, and commit 9445b46's tt run deck rerun
+without it), read 23.83 and 23.79 uV/us at ff_hot and 19.31 and 18.23 uV/us at ss_hot (the check's
+figures), and -0.597 uV/us at tt. Cause: ngspice puts gmin, 1 pS by default, across every junction,
+1 pA per volt of reverse bias: the probes read each junction current rising by 1.00 pA per volt. On
+X that is 2.4 pA out through the NMOS junctions at 0.8 V and 3.5 pA in through the PMOS ones at
+1.18 V (ff_hot), -1.1 pA net, a twentieth of the droop; at tt it is all of the -0.6 uV/us, 400
+times what the run reads without it (1.5 nV/us) and of the other sign. Fix: the droop deck sets
+gmin=1e-15, at the same cost (8670 points at ff_hot either way); with it the junction currents no
+longer move with their bias, and the net current matches the slope to about 0.1 %.
+
+**Current probes by 0 V sources stalled the run.** A first variant put a 0 V source in series
+with each device terminal on X, on B and at the OTA's input: at ff_hot it stepped about 0.1 ns
+from t = 0 and had reached 254 ns after 10 minutes, where the bench takes 30 s for 11 us. Cause:
+the sources' branch currents, picoamperes against abstol = 1e-14, are Newton unknowns that must
+converge at every point. Fix: ngspice's device probes, which add no unknowns: 26 s for the run.
+
+**A window that reached CLK's rise bent the line.** The first post script fitted each stopped
+hold up to CLK's rising crossing at VDD/2; by then the edge has coupled into OUT by up to 1.8 uV,
+and the halves of the 0.4 V hold read 23.831 and 23.825 uV/us (ff_hot, an 8 us hold). Fix: the
+window ends 10 ns before CLK rises; the halves then agree within 0.001 %.
+
+**One amplifier, both ends in turn.** The deck holds 0.4 V, samples once, and holds 1.2 V, so
+the warm-up to READY (4.5 us of clock edges, 48 % of the points at ff_hot) runs once: 11 us
+simulated. Two amplifiers in one deck would evaluate twice the devices at every point of a
+7.5 us run, and alterparam with reset would run the warm-up twice; both cost about 15 us of one
+amplifier. An 8 us hold at ff_hot showed the drift straight from 1 us after CLK falls (every
+1 us slope within 0.001 %), and at ss_hot OUT is within 1 nV of its line by 1 us, so 3 us holds,
+a 2 us window, are kept: the figure moved by under 0.01 % against the 8 us holds.
