@@ -38,8 +38,10 @@ vprb preb 0 pulse({vdd} 0 2.25u 2n 2n 0.3u 1u)
 xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
-* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
-.options klu reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+* KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time; reltol
+* 1e-4, where the decks that read microvolts keep 1e-5: the 30 seeds at tt read the same gain errors
+* within 0.00014 % (1.1 uV over the 0.8 V span) with a third fewer time points (design notes, "CI time")
+.options klu reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)

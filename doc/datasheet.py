@@ -75,13 +75,13 @@ PORTS = {
     "VIN": Port("analog in", "0.4 to 1.2 V", "input, sampled when the sample phase ends at CLK's falling edge (source up to 1 kohm)"),
     "VCM": Port("analog in", "0.8 V", "signal ground from a buffered reference (up to 500 ohm), the held output's reset level"),
     "IBIAS": Port("current in", "5 uA into the pin", "bias reference current; steered to VSS while the bias is disabled"),
-    "CLK": Port("digital in", "0 / VDD, 1 MHz, 50 %", "sample while high, hold while low"),
-    "EN": Port("digital in", "0 / VDD", "enable: with RST_N high it starts the bias at once and the clock generator at the third rising CLK edge (the third or fourth for a release within 0.5 ns of a rising edge); low for at least 4 ns stops both at once, with or without a clock"),
-    "RST_N": Port("digital in", "0 / VDD", "asynchronous reset of the sequencer, active low: low for at least 4 ns, it clears the bias enable, the clock generator's run and READY at once; held low through the supply ramp"),
+    "CLK": Port("digital in", "0 / VDD, 1 MHz, 50 %", "sample while high, hold while low; the sample is VIN at the aperture delay after the falling edge, and a hold longer than the longest hold given below drifts past 0.4 mV (Sampling instant, droop and clear pulses)"),
+    "EN": Port("digital in", "0 / VDD", "enable: with RST_N high it starts the bias at once and the clock generator at the third rising CLK edge (the third or fourth for a release within 0.5 ns of a rising edge); low for at least 4 ns stops both at once, with or without a clock; a shorter low pulse after READY may clear RUN alone and let READY rise again for a fraction of a nanosecond (Clear pulses under the minimum)"),
+    "RST_N": Port("digital in", "0 / VDD", "asynchronous reset of the sequencer, active low: low for at least 4 ns, it clears the bias enable, the clock generator's run and READY at once, and a shorter pulse may clear the run alone and let READY rise again for a moment; held low through the supply ramp"),
     "OUT": Port("analog out", "0.4 to 1.2 V", "held sample, unity gain around VCM, for the SAR ADC's 0.5 pF sampling capacitor"),
     "HOLD": Port("digital out", "0 / VDD", "high while the ADC may take the held sample (its switch's NMOS gate)"),
     "HOLDB": Port("digital out", "0 / VDD", "inverse of HOLD (the ADC switch's PMOS gate and its precharge)"),
-    "READY": Port("digital out", "0 / VDD", "rises with the second hold phase after the clock generator starts: the held samples from then on are valid; falls two gates after EN or RST_N, at least 0.3 ns before HOLD falls, and never stays high while the clock generator is stopped"),
+    "READY": Port("digital out", "0 / VDD", "rises with the second hold phase after the clock generator starts: the held samples from then on are valid; falls two gates after EN or RST_N, at least 0.3 ns before HOLD falls, and never stays high while the clock generator is stopped after a pulse of the 4 ns minimum; it does not time the hold, and stays high while CLK is stopped"),
 }
 SEQUENCER_PORTS = ("RST_N", "READY")
 
@@ -131,7 +131,10 @@ class Row:
         return (self.low is not None and value < self.low) or (self.high is not None and value > self.high)
 
     def worse(self, values):
-        """The value nearest to failing: the largest for a max, the smallest for a min."""
+        """The value nearest to failing: the largest for a max, the smallest for a min; with no limit,
+        the largest in magnitude."""
+        if self.high is None and self.low is None:
+            return max(values, key=abs)
         if self.high is not None and self.low is None:
             return max(values)
         if self.low is not None and self.high is None:
@@ -452,6 +455,11 @@ def status_of(run, config, row):
             match = re.match(rf"stretch row {re.escape(row.name)}, ([^:]+):", note)
             if match:
                 words = match[1].replace(" on the schematic", "")
+                if words == "measured":
+                    if row.limit:
+                        raise DatasheetError(f"{config.name}/report.json: the stretch row {row.name} has a limit, "
+                                             "but signoff calls it only measured")
+                    return "measured (stretch, no limit)", None, ""
                 return f"{words} (stretch)", words.startswith("met"), ""
         raise DatasheetError(f"{config.name}/report.json: no note on the stretch row {row.name}")
     for item in spec["items"]:
@@ -581,6 +589,83 @@ def conditions_section(run):
     lines += ["", "Every bench feeds the circuit as follows.", "", "| pin | bench condition |", "|---|---|"]
     lines += [f"| {pin} | {words} |" for pin, words in CONDITIONS]
     return lines + [""]
+
+
+def corner_figures(run, name):
+    """({corner: value}, view) of a row of the whole circuit's run, one value a corner."""
+    config = run.configs[TOP]
+    rows = {row.name: row for row in config.rows}
+    if name not in rows:
+        raise DatasheetError(f"signoff/{TOP}.toml: no row {name}")
+    found = [value for value in run.values[TOP] if value.row == name and not value.changes]
+    if not found:
+        raise DatasheetError(f"{TOP}: row {name} has no figure in this run")
+    figures, views = {}, set()
+    for value in found:
+        if value.corner in figures:
+            raise DatasheetError(f"{TOP}: row {name} has two figures at {value.corner}")
+        figures[value.corner] = value.value
+        views.add(value_view(run, config, rows[name], run_folders(run.spec(TOP), rows[name].bench, value)))
+    ordered = {corner: figures[corner] for corner in CORNER_ORDER if corner in figures}
+    return ordered | {corner: value for corner, value in figures.items() if corner not in ordered}, ", ".join(sorted(views))
+
+
+def spread(figures, unit, digits=3):
+    """'a unit at c1 to b unit at c2' over the corners, the least first."""
+    low = min(figures, key=figures.get)
+    high = max(figures, key=figures.get)
+    return f"{figures[low]:.{digits}g} {unit} ({low}) to {figures[high]:.{digits}g} {unit} ({high})"
+
+
+def each(figures, unit, digits=3):
+    return ", ".join(f"{value:.{digits}g} {unit} at {corner}" for corner, value in figures.items())
+
+
+def timing_section(run, source):
+    """The sampling instant, the droop with the clock stopped and clear pulses under the minimum,
+    from the aperture, droop and seq_pulse benches of the run."""
+    delay, delay_view = corner_figures(run, "aperture_delay")
+    lag, _ = corner_figures(run, "aperture_p1e_lag")
+    clock, _ = corner_figures(run, "aperture_clock_delay")
+    droop, droop_view = corner_figures(run, "droop")
+    hold, _ = corner_figures(run, "droop_hold_max")
+    share, _ = corner_figures(run, "droop_gain_share")
+    runt, runt_view = corner_figures(run, "seq_pulse_runt_width")
+    runt_time, _ = corner_figures(run, "seq_pulse_runt_ready")
+    s3, _ = corner_figures(run, "s3_ron")
+    slowest = max(lag, key=lag.get)
+    shortest = min(hold, key=hold.get)
+    lines = [
+        "### Sampling instant (aperture delay)", "",
+        "The held sample equals VIN at the pin at the aperture delay after CLK's falling 50 % crossing at the "
+        f"pin: {each(delay, 'ns')}, so {spread(delay, 'ns')} over the corners. A negative delay means that the "
+        "sample is the input as it was before CLK fell. The bench reads it from a rising and a falling "
+        "25 mV/us ramp through VCM, VIN driven through 1 kohm, so that offset and gain error cancel "
+        f"({source}, aperture bench, {delay_view}).", "",
+        "What sets it: the input network lags the input by "
+        f"{spread(lag, 'ns')} at the instant that P1E falls and S3 opens (C_S charged through the source's "
+        "1 kohm and S1, the current that C_S draws flowing through S3's on-resistance, and X following it "
+        "through the OTA's Gm), and the clock generator's delay from CLK's fall to P1E's is "
+        f"{spread(clock, 'ns', 2)}: the aperture delay is that delay less the lag. The lag is longest at "
+        f"{slowest}; S3's on-resistance at 0.8 V is {each(s3, 'kohm')} (switches bench). The lag grows with "
+        "the source's impedance.", "",
+        "### Holding with the clock stopped (droop)", "",
+        f"With CLK held low the held output drifts by {each(droop, 'uV/us')} (the larger of the output's two "
+        "ends), from the leakage of S3's and its dummies' junctions on X, which C_F integrates; at tt and "
+        "ss_cold it is under 5 nV/us (design notes, Droop of the held output). OUT stays within 0.4 mV of "
+        f"the value that a normal 500 ns hold gives for {each(hold, 'us')} from CLK's fall, so at most "
+        f"{hold[shortest]:.3g} us ({shortest}). READY does not time the hold: it stays high while CLK is "
+        "stopped, so a host that stops the clock for longer takes a sample that is off by more than 0.4 mV. "
+        f"The drift's part that depends on the output level adds {each(share, '%', 2)} to the gain error "
+        f"in a normal hold ({source}, droop bench, {droop_view}).", "",
+        "### Clear pulses under the minimum", "",
+        "EN or RST_N low for at least 4 ns clears BIAS_EN, RUN and READY together, with or without a clock. "
+        "A shorter pulse after READY has risen can clear RUN and let READY rise again for a moment while RUN "
+        "stays low: sweeping the EN and RST_N pulses from 0.1 to 4 ns, the widest pulse that does so is "
+        f"{each(runt, 'ns', 2)}, and READY stays high with RUN low for at most {each(runt_time, 'ns', 2)} "
+        f"({source}, seq_pulse bench, {runt_view}). A host's EN and RST_N pulses must meet the 4 ns minimum.", "",
+    ]
+    return lines
 
 
 def model_section(run):
@@ -788,6 +873,7 @@ def write(run, arguments, out):
         "results": [line for name in CONFIGS for line in results_section(run, name)],
         "model": model_section(run),
         "pending": pending_section(run),
+        "timing": timing_section(run, source),
     }
     settle_corners, settle_view = settle_data(run)
     held, held_view = held_data(run)
@@ -834,6 +920,7 @@ def write(run, arguments, out):
               "the worst of several (samples), or the statistic named; a figure outside its limit is in bold. "
               "Stretch rows gate nothing. Rows that stand open are listed under Open items.", "",
               *sections["results"],
+              "## Sampling instant, droop and clear pulses", "", *sections["timing"],
               "## Model against the transistors", "", *sections["model"],
               "## Drawn blocks", "",
               f"Areas and checks from the runs of signoff/{DRAWN[0]}.toml and signoff/{DRAWN[1]}.toml; "

@@ -176,3 +176,48 @@ def test_view_names_the_finger_netlist(tmp_path):
     (plain / "cells.spice").write_text("* hoksa_bias, extracted by Magic\n* hoksa_ota, extracted by Magic\n")
     (plain / "run.sp").write_text("settle\nxdut a b hoksa\n")
     assert run.view(plain) == "hoksa_bias and hoksa_ota extracted"
+
+
+# Rows with no limit: measured and printed, judged by nothing
+
+def test_row_without_limit_shows_the_largest_magnitude():
+    row = datasheet.Row("aperture_delay", "aperture", "aperture.aperture_delay_ns", unit="ns", stretch=True)
+    assert row.limit == ""
+    assert row.worse([-4.2, -26.5, 3.0]) == -26.5
+    assert row.worse([26.5, -4.2]) == 26.5
+    assert not row.outside(-1e3)
+
+
+def spec_note_run(tmp_path, note, row):
+    config = datasheet.Config("hoksa", "models", CORNERS, [row], {}, [])
+    return datasheet.Run(tmp_path, (), configs={"hoksa": config},
+                         reports={"hoksa": {"checks": {"spec": {"notes": [note], "items": []}}}}), config
+
+
+def test_measured_stretch_row_has_no_verdict(tmp_path):
+    row = datasheet.Row("droop", "droop", "droop.droop_uv_us", unit="uV/us", stretch=True)
+    run, config = spec_note_run(tmp_path, "stretch row droop, measured on the schematic: 25.13 uV/us at ff_hot", row)
+    assert datasheet.status_of(run, config, row) == ("measured (stretch, no limit)", None, "")
+
+
+def test_measured_row_with_a_limit_fails(tmp_path):
+    row = datasheet.Row("droop", "droop", "droop.droop_uv_us", high=30, unit="uV/us", stretch=True)
+    run, config = spec_note_run(tmp_path, "stretch row droop, measured on the schematic: 25.13 uV/us at ff_hot", row)
+    with pytest.raises(datasheet.DatasheetError, match="has a limit"):
+        datasheet.status_of(run, config, row)
+
+
+def test_spread_names_the_corners():
+    figures = {"tt": -5.11, "ss_cold": -26.47, "ss_hot": -12.61, "ff_hot": -4.2}
+    assert datasheet.spread(figures, "ns") == "-26.5 ns (ss_cold) to -4.2 ns (ff_hot)"
+    assert datasheet.each({"ss_hot": 21.24, "ff_hot": 16.41}, "us") == "21.2 us at ss_hot, 16.4 us at ff_hot"
+
+
+def test_corner_figures_refuse_a_row_without_figures(tmp_path):
+    row = datasheet.Row("droop", "droop", "droop.droop_uv_us", unit="uV/us", stretch=True)
+    run, _ = spec_note_run(tmp_path, "", row)
+    run.values = {"hoksa": []}
+    with pytest.raises(datasheet.DatasheetError, match="row droop has no figure"):
+        datasheet.corner_figures(run, "droop")
+    with pytest.raises(datasheet.DatasheetError, match="no row aperture_delay"):
+        datasheet.corner_figures(run, "aperture_delay")

@@ -944,3 +944,63 @@ simulated. Two amplifiers in one deck would evaluate twice the devices at every 
 amplifier. An 8 us hold at ff_hot showed the drift straight from 1 us after CLK falls (every
 1 us slope within 0.001 %), and at ss_hot OUT is within 1 nV of its line by 1 us, so 3 us holds,
 a 2 us window, are kept: the figure moved by under 0.01 % against the 8 us holds.
+
+## CI time: the schedule and the cheaper runs (findings C1, C2)
+
+**The drawn blocks' configurations starved (review of 04e4355, finding C1).** `make check` ran
+signoff/hoksa_ota.toml and signoff/hoksa_bias.toml at nice 19 beside the whole circuit's eight
+workers; with four other simulations on the machine, or under a 2-core affinity, their settle and
+startup runs at tt had not ended after 30 minutes (about a minute each on an idle core), and both
+ended SIGNOFF FAIL. Cause: a lower priority gives a run no share at all while anything else is
+runnable. Fix: no configuration runs at a lower priority. `make check` runs the drawn blocks'
+configurations side by side with `signoff run -j` shares that add up to the cores that nproc reads
+from the process's affinity (one after another with all of them if there are more configurations
+than cores), then the whole circuit's with all of them; never more runs than cores.
+
+**CPU time over the budget (finding C2).** A clean-clone run of 04e4355 under a 6-core affinity,
+with other simulations beside it (`signoff run signoff/hoksa.toml`, run folders read by
+.ci/bench_time.py): the psrr bench's four runs of two 51.1 us transients each took 11 to 14
+minutes a run, past the 10 minutes that a run may take, and with psrr_known (also two
+transients) about a third of the whole circuit's core-minutes; the offset bench's 94 runs (30
+seeds at tt, ss_hot and ff_hot, and the four corners) about a quarter; then the gain bench's 34,
+startup, the model bench and its two faults, and settle. The cuts, each shown at one corner, old
+figure against new (`signoff sim` of the changed deck; the old figures from that run of 04e4355):
+
+1. *One psrr transient a corner.* The psrr bench ran each corner with its tones and again
+   without, and fitted the difference of the held samples. With VDD, VCM and VIN constant the
+   held samples are flat: the run without tones holds 0.70, 0.71, 3.00 and 1.46 nV of 10 kHz and
+   2.15, 0.04, 0.12 and 0.99 nV of 730 kHz (tt, ss_cold, ss_hot, ff_hot), by the same 40-sample
+   fit. So the bench now makes the run with tones alone and fits the tones and a constant to its
+   held samples. From the same run folders, old (difference) against new (one run): tt 66.0126
+   and 30.6112 dB against 66.0131 and 30.6112 dB; ss_cold 67.1179 and 31.4443 against 67.1177
+   and 31.4443; ss_hot 67.1597 and 31.7833 against 67.1587 and 31.7833; ff_hot 64.7888 and
+   29.3801 against 64.7878 and 29.3801 dB. The run without tones stands as its own bench,
+   psrr_floor, at tt, whose rows bound its content at both tones (psrr_known_floor at 6 uV, new
+   psrr_known_floor_730k at 63 uV, a tenth of the 30 dB tone); psrr_known keeps its one run with
+   the VIN tone. Every run is now one 51.1 us transient.
+2. *Offset deck: warm-up 0.85 us shorter and reltol 1e-4.* RST_N rises at 0.05 us and EN at
+   0.1 us, 50 ns before a rising CLK edge, so that RUN rises 2.05 us after EN, the least that the
+   sequencer gives the bias (start-up 1.0 to 1.3 us), and READY at 3.65 us in place of 4.5 us;
+   the run ends at 5.25 us in place of 6.1 us. The offset rows read millivolts, so the deck runs
+   at reltol 1e-4 where the decks that read microvolts keep 1e-5. All 30 seeds at tt (`signoff
+   sim ... offset --corner tt`): every seed's offset within 0.43 uV of the old deck's, sigma
+   1.48088 against 1.48087 mV, 126 against 200 thousand time points; the warm-up alone moved
+   no seed by more than 0.017 uV (6108 against 6673 points a seed).
+3. *Gain deck: the same warm-up and reltol 1e-4.* At tt the 30 seeds read every gain error
+   within 0.00014 % of the old deck's (1.1 uV over the 0.8 V span), the worst 0.09307 against
+   0.09310 %, the nominal 0.03044 against 0.03043 %, 209 against 330 thousand time points; the
+   warm-up alone read 0.030426 against 0.030432 % (10423 against 10990 points).
+4. *Settle deck: the same warm-up.* ss_hot, where settling binds: 314.144 and 306.379 ns
+   against 314.153 and 306.386 ns, 6690 against 7255 points on the rise. The model bench runs
+   this deck too, and so does signoff/hoksa_ota.toml.
+5. *Startup after a 2 us supply ramp, in place of 10 us.* Every later time is 8 us earlier (RST_N
+   at 4.25 us, EN at 7.25 us, the disabled window 3 to 7 us); the run ends at 10.6 us in place of
+   18.6 us. tt: bias_us 1.1260 against 1.1255 us, one step of its 0.5 ns grid; the OTA's settled
+   pin current 56.9131 uA and the disabled supply current 5.1678 uA as before; IBIAS while
+   disabled 4.0369 to 4.1430 mV against 4.0376 to 4.1432 mV; 14120 against 23488 points. The
+   bench runs in the whole circuit's configuration and in signoff/hoksa_bias.toml.
+6. *Faults on the shortest bench that catches them*: see the end of this section.
+
+The supply bench was tried at the held-sample decks' tolerances with a 2 ns largest step (tt:
+54 s against 71 s): it read 67.776 against 67.858 uA, a move larger than a rerun's noise, so it
+stays as it was.
