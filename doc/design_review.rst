@@ -322,3 +322,98 @@ M are the model's findings, Q the sequencer's and D the drawn blocks'.
      - ``signoff extract signoff/hoksa_ota.toml hoksa_ota``, recorded in ``doc/design-notes.md``;
        row ``psrr_730k`` (stretch) read again, still missed and listed in ``signoff/pending``.
 
+
+Review of the drawn core under the stress model, and of the plans for CI, the drawn array and the macro
+------------------------------------------------------------------------------------------------------
+
+C are CI's findings, A the datasheet's, K the plans' for the drawn array and the whole macro.
+G (the review of the plan for the gain-programmable version) and K concern parts not built yet,
+which stand in ``signoff/pending`` under keys with no colon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - C1
+     - The drawn blocks' configurations ran at nice 19 beside the whole circuit's eight workers:
+       with other simulations on the machine, or under a 2-core affinity, their settle and
+       startup runs at tt had not ended after 30 minutes, and both ended SIGNOFF FAIL.
+     - high
+     - No configuration at a lower priority: ``make check`` runs the drawn blocks'
+       configurations side by side with ``signoff run -j`` shares that add up to the cores of
+       the process's affinity (nproc), then the whole circuit's with all of them.
+     - ``.ci/run`` on a clean clone with an empty HOME, on 8 cores and under ``taskset -c 0,1``,
+       both timed (README, "Run it").
+   * - C2
+     - About 200 core-minutes a CI run, past the 180 that the budget allows with the gain-4
+       rows; the psrr bench's runs of two 51.1 us transients took over 10 minutes each.
+     - high
+     - Cheaper runs, every row, corner, seed and fault kept: one psrr transient a corner (the
+       run without tones as the psrr_floor bench at tt, with a row at each tone); the offset
+       and gain decks' warm-up 0.85 us shorter and reltol 1e-4; the settle deck's warm-up
+       shorter; startup after a 2 us supply ramp. Each change shown at one corner, old figure
+       against new, in ``doc/design-notes.md`` ("CI time: the schedule and the cheaper runs").
+     - ``.ci/run`` prints its CPU time and, after the sign-off, each bench's core-minutes
+       (``.ci/bench_time.py``); rows ``psrr_known_floor`` and ``psrr_known_floor_730k``; both
+       wall times and the CPU time in the README.
+   * - A1
+     - The datasheet gave no sampling instant: a 10 kHz sine's held samples lag the input by
+       about 25 ns at ss_cold.
+     - medium
+     - The aperture delay, from CLK's fall at the pin to the effective sampling instant, at
+       every corner in the datasheet with what sets it (the input network's lag from P1E's
+       fall, less the clock generator's CLK-to-P1E delay).
+     - ``benches/aperture.sp``: rows ``aperture_delay``, ``aperture_p1e_lag`` and
+       ``aperture_clock_delay`` (stretch, no limit) at every corner.
+   * - A2
+     - READY does not time the hold, and the droop was not stated: with CLK stopped for
+       20.5 us the held output drifts about 20 to 25 uV/us at 125 C.
+     - medium
+     - The droop, the longest hold within 0.4 mV and the level-dependent share of the gain
+       error in the datasheet; its cause, the junctions of S3 and its dummies on X, in the
+       design notes. The droop deck runs at gmin 1e-15, since ngspice's default gmin reads as a
+       picoampere of junction leakage.
+     - ``benches/droop.sp``: rows ``droop``, ``droop_hold_max`` and ``droop_gain_share``
+       (stretch, no limit) at ss_hot and ff_hot.
+   * - A3
+     - An EN or RST_N pulse under the 4 ns minimum can clear RUN and let READY rise again for a
+       fraction of a nanosecond while RUN is low; the README said READY never outlives RUN.
+     - low
+     - The pin table and the README state what a pulse under the minimum can do; the 4 ns and
+       1 ns rows stay.
+     - ``benches/seq_pulse.sp`` swept from 0.1 to 4 ns: rows ``seq_pulse_runt_width`` and
+       ``seq_pulse_runt_ready`` (stretch, no limit) at every corner, beside
+       ``seq_pulse_ready_orphan``.
+   * - K1
+     - In the planned drawn capacitor array, unused groups couple sideways to used ones: the
+       gain row would read 0.16 to 0.18 % at gain 1.
+     - high
+     - Not built: a VSS shield between units and X's couplings printed at each gain, with the
+       drawn array.
+     - ``signoff/pending`` row ``gain_programmable``.
+   * - K2
+     - The whole macro's LVS cannot pass with the sequencer's wire capacitors in its netlist.
+     - medium
+     - Not built: the netlist script writes the kit's cells alone for LVS and the wire
+       capacitance to a file of its own, with the macro.
+     - ``signoff/pending`` row ``macro``.
+   * - K3
+     - Only the function row would judge the top level's wiring, whose X-to-OUT coupling can
+       add 0.18 % of gain.
+     - medium
+     - Not built: the macro's configuration runs the gain rows and settling on the whole macro
+       extracted.
+     - ``signoff/pending`` row ``macro``.
+   * - K4, G1 to G5
+     - The gain-programmable version's plan: C_X at gain 1 past 0.2 pF with unused groups
+       (K4), floating groups pumping charge into X (G1), settling at gain 4 against supply and
+       noise (G2), gain changes racing HOLD's fall (G3), noise referred to the wrong node (G4),
+       and CI's room for the gain-4 rows (G5).
+     - high
+     - Not built. G5's room is made here (finding C2).
+     - ``signoff/pending`` row ``gain_programmable``.
