@@ -46,6 +46,11 @@ P1E falls first and opens S3: that instant samples VIN, and S3's charge lands on
 voltage. Hold (CLK low): S2 puts B at VCM, and C_S's charge moves to C_F:
 OUT = VCM + Vos + (C_S/C_F)(VIN - VCM), which is VIN with unity gain around VCM. HOLD rises
 after P2 and falls at least 1 ns before P2 falls, so the ADC has sampled before S2 opens.
+The held sample is VIN at the pin a few to tens of nanoseconds before CLK's fall (the aperture
+delay: the input network's lag outweighs the clock generator's delay), and with CLK stopped low
+the held output drifts with the leakage of S3's junctions on X; READY does not time the hold.
+doc/datasheet.md gives both at their corners, with the longest hold within 0.4 mV, and what an
+EN or RST_N pulse under the 4 ns minimum can do.
 
 | cell | file | what it is |
 |---|---|---|
