@@ -360,6 +360,146 @@ def offset_mv(samples, vcm, tolerance=10e-3, signal="out"):
     return float(np.mean(getattr(samples, signal) - samples.vin)) * 1e3
 
 
+# Clear pulses on EN and RST_N (seq_pulse bench's sweep)
+
+SWEEP_UNITS = "abcdef"
+SWEEP_PINS = ("en", "rst")
+SWEEP_FILE = "seq_pulse_sweep.dat"
+# Widths that the sweep must cover on each pin (ns): from and to, and the fine part's step
+SWEEP_RANGE = (0.1, 4.0)
+SWEEP_FINE = (0.2, 1.0, 0.05)
+SWEEP_TOLERANCE = 0.01
+# Levels read before each pulse and at the run's end, and CLK low around the pulse (s)
+ARMED_BEFORE = 1e-9
+CLK_QUIET_AFTER = 5e-9
+
+
+class ClearPulse(NamedTuple):
+    unit: str           # sequencer a to f
+    pin: str            # "en" or "rst"
+    fall: float         # the pin's falling crossing at VDD/2 (s)
+    width: float        # from falling to rising crossing at VDD/2 (s)
+    runt: float         # longest stretch of READY above VDD/2 with RUN below it, until the next pulse (s)
+    ready_peak: float   # READY's highest level while RUN is below VDD/2, until the next pulse (V)
+
+
+def sweep_columns(units=SWEEP_UNITS):
+    return ("clk",) + tuple(f"{signal}_{unit}" for unit in units
+                            for signal in ("en", "rst", "run", "ready", "hold"))
+
+
+def above(t, v, level):
+    """Stretches (start, end) of v above level, ends interpolated linearly; a stretch that the
+    run starts or ends inside begins or ends with the run."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    high = v > level
+    change = np.flatnonzero(high[:-1] != high[1:])
+    v0, v1 = v[change], v[change + 1]
+    when = t[change] + (level - v0) / (v1 - v0) * (t[change + 1] - t[change])
+    edges = list(when)
+    if high[0]:
+        edges.insert(0, t[0])
+    if high[-1]:
+        edges.append(t[-1])
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+def below(t, v, level):
+    """Stretches of v below level, as above()."""
+    return above(t, -np.asarray(v, float), -level)
+
+
+def overlap(first, second):
+    """Stretches that lie in both lists of sorted, disjoint stretches."""
+    both, i, j = [], 0, 0
+    while i < len(first) and j < len(second):
+        start, end = max(first[i][0], second[j][0]), min(first[i][1], second[j][1])
+        if end > start:
+            both.append((start, end))
+        if first[i][1] < second[j][1]:
+            i += 1
+        else:
+            j += 1
+    return both
+
+
+def clear_pulses(data, vdd, units=SWEEP_UNITS):
+    """Every low pulse on EN and RST_N after the run's start, with what READY did until the next.
+
+    A pulse must find READY, RUN and HOLD high and CLK low before it, CLK low until after it, and
+    the run must end with READY and RUN high again, so that each pulse is one after READY and
+    the last one's answer is complete.
+    """
+    t = data["time"]
+    h = vdd / 2
+    found = []
+    for unit in units:
+        ready, run, hold = data[f"ready_{unit}"], data[f"run_{unit}"], data[f"hold_{unit}"]
+        pulses = []
+        for pin in SWEEP_PINS:
+            for start, end in below(t, data[f"{pin}_{unit}"], h):
+                if start == t[0]:
+                    continue  # held low from power-up: the release, not a pulse
+                if end == t[-1]:
+                    raise MeasureError(f"{pin.upper()} of unit {unit} falls at {start * 1e6:.4f} us and never rises")
+                pulses.append((start, end, pin))
+        pulses.sort()
+        if not pulses:
+            raise MeasureError(f"no pulse on EN or RST_N of unit {unit}")
+        runts = overlap(above(t, ready, h), below(t, run, h))
+        for k, (start, end, pin) in enumerate(pulses):
+            stop = pulses[k + 1][0] if k + 1 < len(pulses) else t[-1]
+            name = f"{pin.upper()} pulse of unit {unit} at {start * 1e6:.4f} us"
+            before = start - ARMED_BEFORE
+            if before < t[0]:
+                raise MeasureError(f"{name}: no time before it")
+            for signal, level in (("READY", ready), ("RUN", run), ("HOLD", hold)):
+                if value_at(t, level, [before])[0] < 0.9 * vdd:
+                    raise MeasureError(f"{name}: {signal} not high before it")
+            quiet = (t >= before) & (t <= end + CLK_QUIET_AFTER)
+            if value_at(t, data["clk"], [before])[0] > 0.1 * vdd or np.max(data["clk"][quiet]) > 0.1 * vdd:
+                raise MeasureError(f"{name}: CLK not low from before it to {CLK_QUIET_AFTER * 1e9:g} ns after it")
+            inside = [(max(a, start), min(b, stop)) for a, b in runts if b > start and a < stop]
+            longest = max((b - a for a, b in inside), default=0.0)
+            window = (t >= start) & (t <= stop) & (run < h)
+            peak = float(np.max(ready[window])) if np.any(window) else 0.0
+            found.append(ClearPulse(unit, pin, start, end - start, longest, peak))
+        for signal, level in (("READY", ready), ("RUN", run)):
+            if level[-1] < 0.9 * vdd:
+                raise MeasureError(f"unit {unit}: {signal} not high again when the run ends")
+    return found
+
+
+def check_sweep(pulses, count, span=SWEEP_RANGE, fine=SWEEP_FINE, tolerance=SWEEP_TOLERANCE):
+    """Refuse a sweep that misses widths: count pulses on each pin, from span[0] to span[1] ns,
+    and no gap wider than fine[2] ns from fine[0] to fine[1] ns, the ends included."""
+    for pin in SWEEP_PINS:
+        widths = np.sort([pulse.width * 1e9 for pulse in pulses if pulse.pin == pin])
+        name = pin.upper()
+        if len(widths) != count:
+            raise MeasureError(f"{len(widths)} pulses on {name}, {count} expected")
+        if widths[0] > span[0] + tolerance or widths[-1] < span[1] - tolerance:
+            raise MeasureError(f"{name} pulses span {widths[0]:.3f} to {widths[-1]:.3f} ns, not {span[0]:g} to {span[1]:g} ns")
+        low, high, step = fine
+        part = np.concatenate(([low], widths[(widths > low) & (widths < high)], [high]))
+        if np.any(np.diff(part) > step + tolerance):
+            raise MeasureError(f"{name} pulses leave a gap wider than {step:g} ns between {low:g} and {high:g} ns")
+
+
+def runt_figures(pulses):
+    """The widest pulse that leaves a runt on READY, overall and on each pin, and the longest runt."""
+    runts = [pulse for pulse in pulses if pulse.runt > 0]
+    figures = {
+        "sweep_pulses": len(pulses),
+        "runt_pulses": len(runts),
+        "runt_pulse_max_ns": max((pulse.width for pulse in runts), default=0.0) * 1e9,
+        "runt_ready_max_ns": max((pulse.runt for pulse in pulses), default=0.0) * 1e9,
+    }
+    for pin in SWEEP_PINS:
+        figures[f"runt_pulse_max_{pin}_ns"] = max((pulse.width for pulse in runts if pulse.pin == pin), default=0.0) * 1e9
+    return figures
+
+
 def options(description):
     """Command line shared by the post scripts: the run folder, the supply, READY."""
     parser = argparse.ArgumentParser(description=description)

@@ -1,5 +1,6 @@
 seq_pulse: short EN and RST_N low pulses after READY, and EN or RST_N falling mid-hold
-* six sequencers on one clock, each with the clock generator and the ADC's switch on RUN
+* six sequencers on one clock, each with the clock generator and the ADC's switch on RUN; then a
+* second transient of the same six that sweeps the EN and the RST_N low pulse from 0.1 to 4 ns
 
 .include $ROOT/cells/hoksa_seq.spice
 .include $ROOT/cells/hoksa_clkgen.spice
@@ -7,10 +8,10 @@ seq_pulse: short EN and RST_N low pulses after READY, and EN or RST_N falling mi
 
 * one sequencer with its loads: RUN drives a clock generator (150 um of wire), whose HOLD and
 * HOLDB drive the ADC's sampling switch; BIAS_EN the bias block's enable gates and wire; READY a
-* flag across the chip
-.subckt seq_unit vdd vdda clk en rst_n run ready hold
+* flag across the chip. The clock generator takes CLK at clkg, a copy that the sweep holds low
+.subckt seq_unit vdd vdda clk clkg en rst_n run ready hold
 xseq vdd 0 clk rst_n en bias_en run ready hoksa_seq
-xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
+xclk vdda 0 clkg run p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
 xadc vdda 0 vheld hold holdb 0 vdda vheld adc adc_load
 vheld vheld 0 0.8
 cw_run run 0 15f
@@ -28,6 +29,19 @@ vdda vdda 0 pwl(0 0 0.1u {vdd})
 vclk clk_src 0 pwl(0 0 0.2n {0.1*vdd} 0.4n {0.2*vdd} 0.6n {0.3*vdd} 0.8n {0.4*vdd} 1.0n {0.5*vdd} 1.2n {0.6*vdd} 1.4n {0.7*vdd} 1.6n {0.8*vdd} 1.8n {0.9*vdd} 2n {vdd}
 + 500n {vdd} 500.2n {0.9*vdd} 500.4n {0.8*vdd} 500.6n {0.7*vdd} 500.8n {0.6*vdd} 501.0n {0.5*vdd} 501.2n {0.4*vdd} 501.4n {0.3*vdd} 501.6n {0.2*vdd} 501.8n {0.1*vdd} 502n 0 1000n 0) r=0 td=1u
 rclk clk_src clk 100
+* the sweep's CLK at 10 MHz, the same edges, through its own 100 ohm. In the first run that is open
+* (1 Tohm) and its delay lies past the run's end; the second run swaps the two resistors
+.param tclk2 = 100n
+vclk2 clk_fast 0 pwl(0 0 0.2n {0.1*vdd} 0.4n {0.2*vdd} 0.6n {0.3*vdd} 0.8n {0.4*vdd} 1.0n {0.5*vdd} 1.2n {0.6*vdd} 1.4n {0.7*vdd} 1.6n {0.8*vdd} 1.8n {0.9*vdd} 2n {vdd}
++ {tclk2/2} {vdd} {tclk2/2 + 0.2n} {0.9*vdd} {tclk2/2 + 0.4n} {0.8*vdd} {tclk2/2 + 0.6n} {0.7*vdd} {tclk2/2 + 0.8n} {0.6*vdd} {tclk2/2 + 1.0n} {0.5*vdd}
++ {tclk2/2 + 1.2n} {0.4*vdd} {tclk2/2 + 1.4n} {0.3*vdd} {tclk2/2 + 1.6n} {0.2*vdd} {tclk2/2 + 1.8n} {0.1*vdd} {tclk2/2 + 2n} 0 {tclk2} 0) r=0 td=20u
+rclk2 clk_fast clk 1e12
+* the clock generators' CLK, clkg: on CLK through 1 ohm, and 1 Tohm to ground. The sweep swaps the
+* two, so that they sit in the hold phase, as at every pulse, and switch only with RUN: clocked,
+* they made it 2.6 times as long, and a 1 MHz run with them clocked gives the same runts (design
+* notes, "Clear pulses under the minimum")
+rclkg clk clkg 1
+rclkg0 clkg 0 1e12
 
 * RST_N low until 0.2 us, EN high from 0.4 us, so that READY rises at 4.5 us; 2 ns edges
 .param trst = 0.2u
@@ -54,6 +68,79 @@ ven_e en_e_src 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd} {tstop} {vdd} {tstop + 0.1n} 0
 vrst_f rst_f_src 0 pwl(0 0 {trst} 0 {trst + 2n} {vdd} {tstop} {vdd} {tstop + 0.1n} 0)
 ven_f en_f_src 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd})
 
+* The sweep (second run): EN of units a, b and c and RST_N of d, e and f low for 0.1 ns, for 0.2 to
+* 1 ns in steps of 0.05 ns, where the clear races the flops, and for 1.5, 2.5 and 4 ns. RST_N's fine
+* steps sit halfway between EN's (0.175 to 0.975 ns): the two pins, one NAND's inputs, together
+* sample a runt window at 0.025 ns. A unit takes a pulse every four periods of the sweep's clock,
+* 40 ns into the hold phase that READY rose at (tsw, from 0.84 us): RUN is back at the third rising
+* edge and READY at the second falling edge after it, one period before the next pulse. Each swept
+* pin has a source of its own for the sweep, its release as above and then the pulses, widths at
+* half the supply and 0.1 ns edges as above, through 100 ohm that is open in the first run
+* (1 Tohm), where its delay lies past the run's end; the second run swaps it with the pin's
+* first-run resistor.
+.param tsw = 840n
+.param psw = {4*tclk2}
+.param wa0 = 0.1n wa1 = 0.3n wa2 = 0.45n wa3 = 0.6n wa4 = 0.75n wa5 = 0.9n wa6 = 1.5n
+.param wb0 = 0.2n wb1 = 0.35n wb2 = 0.5n wb3 = 0.65n wb4 = 0.8n wb5 = 0.95n wb6 = 2.5n
+.param wc0 = 0.25n wc1 = 0.4n wc2 = 0.55n wc3 = 0.7n wc4 = 0.85n wc5 = 1n wc6 = 4n
+.param wd0 = 0.1n wd1 = 0.275n wd2 = 0.425n wd3 = 0.575n wd4 = 0.725n wd5 = 0.875n wd6 = 1.5n
+.param we0 = 0.175n we1 = 0.325n we2 = 0.475n we3 = 0.625n we4 = 0.775n we5 = 0.925n we6 = 2.5n
+.param wf0 = 0.225n wf1 = 0.375n wf2 = 0.525n wf3 = 0.675n wf4 = 0.825n wf5 = 0.975n wf6 = 4n
+vsw_a en_a_sw 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd}
++ {tsw} {vdd} {tsw + 0.1n} 0 {tsw + wa0} 0 {tsw + wa0 + 0.1n} {vdd}
++ {tsw + psw} {vdd} {tsw + psw + 0.1n} 0 {tsw + psw + wa1} 0 {tsw + psw + wa1 + 0.1n} {vdd}
++ {tsw + 2*psw} {vdd} {tsw + 2*psw + 0.1n} 0 {tsw + 2*psw + wa2} 0 {tsw + 2*psw + wa2 + 0.1n} {vdd}
++ {tsw + 3*psw} {vdd} {tsw + 3*psw + 0.1n} 0 {tsw + 3*psw + wa3} 0 {tsw + 3*psw + wa3 + 0.1n} {vdd}
++ {tsw + 4*psw} {vdd} {tsw + 4*psw + 0.1n} 0 {tsw + 4*psw + wa4} 0 {tsw + 4*psw + wa4 + 0.1n} {vdd}
++ {tsw + 5*psw} {vdd} {tsw + 5*psw + 0.1n} 0 {tsw + 5*psw + wa5} 0 {tsw + 5*psw + wa5 + 0.1n} {vdd}
++ {tsw + 6*psw} {vdd} {tsw + 6*psw + 0.1n} 0 {tsw + 6*psw + wa6} 0 {tsw + 6*psw + wa6 + 0.1n} {vdd}) td=20u
+rsw_a en_a_sw en_a 1e12
+vsw_b en_b_sw 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd}
++ {tsw} {vdd} {tsw + 0.1n} 0 {tsw + wb0} 0 {tsw + wb0 + 0.1n} {vdd}
++ {tsw + psw} {vdd} {tsw + psw + 0.1n} 0 {tsw + psw + wb1} 0 {tsw + psw + wb1 + 0.1n} {vdd}
++ {tsw + 2*psw} {vdd} {tsw + 2*psw + 0.1n} 0 {tsw + 2*psw + wb2} 0 {tsw + 2*psw + wb2 + 0.1n} {vdd}
++ {tsw + 3*psw} {vdd} {tsw + 3*psw + 0.1n} 0 {tsw + 3*psw + wb3} 0 {tsw + 3*psw + wb3 + 0.1n} {vdd}
++ {tsw + 4*psw} {vdd} {tsw + 4*psw + 0.1n} 0 {tsw + 4*psw + wb4} 0 {tsw + 4*psw + wb4 + 0.1n} {vdd}
++ {tsw + 5*psw} {vdd} {tsw + 5*psw + 0.1n} 0 {tsw + 5*psw + wb5} 0 {tsw + 5*psw + wb5 + 0.1n} {vdd}
++ {tsw + 6*psw} {vdd} {tsw + 6*psw + 0.1n} 0 {tsw + 6*psw + wb6} 0 {tsw + 6*psw + wb6 + 0.1n} {vdd}) td=20u
+rsw_b en_b_sw en_b 1e12
+vsw_c en_c_sw 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd}
++ {tsw} {vdd} {tsw + 0.1n} 0 {tsw + wc0} 0 {tsw + wc0 + 0.1n} {vdd}
++ {tsw + psw} {vdd} {tsw + psw + 0.1n} 0 {tsw + psw + wc1} 0 {tsw + psw + wc1 + 0.1n} {vdd}
++ {tsw + 2*psw} {vdd} {tsw + 2*psw + 0.1n} 0 {tsw + 2*psw + wc2} 0 {tsw + 2*psw + wc2 + 0.1n} {vdd}
++ {tsw + 3*psw} {vdd} {tsw + 3*psw + 0.1n} 0 {tsw + 3*psw + wc3} 0 {tsw + 3*psw + wc3 + 0.1n} {vdd}
++ {tsw + 4*psw} {vdd} {tsw + 4*psw + 0.1n} 0 {tsw + 4*psw + wc4} 0 {tsw + 4*psw + wc4 + 0.1n} {vdd}
++ {tsw + 5*psw} {vdd} {tsw + 5*psw + 0.1n} 0 {tsw + 5*psw + wc5} 0 {tsw + 5*psw + wc5 + 0.1n} {vdd}
++ {tsw + 6*psw} {vdd} {tsw + 6*psw + 0.1n} 0 {tsw + 6*psw + wc6} 0 {tsw + 6*psw + wc6 + 0.1n} {vdd}) td=20u
+rsw_c en_c_sw en_c 1e12
+vsw_d rst_d_sw 0 pwl(0 0 {trst} 0 {trst + 2n} {vdd}
++ {tsw} {vdd} {tsw + 0.1n} 0 {tsw + wd0} 0 {tsw + wd0 + 0.1n} {vdd}
++ {tsw + psw} {vdd} {tsw + psw + 0.1n} 0 {tsw + psw + wd1} 0 {tsw + psw + wd1 + 0.1n} {vdd}
++ {tsw + 2*psw} {vdd} {tsw + 2*psw + 0.1n} 0 {tsw + 2*psw + wd2} 0 {tsw + 2*psw + wd2 + 0.1n} {vdd}
++ {tsw + 3*psw} {vdd} {tsw + 3*psw + 0.1n} 0 {tsw + 3*psw + wd3} 0 {tsw + 3*psw + wd3 + 0.1n} {vdd}
++ {tsw + 4*psw} {vdd} {tsw + 4*psw + 0.1n} 0 {tsw + 4*psw + wd4} 0 {tsw + 4*psw + wd4 + 0.1n} {vdd}
++ {tsw + 5*psw} {vdd} {tsw + 5*psw + 0.1n} 0 {tsw + 5*psw + wd5} 0 {tsw + 5*psw + wd5 + 0.1n} {vdd}
++ {tsw + 6*psw} {vdd} {tsw + 6*psw + 0.1n} 0 {tsw + 6*psw + wd6} 0 {tsw + 6*psw + wd6 + 0.1n} {vdd}) td=20u
+rsw_d rst_d_sw rst_d 1e12
+vsw_e rst_e_sw 0 pwl(0 0 {trst} 0 {trst + 2n} {vdd}
++ {tsw} {vdd} {tsw + 0.1n} 0 {tsw + we0} 0 {tsw + we0 + 0.1n} {vdd}
++ {tsw + psw} {vdd} {tsw + psw + 0.1n} 0 {tsw + psw + we1} 0 {tsw + psw + we1 + 0.1n} {vdd}
++ {tsw + 2*psw} {vdd} {tsw + 2*psw + 0.1n} 0 {tsw + 2*psw + we2} 0 {tsw + 2*psw + we2 + 0.1n} {vdd}
++ {tsw + 3*psw} {vdd} {tsw + 3*psw + 0.1n} 0 {tsw + 3*psw + we3} 0 {tsw + 3*psw + we3 + 0.1n} {vdd}
++ {tsw + 4*psw} {vdd} {tsw + 4*psw + 0.1n} 0 {tsw + 4*psw + we4} 0 {tsw + 4*psw + we4 + 0.1n} {vdd}
++ {tsw + 5*psw} {vdd} {tsw + 5*psw + 0.1n} 0 {tsw + 5*psw + we5} 0 {tsw + 5*psw + we5 + 0.1n} {vdd}
++ {tsw + 6*psw} {vdd} {tsw + 6*psw + 0.1n} 0 {tsw + 6*psw + we6} 0 {tsw + 6*psw + we6 + 0.1n} {vdd}) td=20u
+rsw_e rst_e_sw rst_e 1e12
+vsw_f rst_f_sw 0 pwl(0 0 {trst} 0 {trst + 2n} {vdd}
++ {tsw} {vdd} {tsw + 0.1n} 0 {tsw + wf0} 0 {tsw + wf0 + 0.1n} {vdd}
++ {tsw + psw} {vdd} {tsw + psw + 0.1n} 0 {tsw + psw + wf1} 0 {tsw + psw + wf1 + 0.1n} {vdd}
++ {tsw + 2*psw} {vdd} {tsw + 2*psw + 0.1n} 0 {tsw + 2*psw + wf2} 0 {tsw + 2*psw + wf2 + 0.1n} {vdd}
++ {tsw + 3*psw} {vdd} {tsw + 3*psw + 0.1n} 0 {tsw + 3*psw + wf3} 0 {tsw + 3*psw + wf3 + 0.1n} {vdd}
++ {tsw + 4*psw} {vdd} {tsw + 4*psw + 0.1n} 0 {tsw + 4*psw + wf4} 0 {tsw + 4*psw + wf4 + 0.1n} {vdd}
++ {tsw + 5*psw} {vdd} {tsw + 5*psw + 0.1n} 0 {tsw + 5*psw + wf5} 0 {tsw + 5*psw + wf5 + 0.1n} {vdd}
++ {tsw + 6*psw} {vdd} {tsw + 6*psw + 0.1n} 0 {tsw + 6*psw + wf6} 0 {tsw + 6*psw + wf6 + 0.1n} {vdd}) td=20u
+rsw_f rst_f_sw rst_f 1e12
+
 * every input through 100 ohm
 rrst_a rst_a_src rst_a 100
 ren_a en_a_src en_a 100
@@ -68,12 +155,12 @@ ren_e en_e_src en_e 100
 rrst_f rst_f_src rst_f 100
 ren_f en_f_src en_f 100
 
-xa vdd vdda clk en_a rst_a run_a ready_a hold_a seq_unit
-xb vdd vdda clk en_b rst_b run_b ready_b hold_b seq_unit
-xc vdd vdda clk en_c rst_c run_c ready_c hold_c seq_unit
-xd vdd vdda clk en_d rst_d run_d ready_d hold_d seq_unit
-xe vdd vdda clk en_e rst_e run_e ready_e hold_e seq_unit
-xf vdd vdda clk en_f rst_f run_f ready_f hold_f seq_unit
+xa vdd vdda clk clkg en_a rst_a run_a ready_a hold_a seq_unit
+xb vdd vdda clk clkg en_b rst_b run_b ready_b hold_b seq_unit
+xc vdd vdda clk clkg en_c rst_c run_c ready_c hold_c seq_unit
+xd vdd vdda clk clkg en_d rst_d run_d ready_d hold_d seq_unit
+xe vdd vdda clk clkg en_e rst_e run_e ready_e hold_e seq_unit
+xf vdd vdda clk clkg en_f rst_f run_f ready_f hold_f seq_unit
 
 * KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
 .options klu method=gear
@@ -82,6 +169,8 @@ set num_threads=1
 save v(vdd) v(clk) v(en_a) v(en_b) v(rst_c) v(rst_d) v(en_e) v(rst_f)
 save v(run_a) v(run_b) v(run_c) v(run_d) v(run_e) v(run_f)
 save v(ready_a) v(ready_b) v(ready_c) v(ready_d) v(ready_e) v(ready_f) v(hold_e) v(hold_f)
+* for the sweep
+save v(rst_a) v(rst_b) v(en_c) v(en_d) v(rst_e) v(en_f) v(hold_a) v(hold_b) v(hold_c) v(hold_d)
 * a 5 ns step at most between the clock's edges; the pulses' corners add their own steps
 tran 0.1n 9u 0 5n
 let vs = v(vdd)[length(v(vdd)) - 1]
@@ -179,5 +268,42 @@ let run_delay_stop_ns = max(run_fall_e - stop_e, run_fall_f - stop_f) * 1e9
 let hold_delay_stop_ns = min(hold_fall_e - stop_e, hold_fall_f - stop_f) * 1e9
 print orphan_points pulse_min_ns pulse_quarter_ns min_pulse_left_pct min_pulse_restart_edges quarter_left_pct
 print ready_lead_ns ready_lead_en_ns ready_lead_rst_ns ready_delay_stop_ns run_delay_stop_ns hold_delay_stop_ns
+
+* The sweep, a second transient of the same circuit. alter swaps the 1 MHz clock and the swept
+* pins' first-run sources for the sweep's, brings those in by their delays, and holds the clock
+* generators' CLK low, with no reset (which would read the kit's models again). RST_N and EN rise
+* at 0.2 and 0.4 us as before; the first rising edge at 0.45 us, RUN at 0.65 us, READY at 0.8 us,
+* the pulses at 0.84 to 3.24 us, READY back for the last time at 3.6 us; the first run's pulses at
+* 4.75 us lie past the run's end. benches/post_seq_pulse.py reads it and fails the run unless every
+* pulse finds READY, RUN and HOLD high and CLK low and each pin's widths are all there.
+* Cost: eight clock edges a pulse, seven pulses a unit. At ss_hot the sweep takes 78 s against the
+* first run's 46 s, the deck 124 s against 41 s without the sweep (ngspice alone, one core)
+alter rclk = 1e12
+alter rclk2 = 100
+alter @vclk2[td] = 449n
+alter rclkg = 1e12
+alter rclkg0 = 1
+alter ren_a = 1e12
+alter ren_b = 1e12
+alter ren_c = 1e12
+alter rrst_d = 1e12
+alter rrst_e = 1e12
+alter rrst_f = 1e12
+alter rsw_a = 100
+alter rsw_b = 100
+alter rsw_c = 100
+alter rsw_d = 100
+alter rsw_e = 100
+alter rsw_f = 100
+alter @vsw_a[td] = 0
+alter @vsw_b[td] = 0
+alter @vsw_c[td] = 0
+alter @vsw_d[td] = 0
+alter @vsw_e[td] = 0
+alter @vsw_f[td] = 0
+tran 0.1n 3.64u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata seq_pulse_sweep.dat v(clk) v(en_a) v(rst_a) v(run_a) v(ready_a) v(hold_a) v(en_b) v(rst_b) v(run_b) v(ready_b) v(hold_b) v(en_c) v(rst_c) v(run_c) v(ready_c) v(hold_c) v(en_d) v(rst_d) v(run_d) v(ready_d) v(hold_d) v(en_e) v(rst_e) v(run_e) v(ready_e) v(hold_e) v(en_f) v(rst_f) v(run_f) v(ready_f) v(hold_f)
 .endc
 .end

@@ -452,3 +452,203 @@ def test_ready_never_rising_or_falling_again_is_refused(tmp_path):
         measure.held_samples(ready_waveform(data, holds[2][0] + 1.5e-9), VDD, ready=True)
     with pytest.raises(measure.MeasureError, match="after 0 hold phases; one is expected"):
         measure.held_samples(ready_waveform(data, holds[0][0] + 1.5e-9), VDD, ready=True)
+
+
+# Clear pulses under the minimum (seq_pulse's sweep, post_seq_pulse.py)
+
+SWEEP_WIDTHS = [0.1] + [round(0.2 + 0.05 * k, 2) for k in range(17)] + [1.5, 2.5, 4.0]
+# RST_N's fine steps halfway between EN's, as the deck has them
+SWEEP_WIDTHS_RST = [0.1, 0.175] + [round(0.225 + 0.05 * k, 3) for k in range(16)] + [1.5, 2.5, 4.0]
+SWEEP_SLOT = 400e-9
+SWEEP_FIRST = 840e-9
+
+
+def runt_behaviour(width):
+    """What READY and RUN do after a pulse of width ns, in ns after its fall: RUN's fall (None
+    if the pulse clears nothing), READY's rise and fall again (None if it stays low).
+
+    0.35 to 0.55 ns: READY rises again 0.4 ns after the pin and outlasts RUN's fall, longest at
+    0.45 ns; 0.6 to 0.65 ns: READY rises again but falls before RUN does.
+    """
+    if width < 0.3:
+        return None, None
+    run_fall = 0.9
+    if 0.35 <= width <= 0.55:
+        rise = width + 0.4
+        return run_fall, (rise, run_fall + 0.3 - 2 * abs(width - 0.45))
+    if 0.6 <= width <= 0.65:
+        return run_fall, (width + 0.1, run_fall - 0.05)
+    return run_fall, None
+
+
+def sweep_data(widths=SWEEP_WIDTHS, behaviour=runt_behaviour, stop_after=SWEEP_SLOT, step=0.5e-9, fine=0.01e-9,
+               rst_widths=SWEEP_WIDTHS_RST):
+    """Units a, b and c pulse EN, d, e and f RST_N, the widths dealt out as the deck deals them."""
+    per_unit = [widths[k::3] for k in range(3)] + [rst_widths[k::3] for k in range(3)]
+    slots = max(map(len, per_unit))
+    stop = SWEEP_FIRST + (slots - 1) * SWEEP_SLOT + stop_after
+    starts = [SWEEP_FIRST + k * SWEEP_SLOT for k in range(slots)]
+    around = np.arange(-1e-9, 3e-9, fine)
+    t = np.unique(np.concatenate([np.arange(0, stop, step), [stop]] + [start + around for start in starts]))
+    t = t[t <= stop]
+    # CLK rises 100 ns before each pulse and falls 60 ns before it
+    clk = np.zeros_like(t)
+    for start in starts:
+        clk = np.maximum(clk, np.minimum(ramp(t, start - 100e-9, 1e-9, 0, VDD), ramp(t, start - 60e-9, 1e-9, VDD, 0)))
+    data = {"time": t, "clk": clk}
+    for index, unit in enumerate("abcdef"):
+        pin = "en" if index < 3 else "rst"
+        other = "rst" if pin == "en" else "en"
+        data[f"{other}_{unit}"] = ramp(t, 0.2e-6, 2e-9, 0, VDD)
+        released = ramp(t, 0.4e-6, 2e-9, 0, VDD)
+        armed = ramp(t, 0.8e-6, 0.1e-9, 0, VDD)
+        pin_v, run, ready, hold = released.copy(), armed.copy(), armed.copy(), armed.copy()
+        for start, width in zip(starts, per_unit[index]):
+            w = width * 1e-9
+            window = (t >= start - 0.5e-9) & (t < start + SWEEP_SLOT - 1e-9)
+            pin_v[window] = np.maximum(ramp(t[window], start, 0.1e-9, VDD, 0), ramp(t[window], start + w, 0.1e-9, 0, VDD))
+            run_fall, again = behaviour(width)
+            if run_fall is None:
+                continue
+            back = start + 200e-9
+            run[window] = np.maximum(ramp(t[window], start + run_fall * 1e-9, 0.1e-9, VDD, 0), ramp(t[window], back, 0.1e-9, 0, VDD))
+            hold[window] = np.maximum(ramp(t[window], start + 2e-9, 0.1e-9, VDD, 0), ramp(t[window], back + 50e-9, 0.1e-9, 0, VDD))
+            level = np.maximum(ramp(t[window], start + 0.2e-9, 0.1e-9, VDD, 0), ramp(t[window], back + 150e-9, 0.1e-9, 0, VDD))
+            if again is not None:
+                rise, fall = again
+                level = np.maximum(level, np.minimum(ramp(t[window], start + rise * 1e-9, 0.1e-9, 0, VDD),
+                                                     ramp(t[window], start + fall * 1e-9, 0.1e-9, VDD, 0)))
+            ready[window] = level
+        data.update({f"{pin}_{unit}": pin_v, f"run_{unit}": run, f"ready_{unit}": ready, f"hold_{unit}": hold})
+    return data
+
+
+def sweep_post(folder, data, *extra, pulses=len(SWEEP_WIDTHS)):
+    names = measure.sweep_columns()
+    write(folder / measure.SWEEP_FILE, data, names=names)
+    arguments = ["--pulses", str(pulses), *extra] if pulses is not None else list(extra)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_seq_pulse.py"), *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+    figures = {name.strip(): float(value) for name, _, value in
+               (line.partition(" = ") for line in done.stdout.splitlines() if " = " in line)}
+    return done.returncode, figures, done.stdout, done.stderr
+
+
+def test_stretches_interpolate_and_meet():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    ready = np.array([0.0, 2.0, 2.0, 2.0, 0.0, 0.0])
+    run = np.array([2.0, 2.0, 0.0, 0.0, 0.0, 2.0])
+    assert np.ravel(measure.above(t, ready, 1.0)) == pytest.approx([0.5, 3.5])
+    assert np.ravel(measure.below(t, run, 1.0)) == pytest.approx([1.5, 4.5])
+    assert np.ravel(measure.overlap(measure.above(t, ready, 1.0), measure.below(t, run, 1.0))) == pytest.approx([1.5, 3.5])
+    # stretches that the run starts or ends inside
+    assert np.ravel(measure.above(t, 2.0 - ready, 1.0)) == pytest.approx([0.0, 0.5, 3.5, 5.0])
+    assert measure.overlap([(0, 1), (2, 3)], [(0.5, 2.5)]) == [(0.5, 1), (2, 2.5)]
+
+
+def test_runt_sweep_known_answer(tmp_path):
+    status, figures, out, error = sweep_post(tmp_path, sweep_data())
+    assert status == 0, error
+    assert figures["sweep_pulses"] == 2 * len(SWEEP_WIDTHS)
+    # 0.35 to 0.55 ns: five widths on EN, four on RST_N; 0.6 to 0.65 ns raise READY only while RUN is high
+    assert figures["runt_pulses"] == 9
+    assert figures["runt_pulse_max_ns"] == pytest.approx(0.55, abs=1e-3)
+    assert figures["runt_pulse_max_en_ns"] == pytest.approx(0.55, abs=1e-3)
+    assert figures["runt_pulse_max_rst_ns"] == pytest.approx(0.525, abs=1e-3)
+    # at 0.45 ns READY rises 0.85 ns after the fall and falls 1.2 ns after it, RUN falls at 0.9 ns
+    assert figures["runt_ready_max_ns"] == pytest.approx(0.3, abs=1e-3)
+    assert "no runt" not in out
+
+
+def test_runt_counts_only_while_run_is_low(tmp_path):
+    # a measure that took READY's return alone would call 0.65 ns a runt
+    def late(width):
+        run_fall, again = runt_behaviour(width)
+        return (run_fall, (width + 0.1, run_fall - 0.05)) if width >= 0.3 else (run_fall, again)
+    status, figures, _, error = sweep_post(tmp_path, sweep_data(behaviour=late))
+    assert status == 0, error
+    assert figures["runt_pulses"] == 0 and figures["runt_pulse_max_ns"] == 0
+
+
+def test_runt_after_the_pin_returns_is_counted(tmp_path):
+    # READY high with RUN low only after the pulse has ended: a window that closed at the pin's
+    # return would see nothing
+    def after(width):
+        return (0.9, (1.0, 1.4)) if width == 4.0 else (None, None)
+    status, figures, _, error = sweep_post(tmp_path, sweep_data(behaviour=after))
+    assert status == 0, error
+    assert figures["runt_pulse_max_ns"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["runt_ready_max_ns"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_no_runt_prints_zero_and_says_so(tmp_path):
+    status, figures, out, error = sweep_post(tmp_path, sweep_data(behaviour=lambda width: (0.9, None)))
+    assert status == 0, error
+    assert figures["runt_pulse_max_ns"] == 0 and figures["runt_ready_max_ns"] == 0
+    assert "no runt" in out and "42 pulses of 0.10 to 4.00 ns" in out
+
+
+def test_sweep_missing_input_fails(tmp_path):
+    status, figures, _, error = sweep_post(tmp_path, sweep_data(), pulses=None)
+    assert status != 0 and not figures and "--pulses" in error
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "nowhere"), SIGNOFF_VDD=str(VDD))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_seq_pulse.py"), "--pulses", "21"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and not done.stdout and "no such file" in done.stderr
+    data = sweep_data()
+    del data["hold_c"]
+    with pytest.raises(measure.MeasureError, match="no column hold_c"):
+        names = [name for name in measure.sweep_columns() if name != "hold_c"]
+        measure.read_wrdata(write(tmp_path / "short.dat", data, names=names), measure.sweep_columns())
+
+
+@pytest.mark.parametrize("widths, rst_widths, words", [
+    (SWEEP_WIDTHS[:-1] + [3.0], SWEEP_WIDTHS_RST, "EN pulses span 0.100 to 3.000 ns"),
+    ([width for width in SWEEP_WIDTHS if width != 0.6] + [0.62], SWEEP_WIDTHS_RST, "EN pulses leave a gap wider than 0.05 ns"),
+    (SWEEP_WIDTHS, [0.1, 0.15, 0.16] + SWEEP_WIDTHS_RST[3:], "RST pulses leave a gap wider than 0.05 ns"),
+])
+def test_sweep_with_missing_widths_fails(tmp_path, widths, rst_widths, words):
+    status, figures, _, error = sweep_post(tmp_path, sweep_data(widths=widths, rst_widths=rst_widths))
+    assert status != 0 and not figures and words in error
+
+
+def test_sweep_with_a_pulse_short_fails(tmp_path):
+    status, figures, _, error = sweep_post(tmp_path, sweep_data(widths=SWEEP_WIDTHS[:-1]))
+    assert status != 0 and not figures and "20 pulses on EN, 21 expected" in error
+
+
+def test_sweep_refuses_a_pulse_before_ready(tmp_path):
+    data = sweep_data()
+    t = data["time"]
+    data["ready_b"] = np.where((t > SWEEP_FIRST + SWEEP_SLOT - 5e-9) & (t < SWEEP_FIRST + SWEEP_SLOT), 0.0, data["ready_b"])
+    status, figures, _, error = sweep_post(tmp_path, data)
+    assert status != 0 and not figures and "READY not high before it" in error
+
+
+def test_sweep_refuses_a_run_cut_before_ready_returns(tmp_path):
+    status, figures, _, error = sweep_post(tmp_path, sweep_data(stop_after=180e-9))
+    assert status != 0 and not figures and "not high again when the run ends" in error
+
+
+def test_sweep_refuses_a_clock_edge_at_the_pulse(tmp_path):
+    data = sweep_data()
+    t = data["time"]
+    edge = SWEEP_FIRST + 2 * SWEEP_SLOT + 2e-9
+    data["clk"] = np.maximum(data["clk"], np.minimum(ramp(t, edge, 0.5e-9, 0, VDD), ramp(t, edge + 3e-9, 0.5e-9, VDD, 0)))
+    status, figures, _, error = sweep_post(tmp_path, data)
+    assert status != 0 and not figures and "CLK not low" in error
+
+
+def test_runt_is_the_longest_stretch_not_the_sum(tmp_path):
+    # two stretches of READY high with RUN low after the 4 ns pulse on EN: 0.2 and 0.3 ns
+    def two(width):
+        return (0.9, (1.0, 1.2)) if width == 4.0 else (None, None)
+    data = sweep_data(behaviour=two)
+    t = data["time"]
+    start = SWEEP_FIRST + 6 * SWEEP_SLOT
+    bump = np.minimum(ramp(t, start + 1.5e-9, 0.1e-9, 0, VDD), ramp(t, start + 1.8e-9, 0.1e-9, VDD, 0))
+    data["ready_c"] = np.maximum(data["ready_c"], bump)
+    status, figures, _, error = sweep_post(tmp_path, data)
+    assert status == 0, error
+    assert figures["runt_ready_max_ns"] == pytest.approx(0.3, abs=1e-3)

@@ -54,7 +54,7 @@ after P2 and falls at least 1 ns before P2 falls, so the ADC has sampled before 
 | hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS; drawn (layout/hoksa_bias.py) |
 | hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 5.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
 | hoksa_clkgen | cells/hoksa_clkgen.spice | cross-coupled NOR non-overlap generator with long-channel delays, P1E lead, HOLD = P2 and not CLK |
-| hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit; the third or fourth for a release within 0.5 ns of an edge); READY with the second hold phase after RUN, cleared with RUN and gated by EN and RST_N, so that it falls ahead of HOLD and never outlives RUN; EN or RST_N low for at least 4 ns clears all three at once, with or without a clock. In every run it is the flow's final netlist of sky130_fd_sc_hd cells with the flow's wire capacitance, typed out as transistors by flow/seq_spice.py (not extracted) |
+| hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit; the third or fourth for a release within 0.5 ns of an edge); READY with the second hold phase after RUN, cleared with RUN and gated by EN and RST_N, so that it falls ahead of HOLD; EN or RST_N low for at least 4 ns clears all three at once, with or without a clock, and READY never outlives RUN. A shorter pulse that only just clears RUN (0.23 to 0.51 ns over the corners) leaves READY high for up to 0.29 ns after RUN has fallen (design notes, "Clear pulses under the minimum"). In every run it is the flow's final netlist of sky130_fd_sc_hd cells with the flow's wire capacitance, typed out as transistors by flow/seq_spice.py (not extracted) |
 
 ## Drawn blocks
 
