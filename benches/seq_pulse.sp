@@ -271,13 +271,13 @@ print ready_lead_ns ready_lead_en_ns ready_lead_rst_ns ready_delay_stop_ns run_d
 
 * The sweep, a second transient of the same circuit. alter swaps the 1 MHz clock and the swept
 * pins' first-run sources for the sweep's, brings those in by their delays, and holds the clock
-* generators' CLK low, with no reset (which would read the kit's models again). RST_N and EN rise
-* at 0.2 and 0.4 us as before; the first rising edge at 0.45 us, RUN at 0.65 us, READY at 0.8 us,
-* the pulses at 0.84 to 3.24 us, READY back for the last time at 3.6 us; the first run's pulses at
-* 4.75 us lie past the run's end. benches/post_seq_pulse.py reads it and fails the run unless every
-* pulse finds READY, RUN and HOLD high and CLK low and each pin's widths are all there.
-* Cost: eight clock edges a pulse, seven pulses a unit. At ss_hot the sweep takes 78 s against the
-* first run's 46 s, the deck 124 s against 41 s without the sweep (ngspice alone, one core)
+* generators' CLK low; none of that needs a reset. RST_N and EN rise at 0.2 and 0.4 us as before;
+* the first rising edge at 0.45 us, RUN at 0.65 us, READY at 0.8 us, the pulses at 0.84 to 3.24 us,
+* READY back for the last time at 3.6 us; the first run's pulses at 4.75 us lie past the run's end.
+* benches/post_seq_pulse.py reads it and fails the run unless every pulse finds READY, RUN and HOLD
+* high and CLK low and each pin's widths are all there. Cost: eight clock edges a pulse, seven
+* pulses a unit. At ss_hot the sweep takes 78 s against the first run's 46 s, the deck 124 s
+* against 41 s without the sweep (ngspice alone, one core)
 alter rclk = 1e12
 alter rclk2 = 100
 alter @vclk2[td] = 449n

@@ -649,6 +649,90 @@ clear delay is 0.924, 1.452, 1.238 and 0.624 ns at tt, ss_cold, ss_hot and ff_ho
 1.014 ns before), against 5 ns. The whole circuit's function_tt row reads 0.1483 mV at tt as
 before (`signoff sim signoff/hoksa.toml transfer --corner tt`, OTA and bias extracted).
 
+**Clear pulses under the minimum (seq_pulse bench's sweep, transistors).** The 4 ns minimum holds
+READY under RUN, but a pulse under it can still clear RUN late and let READY rise again, so
+benches/seq_pulse.sp now sweeps the pulse. After the first run, alter turns the same six units into
+a sweep, with no reset: a 10 MHz clock with the same edges, the clock generators' CLK held low (the
+hold phase that every pulse falls in), and each unit one pin's train of seven low pulses, 40 ns into
+the hold phase that READY rose at, four periods apart. Each pin takes 0.1 ns, 0.2 to 1 ns in 0.05 ns
+steps (RST_N's halfway between EN's, 0.175 to 0.975 ns) and 1.5, 2.5 and 4 ns;
+benches/post_seq_pulse.py fails unless every pulse finds READY, RUN and HOLD high and CLK low and
+each pin has its 21 widths, and prints runt_pulse_max_ns (the widest pulse after which READY is
+above VDD/2 while RUN is below it, crossings interpolated) and runt_ready_max_ns (the longest such
+stretch). `signoff sim signoff/hoksa.toml seq_pulse --corner X` on commit 1bc1a53, the sequencer the
+flow's kit-cell netlist cells/hoksa_seq.spice, the clock generator its schematic:
+
+| corner | runt_pulse_max_ns (EN, RST_N) | runt_ready_max_ns | 0.01 ns steps: runt pulses EN; RST_N | longest runt |
+|---|---|---|---|---|
+| tt | 0.325 (0.300, 0.325) | 0.142 | 0.29 to 0.32; 0.30 to 0.33 ns | 0.163 ns |
+| ss_cold | 0.475 (0.450, 0.475) | 0.274 | 0.45 to 0.48; 0.47 to 0.49 ns | 0.287 ns |
+| ss_hot | 0.475 (0.450, 0.475) | 0.227 | 0.43 to 0.49; 0.44 to 0.51 ns | 0.257 ns |
+| ff_hot | 0.250 (0.250, none) | 0.014 | 0.23 to 0.25; 0.24 to 0.26 ns | 0.107 ns |
+
+The last two columns come from the same deck with the widths set to 0.01 ns steps across each
+corner's window (runs outside the benches). Shorter pulses leave RUN high, longer ones clear RUN
+with READY's return under VDD/2 (under 0.5 V from 0.6 ns on at every corner). The window is 0.03 to
+0.08 ns wide and its longest runt comes from its narrowest pulse, so the bench's grid reads the
+widest runt pulse up to 0.035 ns low and the longest runt up to 0.09 ns low (ff_hot, where it
+samples the window's tail), and may find none on one pin (RST_N at ff_hot). The window's top edge is
+known to one step: READY's return after EN low for 0.5 ns at ss_hot reads 0.80 to 0.88 V, against
+0.81 V, in runs of equivalent decks (the sweep's sources drawn otherwise, the 1 MHz run below).
+
+Mechanism (ss_hot, EN low for 0.45 ns, inner nets saved in a run outside the benches, times from
+EN's fall): the NAND X_3_ raises _0_ at 0.10 ns and the NOR X_6_ takes READY low at 0.23 ns; the
+inverter X_4_ takes BIAS_EN, the warm flops' RESET_B, low at 0.34 ns, to 0.19 V. EN is back at 0.45
+ns and _0_ low again at 0.54 ns, while BIAS_EN stays under VDD/2 until 0.87 ns. warm_0 and warm_1
+clear at 0.68 ns; warm_2, whose Q is RUN with the clock generator, the wire and the hold flops'
+clears on it, clears only at 0.90 ns, after its reset has ended. Meanwhile X_6_ is released by _0_
+and its other input _1_ = NAND(hold_1, RUN) (X_5_) still reads both high, since hold_1 is cleared by
+RUN low: READY rises again at 0.86 ns. _1_ rises at 1.05 ns, after RUN has fallen through X_5_'s
+threshold, and READY falls at 1.12 ns, 0.23 ns after RUN; hold_1 clears at 1.19 ns. So the flop
+whose clear outlasts the pulse is warm_2 (dfrtp_1, RUN), and the gate that lets READY rise again is
+X_6_, whose gating on RUN comes two gates and RUN's slow fall late. A pulse just under the window
+leaves warm_2 set, and one over it clears RUN 0.81 to 0.83 ns after EN, before READY's return
+crosses VDD/2. In logic READY = hold[1] & run & active cannot outlive RUN; in the cells it does for
+as long as RUN's fall takes to pass X_5_ and X_6_. The pin table's 4 ns minimum stays the rule; the
+sweep records what a shorter pulse does.
+
+A check outside the benches put the runts at 0.6 to 0.7 ns at ss_hot and 0.3 to 0.35 ns at ff_hot,
+READY up for up to 0.28 ns, 0.17 ns of it with RUN low. Here the window sits 0.17 to 0.19 ns lower
+at ss_hot and 0.07 to 0.09 ns lower at ff_hot, about a fifth of RUN's clear delay at each corner
+(0.835 and 0.45 ns), with READY up for up to 0.42 ns (EN 0.43 ns at ss_hot), 0.26 ns of it with RUN
+low. Neither the sweep's clock nor its idle clock generators explain it: the first run's deck at 1
+MHz with the clock generators clocked, EN low for 0.43 to 0.51 ns at ss_hot, gave runts of 0.256,
+0.223, 0.156 and 0.064 ns at 0.43, 0.45, 0.47 and 0.49 ns and none at 0.50 ns, against 0.257, 0.227,
+0.168, 0.082 and none in the sweep. Nor do the pulse's edges: with 0.5 ns edges in place of 0.1 ns
+the last runt at 1 MHz stayed at 0.5 ns. A RUN that clears a fifth later, from a heavier RUN net or
+a width read elsewhere than at the pin at VDD/2, would move the window so; the check's deck was not
+at hand to tell which.
+
+The first run's figures are those of the deck before the sweep at every corner: at ss_hot
+orphan_points 0, min_pulse_left_pct 4.696486e-05 (4.696486e-05 before), quarter_left_pct
+4.696477e-05 (4.696477e-05), min_pulse_restart_edges 3 (3), ready_lead_ns 1.092 (1.092);
+ready_lead_ns 0.728, 1.111 and 0.564 ns at tt, ss_cold and ff_hot as in the CI run of 641320b.
+
+Failures met on the way:
+- Each swept pin first took its train from a second source in series with its first-run source.
+  Under KLU a node between two voltage sources cost 50 iterations a time point: 0.3 us of the first
+  run took 91 s against 1 s with the sparse solver. Fix: no source in series.
+- A VCVS that added the train to the first-run source, and one that added the 10 MHz clock to the 1
+  MHz one, took the first run from 3329 to 4877 time points (36 to 73 s at ss_hot, the VCVS in CLK's
+  path alone did it) and moved ready_lead_ns from 1.092 to 1.081 ns, a time-step effect (the two
+  decks give 1.080 and 1.077 ns at reltol 1e-4) but a change all the same. Fix: each sweep source
+  drives its node through a resistor of its own, 1 Tohm in the first run, and alter swaps it with
+  the first-run source's 100 ohm; the first run takes 3343 time points (3329 before) and prints the
+  figures above.
+- With the clock generators clocked, each of the sweep's clock edges switched all six of them: the
+  start-up and the first two pulses took 72 s against 28 s with their CLK held low. Fix: CLK held
+  low in the sweep, through 1 ohm from CLK in the first run and 1 ohm to ground in the sweep.
+- Cost: the deck took 124 s at ss_hot against 41 s without the sweep (ngspice alone, one core; the
+  first run 46 s, the sweep 78 s), and under signoff 134, 121, 138 and 128 s at ss_hot, ff_hot, tt
+  and ss_cold against 41, 55, 47 and 46 s before (ngspice alone): about 330 more core-seconds a CI
+  run, three times the deck's time, over the aim of double. A reset between the runs would have cost
+  1 s; the time is the sweep's own. Each pulse costs the eight clock edges that bring READY back,
+  about 680 time points across six units, and the grid needs 42 pulses; 1 ns clock edges of five
+  segments took 9 % off the sweep and were left out, to keep the first run's edges.
+
 ## Model (model/hoksa_model.py, benches/model.py)
 
 **Model 11 % fast with the mirror pole taken at Gm's -45 degree point (`signoff sim
