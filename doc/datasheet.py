@@ -663,7 +663,10 @@ def timing_section(run, source):
         "A shorter pulse after READY has risen can clear RUN and let READY rise again for a moment while RUN "
         "stays low: sweeping the EN and RST_N pulses from 0.1 to 4 ns, the widest pulse that does so is "
         f"{each(runt, 'ns', 2)}, and READY stays high with RUN low for at most {each(runt_time, 'ns', 2)} "
-        f"({source}, seq_pulse bench, {runt_view}). A host's EN and RST_N pulses must meet the 4 ns minimum.", "",
+        f"({source}, seq_pulse bench, {runt_view}). The sweep steps each pin by 0.05 ns where runts occur, "
+        "the two pins 0.025 ns apart, so it can read the widest such pulse up to 0.035 ns narrow and the "
+        "longest runt up to 0.09 ns short (finer one-off sweeps in the design notes, Clear pulses under the "
+        "minimum). A host's EN and RST_N pulses must meet the 4 ns minimum.", "",
     ]
     return lines
 

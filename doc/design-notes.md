@@ -1083,7 +1083,12 @@ figure against new (`signoff sim` of the changed deck; the old figures from that
    pin current 56.9131 uA and the disabled supply current 5.1678 uA as before; IBIAS while
    disabled 4.0369 to 4.1430 mV against 4.0376 to 4.1432 mV; 14120 against 23488 points. The
    bench runs in the whole circuit's configuration and in signoff/hoksa_bias.toml.
-6. *Faults on the shortest bench that catches them*: see the end of this section.
+6. *Faults.* Each is already aimed at its shortest bench but two: model_linear_settling is a slip
+   of the model, which only the model bench's row can catch, and ota_tail_half_width is the
+   circuit fault that must move a figure of the model (the specification's planted faults), so
+   both stay on the model bench, whose settle deck is the one shortened in 4. Each model fault
+   runs the model bench's four corners one after another, about 90 s each on an idle core: the
+   longest part of the faults' wall time.
 
 The supply bench was tried at the held-sample decks' tolerances with a 2 ns largest step (tt:
 54 s against 71 s): it read 67.776 against 67.858 uA, a move larger than a rerun's noise, so it
