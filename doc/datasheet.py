@@ -646,7 +646,7 @@ def timing_section(run, source):
         f"{spread(lag, 'ns')} at the instant that P1E falls and S3 opens (C_S charged through the source's "
         "1 kohm and S1, the current that C_S draws flowing through S3's on-resistance, and X following it "
         "through the OTA's Gm), and the clock generator's delay from CLK's fall to P1E's is "
-        f"{spread(clock, 'ns', 2)}: the aperture delay is that delay less the lag. The lag is longest at "
+        f"{spread(clock, 'ns')}: the aperture delay is that delay less the lag. The lag is longest at "
         f"{slowest}; S3's on-resistance at 0.8 V is {each(s3, 'kohm')} (switches bench). The lag grows with "
         "the source's impedance.", "",
         "### Holding with the clock stopped (droop)", "",

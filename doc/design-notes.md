@@ -1087,9 +1087,29 @@ figure against new (`signoff sim` of the changed deck; the old figures from that
    of the model, which only the model bench's row can catch, and ota_tail_half_width is the
    circuit fault that must move a figure of the model (the specification's planted faults), so
    both stay on the model bench, whose settle deck is the one shortened in 4. Each model fault
-   runs the model bench's four corners one after another, about 90 s each on an idle core: the
-   longest part of the faults' wall time.
+   runs the model bench's four corners one after another, 174 and 175 s each in the 8-core CI run
+   of cb4599f: the longest part of the faults' wall time.
 
 The supply bench was tried at the held-sample decks' tolerances with a 2 ns largest step (tt:
 54 s against 71 s): it read 67.776 against 67.858 uA, a move larger than a rerun's noise, so it
 stays as it was.
+
+**Result (`.ci/run` on clean clones with an empty HOME, nothing else simulating).** Commit
+cb4599f on 8 cores: green, 22 min 9 s, 124.9 core-minutes of CPU (user and system of every
+child), against 197 in the review's run of 04e4355 under a 2-core affinity; the whole circuit's spec 867 s, its faults 336 s. Every row,
+corner, seed and fault of the run of 04e4355 ran again with the same verdicts (SIGNOFF OPEN for
+the whole circuit, ota_gain_ends alone failing, as pending; SIGNOFF PASS for both drawn blocks;
+all eight faults of the whole circuit and the OTA's layout fault caught), beside the new rows of
+the aperture, droop, psrr_floor and clear-pulse sweep. The sweep added about 5 core-minutes (the
+seq_pulse bench 8.0 against 3.4 core-minutes). The summed run times by bench stand in that run's
+log (.ci/bench_time.py): offset 22.9, psrr 19.6, gain 13.5, the two model-bench faults 9.8 and
+9.7, seq_pulse 8.0, model 7.0, psrr_known and psrr_floor 4.2 each, startup 4.2 (and 3.2 in
+signoff/hoksa_bias.toml); the longest run is a psrr corner, 307 s.
+At the corners that the changes were not shown at, the CI run of cb4599f against the run of
+04e4355: the nominal offset moved by at most 0.72 uV (ff_hot, 0.08627 to 0.08699 mV), the gain
+error by at most 0.00004 % (ff_hot), the start-up by at most 1 ns (ss_hot and ff_hot, two steps of
+its grid), settling by at most 0.009 ns (ss_hot), the psrr rows by at most 0.001 dB.
+Commit 957ce33 (cb4599f with design notes, deck comments and the datasheet generator's wording) under `taskset -c 0,1`: green, 63 min
+15 s, 125.0 core-minutes; the whole circuit's spec 3131 s and its faults 409 s, the drawn blocks'
+configurations one core each before them. Within the budget of 30 minutes on 8 cores, 100 on 2
+and 180 core-minutes, with about 55 core-minutes left for the gain-4 rows.
