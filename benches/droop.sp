@@ -38,7 +38,8 @@ rclk clk_src clk 100
 
 * hold 0 warms up at 0.8 V, hold 1 holds 0.4 V and hold 2 1.2 V; each step lands 0.2 us into the
 * hold before, 0.8 us ahead of the fitted window
-vvin vin_src 0 pwl(0 0.8 3.7u 0.8 3.71u 0.4 4.7u 0.4 4.71u 1.2)
+* VIN scaled to the gain, so that OUT steps over the same 0.4 to 1.2 V at every gain
+vvin vin_src 0 pwl(0 0.8 3.7u 0.8 3.71u {0.8 + (0.4 - 0.8)/gain} 4.7u {0.8 + (0.4 - 0.8)/gain} 4.71u {0.8 + (1.2 - 0.8)/gain})
 rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale in the sample phase before each hold, never in a hold
@@ -48,7 +49,11 @@ vpr pre 0 pwl(0 0 3.1u 0 3.102u {vdd} 3.4u {vdd} 3.402u 0 4.1u 0 4.102u {vdd} 4.
 vprb preb 0 pwl(0 {vdd} 3.1u {vdd} 3.102u 0 3.4u 0 3.402u {vdd} 4.1u {vdd} 4.102u 0 4.4u 0 4.402u {vdd}
 + 7.6u {vdd} 7.602u 0 7.9u 0 7.902u {vdd})
 
-xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
+* gain: 1 unless a row sets the parameter; GAIN1 GAIN0 = 00, 01, 10 for gains 1, 2, 4
+.param gain=1
+vgain0 gain0 0 {gain==2 ? vdd : 0}
+vgain1 gain1 0 {gain==4 ? vdd : 0}
+xdut vdd 0 vin vcm ibias clk en rst_n gain0 gain1 out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
 * KLU in place of the sparse solver, as the other held-sample decks (design notes, "CI time");

@@ -10,6 +10,9 @@ from typing import NamedTuple
 import numpy as np
 
 SIGNALS = ("clk", "hold", "out", "adc", "vin")
+# signal ground, V, and the gains of the GAIN pins
+VCM = 0.8
+GAINS = (1, 2, 4)
 
 # Time held samples from HOLD's falling crossing
 OUT_BEFORE_HOLD_FALL = 2e-9
@@ -189,14 +192,15 @@ def held_samples(data, vdd, skip_cycles=0, least=1, after=None, ready=False):
     return HeldSamples(start, fall, vin, out, adc)
 
 
-def transfer(samples):
-    """Held output against the sampled input; the ADC sample and its switch's pedestal apart.
+def transfer(samples, gain=1, vcm=VCM):
+    """Held output against VCM + gain (VIN - VCM); the ADC sample and its switch's pedestal apart.
 
     The held output is OUT just before HOLD falls, with the ADC load connected: the bench
     ADC's top-plate switch adds a signal-dependent pedestal of its own, printed separately.
     """
-    error = samples.out - samples.vin
-    adc_error = samples.adc - samples.vin
+    ideal = vcm + gain * (samples.vin - vcm)
+    error = samples.out - ideal
+    adc_error = samples.adc - ideal
     pedestal = samples.adc - samples.out
     figures = {"error_mv": float(np.max(np.abs(error))) * 1e3, "offset_mean_mv": float(np.mean(error)) * 1e3,
                "adc_error_mv": float(np.max(np.abs(adc_error))) * 1e3,
@@ -209,30 +213,34 @@ def transfer(samples):
     return figures
 
 
-def gains(vin, held):
-    """Gain of the endpoint line and of each segment between neighbouring inputs, by rising input."""
+def gains(vin, held, gain=1):
+    """Gain of the endpoint line and of each segment between neighbouring inputs, by rising input;
+    the levels must step the output by at least 0.15 V at the nominal gain."""
     order = np.argsort(vin)
     vin, held = np.asarray(vin)[order], np.asarray(held)[order]
-    if np.any(np.diff(vin) < 0.05):
+    if np.any(np.diff(vin) * gain < 0.15):
         raise MeasureError(f"inputs {np.round(vin, 4).tolist()} V are not distinct levels")
     segments = np.diff(held) / np.diff(vin)
     endpoint = (held[-1] - held[0]) / (vin[-1] - vin[0])
     return float(endpoint), segments
 
 
-def gain_error_pct(vin, held):
-    endpoint, segments = gains(vin, held)
-    return float(np.max(np.abs(np.append(segments, endpoint) - 1))) * 100
+def gain_error_pct(vin, held, gain=1):
+    """Worst slope of the endpoint line and each segment against the nominal gain, in %."""
+    endpoint, segments = gains(vin, held, gain)
+    return float(np.max(np.abs(np.append(segments, endpoint) / gain - 1))) * 100
 
 
-def gain(samples):
-    """Gain error of OUT and of the ADC sample, and the ADC switch's pedestal, by rising input."""
+def gain(samples, gain=1, vcm=VCM):
+    """Gain error of OUT and of the ADC sample against the nominal gain, and the ADC switch's
+    pedestal, by rising input; with the held error against VCM + gain (VIN - VCM)."""
     order = np.argsort(samples.vin)
     out, adc = samples.out[order], samples.adc[order]
     pedestal = adc - out
-    figures = {"error_pct": gain_error_pct(samples.vin, samples.out),
-               "adc_error_pct": gain_error_pct(samples.vin, samples.adc)}
-    endpoint, segments = gains(samples.vin, samples.out)
+    figures = {"error_pct": gain_error_pct(samples.vin, samples.out, gain),
+               "adc_error_pct": gain_error_pct(samples.vin, samples.adc, gain),
+               "function_mv": float(np.max(np.abs(out - (vcm + gain * (samples.vin[order] - vcm))))) * 1e3}
+    endpoint, segments = gains(samples.vin, samples.out, gain)
     figures["endpoint_gain"] = endpoint
     for k, value in enumerate(segments, 1):
         figures[f"segment_{k}_gain"] = float(value)
@@ -648,7 +656,22 @@ def options(description):
     parser.add_argument("--ready", action="store_true", help="keep only the held samples that end with READY high")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply, V (default $SIGNOFF_VDD)")
+    parser.add_argument("--gain", type=int, default=None,
+                        help="nominal gain 1, 2 or 4 (default $SIGNOFF_GAIN, the row's parameter, else 1)")
     return parser
+
+
+def gain_setting(arguments):
+    """The nominal gain: --gain, else the deck's parameter as signoff passes it, else 1 (the deck's
+    own default)."""
+    word = arguments.gain if arguments.gain is not None else os.environ.get("SIGNOFF_GAIN", "1")
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasureError(f"gain {word!r} is not a number") from None
+    if value not in GAINS:
+        raise MeasureError(f"gain {word!r} is not one of {GAINS}")
+    return int(value)
 
 
 def setting(arguments):

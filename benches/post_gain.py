@@ -15,7 +15,7 @@ def run():
     if len(samples.adc) > arguments.samples:
         measure.progress(f"using the first {arguments.samples} of {len(samples.adc)} held samples")
         samples = measure.HeldSamples(*(column[:arguments.samples] for column in samples))
-    measure.report(measure.gain(samples))
+    measure.report(measure.gain(samples, measure.gain_setting(arguments)))
 
 
 if __name__ == "__main__":

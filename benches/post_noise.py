@@ -18,7 +18,7 @@ KAT_TOLERANCE = 0.02
 BOLTZMANN = 1.380649e-23
 
 # Groups reported, in print order
-GROUPS = ("ota", "s2_vcm", "s1_vin", "s3", "adc_tg", "adc_pre", "bias", "supply", "other")
+GROUPS = ("ota", "s2_vcm", "s1_vin", "s3", "load_switch", "ties", "adc_tg", "adc_pre", "bias", "supply", "other")
 
 LINE = re.compile(r"^\s*onoise_total([._])(\S+)\s*=\s*(\S+)\s*$")
 TOTAL = re.compile(r"^\s*onoise_total\s*=\s*(\S+)\s*$")
@@ -64,12 +64,16 @@ def group_of(device):
         return "other"
     switch = parts[3]
     if block == "xsc":
-        if switch in ("xs1n", "xs1p"):
+        if switch in ("xs1n", "xs1p", "xs1bn", "xs1bp", "xs1cn", "xs1cp"):
             return "s1_vin"
-        if switch in ("xs2n", "xs2p"):
+        if switch in ("xs2n", "xs2p", "xs2bn", "xs2bp", "xs2cn", "xs2cp"):
             return "s2_vcm"
         if switch.startswith("xs3"):
             return "s3"
+        if switch in ("xl1n", "xl1p", "xl2n", "xl2p"):
+            return "load_switch"
+        if switch in ("xtbn", "xtcn"):
+            return "ties"
     if block == "xadc":
         if switch in ("xtn", "xtp"):
             return "adc_tg"
@@ -127,6 +131,12 @@ def run():
 
     for group in GROUPS:
         figures[f"noise_{group}_uv"] = math.sqrt(sum(power[group].values())) * 1e6
+
+    # The output figure referred to the input: over the nominal gain
+    match = re.search(r"^total_uv = (\S+)\s*$", text, re.M)
+    if not match:
+        raise measure.MeasureError("no total_uv line in run.log")
+    figures["total_input_uv"] = float(match.group(1)) / measure.gain_setting(arguments)
     figures["noise_ota_hold_uv"] = math.sqrt(power["ota"]["hold"]) * 1e6
     figures["noise_ota_frozen_uv"] = math.sqrt(power["ota"]["frozen"]) * 1e6
     measure.report(figures)

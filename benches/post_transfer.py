@@ -12,7 +12,7 @@ def run():
     folder, vdd = measure.setting(arguments)
     data = measure.read_wrdata(folder / arguments.file)
     samples = measure.held_samples(data, vdd, skip_cycles=arguments.skip, least=arguments.samples, ready=arguments.ready)
-    measure.report(measure.transfer(samples))
+    measure.report(measure.transfer(samples, measure.gain_setting(arguments)))
 
 
 if __name__ == "__main__":

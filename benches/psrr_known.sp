@@ -32,7 +32,11 @@ vpre vpre 0 0.4
 vpr pre 0 pulse(0 {vdd} 3.1u 2n 2n 0.3u 1u)
 vprb preb 0 pulse({vdd} 0 3.1u 2n 2n 0.3u 1u)
 
-xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
+* gain: 1 unless a row sets the parameter; GAIN1 GAIN0 = 00, 01, 10 for gains 1, 2, 4
+.param gain=1
+vgain0 gain0 0 {gain==2 ? vdd : 0}
+vgain1 gain1 0 {gain==4 ? vdd : 0}
+xdut vdd 0 vin vcm ibias clk en rst_n gain0 gain1 out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
 * KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")

@@ -8,7 +8,8 @@ seq_release: EN released within 0.5 ns of a rising CLK edge
 * bias block's enable on BIAS_EN, a flag's wire on READY
 .subckt seq_unit vdd vdda clk en rst_n run ready
 xseq vdd 0 clk rst_n en bias_en run ready hoksa_seq
-xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
+xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pb2b
++ pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_clkgen
 cw_run run 0 15f
 c_bias_en bias_en 0 23f
 cw_ready ready 0 20f

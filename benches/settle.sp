@@ -30,7 +30,8 @@ vclk clk_src 0 pwl(0 0 0.15u 0 0.152u {vdd} 0.65u {vdd} 0.652u 0
 rclk clk_src clk 100
 
 * the opposite level before, the step level in the sample phase before the stretched hold
-vvin vin_src 0 pwl(0 {vopp} 3.85u {vopp} 3.86u {vstep})
+* VIN = VCM + (OUT - VCM) / gain: the same output step at every gain
+vvin vin_src 0 pwl(0 {0.8 + (vopp - 0.8)/gain} 3.85u {0.8 + (vopp - 0.8)/gain} 3.86u {0.8 + (vstep - 0.8)/gain})
 rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale
@@ -41,7 +42,11 @@ vpr pre 0 pwl(0 0 2.25u 0 2.252u {vdd} 2.55u {vdd} 2.552u 0 3.25u 0 3.252u {vdd}
 vprb preb 0 pwl(0 {vdd} 2.25u {vdd} 2.252u 0 2.55u 0 2.552u {vdd} 3.25u {vdd} 3.252u 0 3.55u 0 3.552u {vdd}
 + 4.25u {vdd} 4.252u 0 4.55u 0 4.552u {vdd})
 
-xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
+* gain: 1 unless a row sets the parameter; GAIN1 GAIN0 = 00, 01, 10 for gains 1, 2, 4
+.param gain=1
+vgain0 gain0 0 {gain==2 ? vdd : 0}
+vgain1 gain1 0 {gain==4 ? vdd : 0}
+xdut vdd 0 vin vcm ibias clk en rst_n gain0 gain1 out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
 * KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")

@@ -22,19 +22,25 @@ ven en 0 pwl(0 0 0.4u 0 0.402u {vdd})
 vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
-* staircase: hold 0 warms up at 0.8 V, holds 1 to 5 carry 0.4 1.2 0.8 0.6 1.0 V
+* staircase: hold 0 warms up at 0.8 V, holds 1 to 6 carry outputs of 0.4 1.2 0.6 1.0 0.8 1.2 V,
+* VIN = VCM + (OUT - VCM) / gain; the last step, from VCM to 1.2 V, is where a floating unused
+* capacitor group would show (finding G1)
 * each step lands 0.3 us before its sample phase starts, 10 ns edges
-vvin vin_src 0 pwl(0 0.8 3.7u 0.8 3.71u 0.4 4.7u 0.4 4.71u 1.2 5.7u 1.2 5.71u 0.8
-+ 6.7u 0.8 6.71u 0.6 7.7u 0.6 7.71u 1.0)
+vvin vin_src 0 pwl(0 0.8 3.7u 0.8 3.71u {0.8 + (0.4 - 0.8)/gain} 4.7u {0.8 + (0.4 - 0.8)/gain} 4.71u {0.8 + (1.2 - 0.8)/gain} 5.7u {0.8 + (1.2 - 0.8)/gain} 5.71u {0.8 + (0.6 - 0.8)/gain}
++ 6.7u {0.8 + (0.6 - 0.8)/gain} 6.71u {0.8 + (1.0 - 0.8)/gain} 7.7u {0.8 + (1.0 - 0.8)/gain} 7.71u 0.8 8.7u 0.8 8.71u {0.8 + (1.2 - 0.8)/gain})
 rvin vin_src vin 1k
 
 * ADC precharged to the opposite full scale in each sample phase
-vpre vpre 0 pwl(0 0.4 4.05u 0.4 4.06u 1.2 5.05u 1.2 5.06u 0.4
-+ 7.05u 0.4 7.06u 1.2 8.05u 1.2 8.06u 0.4)
+vpre vpre 0 pwl(0 0.4 4.05u 0.4 4.06u 1.2 5.05u 1.2 5.06u 0.4 6.05u 0.4 6.06u 1.2
++ 7.05u 1.2 7.06u 0.4 8.05u 0.4 8.06u 1.2 9.05u 1.2 9.06u 0.4)
 vpr pre 0 pulse(0 {vdd} 3.1u 2n 2n 0.3u 1u)
 vprb preb 0 pulse({vdd} 0 3.1u 2n 2n 0.3u 1u)
 
-xdut vdd 0 vin vcm ibias clk en rst_n out hold holdb ready hoksa
+* gain: 1 unless a row sets the parameter; GAIN1 GAIN0 = 00, 01, 10 for gains 1, 2, 4
+.param gain=1
+vgain0 gain0 0 {gain==2 ? vdd : 0}
+vgain1 gain1 0 {gain==4 ? vdd : 0}
+xdut vdd 0 vin vcm ibias clk en rst_n gain0 gain1 out hold holdb ready hoksa
 xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 
 * KLU in place of the sparse solver: the same figures to numerical noise in a tenth less time (design notes, "CI time")
@@ -43,7 +49,7 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 * largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 9.1u 0 2n
+tran 0.5n 10.1u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
