@@ -8,15 +8,18 @@ seq_pulse: short EN and RST_N low pulses after READY, and EN or RST_N falling mi
 
 * one sequencer with its loads: RUN drives a clock generator (150 um of wire), whose HOLD and
 * HOLDB drive the ADC's sampling switch; BIAS_EN the bias block's enable gates and wire; READY a
-* flag across the chip. The clock generator takes CLK at clkg, a copy that the sweep holds low
+* flag across the chip; SELB and SELC the clock generator's select latches (150 um of wire each).
+* GAIN1 GAIN0 at 00, gain 1. The clock generator takes CLK at clkg, a copy that the sweep holds low
 .subckt seq_unit vdd vdda clk clkg en rst_n run ready hold
-xseq vdd 0 clk rst_n en bias_en run ready hoksa_seq
+xseq vdd 0 clk rst_n en 0 0 bias_en run ready selb selc hoksa_seq
 xclk vdda 0 clkg run p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
 xadc vdda 0 vheld hold holdb 0 vdda vheld adc adc_load
 vheld vheld 0 0.8
 cw_run run 0 15f
 c_bias_en bias_en 0 23f
 cw_ready ready 0 20f
+cw_selb selb 0 15f
+cw_selc selc 0 15f
 .ends seq_unit
 
 * supplies ramped from zero

@@ -5,13 +5,16 @@ seq_release: EN released within 0.5 ns of a rising CLK edge
 .include $ROOT/cells/hoksa_clkgen.spice
 
 * one sequencer with the seq bench's loads: the clock generator and 150 um of wire on RUN, the
-* bias block's enable on BIAS_EN, a flag's wire on READY
+* bias block's enable on BIAS_EN, a flag's wire on READY, the select latches' wires on SELB and
+* SELC; GAIN1 GAIN0 at 00, gain 1
 .subckt seq_unit vdd vdda clk en rst_n run ready
-xseq vdd 0 clk rst_n en bias_en run ready hoksa_seq
+xseq vdd 0 clk rst_n en 0 0 bias_en run ready selb selc hoksa_seq
 xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
 cw_run run 0 15f
 c_bias_en bias_en 0 23f
 cw_ready ready 0 20f
+cw_selb selb 0 15f
+cw_selc selc 0 15f
 .ends seq_unit
 
 * supplies ramped from zero

@@ -37,8 +37,8 @@ vpu pu 0 pulse(0 1 0.1u 2n 2n 0.3u 1u)
 bpr pre 0 v = v(sup)*v(pu)
 bprb preb 0 v = v(sup)*(1 - v(pu))
 
-* the top's blocks on the top's nets
-xseq vdd 0 clk rst_n en bias_en run ready hoksa_seq
+* the top's blocks on the top's nets; GAIN1 GAIN0 at 00 (gain 1), the selects to no block yet
+xseq vdd 0 clk rst_n en 0 0 bias_en run ready selb selc hoksa_seq
 xbias vdd 0 ibias bias_en nbias ncas pcas hoksa_bias
 xota vdd ota_vss vcm x out nbias ncas pcas hoksa_ota
 xsc vdd 0 vin vcm x out p1 p1b p1e p1eb p2 p2b hoksa_sc

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 TOP = "hoksa_seq"
-PORTS = ["VDD", "VSS", "clk", "rst_n", "en", "bias_en", "run", "ready"]
+PORTS = ["VDD", "VSS", "clk", "rst_n", "en", "gain0", "gain1", "bias_en", "run", "ready", "selb", "selc"]
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # Output pins of the library, which the flow may leave open (a clock tree's dummy load)

@@ -11,7 +11,8 @@ import re
 from pathlib import Path
 
 TOP = "hoksa_seq"
-SIGNALS = {"clk": "input", "rst_n": "input", "en": "input", "bias_en": "output", "run": "output", "ready": "output"}
+SIGNALS = {"clk": "input", "rst_n": "input", "en": "input", "gain0": "input", "gain1": "input",
+           "bias_en": "output", "run": "output", "ready": "output", "selb": "output", "selc": "output"}
 SUPPLIES = {"VDD": "1'b1", "VSS": "1'b0"}
 
 
