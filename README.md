@@ -59,7 +59,7 @@ EN or RST_N pulse under the 4 ns minimum can do.
 | hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS; drawn (layout/hoksa_bias.py) |
 | hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 5.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
 | hoksa_clkgen | cells/hoksa_clkgen.spice | cross-coupled NOR non-overlap generator with long-channel delays, P1E lead, HOLD = P2 and not CLK |
-| hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit; the third or fourth for a release within 0.5 ns of an edge); READY with the second hold phase after RUN, cleared with RUN and gated by EN and RST_N, so that it falls ahead of HOLD and, after an EN or RST_N pulse of the 4 ns minimum, never outlives RUN; EN or RST_N low for at least 4 ns clears all three at once, with or without a clock, and a shorter pulse can clear RUN alone and let READY rise again for a fraction of a nanosecond (doc/datasheet.md, Clear pulses under the minimum). In every run it is the flow's final netlist of sky130_fd_sc_hd cells with the flow's wire capacitance, typed out as transistors by flow/seq_spice.py (not extracted) |
+| hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit; the third or fourth for a release within 0.5 ns of an edge); READY with the second hold phase after RUN, cleared with RUN and gated by EN and RST_N, so that it falls ahead of HOLD and, after an EN or RST_N pulse of the 4 ns minimum, never outlives RUN; EN or RST_N low for at least 4 ns clears all three at once, with or without a clock, and a shorter pulse can clear RUN alone and let READY rise again for a fraction of a nanosecond (doc/datasheet.md, Clear pulses under the minimum). GAIN1 GAIN0 (00 gain 1, 01 gain 2, 10 gain 4, 11 invalid) pass two synchronising flops on CLK and apply at a rising edge when valid, code 11 keeping the last gain; SELB (gains 2 and 4) and SELC (gain 4) decode from the applied code, and READY is low from a change until the second hold phase after it applies. In every run it is the flow's final netlist of sky130_fd_sc_hd cells with the flow's wire capacitance, typed out as transistors by flow/seq_spice.py (not extracted) |
 
 ## Drawn blocks
 
@@ -103,10 +103,10 @@ refused; `make model-slips` shows which test catches each slip of the model's re
 
 ## Sequencer and flow
 
-rtl/hoksa_seq.sv is the start-up sequencer (finding L5 of the review): every flop clears
-asynchronously while EN or RST_N is low. tb/run.sh (bench `logic`) runs a fixed-seed random
-bench with clock stops against a reference model, and a reset test that counts unknown
-outputs, in Icarus, on the RTL and on the flow's cells. flow/run.sh (bench `flow`) takes it
+rtl/hoksa_seq.sv is the start-up sequencer (finding L5 of the review) and the gain select:
+every flop clears asynchronously while EN or RST_N is low. tb/run.sh (bench `logic`) runs a
+fixed-seed random bench with clock stops and GAIN changes against a reference model, and a reset
+test that counts unknown outputs, in Icarus, on the RTL and on the flow's cells. flow/run.sh (bench `flow`) takes it
 through the stock OpenROAD flow on sky130hd with the slow and fast corners and a 5 % derate,
 prints the violations and both slacks, and checks that the committed cells/hoksa_seq.spice is
 the netlist it has just built, typed out by flow/seq_spice.py. benches/seq.sp runs those cells'

@@ -733,6 +733,97 @@ Failures met on the way:
   about 680 time points across six units, and the grid needs 42 pulses; 1 ns clock edges of five
   segments took 9 % off the sweep and were left out, to keep the first run's edges.
 
+## Sequencer: the GAIN pins (rtl/hoksa_seq.sv, tb/, flow/, benches/seq.sp)
+
+The gain-programmable version's mode change (architecture, "Mode change"; finding G3) starts in
+the sequencer. Its ports are now
+
+    hoksa_seq (clk, rst_n, en, gain0, gain1, bias_en, run, ready, selb, selc)
+    .subckt hoksa_seq VDD VSS clk rst_n en gain0 gain1 bias_en run ready selb selc
+
+with GAIN1 GAIN0 = 00 gain 1, 01 gain 2, 10 gain 4, 11 invalid; SELB is high at gains 2 and 4,
+SELC at gain 4. What was built:
+
+- two synchronising flops on CLK's rising edge for {GAIN1, GAIN0}, cleared to 00 with EN and
+  RST_N like every other flop;
+- an applied-gain register, cleared to gain 1, that takes the synchronised code on a rising edge
+  when it is valid and differs; SELB = g1 | g0 and SELC = g1 decode from it alone, so they change
+  on CLK's rise, 0.685 ns after it at tt (seq bench), while the clock generator's latches, open
+  only while P1 is high, are still shut (P1 rises after the non-overlap gap, at least 2 ns);
+- a change is pending while the synchronised code differs from the applied one, code 11 standing
+  included (the last valid gain stays applied). A falling edge with a change pending clears the
+  hold-phase chain, and READY is gated with no change pending: READY falls at the rising edge that
+  synchronises a change and returns with the second hold phase after the new gain applies, as at
+  start-up. A code that passes through another for a cycle (01, 00, 10) applies twice and starts
+  the hold-off again. After a release the gain is 1 until a valid code has been synchronised, and
+  a code other than 00 held through reset applies at the third rising edge, with RUN (a release
+  clear of an edge, reset test), so READY comes at the same edge as at gain 1;
+- READY = NOR(active_n, ready_n), both nets kept (`(* keep *)`), so it still falls one gate
+  after the NAND of EN and RST_N (below, first failure);
+- flow/constraint.sdc: GAIN0 and GAIN1 get a driving cell and no arrival on CLK, and are false
+  paths into the data pins (the first synchroniser stage is the only register they reach; the
+  stage-to-stage path is timed); SELB and SELC are under the 5 ns output bound with RUN and READY.
+
+The flow's netlist has 39 cells of 16 kinds, 441 devices against 186 (11 flops, 308 of the
+devices), with 63.6 fF of wire over 43 nets. Timing-driven placement put a buf_1 on BIAS_EN and one
+on RUN, between each flop or gate and its port; READY's gate reads RUN's flop before that buffer,
+so READY still falls before RUN.
+
+Runs, each on the netlist committed with this section (cells/hoksa_seq.spice from the flow):
+
+| what | command | figures |
+|---|---|---|
+| logic bench and reset test, RTL and gates, seeds 20261225 and 7, 20000 half periods each | `make logic`; `signoff sim signoff/hoksa.toml flow logic --corner tt -j 2` | failures 0, unknown outputs 0; a seed: 122893 / 122905 checks, 1512 / 1510 GAIN changes, 291 / 246 within 0.5 ns of a rising edge, 393 / 374 to code 11, 186 / 164 changed again within 3 ns, 194 / 211 one period later; READY fell 82 / 66 times for a change and came back 44 / 29 times; SELC rose 252 / 228 times; RUN 810 / 808, READY 285 / 281 times |
+| flow | the same `signoff sim` | violations 0, setup slack 1.706 ns (slow corner, CLK through the applied register to READY against the 5 ns bound), hold slack 0.163 ns (fast corner), netlist_changed 0; ORFS 74 to 78 s |
+| seq bench, tt | `signoff sim signoff/hoksa.toml seq --corner tt --samples 0` | run_edges 3, ready_holds 2, clear_delay 1.003 ns (0.924 ns before), idle 0.616 nA (0.247 nA); gain change: gain_ready_edges 2, gain_apply_edges 3, gain_ready_holds 2, READY's fall 0.805 ns after CLK's rise and 0.41 ns after HOLD's fall (seq_gain_ready_lag) |
+| seq_pulse, ff_hot | `signoff sim signoff/hoksa.toml seq_pulse --corner ff_hot --samples 0` | orphan points 0, min_pulse_left 0.000111 %, restart at the 3rd edge, ready_lead 0.619 ns (0.564 before), runt pulse 0.275 ns (0.250), runt READY 0.045 ns (0.014) |
+| seq_release, ss_hot | `signoff sim signoff/hoksa.toml seq_release --corner ss_hot --samples 0` | 3, 3, 3 and 3 edges for releases 0.45 and 0.15 ns before and after the edge (3, 3, 3 and 4 before: the release 0.45 ns after the edge now still makes it; the rows allow 3 or 4) |
+| planted fault seq_gain_no_holdoff | signoff's own run of the fault (`signoff run --only faults` on a copy that lists it and seq_ready_early) | logic 8984 failures (seq_ready_early 11363); the clean tree's logic row 0 |
+
+The seq bench's gain case: GAIN0 rises at 4.7 us, after READY, and the clock runs three periods at
+10 MHz after 5.5 us (the logic does not depend on the period): synchronised at 5 and 5.55 us, where
+READY falls, applied at 5.65 us, READY back at 5.8 us, then the clear at 6 us as before, with SELB
+checked low after it and SELC low throughout. It costs 0.7 % of the deck's time points (40690
+against 40399, ngspice alone at tt, the same deck without the burst and the change).
+
+Hand mutants of the RTL, each on the random bench and the reset test (seed 20261225, a scratch
+run): READY not gated by the pending change 516 failures, the hold chain not cleared 2200, code 11
+applied 6077, the selects decoded from the synchroniser 18439, one synchronising stage 9681, three
+stages 10821, code 11 not counted as pending 2661, the applied register not cleared 124135 (and 25
+in the reset test).
+
+Failures met on the way:
+- **READY's clear two gates later (first flow run, read in its netlist).** Synthesis took READY as
+  NOR(NAND3(BIAS_EN, hold_1, RUN), pending): the clear came through BIAS_EN's inverter, loaded by
+  eleven flop clears, and a NAND3, where the RTL's comment and the seq_ready_lead row rest on one
+  gate after EN. Cause: a fourth term in READY's AND let ABC regroup it around BIAS_EN. Fix:
+  active_n = NAND(EN, RST_N) and ready_n = NAND of the rest are kept nets, so READY is one NOR of
+  the two; ready_lead at ff_hot then reads 0.619 ns, above the 0.564 ns of the netlist before.
+- **READY's return after a change seen 9 and 5 times a seed (first random bench).** The bench's
+  EN toggles and 4 ns pulses cut most hold-offs short. Fix: GAIN changes more often while READY is
+  high and seldom while it is low, and EN, RST_N and the pulses stay still for 8 half periods
+  after READY falls for a change; 44 and 29 returns, under the same EN and pulse coverage minimums.
+- **The model as two counts could not hold the synchronisers.** A release next to an edge may reach
+  the release chain and the gain synchroniser apart, and each GAIN bit may be taken before or after
+  a change within 5 ns of an edge, so the model became the set of states that those choices allow,
+  pruned by the outputs at each check (at most 24 at once). Icarus 13 refused an array of packed
+  structs (an assertion in elaboration) and a variable named `before` (a keyword): the states are
+  parallel arrays.
+- **tests/faults/seq_ready_early.patch no longer applied** to the new READY gate; its hunk now
+  moves ready_n to hold[0].
+- **The faults check ran the whole specification.** Its leg on the clean copy runs every row, the
+  whole-circuit benches included, which cannot run on this branch (cells/hoksa.spice does not take
+  the new pins yet); it was stopped, and the fault legs' own figures are those above.
+
+Left open: the whole-circuit benches carry this netlist too, and the sequencer's devices set much
+of their cost (design notes, "CI time with the sequencer"): seq_pulse at ff_hot took 350 s against
+121 s, so CI time needs measuring once the top takes the pins. READY's fall at a change comes
+0.41 ns after HOLD's fall at tt (seq_gain_ready_lag, a stretch row with no limit, printed at every
+corner in the next sign-off run): the hold phase ending there held a valid sample at the old gain,
+so an ADC that captures READY on HOLD's fall reads it high if its flop's hold time is under that
+lag, and may read either value at a corner where the two edges meet. benches/startup.sp takes the
+new ports but was not run here.
+
 ## Model (model/hoksa_model.py, benches/model.py)
 
 **Model 11 % fast with the mirror pole taken at Gm's -45 degree point (`signoff sim
