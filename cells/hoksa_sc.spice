@@ -100,13 +100,14 @@ xcl3 LD2 VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * on at G = 1 (group B unused): two 1 pF units
 xcl4 LD1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcl5 LD1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* load switches: lvt TGs of twice S2's width, about 0.5 kohm at 0.8 V ss_cold, so R_sw C_L is 1 ns
-* against a hold tau of 46 ns and their own noise about 45 uV at ff_hot (sizing table), while their
-* junctions and overlaps leave about 40 fF each on OUT when off
-xl1n OUT GBN LD1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-xl1p OUT GB LD1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
-xl2n OUT GCN LD2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-xl2p OUT GC LD2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+* load switches: lvt TGs as S2 (8/0.15 and 16/0.35), about 0.6 kohm at ss, so R_sw C_L is about
+* 1.3 ns against a hold tau of 46 ns; an on switch's channel, about 60 fF to its static gates, loads
+* OUT at G = 1 (16/0.15 and 32/0.35 read 341 ns of rising settling at ss_hot, the load wired
+* straight 324 ns, design notes), and its own noise is about 18 uV at ff_hot
+xl1n OUT GBN LD1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xl1p OUT GB LD1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xl2n OUT GCN LD2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xl2p OUT GC LD2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 
 * wire and bottom-plate loads
 * met3 bottom plates about 12 aF/um2 on 4 x 125 um2, 6 fF per array

@@ -10,8 +10,8 @@ figures that the model bench measured at that corner (model.json of a sign-off r
     over the loop with the switched load behind its switch's R_sw (that switch's own 4kTR as a
     term), output and referred to the input (output / G)
     supply at tt: the supply bench's figure plus the OTA's added current
-A switched load unit sits behind a transmission gate of R_sw; off, it leaves the gate's
-junctions (C_SW_OFF) on OUT. The current option scales the OTA's I_b by k: I_slew by k, Gm by
+A switched load unit sits behind a transmission gate of R_sw; on, its channel loads OUT through
+the static gate lines (C_SW_ON); off, it leaves the gate's junctions (C_SW_OFF) on OUT. The current option scales the OTA's I_b by k: I_slew by k, Gm by
 the EKV gm/ID at the pair's inversion level (n = N_SLOPE).
 """
 import argparse
@@ -36,8 +36,9 @@ CX_UNUSED = {"B": 22e-15, "C": 30e-15}
 CX_TIE = 1.5e-15
 CX_ARRAY_WIRE = 4e-15       # X run on to the two new groups
 GROUPS = {1: (), 2: ("B",), 4: ("B", "C")}
-R_SW = 500.0                # ohm, load switch at ss (TG 16/0.15 and 32/0.35 lvt, mid-rail)
-C_SW_OFF = 40e-15           # F, that switch's junctions left on OUT when it is off
+R_SW = 600.0                # ohm, load switch at ss (TG 8/0.15 and 16/0.35 lvt, as S2, mid-rail)
+C_SW_OFF = 20e-15           # F, that switch's junctions left on OUT when it is off
+C_SW_ON = 80e-15            # F, an on switch's channel to its static gates, overlaps and junctions
 SETTLE_LIMIT = 450e-9       # s, the settle rows
 SETTLE_MARGIN = 0.9         # the design keeps a tenth in hand for extraction and the groups' wires
 NOISE_LIMIT = 300e-6        # V rms, the specification's noise row (at the output, every gain)
@@ -98,7 +99,7 @@ def gain_point(p, g, option):
     c_par = p["c_o"] - C_L_TODAY * s               # OTA output, C_F bottom plates, wires
     c_on = sum(c for c, gains in switched if g in gains) * s
     c_off = C_SW_OFF * sum(1 for _, gains in switched if g not in gains)
-    c_sw_on = C_SW_OFF * sum(1 for _, gains in switched if g in gains)
+    c_sw_on = C_SW_ON * sum(1 for _, gains in switched if g in gains)
     q = dict(p)
     q["c_s"] = g * p["c_f"]
     q["c_x"] = c_x(p, g)
