@@ -824,6 +824,105 @@ so an ADC that captures READY on HOLD's fall reads it high if its flop's hold ti
 lag, and may read either value at a corner where the two edges meet. benches/startup.sp takes the
 new ports but was not run here.
 
+## The gain-programmable array (cells/hoksa_sc.spice, cells/hoksa_clkgen.spice, sizing/size_gain.py)
+
+**Sizing table.** `python3 sizing/size_gain.py --runs RUN/build/signoff/hoksa/spec/model` reads the
+model bench's corner records (here the CI run of cb4599f, OTA and bias extracted) and prints, for
+G = 1, 2, 4 at ss_hot and ff_hot and each load choice the plan names: beta, C_X (the groups'
+share estimated), C_out, tau, B, the settling time by the model's own equations (sinh form, clock
+delay, second-order terms), every noise term with the OTA's hold and sample terms integrated over
+the loop with the switched load behind its switch (the switch's 4kTR a term of its own), the total
+at the output and referred to the input, and the supply at tt. What it showed:
+
+| load (typical) | G = 4 settling, ss_hot | G = 1 noise, ff_hot | G = 4 noise, ff_hot | supply, tt |
+|---|---|---|---|---|
+| 5.5 pF hardwired (the gain-1 design) | 768 ns | 276 uV | 540 uV | 67.9 uA |
+| 5.5 pF hardwired, OTA current x2 | 425 ns (the loop rings with the mirror pole at G = 1) | 276 uV | 540 uV | 124 uA |
+| 5.5 pF switched, on at G = 1 | 189 ns | 315 uV | 742 uV | 67.9 uA |
+| 2.0 pF hardwired, 1.5 on at G <= 2, 2.0 on at G = 1 (chosen) | 367 ns | 283 uV | 654 uV | 67.9 uA |
+| 2.5 pF hardwired, 1.5 + 1.5 switched | 430 ns | 281 uV | 628 uV | 67.9 uA |
+| 3.0 pF hardwired, 1.0 + 1.5 switched | 488 ns | 279 uV | 608 uV | 67.9 uA |
+
+The choice holds gain 1's rows, settles every gain with a tenth of 450 ns in hand at both corners,
+keeps the supply, and gives G = 4 and G = 2 the lowest noise that settling allows; the 1.5 pF part
+that stays on at G = 2 takes G = 2 from 464 to 415 uV (table). Switching all of the load (finding
+G2) costs the gain-1 noise row its margin (315 uV); doubling the OTA's current breaks the supply.
+
+**Unused groups (finding G1).** An unused group's plate is tied to X by a static 0.42/0.15 lvt
+switch, so it holds no charge and its capacitance leaves X; its S1 and S2 gates stay off. Tying it
+to VCM would leave its capacitance on X; resetting it to VCM through its S2 in the sample phase
+would open that S2 after P1E, whose charge then lands on X (a few fC: millivolts of offset). The
+gain and transfer staircases step from VCM to 1.2 V, where a floating plate showed.
+
+**C_X at gain 1 (finding K4).** With every group switch as group A's, the noise bench read C_X =
+203.0 fF at ff_hot (gain 1) against the 0.2 pF budget, and 217 pA of leakage into X (the unused
+plates' switch junctions, 21 pA before). Group B's S2 halved (4/0.15, 8/0.35: 2 kohm on 1 pF, the
+R_B C_S of group C's 1 kohm on 2 pF) and both groups' S2 folded in two fingers with the plate on
+the shared inner diffusion: 192.6 fF and 127 pA (noise bench, ff_hot, gain 1). At gain 4 the noise
+bench reads 145.0 fF. The leakage is the plates' junctions at a level near VCM, so it is an offset
+and a droop, not a gain error: the droop at ff_hot grows with it (droop bench).
+
+**Load switches.** Transmission gates of twice S2's width (16/0.15, 32/0.35) took rising settling at
+gain 1, ss_hot, from 314.1 ns (the gain-1 design, CI run of cb4599f) to 340.6 ns (324.7 ns fall);
+the same circuit with the switches shorted read 323.9 ns and with the groups removed 332.6 ns
+(settle bench, scratch copies, ss_hot). Doubling the switches made it worse, 352.9 ns: the cost is
+an on switch's channel (about 120 fF to its static gate lines), not its 0.3 kohm, which leaves
+OUT's lag on the load under 3.4 mV while slewing and 0.02 mV at 300 ns (settle deck with the load
+node saved). As S2's size (8/0.15, 16/0.35): 335.3 ns rise and 321.4 ns fall at gain 1, 384.3 and
+378.9 ns at gain 4 (ss_hot), and the gain-1 noise at ff_hot 285.5 uV (283.0 with the larger
+switches; the switch's own term 22.3 uV).
+
+**Group phases (finding G3).** The clock generator latches SELB and SELC while P1 is high and gates
+each group's copy of P1, P1B, P2, P2B with the latched select. A first cut with NOR2 and NAND2 of
+the parent's pre-driver node read its copies inside their parents by 31 ps at tt (clkgen bench), a
+race of drive strengths. Now an active-high copy is NOR3 of the pre-driver, the parent's active-low
+phase and the inverted select, so it rises only an inverter after its parent, and falls on the
+pre-driver through a pull-down four times the parent's for its load; an active-low copy is NAND3
+of the parent's inverted pre-driver, the select and the active-high copy: 95 ps at tt, 81 ps at
+tt -40 C (clkgen bench). A select that changes 0.5 ns after CLK rises reaches the groups 6.6 ns
+after P2 and HOLD have fallen (tt), and no group's hold phase rises before the next hold. The
+clkgen bench now runs the generator at gain 4 with the real switch network: 2.7 minutes a run
+against 42 s (a fixed 20 ps step over twice the devices); a 0.2 ns largest step took it to 1.8
+minutes but moved HOLD's lead over P2 by 20 ps, so the step stays.
+
+**A trap in the static benches.** The noise and stability benches drive the groups' phases with
+B-sources from the gain parameter. Written `{gsb} * v(P1)`, ngspice took the braced parameter as the
+whole value: every group phase sat at 1 V, and the hold slice at gain 1 had OUT 727 mV off its
+target (noise bench, ff_hot, failed on its operating-point check). Parameters are now bare in
+B-source expressions.
+
+**Gain error at gain 4 and the OTA's gain at the swing ends.** The gain bench at gain 4 (staircase
+of outputs 0.4 0.6 1.0 0.8 1.2 V) reads 0.1184 % at ss_hot and 0.1067 % at ff_hot against 0.15 %
+(0.0665 % at tt), the held error within 0.43 mV of VCM + 4 (VIN - VCM); at gain 1 0.0500 % and
+0.0504 %. The margin at ss_hot, 0.0316 %, is over a fifth of the limit (0.030 %), so the OTA's
+output stage keeps its gain (67.2 dB at OUT = 0.4 V, ss_hot, against the 73 dB budget line that
+stands in signoff/pending after five attempts); a sixth attempt would mean a new output stage,
+drawn again with the stress care of the drawn core. The margin is thin: capacitor mismatch is not
+in the gain-4 rows (the 30-seed gain row runs at gain 1, 0.093 % worst).
+
+**Other gain-4 figures** (schematic of hoksa_sc and hoksa_clkgen, OTA and bias extracted): supply
+rejection at 10 kHz 65.2 dB at ff_hot (730 kHz 29.5 dB), phase margins 80.7 deg in hold and 67.3
+deg in sample at ff_hot, supply 72.6 uA at ss_hot and 79.3 uA at ff_hot in the gain deck.
+
+## Noise at gains 2 and 4
+
+The specification's noise row, 300 uV at the output, is printed at every gain with the figure
+referred to the input beside it (finding G4). At gain 4 the noise bench reads 688 uV at ff_hot
+(172 uV referred to the input) and at gain 2 437 uV (218 uV): the OTA's frozen sample-phase term,
+X's noise times (C_S + C_X)/C_F = 4.2 at gain 4, is 527 uV of it, and the hold term 405 uV. Within
+80 uA and 450 ns the row is out of reach (sizing table above). Three attempts, noise bench at
+ff_hot and settle bench at ss_hot, gain 4:
+
+1. 2.0 pF of the load hardwired, the rest off at gain 4 (the design): 688 uV, settling 384 ns.
+2. 3.0 pF hardwired (1.5 pF units): 634 uV, settling 499 ns rising and 494 ns falling: fails the
+   settling row.
+3. The switched 3.5 pF joined to OUT in the sample phase only (its switches driven by P1 at gain 4,
+   a scratch copy of the noise bench), which lowers the frozen OTA term and leaves the hold alone:
+   609 uV, still twice the row, for a control line and a recharge of 3.5 pF every sample.
+
+So the rows stand unmet in signoff/pending with their figures; settling, gain error and supply
+gate every gain.
+
 ## Model (model/hoksa_model.py, benches/model.py)
 
 **Model 11 % fast with the mirror pole taken at Gm's -45 degree point (`signoff sim
