@@ -326,9 +326,9 @@ M are the model's findings, Q the sequencer's and D the drawn blocks'.
 Review of the drawn core under the stress model, and of the plans for CI, the drawn array and the macro
 ------------------------------------------------------------------------------------------------------
 
-C are CI's findings, A the datasheet's, K the plans' for the drawn array and the whole macro.
-G (the review of the plan for the gain-programmable version) and K concern parts not built yet,
-which stand in ``signoff/pending`` under keys with no colon.
+C are CI's findings, A the datasheet's, K the plans' for the drawn array and the whole macro, G
+the review of the plan for the gain-programmable version (held on the built specification). K1 to
+K3 concern parts not built yet, which stand in ``signoff/pending`` under keys with no colon.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +395,7 @@ which stand in ``signoff/pending`` under keys with no colon.
      - high
      - Not built: a VSS shield between units and X's couplings printed at each gain, with the
        drawn array.
-     - ``signoff/pending`` row ``gain_programmable``.
+     - ``signoff/pending`` row ``array_drawn``.
    * - K2
      - The whole macro's LVS cannot pass with the sequencer's wire capacitors in its netlist.
      - medium
@@ -409,11 +409,57 @@ which stand in ``signoff/pending`` under keys with no colon.
      - Not built: the macro's configuration runs the gain rows and settling on the whole macro
        extracted.
      - ``signoff/pending`` row ``macro``.
-   * - K4, G1 to G5
-     - The gain-programmable version's plan: C_X at gain 1 past 0.2 pF with unused groups
-       (K4), floating groups pumping charge into X (G1), settling at gain 4 against supply and
-       noise (G2), gain changes racing HOLD's fall (G3), noise referred to the wrong node (G4),
-       and CI's room for the gain-4 rows (G5).
+   * - K4
+     - C_X at gain 1 may pass its 0.2 pF budget once the unused groups' plates, switches and
+       wires sit on X, and take the gain-1 noise row with it.
+     - medium
+     - No group switch larger than its gain needs: group B's S2 half of group A's, both groups'
+       S2 folded with the plate on the shared inner diffusion (203.0 fF with group A's switches,
+       192.6 fF now at ff_hot); C_X printed at every gain; the noise row read with the groups in
+       place.
+     - ``benches/noise.sp``: rows ``cx_gain1`` (at most 200 fF, ss_hot and ff_hot), ``cx_gain4``
+       (printed), ``noise`` at gain 1 with the groups and the load switches; every gain in
+       ``make modes``.
+   * - G1
+     - Floating unused capacitor groups pump charge into X at 125 C: 0.42 mV at OUT, 0.2 % of
+       gain on the top segment at gain 1.
      - high
-     - Not built. G5's room is made here (finding C2).
-     - ``signoff/pending`` row ``gain_programmable``.
+     - An unused group's plate is tied to X by a static switch, its S1 and S2 held off, so it
+       holds no charge.
+     - ``benches/gain.sp`` and ``benches/transfer.sp`` step from VCM to 1.2 V at gain 1: rows
+       ``gain_error`` and ``function`` at every corner; gain 2 in ``make modes``.
+   * - G2
+     - Both plain routes to settling at gain 4 break a row: twice the OTA's current breaks the
+       supply, every load unit switched breaks the gain-1 noise row.
+     - high
+     - 2 pF of the load hardwired, 1.5 pF switched on at gains 1 and 2, 2 pF at gain 1
+       (``sizing/size_gain.py``); the switches' own noise a term of the noise bench.
+     - Rows ``noise`` at gain 1 (``noise_load_switch_uv`` printed), ``gain4_settle_rise`` and
+       ``gain4_settle_fall`` at ss_hot, ``gain4_supply`` at tt.
+   * - G3
+     - A select registered on CLK's rising edge races HOLD's fall and P2's: a runt on a group's
+       S2 kicks OUT about 25 mV while the ADC tracks.
+     - high
+     - The clock generator latches the selects while P1 is high and gates each group's phases
+       from its parent's own nodes (NOR3, NAND3), so every copy lies inside its parent; the
+       sequencer holds READY low from the change to the second hold phase after it applies.
+     - ``benches/clkgen.sp``: rows ``clk_group_inside``, ``clk_group_p1e_lead``,
+       ``clk_select_after_p2``, ``clk_select_glitch`` at every corner and at ff, 1.98 V, -40 C;
+       the mode-change bench ``benches/modes.sp`` at ss_cold and ff_hot; the logic bench with
+       GAIN driven.
+   * - G4
+     - The plan held noise at gains 2 and 4 referred to the input, where the specification's
+       row reads at the output.
+     - medium
+     - The output figure is printed at every gain against 300 uV with the input-referred one
+       beside it; out of reach at gains 2 and 4, unmet with three recorded attempts.
+     - Rows ``gain4_noise`` (``signoff/pending``, with ``out_of_reach``) and
+       ``gain4_noise_input`` at ff_hot; gain 2 in ``make modes`` (``signoff/pending`` row
+       ``modes/gain2_noise``).
+   * - G5
+     - CI cannot take every mode row at every corner: about 50 more core-minutes.
+     - medium
+     - Gain 4 in CI at its binding corners only (staircase at every corner, settling at
+       ss_hot, noise and supply rejection at ff_hot, phase margins at every corner); gain 2 and
+       every corner in ``make modes`` with ``doc/modes.md`` recorded.
+     - ``.ci/run`` on a clean clone, timed (README, "CI time").

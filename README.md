@@ -8,6 +8,15 @@ from SKY130 1.8 V devices at transistor level: a symmetrical cascode OTA with mi
 gain, sized by Enz's large-signal sinh settling form, closed around a bottom-plate-sampled
 capacitor network of MIM capacitors and low-threshold transmission gates.
 
+Two GAIN pins set its gain: 1 (GAIN1 GAIN0 = 00, the default and the specification's
+amplifier), 2 (01) or 4 (10), for current-sense inputs that use half or a quarter of the range,
+always with the same 0.4 to 1.2 V output for the ADC: OUT = VCM + G (VIN - VCM), so VIN spans
+0.6 to 1.0 V at gain 2 and 0.7 to 0.9 V at gain 4. Gain 1 keeps every row of the specification
+at every corner; gain 4 runs in CI at the corners that bind it, and gains 2 and 4 at every
+corner in `make modes` (doc/modes.md). The noise row, 300 uV at the output, is out of reach at
+gains 2 and 4 within the supply and settling rows, and stands unmet with its figures
+(signoff/pending).
+
 The whole circuit runs on transistors at every corner, its start-up sequencer included as the
 kit's standard cells from the OpenROAD flow's netlist. Its core, the OTA and its bias, is drawn
 by a gdstk script a block, checked in Magic and netgen, and simulated extracted in every run of
@@ -20,31 +29,33 @@ sign-off run that it names.
 ## Block diagram
 
 ```
-   IBIAS 5 uA                                   CLK 1 MHz   EN   RST_N
-      |                                             |        |      |
-      |                                      +------v--------v------v---+
-      |                                      | hoksa_seq (kit cells)    |--> READY
-      |                      BIAS_EN         | BIAS_EN at once, RUN at  |
-      |      +-------------------------------| the 3rd CLK rise         |
- +----v------v+ NBIAS NCAS PCAS              +------------+-------------+
- | hoksa_bias |------------------+                        | RUN
- +------------+                  |       +----------------v--------+
-                                 |       |      hoksa_clkgen       |--> HOLD HOLDB (ADC switch)
-                                 v       | P1E P1 P2 + inverses    |
-                            +---------+  +-------------------------+
- VCM 0.8 V ---------------->| + ota   |
-        S1 (P1)    C_S 1 pF |         |--+-- OUT --> ADC 0.5 pF
- VIN --/TG/--- B ---||-- X->| -       |  |
-        S2 (P2)  |          +---------+  |        C_L 5.5 pF (noise) at OUT
+   IBIAS 5 uA                                CLK 1 MHz  EN  RST_N  GAIN0 GAIN1
+      |                                          |      |     |      |    |
+      |                                   +------v------v-----v------v----v--+
+      |                                   | hoksa_seq (kit cells)            |--> READY
+      |                   BIAS_EN         | BIAS_EN at once, RUN at the 3rd  |
+      |      +----------------------------| CLK rise; GAIN synchronised,     |
+ +----v------v+ NBIAS NCAS PCAS           | applied as SELB SELC             |
+ | hoksa_bias |------------------+        +-------------+----------+---------+
+ +------------+                  |                      | RUN      | SELB SELC
+                                 |       +--------------v----------v---------+
+                                 v       | hoksa_clkgen: P1E P1 P2 + inverses|--> HOLD HOLDB
+                            +---------+  | selects latched while P1 is high, |    (ADC switch)
+ VCM 0.8 V ---------------->| + ota   |  | groups B and C's gated phases     |
+                            |         |  +-----------------------------------+
+        S1 (P1)   C_S A 1pF |         |--+-- OUT --> ADC 0.5 pF
+ VIN --/TG/--- B ---||-- X->| -       |  |        C_L 2 pF hardwired, 1.5 pF switched on at
+        S2 (P2)  |          +---------+  |        gains 1 and 2, 2 pF at gain 1
  VCM --/TG/------+       X --||--------- +        C_F 1 pF, top plates on X
-                         X --/TG/------- +        S3 (P1E): unity-gain reset
-                              hoksa_sc
+        S1, S2 of B (1 pF, gains 2, 4)   |        S3 (P1E): unity-gain reset
+        and C (2 pF, gain 4) on their    |
+        own plates; an unused plate tied to X      hoksa_sc
 ```
 
-Sample (CLK high): S1 and S3 closed, the OTA in unity gain, C_S charged to VCM + Vos - VIN.
+Sample (CLK high): S1 and S3 closed, the OTA in unity gain, C_S (the groups that the gain uses) charged to VCM + Vos - VIN.
 P1E falls first and opens S3: that instant samples VIN, and S3's charge lands on X at a fixed
 voltage. Hold (CLK low): S2 puts B at VCM, and C_S's charge moves to C_F:
-OUT = VCM + Vos + (C_S/C_F)(VIN - VCM), which is VIN with unity gain around VCM. HOLD rises
+OUT = VCM + Vos + (C_S/C_F)(VIN - VCM), VIN with gain C_S/C_F = 1, 2 or 4 around VCM. HOLD rises
 after P2 and falls at least 1 ns before P2 falls, so the ADC has sampled before S2 opens.
 The held sample is VIN at the pin a few to tens of nanoseconds before CLK's fall (the aperture
 delay: the input network's lag outweighs the clock generator's delay), and with CLK stopped low
@@ -54,11 +65,11 @@ EN or RST_N pulse under the 4 ns minimum can do.
 
 | cell | file | what it is |
 |---|---|---|
-| hoksa | cells/hoksa.spice | top level (VDD VSS VIN VCM IBIAS CLK EN RST_N OUT HOLD HOLDB READY) |
+| hoksa | cells/hoksa.spice | top level (VDD VSS VIN VCM IBIAS CLK EN RST_N GAIN0 GAIN1 OUT HOLD HOLDB READY) |
 | hoksa_ota | cells/hoksa_ota.spice | symmetrical cascode OTA, NMOS pair 44/0.7, 10 uA a side, 1:2 PMOS mirrors (current gain B = 2) and a 1:1 NMOS mirror at 20 uA, every mirror output cascoded; drawn (layout/hoksa_ota.py) |
 | hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS; drawn (layout/hoksa_bias.py) |
-| hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 5.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
-| hoksa_clkgen | cells/hoksa_clkgen.spice | cross-coupled NOR non-overlap generator with long-channel delays, P1E lead, HOLD = P2 and not CLK |
+| hoksa_sc | cells/hoksa_sc.spice | C_F = 4 x 250 fF MIM units; C_S in groups A (4 units), B (4) and C (8), each with its own S1 and S2, an unused group's plate tied to X by a static switch; C_L 2 pF hardwired and 3.5 pF behind two low-threshold transmission gates (sizing/size_gain.py); S1 S2 S3 of low-threshold devices, S3 dummies |
+| hoksa_clkgen | cells/hoksa_clkgen.spice | cross-coupled NOR non-overlap generator with long-channel delays, P1E lead, HOLD = P2 and not CLK; the gain selects latched while P1 is high and the groups' phases gated from their parents' own nodes, each inside its parent (finding G3) |
 | hoksa_seq | rtl/hoksa_seq.sv; cells/hoksa_seq.spice | start-up sequencer: BIAS_EN = EN and RST_N; RUN at the third rising CLK edge after it (at least 2 us, against the 2 us start-up limit; the third or fourth for a release within 0.5 ns of an edge); READY with the second hold phase after RUN, cleared with RUN and gated by EN and RST_N, so that it falls ahead of HOLD and, after an EN or RST_N pulse of the 4 ns minimum, never outlives RUN; EN or RST_N low for at least 4 ns clears all three at once, with or without a clock, and a shorter pulse can clear RUN alone and let READY rise again for a fraction of a nanosecond (doc/datasheet.md, Clear pulses under the minimum). GAIN1 GAIN0 (00 gain 1, 01 gain 2, 10 gain 4, 11 invalid) pass two synchronising flops on CLK and apply at a rising edge when valid, code 11 keeping the last gain; SELB (gains 2 and 4) and SELC (gain 4) decode from the applied code, and READY is low from a change until the second hold phase after it applies. In every run it is the flow's final netlist of sky130_fd_sc_hd cells with the flow's wire capacitance, typed out as transistors by flow/seq_spice.py (not extracted) |
 
 ## Drawn blocks
