@@ -377,3 +377,47 @@ def test_network_matches_the_architecture():
     assert size_ota.beta() == pytest.approx(0.465, abs=1e-3)
     assert size_ota.dv_eff(0.0) == pytest.approx(0.73, abs=0.005)
     assert size_ota.c_out(0.0) == pytest.approx(1.185e-12, rel=1e-3)
+
+
+# ---- the gain table (sizing/size_gain.py) --------------------------------------------
+
+import size_gain  # noqa: E402
+
+
+def test_loop_noise_without_switch_is_kt_gamma_over_beta_c():
+    """A one-pole loop: the integral of S_vn |Gm / (beta Gm + s C)|^2 is kT gamma / (beta C)."""
+    kt = size_gain.M.K_B * 398.15
+    ota, sw = size_gain.loop_noise(gm=300e-6, gamma=10.0, b_loop=0.25, c_fixed=4e-12, c_sw=0.0, kt=kt)
+    assert sw == 0.0
+    assert ota == pytest.approx(kt * 10.0 / (0.25 * 4e-12), rel=2e-3)
+
+
+def test_loop_noise_small_switch_resistance_is_one_load():
+    """With R_sw C_sw far under the loop's tau the switched part is simply load, and its own
+    4kTR, a kT/C like any resistor's, reaches OUT as kT C_sw / (C_h (C_sw + C_h)) above the loop's
+    band, where C_h and C_sw share it."""
+    kt = size_gain.M.K_B * 398.15
+    size_gain_r = size_gain.R_SW
+    try:
+        size_gain.R_SW = 10.0
+        ota, sw = size_gain.loop_noise(300e-6, 10.0, 0.25, 2e-12, 2e-12, kt)
+    finally:
+        size_gain.R_SW = size_gain_r
+    assert ota == pytest.approx(kt * 10.0 / (0.25 * 4e-12), rel=5e-3)
+    assert sw == pytest.approx(kt * 2e-12 / (2e-12 * 4e-12), rel=0.02)
+
+
+def test_ekv_scale_is_linear_in_weak_inversion_and_one_at_k1():
+    assert size_gain.ekv_gm_scale(20.0, 125.0, 1.0) == pytest.approx(1.0)
+    # deep weak inversion (gm/ID at its peak) keeps gm proportional to the current
+    peak = 1 / (size_gain.N_SLOPE * size_gain.M.K_B * 398.15 / 1.602176634e-19)
+    assert size_gain.ekv_gm_scale(0.999 * peak, 125.0, 2.0) == pytest.approx(2.0, rel=0.01)
+    # moderate inversion gives less than proportional
+    assert size_gain.ekv_gm_scale(15.0, 125.0, 2.0) < 1.8
+
+
+def test_cx_adds_the_unused_groups():
+    p = {"c_x": 140e-15}
+    g1, g2, g4 = (size_gain.c_x(p, g) for g in (1, 2, 4))
+    assert g1 > g2 > g4 > 140e-15
+    assert g1 - g4 == pytest.approx(size_gain.CX_UNUSED["B"] + size_gain.CX_UNUSED["C"] - 2 * size_gain.CX_TIE)
