@@ -143,7 +143,8 @@ vp2 p2 0 {{vdd}}
 vp2b p2b 0 0
 vin vin 0 0.8
 rcm CMSRC vcm 500
-xsc vdd 0 vin vcm X OUT p1 p1b p1e p1eb p2 p2b hoksa_sc
+* gain 1: groups B and C unused, their S1 and S2 off and their plates tied to X
+xsc vdd 0 vin vcm X OUT p1 p1b p1e p1eb p2 p2b 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd hoksa_sc
 rsupa SUP vdd 1
 xadc vdd 0 OUT HOLD HOLDB 0 vdd vpre adc adc_load
 vpre vpre 0 0.8
@@ -201,7 +202,7 @@ vrin rin 0 0.81
 vrcm rcm 0 0.8
 vrx rx 0 0.8
 vron1 ron1 0 {{vdd}}
-xron sup 0 rin rcm rx rx ron1 0 0 ron1 ron1 0 hoksa_sc
+xron sup 0 rin rcm rx rx ron1 0 0 ron1 ron1 0 0 sup 0 sup 0 sup 0 sup 0 sup 0 sup hoksa_sc
 
 * mirror and pair devices diode-connected at their currents, two currents 5 % apart
 {chr(10).join(diodes)}
@@ -296,8 +297,10 @@ vclk clk_src 0 pulse({{vdd}} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 vin vin 0 0.8
 vcm vcm 0 0.8
-xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb hoksa_clkgen
-xsc vdda 0 vin vcm x out p1 p1b p1e p1eb p2 p2b hoksa_sc
+* gain 1: the selects SELB and SELC low, so the groups' phases stay off and their plates tied to X
+xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb 0 0 pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn
++ hoksa_clkgen
+xsc vdda 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_sc
 vout out 0 0.8
 vx x 0 0.8
 xadc vdda 0 out hold holdb 0 vdda vcm adc adc_load
@@ -308,6 +311,18 @@ cw_p1e p1e 0 15f
 cw_p1eb p1eb 0 15f
 cw_p2 p2 0 15f
 cw_p2b p2b 0 15f
+cw_pb1 pb1 0 15f
+cw_pb1b pb1b 0 15f
+cw_pb2 pb2 0 15f
+cw_pb2b pb2b 0 15f
+cw_pc1 pc1 0 15f
+cw_pc1b pc1b 0 15f
+cw_pc2 pc2 0 15f
+cw_pc2b pc2b 0 15f
+cw_gb gb 0 15f
+cw_gbn gbn 0 15f
+cw_gc gc 0 15f
+cw_gcn gcn 0 15f
 
 .options klu method=gear
 .control
