@@ -1,9 +1,10 @@
-"""Model bench at one corner.
+"""Model bench at one corner and one gain.
 
 Runs in signoff's command-bench setting: $SIGNOFF_HEADER (models, temperature, vdd) and
 $SIGNOFF_NETLIST (the blocks, the OTA and bias extracted) are included by every deck written
-here, and ngspice runs one thread in $SIGNOFF_DIR. Figures go to stdout as "name = value",
-progress to stderr.
+here, and ngspice runs one thread in $SIGNOFF_DIR. The gain is $SIGNOFF_GAIN, a row's
+at = {gain = 4}, else 1: the hold network, the clock generator's selects and the settle deck are
+set to it. Figures go to stdout as "name = value", progress to stderr.
 """
 
 import json
@@ -31,7 +32,7 @@ ADC_LOAD = ROOT / "benches" / "adc_load.spice"
 CAP_FREQUENCY = 1e5          # Hz, capacitances read where every switch and source is a short
 NOISE_BAND = (0.5e6, 5e6)    # Hz, white part of the OTA's input noise, under the mirror pole
 NOISE_FIT_RESIDUAL = 0.05    # relative, white-plus-1/f fit
-GAIN_INPUTS = (0.4, 0.6, 0.8, 1.0, 1.2)   # V, the gain bench's held input levels
+GAIN_OUTPUTS = (0.4, 0.6, 0.8, 1.0, 1.2)  # V, the gain bench's held output levels, VIN = VCM + (OUT - VCM) / G
 DIODE_STEP = 0.05            # relative current step of the diode gm measure
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                         r"no such vector|failed!|Unable to open|^Undefined parameter|is not a valid")
@@ -53,6 +54,24 @@ def setting():
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
     return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
             os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def gain_setting():
+    """The gain of this run: $SIGNOFF_GAIN as a row's at = {gain = G} sets it, else 1 (the decks' default)."""
+    word = os.environ.get("SIGNOFF_GAIN", "1")
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_GAIN={word!r} is not a number") from None
+    if value not in model.GAINS:
+        raise BenchError(f"SIGNOFF_GAIN={word!r} is not one of the gains {model.GAINS}")
+    return int(value)
+
+
+def selects(gain):
+    """(group B used, group C used) at gain: 1 or 0, as the sequencer's SELB and SELC give them."""
+    used = model.GROUPS[gain]
+    return int("b" in used), int("c" in used)
 
 
 def run_ngspice(folder, name, text):
@@ -94,9 +113,21 @@ def device_line(name, drain, gate, source, bulk, cell, instance):
     return f"{name} {drain} {gate} {source} {bulk} {device['model']} {sizes}"
 
 
-def blocks_deck(header, netlist, vdd, currents):
-    """OTA gain, Gm, mirror pole, slew currents, noise; the hold network's capacitances; S2; diode gm."""
+def switch_instance(name, group):
+    """hoksa_sc with one group's S1 and S2 closed and every other switch open, its plate's on-resistance
+    read at 0.8 V: 10 mV from VIN through S1 and S2 to VCM, the plate read between them."""
+    closed = {"a": "ron1 0 0 ron1 ron1 0", "b": "0 sup 0 sup 0 sup", "c": "0 sup 0 sup 0 sup"}[group]
+    phases = {group_name: ("ron1 0 ron1 0" if group_name == group else "0 sup 0 sup") for group_name in ("b", "c")}
+    ties = {group_name: ("sup 0" if group_name == group else "0 sup") for group_name in ("b", "c")}
+    return (f"vrin{group} rin{group} 0 0.81\n"
+            f"{name} sup 0 rin{group} rcm rx rx {closed} {phases['b']} {phases['c']} {ties['b']} {ties['c']} hoksa_sc")
+
+
+def blocks_deck(header, netlist, vdd, currents, gain):
+    """OTA gain, Gm, mirror pole, slew currents, noise; the hold network's capacitances at the gain;
+    each group's S2; diode gm."""
     i_b, i_n = currents
+    gsb, gsc = selects(gain)
     low, high = 1 - DIODE_STEP / 2, 1 + DIODE_STEP / 2
     diodes = []
     for tag, scale in (("lo", low), ("hi", high)):
@@ -122,7 +153,7 @@ xota vdd VSSP inp INN OUT nbias ncas pcas hoksa_ota
 .ends otabias
 
 * open-loop gain at LEVEL: INN follows OUT shifted by 0.8 - LEVEL through 1 Gohm, the AC input
-* through 1 F; the hold phase's load at OUT
+* through 1 F; a hold-phase load at OUT (the DC gain and the input-referred noise do not depend on it)
 .subckt gainslice SUP OUT INN AC LEVEL=0.8
 xo SUP INN OUT 0 otabias
 eloop fb 0 OUT 0 1
@@ -132,8 +163,10 @@ cac INN AC 1
 cl OUT 0 6.7p
 .ends gainslice
 
-* hold network: S2 closed, S1 and S3 open, the ADC switch as HOLD gives, precharge open
-.subckt holdslice SUP X OUT CMSRC HOLD HOLDB
+* hold network: S2 closed, S1 and S3 open, the ADC switch as HOLD gives, precharge open; GSB and
+* GSC 1 where group B or C is in use, as the clock generator gives the gain: a used group's S2
+* closed with P2, an unused group's switches open and its plate tied to X, the load at OUT switched
+.subckt holdslice SUP X OUT CMSRC HOLD HOLDB gsb=0 gsc=0
 xo SUP X OUT 0 otabias
 vp1 p1 0 0
 vp1b p1b 0 {{vdd}}
@@ -141,10 +174,23 @@ vp1e p1e 0 0
 vp1eb p1eb 0 {{vdd}}
 vp2 p2 0 {{vdd}}
 vp2b p2b 0 0
+vpb1 pb1 0 0
+vpb1b pb1b 0 {{vdd}}
+vpb2 pb2 0 {{gsb * vdd}}
+vpb2b pb2b 0 {{(1 - gsb) * vdd}}
+vpc1 pc1 0 0
+vpc1b pc1b 0 {{vdd}}
+vpc2 pc2 0 {{gsc * vdd}}
+vpc2b pc2b 0 {{(1 - gsc) * vdd}}
+vgb gb 0 {{gsb * vdd}}
+vgbn gbn 0 {{(1 - gsb) * vdd}}
+vgc gc 0 {{gsc * vdd}}
+vgcn gcn 0 {{(1 - gsc) * vdd}}
 vin vin 0 0.8
 rcm CMSRC vcm 500
-* gain 1: groups B and C unused, their S1 and S2 off and their plates tied to X
-xsc vdd 0 vin vcm X OUT p1 p1b p1e p1eb p2 p2b 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd hoksa_sc
+xsc vdd 0 vin vcm X OUT p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_sc
+* X's 30 um from the arrays to the OTA's input, in the top (cells/hoksa.spice)
+cw_x X 0 3f
 rsupa SUP vdd 1
 xadc vdd 0 OUT HOLD HOLDB 0 vdd vpre adc adc_load
 vpre vpre 0 0.8
@@ -180,29 +226,36 @@ vinsi insi 0 1.6
 vosi osi 0 0.8
 xsi sup insi osi 0 otabias
 
-* capacitances: AC on X with OUT held (C_S and the whole of X), AC on OUT with X held (C_F, OUT's
-* own), ADC switch closed and open. C_F is read at X, since the OTA's output current reaches OUT
+* capacitances at gain {gain}: AC on X with OUT held (C_S and the whole of X), AC on OUT with X held
+* (C_F, OUT's own), ADC switch closed and open. C_F is read at X, since the OTA's output current
+* reaches OUT. The last instance is gain 4's network, whose load switches are both open: OUT's own
+* capacitance less its is the load that the gain switches in
 vxx xx 0 dc 0.8 ac 1
 vox ox 0 0.8
 vcx cx 0 0.8
 vholdon hon 0 {{vdd}}
 vholdoff hoff 0 0
-xcx sup xx ox cx hon hoff holdslice
+xcx sup xx ox cx hon hoff holdslice gsb={gsb} gsc={gsc}
 vxo xo 0 0.8
 voo oo 0 dc 0.8 ac 1
 vco co 0 0.8
-xco sup xo oo co hon hoff holdslice
+xco sup xo oo co hon hoff holdslice gsb={gsb} gsc={gsc}
 vxn xn 0 0.8
 von on 0 dc 0.8 ac 1
 vcn cn 0 0.8
-xcn sup xn on cn hoff hon holdslice
+xcn sup xn on cn hoff hon holdslice gsb={gsb} gsc={gsc}
+vxw xw 0 0.8
+vow ow 0 dc 0.8 ac 1
+vcw cw 0 0.8
+xcw sup xw ow cw hoff hon holdslice gsb=1 gsc=1
 
-* S2 on-resistance at 0.8 V: 10 mV from VIN through S1 and S2 to VCM, B read between them
-vrin rin 0 0.81
+* each group's S2 at 0.8 V, one instance a group with that group's switches alone closed
 vrcm rcm 0 0.8
 vrx rx 0 0.8
 vron1 ron1 0 {{vdd}}
-xron sup 0 rin rcm rx rx ron1 0 0 ron1 ron1 0 0 sup 0 sup 0 sup 0 sup 0 sup 0 sup hoksa_sc
+{switch_instance('xron', 'a')}
+{switch_instance('xronb', 'b')}
+{switch_instance('xronc', 'c')}
 
 * mirror and pair devices diode-connected at their currents, two currents 5 % apart
 {chr(10).join(diodes)}
@@ -215,8 +268,9 @@ op
 let i_slew_source = i(voso)
 let i_slew_sink = -i(vosi)
 let i_tail = i(vsso)
-let ron = -i(vrin)
-let r_on_s2 = (v(xron.b) - 0.8) / ron
+let r_on_s2 = (v(xron.b) - 0.8) / (-i(vrina))
+let r_on_s2_b = (v(xronb.bb) - 0.8) / (-i(vrinb))
+let r_on_s2_c = (v(xronc.bc) - 0.8) / (-i(vrinc))
 let gm_pair = {i_b * DIODE_STEP:.6e} / (v(dn1hi) - v(dn1lo))
 let gm_pmirror = {i_b * DIODE_STEP:.6e} / (v(dplo) - v(dphi))
 let gm_nmirror = {i_n * DIODE_STEP:.6e} / (v(dn7hi) - v(dn7lo))
@@ -226,6 +280,8 @@ echo "param i_slew_source $&i_slew_source"
 echo "param i_slew_sink $&i_slew_sink"
 echo "param i_tail $&i_tail"
 echo "param r_on_s2 $&r_on_s2"
+echo "param r_on_s2_b $&r_on_s2_b"
+echo "param r_on_s2_c $&r_on_s2_c"
 echo "param gm_pair $&gm_pair"
 echo "param gm_pmirror $&gm_pmirror"
 echo "param gm_nmirror $&gm_nmirror"
@@ -248,6 +304,7 @@ let cf = imag(i(vxo)) / (2 * pi * frequency)
 let cs = imag(i(vcx)) / (2 * pi * frequency)
 let cnode = -imag(i(voo)) / (2 * pi * frequency)
 let cnodeoff = -imag(i(von)) / (2 * pi * frequency)
+let cnodefixed = -imag(i(vow)) / (2 * pi * frequency)
 meas ac gm_0v4 find gm04 at=1e3
 meas ac gm_0v8 find gm08 at=1e3
 meas ac gm_1v2 find gm12 at=1e3
@@ -260,6 +317,7 @@ meas ac c_f find cf at={CAP_FREQUENCY:g}
 meas ac c_s find cs at={CAP_FREQUENCY:g}
 meas ac c_node find cnode at={CAP_FREQUENCY:g}
 meas ac c_node_off find cnodeoff at={CAP_FREQUENCY:g}
+meas ac c_node_fixed find cnodefixed at={CAP_FREQUENCY:g}
 echo "param gm_0v4 $&gm_0v4"
 echo "param gm_0v8 $&gm_0v8"
 echo "param gm_1v2 $&gm_1v2"
@@ -272,6 +330,7 @@ echo "param c_f $&c_f"
 echo "param c_s $&c_s"
 echo "param c_node $&c_node"
 echo "param c_node_off $&c_node_off"
+echo "param c_node_fixed $&c_node_fixed"
 set wr_singlescale
 set wr_vecnames
 wrdata model_gm.dat phase08
@@ -285,8 +344,9 @@ quit 0
 """
 
 
-def clock_deck(header, netlist, vdd):
-    """The clock generator's delay from CLK falling at the pin to P2, with its real loads."""
+def clock_deck(header, netlist, vdd, gain):
+    """The clock generator's delay from CLK falling at the pin to P2, with its real loads at the gain."""
+    gsb, gsc = selects(gain)
     return f"""model clock: CLK falling at the pin to P2 rising
 {includes(header, netlist)}
 vsup sup 0 {{vdd}}
@@ -297,8 +357,10 @@ vclk clk_src 0 pulse({{vdd}} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 vin vin 0 0.8
 vcm vcm 0 0.8
-* gain 1: the selects SELB and SELC low, so the groups' phases stay off and their plates tied to X
-xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb 0 0 pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn
+* gain {gain}: the selects SELB and SELC as the sequencer gives them, latched in the sample phase
+vselb selb 0 {gsb * vdd:g}
+vselc selc 0 {gsc * vdd:g}
+xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn
 + hoksa_clkgen
 xsc vdda 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_sc
 vout out 0 0.8
@@ -343,12 +405,17 @@ quit 0
 """
 
 
-def settle_deck(header, netlist):
-    """benches/settle.sp as it stands, its own copies of the netlist's cells left out."""
+def settle_deck(header, netlist, gain):
+    """benches/settle.sp as it stands at the gain, its own copies of the netlist's cells left out."""
     own = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text(errors="replace"))}
     if not own:
         raise BenchError(f"{netlist}: no subcircuit")
-    lines = SETTLE_DECK.read_text().replace("$ROOT", str(ROOT)).replace("${ROOT}", str(ROOT)).split("\n")
+    text = SETTLE_DECK.read_text()
+    default = re.findall(r"(?m)^\.param gain=1$", text)
+    if len(default) != 1:
+        raise BenchError(f"{SETTLE_DECK}: {len(default)} lines '.param gain=1', not one to set the gain on")
+    text = re.sub(r"(?m)^\.param gain=1$", f".param gain={gain}", text)
+    lines = text.replace("$ROOT", str(ROOT)).replace("${ROOT}", str(ROOT)).split("\n")
     kept = []
     for line in lines[1:]:
         match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
@@ -433,14 +500,15 @@ def settle_transistors(folder, vdd):
         raise BenchError(f"post_settle printed no rise_ns and fall_ns: {done.stdout!r}") from None
 
 
-def measure(folder, header, netlist, corner, vdd, temp):
-    """The model's parameters at this corner, SI."""
+def measure(folder, header, netlist, corner, vdd, temp, gain):
+    """The model's parameters at this corner and gain, SI."""
     cell = tables.ota_cell(str(OTA_CELL), str(BIAS_CELL), str(SC_CELL))
     i_b, a1 = cell["Ib"], cell["a1"]
-    output = run_ngspice(folder, "model_blocks", blocks_deck(header, netlist, vdd, (i_b, a1 * i_b)))
-    names = ["i_slew_source", "i_slew_sink", "i_tail", "r_on_s2", "gm_pair", "gm_pmirror", "gm_nmirror",
+    output = run_ngspice(folder, "model_blocks", blocks_deck(header, netlist, vdd, (i_b, a1 * i_b), gain))
+    names = ["i_slew_source", "i_slew_sink", "i_tail", "r_on_s2", "r_on_s2_b", "r_on_s2_c",
+             "gm_pair", "gm_pmirror", "gm_nmirror",
              "out_0v4", "out_1v2", "gm_0v4", "gm_0v8", "gm_1v2", "phase_1k", "a_0v4", "a_0v8", "a_1v2",
-             "c_total", "c_f", "c_s", "c_node", "c_node_off"]
+             "c_total", "c_f", "c_s", "c_node", "c_node_off", "c_node_fixed"]
     found = read_parameters(output, names, "model_blocks")
 
     # Refuse readings off their operating point or with the wrong sign
@@ -449,23 +517,33 @@ def measure(folder, header, netlist, corner, vdd, temp):
             raise BenchError(f"gain slice at {level} V sits at {found[name]:.4f} V")
     if abs(found["phase_1k"]) > 0.1:
         raise BenchError(f"Gm at 1 kHz has phase {found['phase_1k']:.3f} rad, not 0: a sign or a pole is wrong")
-    clock = read_parameters(run_ngspice(folder, "model_clock", clock_deck(header, netlist, vdd)), ["t_clk_p2"], "model_clock")
+    clock = read_parameters(run_ngspice(folder, "model_clock", clock_deck(header, netlist, vdd, gain)), ["t_clk_p2"],
+                            "model_clock")
 
     white = input_noise(folder)
     c_x = found["c_total"] - found["c_s"] - found["c_f"]
     c_o = found["c_node_off"] - found["c_f"]
     c_adc = found["c_node"] - found["c_node_off"]
+    # the load that the gain switches in: none at gain 4, whose network the last instance is
+    c_sw = found["c_node_off"] - found["c_node_fixed"]
+    if gain == 4:
+        if abs(c_sw) > 1e-16:
+            raise BenchError(f"gain 4 reads {c_sw:.4g} F of switched load against its own network, not 0")
+        c_sw = 0.0
+    elif c_sw < 1e-13:
+        raise BenchError(f"gain {gain} reads {c_sw:.4g} F of switched load at OUT: its load switches are open")
     f_mirror = mirror_pole(folder, found["gm_0v8"], found["c_s"], found["c_f"], c_x, c_o, c_adc)
     kt = model.K_B * (temp + 273.15)
     device = {key: tables.read_instance(str(OTA_CELL), key) for key in ("xm1", "xm3", "xm7")}
     parameters = {
-        "vdd": vdd, "temp_c": temp,
+        "vdd": vdd, "temp_c": temp, "gain": gain,
         "gm_0v4": found["gm_0v4"], "gm_0v8": found["gm_0v8"], "gm_1v2": found["gm_1v2"],
         "a_0v4": found["a_0v4"], "a_0v8": found["a_0v8"], "a_1v2": found["a_1v2"],
         "i_slew_source": found["i_slew_source"], "i_slew_sink": found["i_slew_sink"], "i_tail": found["i_tail"],
         "f_mirror": f_mirror,
-        "c_s": found["c_s"], "c_f": found["c_f"], "c_x": c_x, "c_o": c_o, "c_adc": c_adc,
-        "t_clk_p2": clock["t_clk_p2"], "r_on_s2": found["r_on_s2"],
+        "c_s": found["c_s"], "c_f": found["c_f"], "c_x": c_x, "c_o": c_o, "c_adc": c_adc, "c_sw": c_sw,
+        "t_clk_p2": clock["t_clk_p2"],
+        "r_on_s2": found["r_on_s2"], "r_on_s2_b": found["r_on_s2_b"], "r_on_s2_c": found["r_on_s2_c"],
         "gamma_ota": white * found["gm_0v8"] / (4 * kt),
         "gm_pair": found["gm_pair"], "gm_pmirror": found["gm_pmirror"], "gm_nmirror": found["gm_nmirror"],
         "wl_pair": device["xm1"]["w"] * device["xm1"]["l"] * 1e-12,
@@ -478,20 +556,24 @@ def measure(folder, header, netlist, corner, vdd, temp):
 
 def main():
     folder, header, netlist, corner, vdd, temp = setting()
-    record = measure(folder, header, netlist, corner, vdd, temp)
+    gain = gain_setting()
+    progress(f"gain {gain}: groups {', '.join(model.GROUPS[gain])} in use")
+    record = measure(folder, header, netlist, corner, vdd, temp, gain)
     path = folder / "model.json"
     path.write_text(json.dumps(record, indent=1) + "\n")
     progress(f"wrote {path}")
-    parameters = model.read_corner(path, corner, vdd, temp)
+    parameters = model.read_corner(path, corner, vdd, temp, gain)
 
     # Model: both edges, and the held outputs at the gain bench's inputs, judged as that bench does
     edges = {"rise": model.rise(parameters), "fall": model.fall(parameters)}
     beta = edges["rise"]["beta"]
-    held = model.held_transfer(parameters, GAIN_INPUTS)
-    endpoint, segments = gains(GAIN_INPUTS, held)
+    inputs = [model.VCM + (level - model.VCM) / gain for level in GAIN_OUTPUTS]
+    held = model.held_transfer(parameters, inputs)
+    endpoint, segments = gains(inputs, held, gain)
+    noise = model.noise_terms(parameters)
 
-    # Transistors: the settle deck as a file, and its post script
-    run_ngspice(folder, "model_settle", settle_deck(header, netlist))
+    # Transistors: the settle deck at the gain as a file, and its post script
+    run_ngspice(folder, "model_settle", settle_deck(header, netlist, gain))
     transistor = dict(zip(("rise", "fall"), settle_transistors(folder, vdd)))
 
     errors = {edge: (edges[edge]["t_total"] - transistor[edge]) / transistor[edge] for edge in edges}
@@ -501,25 +583,34 @@ def main():
         "settle_error_rise_pct": errors["rise"] * 100, "settle_error_fall_pct": errors["fall"] * 100,
         "model_rise_ns": edges["rise"]["t_total"] * 1e9, "model_fall_ns": edges["fall"]["t_total"] * 1e9,
         "transistor_rise_ns": transistor["rise"] * 1e9, "transistor_fall_ns": transistor["fall"] * 1e9,
-        "gain_error_pct": gain_error_pct(GAIN_INPUTS, held),
+        "gain_error_pct": gain_error_pct(inputs, held, gain),
         "endpoint_gain": endpoint,
         "offset_sigma_mv": model.offset_sigma(parameters) * 1e3,
         "noise_uv": model.noise_total(parameters) * 1e6,
+        "noise_input_uv": model.noise_total(parameters) * 1e6 / gain,
         "gm_uav": min(parameters["gm_0v4"], parameters["gm_1v2"]) * 1e6,
         "i_slew_ua": min(parameters["i_slew_source"], parameters["i_slew_sink"]) * 1e6,
         "a_db": 20 * math.log10(min(parameters[name] for name in ("a_0v4", "a_0v8", "a_1v2"))),
         "cx_ff": parameters["c_x"] * 1e15,
+        "cs_ff": parameters["c_s"] * 1e15,
+        "cf_ff": parameters["c_f"] * 1e15,
+        "co_pf": parameters["c_o"] * 1e12,
+        "csw_pf": parameters["c_sw"] * 1e12,
         "cout_pf": edges["rise"]["c_out"] * 1e12,
         "beta": beta,
         "b": max(edges[edge]["b"] for edge in edges),
         "tau_ns": max(edges[edge]["tau"] for edge in edges) * 1e9,
         "slew_ns": max(edges[edge]["slew"] for edge in edges) * 1e9,
         "clk_p2_ns": parameters["t_clk_p2"] * 1e9,
-        "r_b_ohm": parameters["r_on_s2"] + model.R_VCM,
+        "r_b_ohm": edges["rise"]["tau_b"] / parameters["c_s"],
+        "tau_b_ns": edges["rise"]["tau_b"] * 1e9,
+        "r_on_s2_a_ohm": parameters["r_on_s2"], "r_on_s2_b_ohm": parameters["r_on_s2_b"],
+        "r_on_s2_c_ohm": parameters["r_on_s2_c"],
         "f_mirror_mhz": parameters["f_mirror"] * 1e-6,
         "gamma_ota": parameters["gamma_ota"],
     }
     figures |= {f"segment_{k}_gain": float(value) for k, value in enumerate(segments, 1)}
+    figures |= {f"noise_{name}_uv": math.sqrt(value) * 1e6 for name, value in noise.items()}
     for edge, result in edges.items():
         figures |= {f"dv_eff_{edge}_v": result["dv_eff"], f"b_{edge}": result["b"], f"tau_{edge}_ns": result["tau"] * 1e9,
                     f"slew_{edge}_ns": result["slew"] * 1e9, f"sinh_{edge}_ns": result["t_sinh"] * 1e9,

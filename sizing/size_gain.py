@@ -29,12 +29,12 @@ GAINS = (1, 2, 4)
 CORNERS = ("ss_hot", "ff_hot")
 C_UNIT = 1e-12 / 4          # F, one 250 fF MIM unit, typical; scaled by the corner's C_F
 C_L_TODAY = 5.5e-12         # F, hoksa_sc's load at OUT, typical (four 1.375 pF units)
-# C_X added by the capacitor groups, estimates (the noise and model benches print it measured):
-# an unused group's bottom plate is tied to X, so its S1 and S2 drain junctions, its tie switch,
-# its plate's met3 to substrate and 60 um of wire load X; a used group leaves its tie's junction
+# C_X of the capacitor groups, estimates (the noise and model benches print it measured at each
+# gain): an unused group's bottom plate is tied to X, so its S1 and S2 drain junctions, its tie
+# switch, its plate's met3 to substrate and 60 um of wire load X; a used group leaves its tie's
+# junction. The model bench's gain-1 record holds both unused groups in its C_X
 CX_UNUSED = {"B": 22e-15, "C": 30e-15}
 CX_TIE = 1.5e-15
-CX_ARRAY_WIRE = 4e-15       # X run on to the two new groups
 GROUPS = {1: (), 2: ("B",), 4: ("B", "C")}
 R_SW = 500.0                # ohm, load switch at ss (TG 16/0.15 and 32/0.35 lvt, mid-rail)
 C_SW_OFF = 40e-15           # F, that switch's junctions left on OUT when it is off
@@ -75,10 +75,8 @@ def cap_scale(p):
 
 
 def c_x(p, g):
-    """C_X at gain g: the measured gain-1 X node plus the groups' share."""
-    unused = [k for k in ("B", "C") if k not in GROUPS[g]]
-    return (p["c_x"] + CX_ARRAY_WIRE + sum(CX_UNUSED[k] for k in unused)
-            + CX_TIE * len(GROUPS[g]))
+    """C_X at gain g: the measured gain-1 X node, groups B and C tied to X, less the groups that g uses."""
+    return p["c_x"] - sum(CX_UNUSED[k] - CX_TIE for k in GROUPS[g])
 
 
 def ekv_gm_scale(gm_over_id, temp_c, k):
@@ -103,9 +101,10 @@ def gain_point(p, g, option):
     q["c_s"] = g * p["c_f"]
     q["c_x"] = c_x(p, g)
     q["c_o"] = c_hard * s + c_par + c_on + c_off + c_sw_on
-    # each group's S2 is group A's, so the largest group (C, 2 pF) sets R_B C_S; VCM's source is shared
-    c_group = max(1, g // 2) * p["c_f"]
-    q["r_on_s2"] = (p["r_on_s2"] * c_group + M.R_VCM * q["c_s"]) / q["c_s"] - M.R_VCM
+    q["c_sw"] = c_on
+    # each group's S2 is group A's; the model takes each plate through its own S2 and the shared VCM source
+    q["gain"] = float(g)
+    q["r_on_s2_b"] = q["r_on_s2_c"] = p["r_on_s2"]
     gm_scale = ekv_gm_scale(2 * p["gm_0v8"] / p["i_slew_source"], p["temp_c"], k)
     for key in ("gm_0v4", "gm_0v8", "gm_1v2"):
         q[key] = p[key] * gm_scale
@@ -202,13 +201,13 @@ def main():
     ap.add_argument("--run", default="the last sign-off run", help="the run named in the output")
     a = ap.parse_args()
     try:
-        recs = {c: M.read_corner(os.path.join(a.runs, c, "model.json"), corner=c)
+        recs = {c: M.read_corner(os.path.join(a.runs, c, "model.json"), corner=c, gain=1)
                 for c in CORNERS + ("tt",)}
     except (M.ModelError, OSError, ValueError) as e:
         sys.exit(f"size_gain: {e}")
     print(f"size_gain: blocks' figures from the model bench of {a.run} ({a.runs}); "
           f"C_X groups estimated: unused B {CX_UNUSED['B']*1e15:.0f} fF, unused C "
-          f"{CX_UNUSED['C']*1e15:.0f} fF, wire {CX_ARRAY_WIRE*1e15:.0f} fF; "
+          f"{CX_UNUSED['C']*1e15:.0f} fF, a used group's tie {CX_TIE*1e15:.1f} fF; "
           f"load switch {R_SW:.0f} ohm")
     names = None
     results = []

@@ -26,7 +26,7 @@ SLIPS = {
     "C_F beta for C_F (1 - beta)": [
         ("return c_o + c_adc + c_f * (1 - beta)", "return c_o + c_adc + c_f * beta")],
     "R_VCM dropped": [
-        ('tau_b = (p["r_on_s2"] + R_VCM) * p["c_s"]', 'tau_b = p["r_on_s2"] * p["c_s"]')],
+        ('return R_VCM * p["c_s"] + sum(', 'return sum(')],
     "second-order term dropped": [
         ('"t_total": p["t_clk_p2"] + large + second', '"t_total": p["t_clk_p2"] + large')],
     "second-order term through slewing too": [
@@ -37,6 +37,22 @@ SLIPS = {
         ('"ota_hold": kt * p["gamma_ota"] / (beta * c_hold)', '"ota_hold": kt * p["gamma_ota"] / c_hold')],
     "C_X dropped from beta": [
         ("return c_f / (c_s + c_f + c_x)", "return c_f / (c_s + c_f)")],
+    "the full-scale input not divided by the gain": [
+        ("return vcm + (V_HI - vcm) / gain, vcm + (V_LO - vcm) / gain", "return V_HI, V_LO")],
+    "every group counted at every gain": [
+        ("units = {group: GROUP_UNITS[group] for group in GROUPS[int(gain)]}", "units = dict(GROUP_UNITS)")],
+    "each group's plate through its S2 times the whole C_S": [
+        ("sum(switches[k] * c_k ** 2 for k, c_k in groups.items()) / p[\"c_s\"]",
+         "sum(switches[k] * c_k for k, c_k in groups.items())")],
+    "group A's S2 for every group": [
+        ('return {"a": p["r_on_s2"], "b": p["r_on_s2_b"], "c": p["r_on_s2_c"]}',
+         'return {"a": p["r_on_s2"], "b": p["r_on_s2"], "c": p["r_on_s2"]}')],
+    "load switch term without its sample-phase part": [
+        ('"load_switch": load_hold + load_sample * frozen ** 2', '"load_switch": load_hold')],
+    "load switch term on the whole load": [
+        ('load_hold = switched_load_noise(kt, hold_load(c_fixed,', 'load_hold = switched_load_noise(kt, hold_load(p["c_o"],')],
+    "gain of the record not compared": [
+        ('if gain is not None and checked["gain"] != gain:', 'if False:')],
     "held error from A at the final level": [
         ("out = ideal - input_voltage(p, out) / beta",
          "out = vcm + (ideal - vcm) / (1 + gain_error(beta, open_loop_gain(p, out)))")],

@@ -1,6 +1,8 @@
 """Model equations and corner data against hand-worked cases."""
 
+import json
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -216,17 +218,19 @@ def test_held_error_integrates_the_gain():
 
 
 def test_noise_terms_hand_case():
-    # 27 C: kT = 1.380649e-23 x 300.15 = 4.1440e-21 J. gamma_ota 4, C_S = C_F = 1 pF, C_X 0.2 pF,
-    # C_o 1 pF, ADC 0.5 pF: beta 0.4545, hold load 2.0455 pF, sample load 2.2 pF, frozen gain 1.2.
+    # 27 C: kT = 1.380649e-23 x 300.15 = 4.1440e-21 J. Gain 1, gamma_ota 4, C_S = C_F = 1 pF,
+    # C_X 0.2 pF, C_o 1 pF with no switched load, ADC 0.5 pF: beta 0.4545, hold load 2.0455 pF,
+    # sample load 2.2 pF, frozen gain 1.2.
     # hold 4 kT / (beta 2.0455 pF) = 1.7829e-8, sample 4 kT / 2.2 pF x 1.44 = 1.0850e-8,
-    # S3 kT / 1.2 pF x 1.44 = 4.9728e-9, S2 and S1 kT / 1 pF = 4.1440e-9 each, the ADC switch
-    # kT / 0.5 pF = 8.2880e-9 V^2: 224.11 uV rms in all
+    # S3 kT / 1.2 pF x 1.44 = 4.9728e-9, group A's S2 and S1 kT / 1 pF = 4.1440e-9 each, the ADC
+    # switch kT / 0.5 pF = 8.2880e-9 V^2: 224.11 uV rms in all; groups B and C unused, no load switch
     parameters = model.read_corner(CASES / "model_corner_good.json")
     parameters |= {"temp_c": 27.0, "gamma_ota": 4.0, "c_s": 1e-12, "c_f": 1e-12, "c_x": 0.2e-12,
-                   "c_o": 1e-12, "c_adc": 0.5e-12}
+                   "c_o": 1e-12, "c_adc": 0.5e-12, "c_sw": 0.0}
     terms = model.noise_terms(parameters)
-    expected = {"ota_hold": 1.7829e-8, "ota_sample": 1.0850e-8, "s3": 4.9728e-9, "s2": 4.1440e-9,
-                "s1": 4.1440e-9, "adc_switch": 8.2880e-9}
+    expected = {"ota_hold": 1.7829e-8, "ota_sample": 1.0850e-8, "s3": 4.9728e-9, "s2_a": 4.1440e-9,
+                "s1_a": 4.1440e-9, "adc_switch": 8.2880e-9, "s1_b": 0.0, "s2_b": 0.0, "s1_c": 0.0, "s2_c": 0.0,
+                "load_switch": 0.0}
     assert set(terms) == set(expected)
     for name, value in expected.items():
         assert terms[name] == pytest.approx(value, rel=2e-4), name
@@ -277,3 +281,207 @@ def test_mirror_pole_known_phase(tmp_path):
     (tmp_path / "model_gm.dat").write_text("frequency phase08\n1e3 -0.01\n1e4 x\n")
     with pytest.raises(bench.BenchError, match="unreadable"):
         bench.mirror_pole(tmp_path, 100e-6, 1e-12, 1e-12, 0.0, 1e-12, 0.5e-12)
+
+
+# ---- the gains ------------------------------------------------------------------------
+
+def gain_corner(gain, **changes):
+    """The good record at another gain: C_F 1 pF, C_S G pF, 125 C, gamma_ota 10, ADC 0.5 pF."""
+    parameters = model.read_corner(CASES / "model_corner_good.json")
+    parameters |= {"gain": float(gain), "c_f": 1e-12, "c_s": gain * 1e-12, "c_adc": 0.5e-12, "temp_c": 125.0,
+                   "gamma_ota": 10.0, "r_on_s2": 600.0, "r_on_s2_b": 650.0, "r_on_s2_c": 700.0}
+    return parameters | changes
+
+
+def test_network_at_gain_2():
+    # Groups A and B, 1 pF each; C_X 0.22 pF, C_o 3.75 pF with the 1.5 pF that G <= 2 switches in.
+    # beta = 1 / (2 + 1 + 0.22) = 0.310559; C_out = 3.75 + 0.5 + 1 (1 - 0.310559) = 4.939441 pF;
+    # C_phi1 = 3.75 + 0.22 + 2 = 5.97 pF. R_B C_S: 500 x 2 pF = 1 ns through VCM's source, and each
+    # plate's own S2, (600 x 1^2 + 650 x 1^2) / 2 ohm pF = 0.625 ns: 1.625 ns
+    hold = model.network(gain_corner(2, c_x=0.22e-12, c_o=3.75e-12, c_sw=1.5e-12))
+    assert hold["beta"] == pytest.approx(0.310559, abs=1e-6)
+    assert hold["c_out"] == pytest.approx(4.939441e-12, abs=1e-18)
+    assert hold["c_sample"] == pytest.approx(5.97e-12, abs=1e-18)
+    assert hold["groups"] == {"a": pytest.approx(1e-12), "b": pytest.approx(1e-12)}
+    assert hold["tau_b"] == pytest.approx(1.625e-9, abs=1e-15)
+
+
+def test_network_at_gain_4():
+    # Groups A, B of 1 pF and C of 2 pF; C_X 0.25 pF, C_o 2.2 pF, no switched load.
+    # beta = 1 / (4 + 1 + 0.25) = 0.190476; C_out = 2.2 + 0.5 + 1 (1 - 0.190476) = 3.509524 pF;
+    # C_phi1 = 2.2 + 0.25 + 4 = 6.45 pF. R_B C_S: 500 x 4 pF = 2 ns, and
+    # (600 x 1 + 650 x 1 + 700 x 2^2) / 4 ohm pF = 1.0125 ns: 3.0125 ns (group C's own plate, twice
+    # the others' on the same S2, carries the most)
+    hold = model.network(gain_corner(4, c_x=0.25e-12, c_o=2.2e-12, c_sw=0.0))
+    assert hold["beta"] == pytest.approx(0.190476, abs=1e-6)
+    assert hold["c_out"] == pytest.approx(3.509524e-12, abs=1e-18)
+    assert hold["c_sample"] == pytest.approx(6.45e-12, abs=1e-18)
+    assert hold["groups"] == {"a": pytest.approx(1e-12), "b": pytest.approx(1e-12), "c": pytest.approx(2e-12)}
+    assert hold["tau_b"] == pytest.approx(3.0125e-9, abs=1e-15)
+
+    # One group alone is the gain-1 form (R_on + R_VCM) C_S
+    assert model.network(gain_corner(1, c_x=0.2e-12, c_o=6e-12, c_sw=3.5e-12))["tau_b"] == pytest.approx(1.1e-9)
+
+
+def test_full_scale_step_at_gain_4():
+    # The same output step at every gain: VIN = 0.9 V (rise) and 0.7 V (fall) at gain 4. With C_S 4,
+    # C_F 1, C_X 0, C_o 1, ADC 0.5 pF: X: 5 dX - dO = 4 (0.8 - 0.9) = -0.4; OUT: -dX + 2.5 dO =
+    # 0.5 (0.4 - 0.8) = -0.2, so dX = 2.5 dO + 0.2, 11.5 dO = -1.4, dO = -0.121739 V: OUT starts at
+    # 0.678261 V for a final 1.2 V, a step of 0.521739 V; the fall mirrors it
+    assert model.full_scale_inputs(4) == (pytest.approx(0.9), pytest.approx(0.7))
+    assert model.full_scale_inputs(2) == (pytest.approx(1.0), pytest.approx(0.6))
+    parameters = gain_corner(4, c_x=0.0, c_o=1e-12, c_sw=0.0)
+    rise, fall = model.rise(parameters), model.fall(parameters)
+    assert rise["dv_eff"] == pytest.approx(0.521739, abs=1e-6)
+    assert fall["dv_eff"] == pytest.approx(0.521739, abs=1e-6)
+    assert rise["beta"] == pytest.approx(0.2)
+
+
+def test_noise_terms_at_gain_4():
+    # 125 C: kT = 1.380649e-23 x 398.15 = 5.49705e-21 J. Gain 4 with the network of
+    # test_network_at_gain_4 (beta 0.190476, C_out 3.509524 pF, C_phi1 6.45 pF), gamma_ota 10;
+    # frozen gain (C_S + C_X) / C_F = 4.25, squared 18.0625.
+    #   hold         10 kT / (0.190476 x 3.509524 pF) = 5.49705e-20 / 6.68481e-13 = 8.22320e-8 V^2
+    #   sample       10 kT / 6.45 pF x 18.0625 = 8.52256e-9 x 18.0625 = 1.53939e-7
+    #   S3           kT / 4.25 pF x 18.0625 = 1.29342e-9 x 18.0625 = 2.33624e-8
+    #   S1 and S2 of group A and of group B, kT / 1 pF (1 pF / 1 pF)^2 = 5.49705e-9 each
+    #   S1 and S2 of group C, kT / 2 pF (2 pF / 1 pF)^2 = 1.09941e-8 each
+    #   ADC switch   kT / 0.5 pF = 1.09941e-8
+    #   load switch  0: both load switches open at gain 4
+    # Sum 3.14504e-7 V^2: 560.81 uV rms on the ADC capacitor, 140.20 uV referred to the input
+    terms = model.noise_terms(gain_corner(4, c_x=0.25e-12, c_o=2.2e-12, c_sw=0.0))
+    expected = {"ota_hold": 8.22320e-8, "ota_sample": 1.53939e-7, "s3": 2.33624e-8,
+                "s1_a": 5.49705e-9, "s2_a": 5.49705e-9, "s1_b": 5.49705e-9, "s2_b": 5.49705e-9,
+                "s1_c": 1.09941e-8, "s2_c": 1.09941e-8, "adc_switch": 1.09941e-8, "load_switch": 0.0}
+    assert set(terms) == set(expected)
+    for name, value in expected.items():
+        assert terms[name] == pytest.approx(value, rel=2e-5, abs=1e-20), name
+    total = model.noise_total(gain_corner(4, c_x=0.25e-12, c_o=2.2e-12, c_sw=0.0))
+    assert total == pytest.approx(560.81e-6, abs=0.01e-6)
+
+
+def test_load_switch_noise_at_gain_2():
+    # Gain 2, the network of test_network_at_gain_2 at 125 C: 1.5 pF behind the load switch.
+    # Hold: C_a = C_out less it = 3.439441 pF, kT 1.5 / (3.439441 x 4.939441) / 1 pF = 4.85351e-10;
+    # sample: C_a = C_phi1 less it = 4.47 pF, kT 1.5 / (4.47 x 5.97) / 1 pF = 3.08986e-10, frozen
+    # (2.22)^2 = 4.9284 times: 1.52281e-9. In all 2.00816e-9 V^2, 44.81 uV rms
+    terms = model.noise_terms(gain_corner(2, c_x=0.22e-12, c_o=3.75e-12, c_sw=1.5e-12))
+    assert terms["load_switch"] == pytest.approx(2.00816e-9, rel=2e-5)
+    assert (terms["s1_c"], terms["s2_c"]) == (0.0, 0.0)
+    assert terms["s1_b"] == pytest.approx(5.49705e-9, rel=2e-5)
+
+
+def write_record(path, parameters, corner="ss_hot"):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(model.corner_record(corner, parameters)))
+    return path
+
+
+def test_record_of_another_gain_is_refused(tmp_path):
+    # A gain-4 record read where gain 1 is expected, as the corner check of finding M5
+    four = gain_corner(4, c_x=0.25e-12, c_o=2.2e-12, c_sw=0.0)
+    path = write_record(tmp_path / "ss_hot_gain_4" / "model.json", four)
+    assert model.read_corner(path, "ss_hot", 1.62, 125.0, 4)["gain"] == 4.0
+    with pytest.raises(model.CornerDataError, match="a record of gain 4, not gain 1"):
+        model.read_corner(path, "ss_hot", 1.62, 125.0, 1)
+    with pytest.raises(model.CornerDataError, match="a record of gain 4, not gain 2"):
+        model.read_corner(path, "ss_hot", 1.62, 125.0, 2)
+
+    # A record that names gain 4 but holds gain 1's capacitors was measured at another gain
+    path = write_record(tmp_path / "mislabelled" / "model.json", four | {"c_s": 1e-12})
+    with pytest.raises(model.CornerDataError, match="C_S / C_F = 1, not the gain 4"):
+        model.read_corner(path, "ss_hot", 1.62, 125.0, 4)
+
+    # No gain 3, and no record without its gain
+    path = write_record(tmp_path / "three" / "model.json", four | {"gain": 3.0, "c_s": 3e-12})
+    with pytest.raises(model.CornerDataError, match="gain 3 is not one of 1, 2, 4"):
+        model.read_corner(path)
+    path = write_record(tmp_path / "none" / "model.json", {k: v for k, v in four.items() if k != "gain"})
+    with pytest.raises(model.CornerDataError, match="missing gain"):
+        model.read_corner(path)
+
+
+LIMIT_CORNERS = {"tt": ("tt", 1.8, 27.0), "ss_cold": ("ss", 1.62, -40.0), "ss_hot": ("ss", 1.62, 125.0),
+                 "ff_hot": ("ff", 1.98, 125.0)}
+
+
+def linearity_runs(folder, gains_corners):
+    """Records of a run: {gain: [corners]}, each the good record moved to its corner and gain."""
+    for gain, corners in gains_corners.items():
+        for corner in corners:
+            _, vdd, temp = LIMIT_CORNERS[corner]
+            parameters = gain_corner(gain, vdd=vdd, temp_c=temp, c_x=0.2e-12, c_o=4e-12, c_sw=0.0)
+            name = corner if gain == 1 else f"{corner}_gain_{gain}"
+            write_record(folder / name / "model.json", parameters, corner)
+
+
+def test_linearity_per_gain_and_not_run(tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import linearity  # noqa: E402
+
+    corners = {name: (vdd, temp) for name, (_, vdd, temp) in LIMIT_CORNERS.items()}
+    assert linearity.corner_table() == corners
+
+    # Gain 1 at every corner, gain 4 at ss_hot alone, no gain 2: gain 2 and gain 4's other
+    # corners are written down as not run, each row in its place
+    linearity_runs(tmp_path, {1: list(corners), 4: ["ss_hot"]})
+    rows = linearity.collect(tmp_path, corners)
+    assert [(row["gain"], row["corner"], row["status"]) for row in rows] == [
+        (gain, corner, "run" if gain == 1 or (gain, corner) == (4, "ss_hot") else "not run")
+        for gain in (1, 2, 4) for corner in linearity.CORNERS]
+    text = linearity.record(rows, "runs", "a test", "abc")
+    assert text.count("| not run | - | - | - | - |") == 7
+    assert "| 4 | ss_hot | " in text and "| 2 | tt | not run |" in text
+
+    # The transfer at gain 4 spans the same output codes: inputs a quarter as wide around VCM, and
+    # the endpoint gain error against 4 is -1 / (1 + 1/(beta A)) small, as at gain 1
+    four = next(row for row in rows if (row["gain"], row["corner"]) == (4, "ss_hot"))
+    one = next(row for row in rows if (row["gain"], row["corner"]) == (1, "ss_hot"))
+    assert -0.5 < four["gain_pct"] < one["gain_pct"] < 0
+    vin, held = linearity.transfer(gain_corner(4, c_x=0.2e-12, c_o=4e-12, c_sw=0.0))
+
+    # The folder that `signoff sim --at gain=4` names is read the same
+    (tmp_path / "ss_hot_gain_4").rename(tmp_path / "ss_hot_gain_4.0")
+    assert [row["status"] for row in linearity.collect(tmp_path, corners)] == [row["status"] for row in rows]
+    assert vin[0] == pytest.approx(0.8 - 0.4 / 4 + model.LSB / 8) and held[-1] == pytest.approx(1.2, abs=2e-3)
+
+
+def test_linearity_refuses_records_it_cannot_use(tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import linearity  # noqa: E402
+
+    corners = {name: (vdd, temp) for name, (_, vdd, temp) in LIMIT_CORNERS.items()}
+
+    # A gain-1 corner missing stops the record: the model row runs gain 1 everywhere
+    linearity_runs(tmp_path / "short", {1: ["tt", "ss_cold", "ss_hot"]})
+    with pytest.raises(linearity.LinearityError, match="gain 1, ff_hot: .*no such file"):
+        linearity.collect(tmp_path / "short", corners)
+
+    # A gain-4 record filed as gain 2 is refused, not read as gain 2 nor skipped
+    linearity_runs(tmp_path / "swapped", {1: list(corners), 4: ["ff_hot"]})
+    (tmp_path / "swapped" / "ff_hot_gain_4").rename(tmp_path / "swapped" / "ff_hot_gain_2")
+    with pytest.raises(linearity.LinearityError, match="gain 2, ff_hot: .*a record of gain 4, not gain 2"):
+        linearity.collect(tmp_path / "swapped", corners)
+
+    # Two runs of one gain and corner: which one the record means is not known
+    linearity_runs(tmp_path / "twice", {1: list(corners), 4: ["ss_hot"]})
+    shutil.copytree(tmp_path / "twice" / "ss_hot_gain_4", tmp_path / "twice" / "ss_hot_gain_4.0")
+    with pytest.raises(linearity.LinearityError, match="two runs of gain 4 at ss_hot"):
+        linearity.collect(tmp_path / "twice", corners)
+
+    # A run folder without its record is a run that failed, not one that was not made
+    linearity_runs(tmp_path / "failed", {1: list(corners)})
+    (tmp_path / "failed" / "tt_gain_2").mkdir()
+    with pytest.raises(linearity.LinearityError, match="gain 2, tt: .*no such file"):
+        linearity.collect(tmp_path / "failed", corners)
+
+
+def test_settle_deck_at_the_gain(tmp_path):
+    # The model bench's copy of benches/settle.sp runs at the bench's gain, the deck's cells left out
+    bench = model_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt hoksa_ota a b\n.ends\n.subckt hoksa_sc a b\n.ends\n")
+    deck = bench.settle_deck(tmp_path / "header.spice", netlist, 4)
+    assert "\n.param gain=4\n" in deck and ".param gain=1" not in deck
+    assert "hoksa_ota.spice" not in deck and "hoksa_sc.spice" not in deck and "hoksa_clkgen.spice" in deck
+    assert bench.selects(1) == (0, 0) and bench.selects(2) == (1, 0) and bench.selects(4) == (1, 1)

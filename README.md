@@ -83,22 +83,29 @@ so every run of the whole circuit simulates them extracted.
 
 ## Model
 
-model/hoksa_model.py writes the amplifier as its equations: the held error, 1/beta times the
-OTA's input, the integral of dv/A(v) from VCM to OUT over the measured gains (1/(beta A) where A
-is flat), judged by the gain bench's endpoint and segment slopes; settling by Enz's sinh form,
-t = tau ln[sinh(B)/sinh(B eps)] with B = beta dV_eff Gm / I_slew, beside Boser's
-slew-then-linear form, with R_B C_S and the mirror pole as second-order terms over the linear
-part and the clock generator's delay, so that it is timed from CLK's falling edge as the settle
-bench is;
+model/hoksa_model.py writes the amplifier as its equations, at gain 1, 2 or 4: the held error,
+1/beta times the OTA's input, the integral of dv/A(v) from VCM to OUT over the measured gains
+(1/(beta A) where A is flat), judged by the gain bench's endpoint and segment slopes; settling of
+a full-scale output step by Enz's sinh form, t = tau ln[sinh(B)/sinh(B eps)] with
+B = beta dV_eff Gm / I_slew, beside Boser's slew-then-linear form, with R_B C_S (each capacitor
+group's plate through its own S2 and the shared VCM source) and the mirror pole as second-order
+terms over the linear part and the clock generator's delay, so that it is timed from CLK's
+falling edge as the settle bench is;
 the offset from the pair's and mirrors' V_T sigma and gm ratios; the noise from the OTA's
-measured noise factor and the sampled kT/C terms. The command bench `model` (benches/model.py)
-measures its parameters on the blocks at each corner (Gm, I_slew, the open-loop gain, C_X, C_out,
-the mirror pole, S2 and the clock delay), runs the settle deck on the transistors, and prints
-the row model.settle_error_pct with the model's gain error, offset and noise beside them.
-`make linearity` takes those parameters to the transfer over the ADC's 1024 codes
-(doc/linearity.md, the model alone). tests/test_model.py checks the forms against cases worked
-by hand (two unequal whole edges, the held error, the noise terms, the loads, the mirror-pole
-measure) and Enz's worked example, and that bad corner data, or a record of another corner, is
+measured noise factor and the sampled kT/C terms, each group's S1 and S2 apart and the load
+switch's own term. The command bench `model` (benches/model.py)
+measures its parameters on the blocks at each corner and at the gain that its row sets (Gm,
+I_slew, the open-loop gain, C_S, C_X with the unused groups tied to X, C_out with the load that
+the gain switches in, the mirror pole, each group's S2 and the clock delay), runs the settle deck
+on the transistors at that gain, and prints the row model.settle_error_pct with the model's gain
+error, offset and noise beside them: row `model` at gain 1 at every corner, row `model_gain_4` at
+gain 4 at ss_hot.
+`make linearity` takes those parameters to the transfer over the ADC's 1024 codes at each gain
+(doc/linearity.md, the model alone; a gain and corner without a run stands as not run).
+tests/test_model.py checks the forms against cases worked
+by hand (two unequal whole edges, the held error, the noise terms at gains 1 and 4 and the load
+switch's at gain 2, beta, C_out and R_B C_S at gains 2 and 4, the mirror-pole measure) and Enz's
+worked example, and that bad corner data, or a record of another corner or gain, is
 refused; `make model-slips` shows which test catches each slip of the model's review.
 
 ## Sequencer and flow
@@ -247,7 +254,7 @@ make sim        # the main job: the whole circuit at tt over the input staircase
 .ci/run         # the tests: installs what it uses, then runs `make check`
 make logic      # the sequencer's random bench and reset test in Icarus (also a bench of the sign-off)
 make flow       # the sequencer through the stock OpenROAD flow (also a bench of the sign-off)
-make linearity  # outside CI: the model's transfer over 1024 codes, written to doc/linearity.md
+make linearity  # outside CI: the model's transfer over 1024 codes at each gain, written to doc/linearity.md
 make model-slips # outside CI: each slip of the model's review on a scratch copy, and the test that catches it
 make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
 make plots      # the plots of doc/ from the last sign-off run and the layouts
