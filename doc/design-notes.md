@@ -797,6 +797,112 @@ bench's logs strictly: any `name =` line that is not a number (`24x3.1`, `nan`) 
 is a figure that one corner prints and another does not, and the model table names its view
 (tests/test_datasheet.py).
 
+## Model: the gains (model/hoksa_model.py, benches/model.py, model/linearity.py)
+
+**What the model bench measures at a gain.** The bench reads the gain from SIGNOFF_GAIN (a row's
+at = {gain = 4}; 1 otherwise) and sets every deck it writes to it: the hold slice drives the
+groups' phases and selects as the clock generator gives them (a used group's S2 closed with P2,
+an unused group's switches open and its plate tied to X, the load switches on GBN and GCN), so
+C_S is the used groups', C_X holds the unused groups' plates and switch junctions, and C_o the
+load that the gain switches in. A second instance with gain 4's network (both load switches
+open) gives the switched part, C_sw, by difference: at gain 4 it reads 0 exactly, which the bench
+checks. Each group's S2 has its own instance, the clock deck latches SELB and SELC at the gain,
+and the settle deck runs with `.param gain=G`. The record names its gain; read_corner refuses a
+record of another gain, and a record whose C_S / C_F is not its gain's unit count (16 / 4 at
+gain 4) within 2 %. The hold slice now carries the top's 3 fF of X wire, as the noise and
+stability slices do.
+
+**The model per gain.** beta and C_out take the gain's C_S, C_X and C_o. R_B C_S becomes the
+Elmore delay of the charge that the used plates give up, each through its own S2 and all through
+the VCM source: R_VCM C_S + sum_k R_k C_k^2 / C_S (gain 1: (R_on + R_VCM) C_S as before; gain 4
+at ss_hot 3.25 ns, group C's 2 pF on a switch of group A's size carrying the most). The
+full-scale step samples VIN = VCM +- 0.4 V / G. The noise lists each used group's S1 and S2,
+kT C_k / C_F^2 (an unused group's terms print 0), the frozen sample terms times
+(C_S + C_X) / C_F, the hold term, and the load switches' own term, kT C_sw / (C_a (C_a + C_sw))
+in hold and again, frozen, in sample: equipartition over the switched load, whose R_sw C acts at
+some hundred MHz, far above the loop.
+
+**Figures** (`signoff sim signoff/hoksa.toml model -j 2 --corner CORNER --samples 0`, one corner a
+run, which runs rows model and model_gain_4 at that corner, gains 1 and 4; gain 2 with
+`--at gain=2`; at commit 761e04a's bench, OTA and bias extracted, the switch network and the clock
+generator schematic). Settling in ns, model / transistors, rise and fall; the error is the worse
+edge's:
+
+| gain | corner | rise | fall | error (%) | C_X (fF) | beta | C_out (pF) | gain error (%) | noise (uV, out / in) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | tt | 253.5 / 262.2 | 249.2 / 245.8 | 3.32 | 209.2 | 0.453 | 6.98 | 0.036 | 222 / 222 |
+| 1 | ss_cold | 260.6 / 279.7 | 255.2 / 256.1 | 6.83 | 215.5 | 0.457 | 7.68 | 0.032 | 183 / 183 |
+| 1 | ss_hot | 330.5 / 342.7 | 327.6 / 326.6 | 3.55 | 209.3 | 0.458 | 7.83 | 0.069 | 243 / 243 |
+| 1 | ff_hot | 255.7 / 264.3 | 252.6 / 253.4 | 3.28 | 202.9 | 0.448 | 6.24 | 0.056 | 277 / 277 |
+| 2 | tt | 247.8 / 255.4 | 245.1 / 243.8 | 2.99 | 182.0 | 0.314 | 5.00 | 0.050 | 330 / 165 |
+| 2 | ss_cold | 253.8 / 269.1 | 250.4 / 254.0 | 5.69 | 187.3 | 0.316 | 5.52 | 0.044 | 270 / 135 |
+| 2 | ss_hot | 330.3 / 342.4 | 328.5 / 330.4 | 3.54 | 180.4 | 0.317 | 5.61 | 0.103 | 362 / 181 |
+| 2 | ff_hot | 251.9 / 260.9 | 250.0 / 253.2 | 3.46 | 176.9 | 0.312 | 4.45 | 0.095 | 412 / 206 |
+| 4 | tt | 275.2 / 281.4 | 273.9 / 277.0 | 2.21 | 148.8 | 0.194 | 3.49 | 0.079 | 523 / 131 |
+| 4 | ss_cold | 282.1 / 295.6 | 280.2 / 289.9 | 4.56 | 153.0 | 0.195 | 3.91 | 0.069 | 427 / 107 |
+| 4 | ss_hot | 373.8 / 385.7 | 373.3 / 380.2 | 3.10 | 145.5 | 0.195 | 3.93 | 0.167 | 577 / 144 |
+| 4 | ff_hot | 282.9 / 290.2 | 282.6 / 287.8 | 2.51 | 145.0 | 0.194 | 3.09 | 0.155 | 656 / 164 |
+
+Row model_gain_4 reads 3.10 % at ss_hot against 15 %; row model at gain 1 3.28 to 6.83 %. The
+noise column is the model's estimate, not the noise row's bench. At ss_hot the gain-4 noise is
+305 uV of hold term, 414 uV of frozen sample term, 141 uV of S3, 70, 70 and 98 uV from each of
+groups A, B and C's S1 and S2, 95 uV of the ADC switch; at gain 1 the load switches add 44 uV.
+
+**C_X over its 0.2 pF budget at gain 1 (finding K4).** The model bench prints C_X at each gain:
+202.9 to 215.5 fF at gain 1, 176.9 to 187.3 fF at gain 2, 145.0 to 153.0 fF at gain 4. At ss_hot
+unused group B adds 28.9 fF and unused group C 34.9 fF (the differences between the gains), where
+sizing/size_gain.py estimated 22 and 30 fF less a tie's 1.5 fF. Gain 1's C_X is over the
+architecture's 0.2 pF budget at all four corners, by 3 to 16 fF; beta at gain 1 is 0.448 to 0.458.
+The model carries it as measured; the array's switches are not resized here.
+
+**Gain 1 settles about 28 ns slower than before the groups.** The transistors' settle deck at gain 1,
+ss_hot, reads 342.7 / 326.6 ns against 314.1 / 306.4 ns in the CI run of cb4599f, before the
+array had its groups and switched load: C_out 7.83 pF and C_X 209 fF, where the model of that run
+had about 7.5 pF and 138 fF. The settling rows (450 ns) still hold with 107 ns to spare; the 300 ns
+stretch rows are further out.
+
+**The model's gain error at gain 4 reads over 0.15 % at ss_hot and ff_hot.** Judged as the gain
+bench judges (worst of the endpoint and each segment slope against 4), the model gives 0.167 %
+(ss_hot) and 0.155 % (ff_hot) at gain 4, 0.103 and 0.095 % at gain 2. Cause: 1/beta is 5.1 at
+gain 4, and the OTA's gain at the swing ends is 67.2 dB (ss_hot) and 68.1 dB (ff_hot), under its
+73 dB budget line (row ota_gain_ends, pending): the steepest segment, 0.4 to 0.6 V at the output,
+reads 3.9933 at ss_hot. The endpoint gain error in doc/linearity.md is -0.112 % there. The gain
+bench at gain 4 on the transistors is what judges it; the model says the gain row at gain 4 binds
+on the OTA's gain at the swing ends, as the architecture's gain-error budget foresaw.
+
+**Rise at ss_cold: a slow tail that the model does not carry.** The model is fast on the rising
+edge at ss_cold at every gain (-6.8 % at gain 1, -5.7 % at gain 2, -4.6 % at gain 4) and within
+4 % elsewhere. The transistors' rising error at gain 1 falls with a time constant of 32 ns from
+4.3 to 0.9 mV and 36 ns on to 0.3 mV, then 44 ns and about 68 ns below it (settle_rise.dat of the
+ss_cold run); the falling edge keeps 23 to 27 ns to the end. Its cause is not found; the model's 15 % holds with 8 % in hand there.
+
+**The planted model fault after the change.** model_linear_settling (the linear estimate for the
+sinh form) recomputed on the gain-1 records of these runs reads -19.7 % at ss_cold, -14.1 % at tt,
+-10.8 % at ss_hot and ff_hot: the row still refuses it, at ss_cold alone. The fault's patch is
+rewritten on the model as it now stands, so that it applies without fuzz.
+
+**`signoff sim --at gain=2` names its folders CORNER_gain_2.0.** A row's at = {gain = 4} gives
+CORNER_gain_4, a `--at gain=4` on the command line CORNER_gain_4.0 (seen in the first gain-4 run).
+make linearity reads either, refuses a corner that has both, writes a gain whose run folder is
+absent as not run, and stops on a folder without its record or with a record of another corner or
+gain (tests/test_model.py). doc/linearity.md is made from the records of the runs above, copied
+into one folder with their times kept.
+
+**sizing/size_gain.py on the new records.** The table reads gain-1 records, whose C_X now holds
+both unused groups, so it takes those groups' estimates off per gain rather than adding them. Its
+estimates under-read the groups (see C_X above), and at gain 4, ss_hot, it gives 406 ns against
+the bench's model 374 ns and transistors 386 ns, so on these records it names another load
+option; it is a record of the choice made, and its estimates stand until it is fed the per-gain
+records.
+
+Tests: `make test`, 182 passed (tests/test_model.py: beta, C_out, C_phi1, the groups and R_B C_S
+at gains 2 and 4, the step at gain 4, every noise term at gain 4 and the load switch's at gain 2,
+each by hand; a gain-4 record refused where gain 1 or 2 is expected, a mislabelled and a gain-3
+record; linearity's not-run rows and its refusals). `make model-slips`: 18 of 18 caught, 7 of them
+new slips of the gains (the input not divided by G, every group counted at every gain, a group's
+S2 times the whole C_S, group A's S2 for every group, the load switch's sample part dropped or its
+term on the whole load, the gain of the record not compared).
+
 ## CI time with the sequencer
 
 **The sequencer doubled the cost of every whole-circuit run (first `.ci/run` with it, clean clone
