@@ -416,8 +416,11 @@ def test_ekv_scale_is_linear_in_weak_inversion_and_one_at_k1():
     assert size_gain.ekv_gm_scale(15.0, 125.0, 2.0) < 1.8
 
 
-def test_cx_adds_the_unused_groups():
-    p = {"c_x": 140e-15}
+def test_cx_takes_off_the_groups_a_gain_uses():
+    """The record's C_X is gain 1's, with groups B and C tied to X; a gain that uses a group takes
+    its share off and leaves its tie's junction."""
+    p = {"c_x": 200e-15}
     g1, g2, g4 = (size_gain.c_x(p, g) for g in (1, 2, 4))
-    assert g1 > g2 > g4 > 140e-15
+    assert g1 == pytest.approx(200e-15)
+    assert g1 > g2 > g4
     assert g1 - g4 == pytest.approx(size_gain.CX_UNUSED["B"] + size_gain.CX_UNUSED["C"] - 2 * size_gain.CX_TIE)
