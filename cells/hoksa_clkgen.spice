@@ -117,7 +117,7 @@ xlc_kp lc t1 mc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * active-high copy): it falls only once the active-high copy has risen, and rises on the inverted
 * pre-driver's fall through a pull-up twice the parent's strength for its load. The clkgen bench
 * prints the smallest margin inside the parents at every corner.
-* group B, S1 (2/0.15 and 4/0.35 gates plus 15 fF wire, about 18 and 27 fF, against P1's 35 fF)
+* group B, S1 (1/0.15 and 2/0.35 gates plus 15 fF wire, about 17 and 21 fF, against P1's 35 fF)
 xpb1_n1 PB1 sq1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb1_n2 PB1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb1_n3 PB1 lbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -130,7 +130,7 @@ xpb1b_n3 pb1bm PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xpb1b_p1 PB1B t1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb1b_p2 PB1B lb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb1b_p3 PB1B PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* group B, S2 (8/0.15 and 16/0.35 gates plus wire, about 27 and 65 fF, against P2's 45 and P2B's 65 fF)
+* group B, S2 (4/0.15 and 8/0.35 gates plus wire, about 20 and 40 fF, against P2's 45 and P2B's 65 fF)
 xpb2_n1 PB2 sq2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb2_n2 PB2 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb2_n3 PB2 lbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -143,7 +143,7 @@ xpb2b_n3 pb2bm PB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xpb2b_p1 PB2B t2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpb2b_p2 PB2B lb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb2b_p3 PB2B PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* group C: the same gates, since its switches are group A's
+* group C: the same gates, since its switches are group B's
 xpc1_n1 PC1 sq1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc1_n2 PC1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpc1_n3 PC1 lcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -45,10 +45,11 @@ xcs4 X B sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * an unused group's plate is tied to X, so every junction and overlap on it counts in C_X (budget
 * 0.2 pF at G = 1, finding K4): no switch larger than its gain needs, and the S2s folded in two
 * fingers with the plate on the shared inner diffusion (half the drain junction of one finger)
-* S1 as group A's: tracking tau 6.3 kohm x 1 pF at ss_cold
-xs1bn VIN PB1 BB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs1bp VIN PB1B BB VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* S2 half group A's: about 2 kohm at ss_cold, so R_B C_S = 2 ns, as group C's 1 kohm on 2 pF
+* S1 half group A's: tracking tau 12.6 kohm x 1 pF at ss_cold, 13 ns of a 490 ns sample (group A's
+* size read C_X 203.1 fF at ss_cold, gain 1; these and group C's S2 at half, 195.8 fF)
+xs1bn VIN PB1 BB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xs1bp VIN PB1B BB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* S2 half group A's: about 2 kohm at ss_cold, so R_B C_S = 2 ns
 xs2bn VCM PB2 BB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=9.16 ps=4.58 nf=2
 xs2bp VCM PB2B BB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58 nf=2
 * tie: an unused group's plate held at X by a static switch, so the group holds no charge and its
@@ -61,13 +62,13 @@ xcsb3 X BB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsb4 X BB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * group C of C_S, 2 pF on plate BC, used at G = 4
-* S1 as group A's on twice the plate: tracking tau about 6.3 kohm x 2 pF = 13 ns of a 500 ns sample
-* S2 as group A's, folded as group B's: R_B C_S about 2 ns at ss_cold; larger switches would add
-* their junctions to C_X at G = 1 and 2
-xs1cn VIN PC1 BC VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs1cp VIN PC1B BC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs2cn VCM PC2 BC VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58 nf=2
-xs2cp VCM PC2B BC VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=2.32 pd=33.16 ps=16.58 nf=2
+* S1 and S2 as group B's on twice the plate: tracking tau 25 ns of a 490 ns sample, R_B C_S about
+* 4 ns at ss_cold against a hold tau of 56 ns at G = 4; group A's sizes would add their junctions
+* to C_X at G = 1 and 2
+xs1cn VIN PC1 BC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xs1cp VIN PC1B BC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xs2cn VCM PC2 BC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=9.16 ps=4.58 nf=2
+xs2cp VCM PC2B BC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58 nf=2
 xtcn BC GCN X VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xcsc1 X BC sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsc2 X BC sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
