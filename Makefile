@@ -85,12 +85,15 @@ MODEL_RUN ?= the last signoff run of signoff/hoksa.toml
 linearity:
 	$(PYTHON) model/linearity.py --runs $(MODEL_RUNS) --run '$(MODEL_RUN)' --doc doc/linearity.md
 
-# datasheet plots from the last sign-off run's folders (needs matplotlib)
+# datasheet plots from the last sign-off run's folders (needs matplotlib); MODES=build/modes adds
+# gain 2 from make modes to the held error at the gains
+MODES ?=
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(if $(MODES),--modes $(MODES))
 
 # datasheet from a finished sign-off run: RUN is the clean clone that made it (default this checkout);
-# ALLOW_MISSING="model sequencer logic flow" drafts one from a run without those parts
+# ALLOW_MISSING="model sequencer logic flow modes gain" drafts one from a run without those parts
+# (gain: a run from before the GAIN pins)
 RUN ?= .
 COMMIT ?= $(shell git -C $(RUN) rev-parse --short HEAD)
 DATE ?= $(shell date -r $(RUN)/build/signoff/hoksa/report.json +%F 2>/dev/null)

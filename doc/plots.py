@@ -1,13 +1,19 @@
 """Datasheet plots from a sign-off run's folders, and pictures of the drawn blocks.
 
-Writes doc/settle.png and doc/transfer.png from the runs under build/signoff/hoksa/spec (make
-signoff first; the OTA and the bias are extracted there), and doc/CELL_layout.png from
-build/gds/CELL.gds (make layout first). doc/datasheet.py draws the datasheet's plots with the
+Writes doc/settle.png, doc/transfer.png and doc/held_error_gains.png from the runs under
+build/signoff/hoksa/spec (make signoff first; the OTA and the bias are extracted there), and
+doc/CELL_layout.png from build/gds/CELL.gds (make layout first). The held error at the gains takes
+the gain bench's runs at gain 1 (spec/gain/CORNER) and gain 4 (spec/gain/CORNER_gain_4), and at
+gain 2 those of a make modes folder given with --modes; without it, or at a corner that it lacks,
+the plot says that gain 2 was not run. doc/datasheet.py draws the datasheet's plots with the
 functions here, from the figures that it reads.
 """
 import os
 import argparse
+import re
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -15,10 +21,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import measure  # noqa: E402
+import post_gain  # noqa: E402
+from datasheet import DatasheetError, deck_gain, one_figure, read_figures  # noqa: E402
 
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
+# the figures of the gain bench that its held samples give again; post.log prints 9 digits
+RECOMPUTED = ("function_mv", "error_pct")
+RECOMPUTED_TOLERANCE = 1e-4
 DRAWN = ("hoksa_ota", "hoksa_bias")
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
@@ -89,6 +102,151 @@ def held_error_plot(held, out, note=None):
     plt.close(fig)
 
 
+class PlotError(Exception):
+    """A run folder that a plot needs and that is missing or does not agree with itself."""
+
+
+def gain_post(config):
+    """The gain bench's post line in a sign-off configuration."""
+    try:
+        benches = {bench.get("name"): bench for bench in tomllib.loads(Path(config).read_text()).get("bench", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{config}: {error}") from None
+    if "post" not in benches.get("gain", {}):
+        raise PlotError(f"{config}: no gain bench with a post line")
+    return benches["gain"]["post"]
+
+
+def post_arguments(post):
+    """benches/post_gain.py's options as the gain bench's post line gives them, so that the held
+    samples are read as the bench read them."""
+    words = shlex.split(post)
+    scripts = [k for k, word in enumerate(words) if Path(word).name == "post_gain.py"]
+    if len(scripts) != 1:
+        raise PlotError(f"the gain bench's post line {post!r} does not run benches/post_gain.py")
+    try:
+        return post_gain.parser().parse_args(words[scripts[0] + 1:])
+    except SystemExit:
+        raise PlotError(f"the gain bench's post line {post!r} has options that post_gain.py does not take") from None
+
+
+def gain_held(folder, vdd, gain, post, deck="gain"):
+    """(VIN V, held error mV) of one gain-bench run, the held error being held OUT minus
+    VCM + G (VIN - VCM), and the figures that benches/measure.py's gain gives those samples.
+
+    The samples are read as benches/post_gain.py reads them (post: its options); the run's deck
+    must apply the gain (deck=None: a deck from before the GAIN pins, with no gain parameter), and
+    the function and gain error recomputed must be those of its post.log.
+    """
+    expected = gain if deck == "gain" else deck
+    # the gain bench of the runs before the GAIN pins printed no function_mv
+    recomputed = RECOMPUTED if expected is not None else ("error_pct",)
+    try:
+        applied = deck_gain(folder)
+        if applied != expected:
+            raise PlotError(f"{folder}: its deck applies gain {applied if applied is not None else 'none'}, "
+                            f"not {expected if expected is not None else 'none'}")
+        samples = post_gain.samples_of(folder, vdd, post)
+        figures = measure.gain(samples, gain)
+        logged = read_figures(folder / "post.log")
+        for name in recomputed:
+            printed = one_figure(logged, name, folder / "post.log")
+            if abs(figures[name] - printed) > RECOMPUTED_TOLERANCE * abs(printed) + 1e-9:
+                raise PlotError(f"{folder}: the held samples give {name} {figures[name]:.6g}, post.log {printed:.6g}")
+    except DatasheetError as error:
+        raise PlotError(str(error)) from None
+    error = (samples.out - (measure.VCM + gain * (samples.vin - measure.VCM))) * 1e3
+    return samples.vin, error, figures
+
+
+def gain_folder(spec, corner, gain):
+    """The gain bench's run at a corner and gain in a sign-off run: spec/gain/CORNER at gain 1,
+    spec/gain/CORNER_gain_G for a row's at = {gain = G} ('signoff sim --at gain=G' writes G.0)."""
+    names = [corner] if gain == 1 else [f"{corner}_gain_{gain}", f"{corner}_gain_{gain}.0"]
+    found = [spec / "gain" / name for name in names if (spec / "gain" / name).is_dir()]
+    if not found:
+        raise PlotError(f"{spec / 'gain' / names[0]}: no such folder (the gain bench at gain {gain}, {corner})")
+    if len(found) > 1:
+        raise PlotError(f"{spec / 'gain'}: two runs at gain {gain}, {corner}: {', '.join(path.name for path in found)}")
+    return found[0]
+
+
+def modes_folders(modes, gain, corners):
+    """{corner: folder} of the gain bench's runs at gain under a make modes folder
+    (build/modes/gainG/gain.CORNER/spec/gain/CORNER_gain_G.0), each corner at most once."""
+    if not Path(modes).is_dir():
+        raise PlotError(f"{modes}: no such folder (make modes)")
+    found = {}
+    for folder in sorted(Path(modes).glob(f"**/spec/gain/*_gain_{gain}*")):
+        match = re.fullmatch(rf"(\w+?)_gain_{gain}(?:\.0)?", folder.name)
+        if not match or not folder.is_dir():
+            continue
+        corner = match[1]
+        if corner not in corners:
+            raise PlotError(f"{folder}: corner {corner} is not one of {', '.join(corners)}")
+        if corner in found:
+            raise PlotError(f"{modes}: two gain-bench runs at gain {gain}, {corner}: {found[corner]} and {folder}")
+        found[corner] = folder
+    if not found:
+        raise PlotError(f"{modes}: no run of the gain bench at gain {gain}")
+    return found
+
+
+def held_gains(spec, corners, post, modes=None):
+    """({gain: {corner: (VIN, held error mV)}}, {gain: why it is missing}) from a sign-off run's
+    gain runs at gains 1 and 4, every corner of corners ({name: vdd}) needed, and gain 2 from a
+    make modes folder where it has a corner."""
+    curves, missing = {}, {}
+    for gain in (1, 4):
+        curves[gain] = {}
+        for corner, vdd in corners.items():
+            vin, error, _ = gain_held(gain_folder(spec, corner, gain), vdd, gain, post)
+            curves[gain][corner] = (vin, error)
+    curves[2] = {}
+    if modes is None:
+        missing[2] = "not run (make modes)"
+    else:
+        folders = modes_folders(modes, 2, list(corners))
+        for corner, vdd in corners.items():
+            if corner in folders:
+                vin, error, _ = gain_held(folders[corner], vdd, 2, post)
+                curves[2][corner] = (vin, error)
+        absent = [corner for corner in corners if corner not in curves[2]]
+        if absent:
+            missing[2] = f"not run at {', '.join(absent)}"
+    return dict(sorted(curves.items())), missing
+
+
+def held_error_gains_plot(curves, missing, out, note=None):
+    """Held OUT minus VCM + G (VIN - VCM) over each gain's input span, a panel a gain:
+    curves = {gain: {corner: (VIN V, error mV)}}; missing = {gain: words} for a gain whose
+    runs are absent or partial, written in its panel's title and legend."""
+    fig, axes = plt.subplots(1, len(curves), figsize=(9, 3.4), sharey=True)
+    colours = {corner: f"C{k}" for k, corner in enumerate(VDD)}
+    for ax, (gain, found) in zip(np.atleast_1d(axes), curves.items()):
+        low, high = measure.VCM - 0.4 / gain, measure.VCM + 0.4 / gain
+        for corner, (vin, error) in found.items():
+            order = np.argsort(vin)
+            ax.plot(np.asarray(vin)[order], np.asarray(error)[order], marker="o", ms=4, lw=1, label=corner,
+                    color=colours.get(corner))
+        ax.axhline(0, color="k", lw=0.6)
+        ax.set_xlim(low - 0.05 / gain, high + 0.05 / gain)
+        ax.set_xlabel("sampled VIN (V)")
+        ax.set_title(f"gain {gain}: VIN {low:.1f} to {high:.1f} V", fontsize=9)
+        if gain in missing and not found:
+            ax.text(0.5, 0.5, f"gain {gain}\n" + missing[gain].replace(" (", "\n("), transform=ax.transAxes,
+                    ha="center", va="center", fontsize=8, color="0.35")
+        elif gain in missing:
+            ax.plot([], [], " ", label=missing[gain])
+        if found:
+            ax.legend(fontsize=7)
+    np.atleast_1d(axes)[0].set_ylabel("held OUT - (VCM + G (VIN - VCM)) (mV)", fontsize=8)
+    fig.tight_layout(rect=(0, 0.05 if note else 0, 1, 1))
+    source_note(fig, note)
+    fig.savefig(out / "held_error_gains.png", dpi=90)
+    plt.close(fig)
+
+
 def noise_plot(contributions, totals, out, note=None):
     """Bars of each noise contribution (uV rms) at each corner: contributions = {corner: {name: uV}}."""
     names = list(dict.fromkeys(name for found in contributions.values() for name in found))
@@ -147,10 +305,18 @@ def main():
     parser.add_argument("--spec", default="build/signoff/hoksa/spec")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--config", default="signoff/hoksa.toml", help="the configuration whose gain bench's post line reads the held samples")
+    parser.add_argument("--modes", default=None, help="a make modes folder (build/modes) whose gain-bench runs at gain 2 join the held error at the gains")
     arguments = parser.parse_args()
     spec, out = Path(arguments.spec), Path(arguments.out)
-    settle_plot(spec, out)
-    transfer_plot(spec, out)
+    try:
+        curves, missing = held_gains(spec, VDD, post_arguments(gain_post(arguments.config)),
+                                     Path(arguments.modes) if arguments.modes else None)
+        held_error_gains_plot(curves, missing, out, f"{spec}" + (f"; gain 2 from {arguments.modes}" if arguments.modes else ""))
+        settle_plot(spec, out)
+        transfer_plot(spec, out)
+    except (PlotError, measure.MeasureError) as error:
+        sys.exit(f"plots: error: {error}")
     for cell in DRAWN:
         layout_plot(Path(arguments.gds), out, cell)
 

@@ -1,0 +1,5 @@
+* top cell with GAIN1 alone: GAIN0 lost from the port list
+.subckt hoksa VDD VSS VIN VCM IBIAS CLK EN RST_N GAIN1 OUT HOLD HOLDB READY
+xseq VDD VSS CLK RST_N EN 0 GAIN1 bias_en run READY selb selc hoksa_seq
+xbias VDD VSS IBIAS bias_en nbias ncas pcas hoksa_bias
+.ends hoksa

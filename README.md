@@ -54,7 +54,7 @@ EN or RST_N pulse under the 4 ns minimum can do.
 
 | cell | file | what it is |
 |---|---|---|
-| hoksa | cells/hoksa.spice | top level (VDD VSS VIN VCM IBIAS CLK EN RST_N OUT HOLD HOLDB READY) |
+| hoksa | cells/hoksa.spice | top level (VDD VSS VIN VCM IBIAS CLK EN RST_N GAIN0 GAIN1 OUT HOLD HOLDB READY) |
 | hoksa_ota | cells/hoksa_ota.spice | symmetrical cascode OTA, NMOS pair 44/0.7, 10 uA a side, 1:2 PMOS mirrors (current gain B = 2) and a 1:1 NMOS mirror at 20 uA, every mirror output cascoded; drawn (layout/hoksa_ota.py) |
 | hoksa_bias | cells/hoksa_bias.spice | NBIAS from the 5 uA bench current, PCAS and NCAS from self-cascodes that track temperature, EN low steers IBIAS to VSS; drawn (layout/hoksa_bias.py) |
 | hoksa_sc | cells/hoksa_sc.spice | C_S = C_F = 4 x 250 fF MIM units, C_L 5.5 pF, S1 S2 S3 of low-threshold devices, S3 dummies |
@@ -235,7 +235,7 @@ keeps the samples taken while READY is high, and fails unless READY rises after 
 
 Both plots come from the CI run above (a clean clone of cb4599f), with the OTA and the bias
 extracted and the rest schematic: the settling by `make datasheet`, the staircase at tt by
-`make plots`. doc/datasheet.md has the rest: held-sample error over the input range, noise
+`make plots`. doc/datasheet.md has the rest: held-sample error over the input range and at each gain, noise
 contributions, the offset histogram and the layouts.
 
 ## Run it
@@ -250,7 +250,7 @@ make flow       # the sequencer through the stock OpenROAD flow (also a bench of
 make linearity  # outside CI: the model's transfer over 1024 codes, written to doc/linearity.md
 make model-slips # outside CI: each slip of the model's review on a scratch copy, and the test that catches it
 make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
-make plots      # the plots of doc/ from the last sign-off run and the layouts
+make plots      # the plots of doc/ from the last sign-off run and the layouts (MODES=build/modes: gain 2 in the held error at the gains)
 make datasheet  # doc/datasheet.md and its plots from a finished sign-off run (RUN=clone COMMIT=hash)
 ```
 
