@@ -1303,3 +1303,24 @@ Commit 957ce33 (cb4599f with design notes, deck comments and the datasheet gener
 15 s, 125.0 core-minutes; the whole circuit's spec 3131 s and its faults 409 s, the drawn blocks'
 configurations one core each before them. Within the budget of 30 minutes on 8 cores, 100 on 2
 and 180 core-minutes, with about 55 core-minutes left for the gain-4 rows.
+
+## Datasheet at the gains (doc/datasheet.py, doc/plots.py)
+
+The generator names the gain beside every figure: the Results' gain column reads the gain from each
+run's deck (the last `.param gain=` that signoff wrote, which must agree with its first) and refuses a
+line whose deck applies another gain than values.csv's where column names, a gain-4 line of a row
+with no `at` gain, or a gain-1 line of a row at gain 4; a row run at two gains gets a line for each.
+The gain table counts C_S's units a group in cells/hoksa_sc.spice and refuses a count that is not
+G times C_F's; beta is the model bench's where it prints one at that gain, else the plan's, marked.
+doc/held_error_gains.png reads the gain bench's held samples with post_gain.py's own reader and the
+options of its post line, and refuses a run whose function or gain error, so recomputed, is not its
+post.log's.
+
+**A refusal in the held error at the gains came out as a traceback.** A gain-bench folder without
+function_mv in its post.log (the CI run of cb4599f, before the gains) raised the generator's own
+error inside doc/plots.py, and nothing caught it. Cause: run as a script, the generator is module
+`__main__`, so plots.py's `from datasheet import ...` loads a second copy of it whose error class is
+another class. Fix: plots.py turns those errors into its own PlotError, which the generator catches
+(a message and exit 1). A draft from that run takes `--allow-missing gain`: its top has no GAIN pins
+and its decks no gain parameter, so the plot's gain 4 reads "not in this run" and only the gain
+error is checked against the held samples (its gain bench printed no function_mv).
