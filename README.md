@@ -253,7 +253,7 @@ keeps the samples taken while READY is high, and fails unless READY rises after 
 
 Both plots come from the CI run above (a clean clone of cb4599f), with the OTA and the bias
 extracted and the rest schematic: the settling by `make datasheet`, the staircase at tt by
-`make plots`. doc/datasheet.md has the rest: held-sample error over the input range, noise
+`make plots`. doc/datasheet.md has the rest: held-sample error over the input range and at each gain, noise
 contributions, the offset histogram and the layouts.
 
 ## Run it
@@ -268,7 +268,7 @@ make flow       # the sequencer through the stock OpenROAD flow (also a bench of
 make linearity  # outside CI: the model's transfer over 1024 codes at each gain, written to doc/linearity.md
 make model-slips # outside CI: each slip of the model's review on a scratch copy, and the test that catches it
 make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
-make plots      # the plots of doc/ from the last sign-off run and the layouts
+make plots      # the plots of doc/ from the last sign-off run and the layouts (MODES=build/modes: gain 2 in the held error at the gains)
 make datasheet  # doc/datasheet.md and its plots from a finished sign-off run (RUN=clone COMMIT=hash)
 ```
 
