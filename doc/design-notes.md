@@ -858,7 +858,12 @@ gain and transfer staircases step from VCM to 1.2 V, where a floating plate show
 203.0 fF at ff_hot (gain 1) against the 0.2 pF budget, and 217 pA of leakage into X (the unused
 plates' switch junctions, 21 pA before). Group B's S2 halved (4/0.15, 8/0.35: 2 kohm on 1 pF, the
 R_B C_S of group C's 1 kohm on 2 pF) and both groups' S2 folded in two fingers with the plate on
-the shared inner diffusion: 192.6 fF and 127 pA (noise bench, ff_hot, gain 1). At gain 4 the noise
+the shared inner diffusion: 192.6 fF and 127 pA (noise bench, ff_hot, gain 1). The model bench
+then read C_X at every corner (model branch, on the unfolded switches: 202.9 fF at ff_hot, 215.5 fF
+at ss_cold), and the noise bench at ss_cold 203.1 fF with the folded ones: ss_cold binds. Groups B
+and C's S1 halved (1/0.15, 2/0.35: a tracking tau of 13 and 25 ns in a 490 ns sample) and group
+C's S2 halved too (R_B C_S about 4 ns against a hold tau of 56 ns at gain 4): 195.8 fF at ss_cold
+(noise bench, scratch copy), and gain-4 settling 389.2 and 383.9 ns at ss_hot. At gain 4 the noise
 bench reads 145.0 fF. The leakage is the plates' junctions at a level near VCM, so it is an offset
 and a droop, not a gain error: the droop at ff_hot grows with it (droop bench).
 
