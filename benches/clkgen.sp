@@ -18,9 +18,9 @@ vcm vcm 0 0.8
 * as the sequencer's flop gives them, while HOLD and P2 are still high; the latched selects must
 * move only after P2 and HOLD have fallen, and the group phases then run beside their parents
 vsel sel 0 pwl(0 0 1.1005u 0 1.1006u {vdd})
-xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb sel sel pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b
+xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb sel sel pb1 pb1b pb2 pc1 pc1b pc2
 + gb gbn gc gcn hoksa_clkgen
-xsc vdda 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn
+xsc vdda 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pc1 pc1b pc2 gb gbn gc gcn
 + hoksa_sc
 vout out 0 0.8
 vx x 0 0.8
@@ -35,11 +35,9 @@ cw_p2b p2b 0 15f
 cw_pb1 pb1 0 15f
 cw_pb1b pb1b 0 15f
 cw_pb2 pb2 0 15f
-cw_pb2b pb2b 0 15f
 cw_pc1 pc1 0 15f
 cw_pc1b pc1b 0 15f
 cw_pc2 pc2 0 15f
-cw_pc2b pc2b 0 15f
 cw_gb gb 0 15f
 cw_gbn gbn 0 15f
 cw_gc gc 0 15f
@@ -51,7 +49,7 @@ cw_gcn gcn 0 15f
 .control
 set num_threads=1
 save v(sup) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(hold) v(holdb) i(vsup)
-save v(pb1) v(pb1b) v(pb2) v(pb2b) v(pc1) v(pc1b) v(pc2) v(pc2b) v(gb) v(gc)
+save v(pb1) v(pb1b) v(pb2) v(pc1) v(pc1b) v(pc2) v(gb) v(gc)
 tran 0.02n 2.7u
 let vs = v(sup)[0]
 let h = vs/2
@@ -97,12 +95,8 @@ meas tran tc1br when v(pc1b)=h rise=1
 meas tran tc1bf when v(pc1b)=h fall=2
 meas tran tb2r when v(pb2)=h rise=1
 meas tran tb2f when v(pb2)=h fall=1
-meas tran tb2bf when v(pb2b)=h fall=1
-meas tran tb2br when v(pb2b)=h rise=1
 meas tran tc2r when v(pc2)=h rise=1
 meas tran tc2f when v(pc2)=h fall=1
-meas tran tc2bf when v(pc2b)=h fall=1
-meas tran tc2br when v(pc2b)=h rise=1
 * group edges, 10-90 %
 meas tran g1 trig v(pb1) val=lo rise=2 targ v(pb1) val=hi rise=2
 meas tran g2 trig v(pb1) val=hi fall=1 targ v(pb1) val=lo fall=1
@@ -110,16 +104,12 @@ meas tran g3 trig v(pb1b) val=hi fall=2 targ v(pb1b) val=lo fall=2
 meas tran g4 trig v(pb1b) val=lo rise=1 targ v(pb1b) val=hi rise=1
 meas tran g5 trig v(pb2) val=lo rise=1 targ v(pb2) val=hi rise=1
 meas tran g6 trig v(pb2) val=hi fall=1 targ v(pb2) val=lo fall=1
-meas tran g7 trig v(pb2b) val=hi fall=1 targ v(pb2b) val=lo fall=1
-meas tran g8 trig v(pb2b) val=lo rise=1 targ v(pb2b) val=hi rise=1
 meas tran g9 trig v(pc1) val=lo rise=2 targ v(pc1) val=hi rise=2
 meas tran g10 trig v(pc1) val=hi fall=1 targ v(pc1) val=lo fall=1
 meas tran g11 trig v(pc1b) val=hi fall=2 targ v(pc1b) val=lo fall=2
 meas tran g12 trig v(pc1b) val=lo rise=1 targ v(pc1b) val=hi rise=1
 meas tran g13 trig v(pc2) val=lo rise=1 targ v(pc2) val=hi rise=1
 meas tran g14 trig v(pc2) val=hi fall=1 targ v(pc2) val=lo fall=1
-meas tran g15 trig v(pc2b) val=hi fall=1 targ v(pc2b) val=lo fall=1
-meas tran g16 trig v(pc2b) val=lo rise=1 targ v(pc2b) val=hi rise=1
 * the gain change: P2 and HOLD fall after CLK's rise at 1.1 us, then GB and GC rise; no group
 * hold phase may rise before the next hold at 1.6 us
 meas tran tq2f when v(p2)=h fall=1
@@ -134,15 +124,14 @@ if (tclkf < 1.59u) | (tclkf > 1.61u)
   let ok = 0
 end
 let emax = max(e1, max(e2, max(e3, max(e4, max(e5, max(e6, max(e7, max(e8, max(e9, max(e10, max(e11, e12)))))))))))
-let gmax = max(g1, max(g2, max(g3, max(g4, max(g5, max(g6, max(g7, max(g8, max(g9, max(g10, max(g11, max(g12, max(g13, max(g14, max(g15, g16)))))))))))))))
+let gmax = max(g1, max(g2, max(g3, max(g4, max(g5, max(g6, max(g9, max(g10, max(g11, max(g12, max(g13, g14)))))))))))
 let emax = max(emax, gmax)
 * margins of each group phase inside its parent: active-high copies rise after and fall before
 * the parent, active-low ones fall after and rise before
 let in_s1 = min(min(tb1r - tp1r, tc1r - tp1r), min(tp1f - tb1f, tp1f - tc1f))
 let in_s1b = min(min(tb1bf - tp1bf, tc1bf - tp1bf), min(tp1br - tb1br, tp1br - tc1br))
 let in_s2 = min(min(tb2r - tp2r, tc2r - tp2r), min(tp2f - tb2f, tp2f - tc2f))
-let in_s2b = min(min(tb2bf - tp2bf, tc2bf - tp2bf), min(tp2br - tb2br, tp2br - tc2br))
-let group_inside_ns = min(min(in_s1, in_s1b), min(in_s2, in_s2b)) * 1e9
+let group_inside_ns = min(min(in_s1, in_s1b), in_s2) * 1e9
 * bottom-plate sampling at every gain: each group's S1 opens after S3 (P1E)
 let group_p1e_lead_ns = (min(min(tb1f, tc1f), min(tb1br, tc1br)) - tp1ef) * 1e9
 * the select reaches the groups after the hold phase has ended and HOLD has fallen

@@ -177,18 +177,16 @@ vp2b p2b 0 0
 vpb1 pb1 0 0
 vpb1b pb1b 0 {{vdd}}
 vpb2 pb2 0 {{gsb * vdd}}
-vpb2b pb2b 0 {{(1 - gsb) * vdd}}
 vpc1 pc1 0 0
 vpc1b pc1b 0 {{vdd}}
 vpc2 pc2 0 {{gsc * vdd}}
-vpc2b pc2b 0 {{(1 - gsc) * vdd}}
 vgb gb 0 {{gsb * vdd}}
 vgbn gbn 0 {{(1 - gsb) * vdd}}
 vgc gc 0 {{gsc * vdd}}
 vgcn gcn 0 {{(1 - gsc) * vdd}}
 vin vin 0 0.8
 rcm CMSRC vcm 500
-xsc vdd 0 vin vcm X OUT p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_sc
+xsc vdd 0 vin vcm X OUT p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pc1 pc1b pc2 gb gbn gc gcn hoksa_sc
 * X's 30 um from the arrays to the OTA's input, in the top (cells/hoksa.spice)
 cw_x X 0 3f
 rsupa SUP vdd 1
@@ -360,9 +358,9 @@ vcm vcm 0 0.8
 * gain {gain}: the selects SELB and SELC as the sequencer gives them, latched in the sample phase
 vselb selb 0 {gsb * vdd:g}
 vselc selc 0 {gsc * vdd:g}
-xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn
+xclk vdd 0 clk en p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pc1 pc1b pc2 gb gbn gc gcn
 + hoksa_clkgen
-xsc vdda 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_sc
+xsc vdda 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pc1 pc1b pc2 gb gbn gc gcn hoksa_sc
 vout out 0 0.8
 vx x 0 0.8
 xadc vdda 0 out hold holdb 0 vdda vcm adc adc_load
@@ -376,11 +374,9 @@ cw_p2b p2b 0 15f
 cw_pb1 pb1 0 15f
 cw_pb1b pb1b 0 15f
 cw_pb2 pb2 0 15f
-cw_pb2b pb2b 0 15f
 cw_pc1 pc1 0 15f
 cw_pc1b pc1b 0 15f
 cw_pc2 pc2 0 15f
-cw_pc2b pc2b 0 15f
 cw_gb gb 0 15f
 cw_gbn gbn 0 15f
 cw_gc gc 0 15f

@@ -18,7 +18,7 @@ rvin VIN_SRC vin 1k
 xib SUP ibias ibias_source
 xbias vdd 0 ibias EN nbias ncas pcas hoksa_bias
 xota vdd 0 vcm X OO nbias ncas pcas hoksa_ota
-xsc vdd 0 vin vcm X OUT P1 P1B P1E P1EB P2 P2B pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b gb gbn gc gcn
+xsc vdd 0 vin vcm X OUT P1 P1B P1E P1EB P2 P2B pb1 pb1b pb2 pc1 pc1b pc2 gb gbn gc gcn
 + hoksa_sc
 * the groups' phases and selects at the deck's gain, as the clock generator gives them (parameters
 * bare in B-source expressions: ngspice takes a braced one as the whole value): a used
@@ -26,11 +26,9 @@ xsc vdd 0 vin vcm X OUT P1 P1B P1E P1EB P2 P2B pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc
 bpb1 pb1 0 v = gsb * v(P1)
 bpb1b pb1b 0 v = gsb * v(P1B) + (1 - gsb) * v(vdd)
 bpb2 pb2 0 v = gsb * v(P2)
-bpb2b pb2b 0 v = gsb * v(P2B) + (1 - gsb) * v(vdd)
 bpc1 pc1 0 v = gsc * v(P1)
 bpc1b pc1b 0 v = gsc * v(P1B) + (1 - gsc) * v(vdd)
 bpc2 pc2 0 v = gsc * v(P2)
-bpc2b pc2b 0 v = gsc * v(P2B) + (1 - gsc) * v(vdd)
 bgb gb 0 v = gsb * v(vdd)
 bgbn gbn 0 v = (1 - gsb) * v(vdd)
 bgc gc 0 v = gsc * v(vdd)

@@ -38,8 +38,8 @@ xseq vdd 0 clk rst_n en gain0 0 bias_en run ready selb selc hoksa_seq
 * loads: RUN drives the clock generator's enable (150 um of wire); BIAS_EN the bias block's
 * enable gates (about 8 fF) and 150 um of wire; READY a flag across the chip (200 um); SELB and
 * SELC the clock generator's select latches (150 um of wire each)
-xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pb2b
-+ pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_clkgen
+xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2
++ pc1 pc1b pc2 gb gbn gc gcn hoksa_clkgen
 cw_run run 0 15f
 c_bias_en bias_en 0 23f
 cw_ready ready 0 20f

@@ -12,8 +12,8 @@ seq_pulse: short EN and RST_N low pulses after READY, and EN or RST_N falling mi
 * GAIN1 GAIN0 at 00, gain 1. The clock generator takes CLK at clkg, a copy that the sweep holds low
 .subckt seq_unit vdd vdda clk clkg en rst_n run ready hold
 xseq vdd 0 clk rst_n en 0 0 bias_en run ready selb selc hoksa_seq
-xclk vdda 0 clkg run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pb2b
-+ pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_clkgen
+xclk vdda 0 clkg run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2
++ pc1 pc1b pc2 gb gbn gc gcn hoksa_clkgen
 xadc vdda 0 vheld hold holdb 0 vdda vheld adc adc_load
 vheld vheld 0 0.8
 cw_run run 0 15f

@@ -9,8 +9,8 @@ seq_release: EN released within 0.5 ns of a rising CLK edge
 * SELC; GAIN1 GAIN0 at 00, gain 1
 .subckt seq_unit vdd vdda clk en rst_n run ready
 xseq vdd 0 clk rst_n en 0 0 bias_en run ready selb selc hoksa_seq
-xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pb2b
-+ pc1 pc1b pc2 pc2b gb gbn gc gcn hoksa_clkgen
+xclk vdda 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2
++ pc1 pc1b pc2 gb gbn gc gcn hoksa_clkgen
 cw_run run 0 15f
 c_bias_en bias_en 0 23f
 cw_ready ready 0 20f

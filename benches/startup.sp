@@ -41,10 +41,10 @@ bprb preb 0 v = v(sup)*(1 - v(pu))
 xseq vdd 0 clk rst_n en 0 0 bias_en run ready selb selc hoksa_seq
 xbias vdd 0 ibias bias_en nbias ncas pcas hoksa_bias
 xota vdd ota_vss vcm x out nbias ncas pcas hoksa_ota
-xsc vdd 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b
+xsc vdd 0 vin vcm x out p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pc1 pc1b pc2
 + gb gbn gc gcn hoksa_sc
-xclk vdd 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pb2b pc1 pc1b pc2
-+ pc2b gb gbn gc gcn hoksa_clkgen
+xclk vdd 0 clk run p1 p1b p1e p1eb p2 p2b hold holdb selb selc pb1 pb1b pb2 pc1 pc1b pc2
++ gb gbn gc gcn hoksa_clkgen
 
 * read the OTA's supply current at its VSS pin: the tail plus the mirror branches, each a copy of the tail
 vota_vss ota_vss 0 0

@@ -21,7 +21,7 @@ vdcm lev vcm 1m
 vdx x lev 1m
 vout out lev 0
 xon vdd 0 vin vcm x out p1 p1b p1e p1eb p2 p2b
-+ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd hoksa_sc
++ 0 vdd 0 0 vdd 0 0 vdd 0 vdd hoksa_sc
 
 * leakage instance: every switch open, X at VCM, OUT swept
 vq0 q0 0 0
@@ -31,7 +31,7 @@ vlin lin 0 0.8
 vlcm lcm 0 0.8
 vlout lout lev 0
 xoff vdd 0 lin lcm lx lout q0 qd q0 qd q0 qd
-+ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd hoksa_sc
++ 0 vdd 0 0 vdd 0 0 vdd 0 vdd hoksa_sc
 
 * injection instances at vdd - 0.1 and vdd + 0.1
 * S3 opens with X floating on C_S and C_F, B and OUT driven
@@ -48,9 +48,9 @@ veab eab 0 pwl(0 0 10n 0 11n {vdd-0.1})
 veb eb 0 pwl(0 {vdd+0.1} 10n {vdd+0.1} 11n 0)
 vebb ebb 0 pwl(0 0 10n 0 11n {vdd+0.1})
 xqa sa 0 ina cma xa oa sa 0 ea eab 0 sa
-+ 0 sa 0 sa 0 sa 0 sa 0 sa 0 sa hoksa_sc
++ 0 sa 0 0 sa 0 0 sa 0 sa hoksa_sc
 xqb sb 0 inb cmb xb ob sb 0 eb ebb 0 sb
-+ 0 sb 0 sb 0 sb 0 sb 0 sb 0 sb hoksa_sc
++ 0 sb 0 0 sb 0 0 sb 0 sb hoksa_sc
 
 .control
 set num_threads=1

@@ -14,12 +14,12 @@ xbias VDD VSS IBIAS bias_en nbias ncas pcas hoksa_bias
 xota VDD VSS VCM X OUT nbias ncas pcas hoksa_ota
 
 * sampling network
-xsc VDD VSS VIN VCM X OUT p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc2b
+xsc VDD VSS VIN VCM X OUT p1 p1b p1e p1eb p2 p2b pb1 pb1b pb2 pc1 pc1b pc2
 + gb gbn gc gcn hoksa_sc
 
 * phases, the groups' gated phases and the latched selects
-xclk VDD VSS CLK run p1 p1b p1e p1eb p2 p2b HOLD HOLDB selb selc pb1 pb1b pb2 pb2b pc1 pc1b pc2
-+ pc2b gb gbn gc gcn hoksa_clkgen
+xclk VDD VSS CLK run p1 p1b p1e p1eb p2 p2b HOLD HOLDB selb selc pb1 pb1b pb2 pc1 pc1b pc2
++ gb gbn gc gcn hoksa_clkgen
 
 * wire loads between blocks, estimated at 0.1 fF/um
 * bias lines to the OTA: 60 um each
@@ -39,11 +39,9 @@ cw_p2b p2b VSS 15f
 cw_pb1 pb1 VSS 15f
 cw_pb1b pb1b VSS 15f
 cw_pb2 pb2 VSS 15f
-cw_pb2b pb2b VSS 15f
 cw_pc1 pc1 VSS 15f
 cw_pc1b pc1b VSS 15f
 cw_pc2 pc2 VSS 15f
-cw_pc2b pc2b VSS 15f
 cw_gb gb VSS 15f
 cw_gbn gbn VSS 15f
 cw_gc gc VSS 15f

@@ -1,10 +1,10 @@
 * hoksa_clkgen non-overlapping phase generator
 .subckt hoksa_clkgen VDD VSS CLK EN P1 P1B P1E P1EB P2 P2B HOLD HOLDB SELB SELC
-+ PB1 PB1B PB2 PB2B PC1 PC1B PC2 PC2B GB GBN GC GCN
++ PB1 PB1B PB2 PC1 PC1B PC2 GB GBN GC GCN
 
 * SELB and SELC: the sequencer's gain selects (group B used at G = 2 and 4, group C at G = 4), which
 * change just after CLK rises; latches open while P1 is high pass them on only once HOLD has fallen
-* and P2 has opened (finding G3), and hold them through the hold phase. PB1 ... PC2B are the groups'
+* and P2 has opened (finding G3), and hold them through the hold phase. PB1 ... PC2 are the groups'
 * copies of P1, P1B, P2, P2B, gated by the latched selects; GB, GBN, GC, GCN the static selects
 
 * input: sreq = CLK or not EN (sample request), hreq its inverse
@@ -130,19 +130,14 @@ xpb1b_n3 pb1bm PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xpb1b_p1 PB1B t1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb1b_p2 PB1B lb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb1b_p3 PB1B PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* group B, S2 (4/0.15 and 8/0.35 gates plus wire, about 20 and 40 fF, against P2's 45 and P2B's 65 fF)
+* group B, S2 (an 8/0.15 NMOS gate plus wire, about 27 fF, against P2's 45 fF); the groups' S2 have
+* no PMOS, so P2B has no gated copy
 xpb2_n1 PB2 sq2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb2_n2 PB2 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb2_n3 PB2 lbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb2_p1 pb2p lbn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb2_p2 pb2q P2B pb2p VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb2_p3 PB2 sq2 pb2q VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb2b_n1 PB2B t2 pb2bn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb2b_n2 pb2bn lb pb2bm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb2b_n3 pb2bm PB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb2b_p1 PB2B t2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb2b_p2 PB2B lb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb2b_p3 PB2B PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * group C: the same gates, since its switches are group B's
 xpc1_n1 PC1 sq1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc1_n2 PC1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -162,12 +157,6 @@ xpc2_n3 PC2 lcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xpc2_p1 pc2p lcn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpc2_p2 pc2q P2B pc2p VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpc2_p3 PC2 sq2 pc2q VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpc2b_n1 PC2B t2 pc2bn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc2b_n2 pc2bn lc pc2bm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc2b_n3 pc2bm PC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc2b_p1 PC2B t2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc2b_p2 PC2B lc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpc2b_p3 PC2B PC2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * static selects for the ties and the load switches: GB = lb, GBN its inverse, each driving a load
 * switch's gate (16/0.15 or 32/0.35, 25 or 100 fF) and 15 fF of wire; they switch only inside a

@@ -1,11 +1,11 @@
 * hoksa_sc sampling network
-.subckt hoksa_sc VDD VSS VIN VCM X OUT P1 P1B P1E P1EB P2 P2B PB1 PB1B PB2 PB2B PC1 PC1B PC2 PC2B
+.subckt hoksa_sc VDD VSS VIN VCM X OUT P1 P1B P1E P1EB P2 P2B PB1 PB1B PB2 PC1 PC1B PC2
 + GB GBN GC GCN
 
 * gain G = C_S / C_F: group A (4 units) alone at G = 1, A + B (8) at G = 2, A + B + C (16) at G = 4
-* P1 P1B P2 P2B drive group A; PB1 PB1B PB2 PB2B and PC1 PC1B PC2 PC2B are the clock generator's
-* gated copies for groups B and C, each inside its parent phase, low (PMOS gates high) while the
-* group is unused. GB and GC are the latched selects (high: group used), GBN and GCN their inverses,
+* P1 P1B P2 P2B drive group A; PB1 PB1B PB2 and PC1 PC1B PC2 are the clock generator's gated
+* copies for groups B and C, each inside its parent phase, off (PB1B, PC1B high) while the group is
+* unused. GB and GC are the latched selects (high: group used), GBN and GCN their inverses,
 * static between gain changes: they tie an unused group's plate to X and switch the load at OUT
 
 * group A: S1 VIN to B on P1
@@ -49,9 +49,11 @@ xcs4 X B sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * size read C_X 203.1 fF at ss_cold, gain 1; these and group C's S2 at half, 195.8 fF)
 xs1bn VIN PB1 BB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xs1bp VIN PB1B BB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* S2 half group A's: about 2 kohm at ss_cold, so R_B C_S = 2 ns
-xs2bn VCM PB2 BB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=9.16 ps=4.58 nf=2
-xs2bp VCM PB2B BB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58 nf=2
+* S2 an lvt NMOS alone: it passes only VCM (0.8 V), 1.7 kohm at ss_cold (R_B C_S = 1.7 ns), and an
+* unused plate tied to X then carries no PMOS, whose n-well junction and VDD-high gate coupled VDD
+* into X: C(VDD, X) at gain 1 read 9.0 fF with transmission gates, 5.3 fF now (ff_hot, hold), 2.7 fF
+* at gain 4; the 10 kHz supply rejection had fallen from 64.8 to 61.2 dB at ff_hot (design notes)
+xs2bn VCM PB2 BB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58 nf=2
 * tie: an unused group's plate held at X by a static switch, so the group holds no charge and its
 * 1 pF leaves X (finding G1: a floating plate pumps charge at 125 C); it only carries the off
 * switches' leakage, so the smallest lvt device: 0.42/0.15, tens of kohm at 0.8 V
@@ -63,12 +65,11 @@ xcsb4 X BB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * group C of C_S, 2 pF on plate BC, used at G = 4
 * S1 and S2 as group B's on twice the plate: tracking tau 25 ns of a 490 ns sample, R_B C_S about
-* 4 ns at ss_cold against a hold tau of 56 ns at G = 4; group A's sizes would add their junctions
+* 3.4 ns at ss_cold against a hold tau of 56 ns at G = 4; group A's sizes would add their junctions
 * to C_X at G = 1 and 2
 xs1cn VIN PC1 BC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xs1cp VIN PC1B BC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs2cn VCM PC2 BC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=9.16 ps=4.58 nf=2
-xs2cp VCM PC2B BC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.16 pd=17.16 ps=8.58 nf=2
+xs2cn VCM PC2 BC VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58 nf=2
 xtcn BC GCN X VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xcsc1 X BC sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsc2 X BC sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

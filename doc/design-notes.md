@@ -867,6 +867,18 @@ C's S2 halved too (R_B C_S about 4 ns against a hold tau of 56 ns at gain 4): 19
 bench reads 145.0 fF. The leakage is the plates' junctions at a level near VCM, so it is an offset
 and a droop, not a gain error: the droop at ff_hot grows with it (droop bench).
 
+**Supply rejection with the groups tied to X.** The first whole-circuit run with the groups
+(clean clone of 9b15aa9, stopped before its end) read the 10 kHz supply rejection 61.2 dB at
+ff_hot against 64.8 dB before (CI run of cb4599f), and the 730 kHz stretch 25.6 dB against 29.4
+dB, at every corner 3 to 4 dB down. An unused plate tied to X brings its switches' VDD-referenced
+capacitance onto X: the PMOS halves' n-well junctions and their gates, held at VDD to keep them
+off. An AC probe of hoksa_sc in hold (ff_hot, X and OUT held, 1 V on VDD) read C(VDD, X) = 9.0 fF
+at gain 1 against 2.7 fF at gain 4, where the plates are driven; without the groups' S2 PMOS 5.3
+fF, without their S1 PMOS too 3.8 fF, without the ties 2.7 fF. The groups' S2 only ever pass VCM
+(0.8 V), where an lvt NMOS alone conducts: 8/0.15 in two fingers reads 1.7 kohm at ss_cold (4/0.15
+4.7 kohm, 12/0.15 0.9 kohm; op point, VGS = 0.82 V), so groups B and C now have NMOS-only S2 and
+the clock generator no gated copy of P2B. S1 keeps its PMOS: VIN reaches 1.0 V at gain 2.
+
 **Load switches.** Transmission gates of twice S2's width (16/0.15, 32/0.35) took rising settling at
 gain 1, ss_hot, from 314.1 ns (the gain-1 design, CI run of cb4599f) to 340.6 ns (324.7 ns fall);
 the same circuit with the switches shorted read 323.9 ns and with the groups removed 332.6 ns
