@@ -777,3 +777,199 @@ def gate_delay(data, net, starts, vdd, direction):
             raise MeasureError(f"{net} does not {direction} within {GATE_WINDOW * 1e9:g} ns of CLK's fall at {start * 1e6:.4f} us")
         delays.append(after[0] - start)
     return float(np.mean(delays))
+
+
+# Gain changes from the GAIN pins (modes bench)
+
+# GAIN1 GAIN0 and their gains; 11 keeps the last valid gain
+CODE_GAINS = {(0, 0): 1, (0, 1): 2, (1, 0): 4}
+GAIN_PINS = ("gain1", "gain0")
+# the clock generator's latched selects: group B used (gains 2 and 4), group C used (gain 4)
+SELECTS = ("xdut.gb", "xdut.gc")
+SELECT_GAINS = {(0, 0): 1, (1, 0): 2, (1, 1): 4}
+MODE_SIGNALS = SIGNALS + ("ready",) + GAIN_PINS + SELECTS
+# Pin edges closer together than this are one change of the code
+CODE_GROUP = 20e-9
+# A change closer than this to a rising CLK edge leaves the synchroniser's edge unknown
+CODE_EDGE_GUARD = 5e-9
+# A READY sample within this of VCM + G (VIN - VCM) for the gain applied has that gain
+GAIN_BAND = 2e-3
+# Samples whose VIN agrees within this are at one input level
+LEVEL_BAND = 1e-3
+
+
+class CodeChange(NamedTuple):
+    time: float      # the change's first pin crossing at VDD/2 (s)
+    code: tuple      # (GAIN1, GAIN0) after it
+    gain: int        # the gain in force after it: the code's, or the last valid one for 11
+    previous: int    # the gain in force before it
+    sync: float      # the second rising CLK edge after it, where the synchroniser passes it on (s)
+
+
+def _level(value, vdd, name, when):
+    if value > 0.9 * vdd:
+        return 1
+    if value < 0.1 * vdd:
+        return 0
+    raise MeasureError(f"{name} is {value:.3f} V at {when * 1e6:.4f} us, neither low nor high")
+
+
+def code_changes(data, vdd):
+    """Every change of the GAIN pins' code, with the gain in force after it and its synchronising edge.
+
+    The code before the first change must be valid. A change is synchronised by two flops on CLK's
+    rising edge, so it is passed on at the second rising edge after it; a change within
+    CODE_EDGE_GUARD of a rising edge is refused, since the flops may take it at either edge.
+    """
+    t = data["time"]
+    _, rises = clock_edges(data, vdd)
+    edges = np.sort(np.concatenate([crossings(t, data[pin], vdd / 2, "both") for pin in GAIN_PINS]))
+    if not len(edges):
+        raise MeasureError("the GAIN pins never change")
+    groups = [[edges[0]]]
+    for edge in edges[1:]:
+        if edge - groups[-1][-1] < CODE_GROUP:
+            groups[-1].append(edge)
+        else:
+            groups.append([edge])
+
+    def code_at(when):
+        return tuple(_level(value_at(t, data[pin], [when])[0], vdd, pin.upper(), when) for pin in GAIN_PINS)
+
+    gain = CODE_GAINS.get(code_at(t[0]))
+    if gain is None:
+        raise MeasureError(f"the GAIN pins start at code {code_at(t[0])}, which has no gain")
+    changes = []
+    for group in groups:
+        first, settled = group[0], group[-1] + CODE_GROUP / 2
+        if settled > t[-1]:
+            raise MeasureError(f"the GAIN pins change at {first * 1e6:.4f} us, too near the run's end")
+        code = code_at(settled)
+        near = np.abs(rises - first)
+        if len(rises) and np.min(near) < CODE_EDGE_GUARD:
+            raise MeasureError(f"the GAIN pins change at {first * 1e6:.4f} us, {np.min(near) * 1e9:.2f} ns from a rising "
+                               f"CLK edge: the synchroniser's edge is unknown")
+        later = rises[rises > first]
+        if len(later) < 2:
+            raise MeasureError(f"the change at {first * 1e6:.4f} us has no second rising CLK edge after it")
+        new = CODE_GAINS.get(code, gain)
+        changes.append(CodeChange(float(first), code, new, gain, float(later[1])))
+        gain = new
+    return changes
+
+
+def gains_applied(data, vdd, when):
+    """The array's gain from the latched selects GB and GC at each of the times when."""
+    t = data["time"]
+    found = []
+    for moment in when:
+        selects = tuple(_level(value_at(t, data[name], [moment])[0], vdd, name, moment) for name in SELECTS)
+        if selects not in SELECT_GAINS:
+            raise MeasureError(f"selects GB GC = {selects} at {moment * 1e6:.4f} us: no gain")
+        found.append(SELECT_GAINS[selects])
+    return np.array(found)
+
+
+def mode_changes(data, vdd, vcm=VCM):
+    """Held samples across the run's gain changes: figures, and one line a change for the log.
+
+    A held sample is marked ready when READY is high as HOLD falls, as the ADC converts it. The gain
+    applied to a sample is the selects' at its hold's start; a sample whose selects differ at HOLD's
+    fall mixes two gains. Figures:
+    before_change_mv: the worst |last ready sample before a change's synchronising edge minus the
+      mean of the earlier ready samples at the same gain and VIN level since the previous change's
+      first ready sample| (that one is judged by after_change_mv, not taken as settled);
+    after_change_mv: the worst |first ready sample after a change's synchronising edge minus
+      VCM + G (VIN - VCM)| for the gain in force after the change (the last valid gain for 11);
+    wrong_gain_samples: ready samples that mix two gains or lie further than GAIN_BAND from
+      VCM + G (VIN - VCM) for the gain applied;
+    ready_holdoff_cycles: the fewest hold phases between the last ready sample before and the first
+      after a change of the gain (none of them ready);
+    invalid_ready_samples: ready samples from the synchronising edge of a change into 11 to that of
+      the change out of it; invalid_kept_mv: the worst |held sample there minus VCM + G (VIN - VCM)|
+      for the gain kept.
+    """
+    samples = held_samples(data, vdd, least=1)
+    t = data["time"]
+    marked = value_at(t, data["ready"], samples.hold_fall) > vdd / 2
+    applied = gains_applied(data, vdd, samples.start)
+    mixed = applied != gains_applied(data, vdd, samples.hold_fall)
+    ideal = vcm + applied * (samples.vin - vcm)
+    wrong = marked & (mixed | (np.abs(samples.out - ideal) > GAIN_BAND))
+    changes = code_changes(data, vdd)
+    count = len(samples.start)
+    ready = np.flatnonzero(marked)
+    if not len(ready):
+        raise MeasureError("no held sample is marked ready")
+
+    before_errors, after_errors, holdoffs = [], [], []
+    invalid_ready, kept_errors = 0, []
+    window_from, settled_from = -np.inf, -np.inf
+    for k, change in enumerate(changes):
+        following = changes[k + 1].sync if k + 1 < len(changes) else np.inf
+        source = "11" if k > 0 and changes[k - 1].code == (1, 1) else f"gain {change.previous}"
+        target = f"11 (gain {change.gain} kept)" if change.code == (1, 1) else f"gain {change.gain}"
+        name = f"{source} to {target} at {change.time * 1e6:.4f} us"
+        line = f"{name}, synchronised at {change.sync * 1e6:.4f} us:"
+        earlier = [i for i in ready if samples.start[i] < change.sync]
+        later = [i for i in ready if samples.start[i] > change.sync]
+
+        # Last ready sample before the change against its settled value; out of 11, the entry's
+        # line has judged it, and a ready sample since counts as one marked while 11 stood
+        since = [i for i in earlier if samples.start[i] > window_from]
+        if k > 0 and changes[k - 1].code == (1, 1):
+            line += f" {len(since)} ready samples since the change into 11"
+        elif since:
+            last = since[-1]
+            same = [i for i in since[:-1] if samples.start[i] > settled_from and applied[i] == applied[last]
+                    and abs(samples.vin[i] - samples.vin[last]) < LEVEL_BAND]
+            if not same:
+                raise MeasureError(f"{name}: no earlier ready sample at the gain and VIN of the last one, "
+                                   f"at {samples.start[last] * 1e6:.4f} us, to settle it against")
+            settled = float(np.mean(samples.out[same]))
+            before_errors.append(abs(samples.out[last] - settled))
+            line += (f" last ready sample at {samples.start[last] * 1e6:.4f} us {samples.out[last]:.6f} V, "
+                     f"settled {settled:.6f} V (mean of {len(same)})")
+        else:
+            raise MeasureError(f"{name}: no ready sample before it since the previous change")
+        window_from = change.sync
+
+        # First ready sample after it against the gain in force; into 11, none is expected
+        after = later[0] if later and samples.start[later[0]] < following else None
+        if change.code == (1, 1):
+            line += "; the gain kept"
+        elif after is not None:
+            expected = vcm + change.gain * (samples.vin[after] - vcm)
+            after_errors.append(abs(samples.out[after] - expected))
+            low = [i for i in range(count) if earlier and samples.start[earlier[-1]] < samples.start[i] < samples.start[after]]
+            if change.gain != change.previous:
+                holdoffs.append(len(low))
+            line += (f"; first ready sample at {samples.start[after] * 1e6:.4f} us {samples.out[after]:.6f} V against "
+                     f"{expected:.6f} V, after {len(low)} hold phases with READY low")
+            settled_from = samples.start[after]
+        else:
+            where = "before the next change" if k + 1 < len(changes) else "in the run"
+            raise MeasureError(f"{name}: no ready sample after it {where}")
+
+        # Code 11: READY low, the last valid gain kept
+        if change.code == (1, 1):
+            inside = [i for i in range(count) if change.sync < samples.start[i] < following]
+            if not inside:
+                raise MeasureError(f"{name}: no hold phase while 11 stands")
+            invalid_ready += int(np.sum(marked[inside]))
+            kept = vcm + change.gain * (samples.vin[inside] - vcm)
+            kept_errors.append(float(np.max(np.abs(samples.out[inside] - kept))))
+            line += f"; {len(inside)} hold phases while 11 stands, {int(np.sum(marked[inside]))} of them ready"
+        progress(line)
+
+    if not before_errors or not after_errors:
+        raise MeasureError("no change with a ready sample on both sides")
+    figures = {"changes": len(changes), "ready_samples": len(ready),
+               "before_change_mv": max(before_errors) * 1e3,
+               "after_change_mv": max(after_errors) * 1e3,
+               "wrong_gain_samples": int(np.sum(wrong)),
+               "ready_holdoff_cycles": min(holdoffs) if holdoffs else math.nan}
+    if kept_errors:
+        figures["invalid_ready_samples"] = invalid_ready
+        figures["invalid_kept_mv"] = max(kept_errors) * 1e3
+    return figures

@@ -933,3 +933,159 @@ def test_runt_is_the_longest_stretch_not_the_sum(tmp_path):
     status, figures, _, error = sweep_post(tmp_path, data)
     assert status == 0, error
     assert figures["runt_ready_max_ns"] == pytest.approx(0.3, abs=1e-3)
+
+
+# Gain changes from the GAIN pins
+
+MODE_NETS = ("clk", "hold", "out", "adc", "vin", "ready", "gain1", "gain0", "xdut.gb", "xdut.gc")
+MODE_HOLDS = 25
+# (time, GAIN1 GAIN0 after it): mid-hold 00 to 01, mid-sample 01 to 00, mid-hold 00 to 11, mid-sample 11 to 00
+MODE_CHANGES = [(3.7e-6, (0, 1)), (9.2e-6, (0, 0)), (15.7e-6, (1, 1)), (19.3e-6, (0, 0))]
+# hold k's gain, the applied selects changing at the third rising edge after each change (k us)
+MODE_GAINS = [1] * 6 + [2] * 6 + [1] * 13
+# READY low from the synchronising edge (second rising edge after a change) to the second hold
+# phase after the new gain applies, or after the code returns from 11
+MODE_READY_LOW = [(5.01e-6, 7.5015e-6), (11.01e-6, 13.5015e-6), (17.01e-6, 22.5015e-6)]
+MODE_SELECTS = {1: (0, 0), 2: (1, 0), 4: (1, 1)}
+
+
+def modes_file(folder, changes=MODE_CHANGES, gains=MODE_GAINS, ready_low=MODE_READY_LOW, error=None,
+               offset=0.05e-3, mixed=None):
+    """Holds 0 to 23 at 1 MHz, VIN alternating VCM + 0.1 V (even holds) and VCM - 0.1 V, READY high
+    from hold 1 outside ready_low; error {hold: volts} moves held samples; mixed: a hold in which the
+    select GB changes from 100 ns after CLK falls to HOLD's fall."""
+    holds = periodic_holds(MODE_HOLDS)
+    inputs = [VCM + (0.1 if k % 2 == 0 else -0.1) for k in range(MODE_HOLDS)]
+    held = [VCM + offset + gain * (level - VCM) for gain, level in zip(gains, inputs)]
+    for k, value in (error or {}).items():
+        held[k] += value
+    data = waveform(holds, inputs, held, holds[-1][0] + 100e-9)
+    t = data["time"]
+    ready = ramp(t, holds[1][0] + 1.5e-9, 1e-9, 0.0, VDD)
+    for low, high in ready_low:
+        ready = np.where((t >= low - 1e-9) & (t < high - 1e-9), np.minimum(ready, np.maximum(
+            ramp(t, low, 1e-9, VDD, 0.0), ramp(t, high, 1e-9, 0.0, VDD))), ready)
+    data["ready"] = ready
+    code = {"gain1": np.zeros_like(t), "gain0": np.zeros_like(t)}
+    for when, (one, zero) in changes:
+        for pin, level in (("gain1", one), ("gain0", zero)):
+            code[pin] = np.where(t >= when - 1e-9, ramp(t, when, 2e-9, code[pin][np.searchsorted(t, when - 2e-9)], level * VDD), code[pin])
+    data.update(code)
+    selects = np.array([MODE_SELECTS[gain] for gain in gains], float)
+    for name, column in (("xdut.gb", 0), ("xdut.gc", 1)):
+        level = np.full_like(t, selects[0, column] * VDD)
+        for k in range(1, len(gains)):
+            if selects[k, column] != selects[k - 1, column]:
+                level = np.where(t >= holds[k][0] - 0.4e-6, selects[k, column] * VDD, level)
+        if mixed is not None and name == "xdut.gb":
+            level = np.where((t >= holds[mixed][0] + 100e-9) & (t < holds[mixed][1] + 20e-9), VDD - level, level)
+        data[name] = level
+    return write(folder / "modes.dat", data, names=MODE_NETS)
+
+
+def test_modes_clean_run(tmp_path):
+    modes_file(tmp_path)
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status == 0, error
+    assert figures["changes"] == 4
+    assert figures["wrong_gain_samples"] == 0
+    assert figures["before_change_mv"] == pytest.approx(0, abs=1e-6)
+    # the offset alone, 0.05 mV
+    assert figures["after_change_mv"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["ready_holdoff_cycles"] == 2
+    assert figures["invalid_ready_samples"] == 0
+    assert figures["invalid_kept_mv"] == pytest.approx(0.05, abs=1e-3)
+    assert "0 ready samples since the change into 11" in error
+
+
+@pytest.mark.parametrize("first, second", [(0.1e-3, 0.3e-3), (0.3e-3, 0.1e-3)])
+def test_modes_before_change_worst_either_order(tmp_path, first, second):
+    # hold 4 is the last ready sample before the first change, hold 10 before the second;
+    # a factor 2 or a settled value taken from the disturbed sample itself reads wrong
+    modes_file(tmp_path, error={4: first, 10: -second})
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status == 0, error
+    assert figures["before_change_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["wrong_gain_samples"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.5e-3, 1.5e-3), (1.5e-3, 0.5e-3)])
+def test_modes_after_change_worst_either_order(tmp_path, first, second):
+    # hold 7 is the first ready sample at gain 2, hold 13 the first back at gain 1
+    modes_file(tmp_path, offset=0.0, error={7: first, 13: -second})
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status == 0, error
+    assert figures["after_change_mv"] == pytest.approx(1.5, abs=1e-3)
+    # the after sample is not taken as settled for the next change
+    assert figures["before_change_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_modes_wrong_gain_counted(tmp_path):
+    # READY back one hold early after the first change, on hold 6 (gain 2 already), and hold 9
+    # holding gain 1's value while the selects say gain 2
+    ready_low = [(5.01e-6, 6.5015e-6)] + MODE_READY_LOW[1:]
+    modes_file(tmp_path, ready_low=ready_low, error={9: -0.1})
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status == 0, error
+    assert figures["wrong_gain_samples"] == 1
+    assert figures["ready_holdoff_cycles"] == 1
+
+
+def test_modes_mixed_hold_counted(tmp_path):
+    modes_file(tmp_path, mixed=8)
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status == 0, error
+    assert figures["wrong_gain_samples"] == 1
+
+
+def test_modes_ready_while_11_stands(tmp_path):
+    # READY back at hold 19 while the pins still hold 11, hold 19 at gain 1 kept
+    ready_low = MODE_READY_LOW[:2] + [(17.01e-6, 19.5015e-6), (20.01e-6, 22.5015e-6)]
+    modes_file(tmp_path, ready_low=ready_low)
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status == 0, error
+    assert figures["invalid_ready_samples"] == 1
+    assert figures["wrong_gain_samples"] == 0
+
+
+def test_modes_gain_not_kept_in_11(tmp_path):
+    # the samples while 11 stands at gain 4 (0.4 V away from the kept gain 1's 0.1 V)
+    modes_file(tmp_path, error={18: 0.3, 19: -0.3})
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status == 0, error
+    assert figures["invalid_kept_mv"] == pytest.approx(300.05, abs=1e-2)
+
+
+def test_modes_refuses_a_change_at_a_clock_edge(tmp_path):
+    modes_file(tmp_path, changes=[(4.0e-6 + 1e-9, (0, 1))] + MODE_CHANGES[1:])
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status != 0 and not figures and "from a rising CLK edge" in error
+
+
+def test_modes_refuses_no_settled_reference(tmp_path):
+    # READY first rises at hold 4, so the last ready sample before the first change stands alone
+    ready_low = [(1.0e-6, 4.5015e-6)] + MODE_READY_LOW
+    modes_file(tmp_path, ready_low=ready_low)
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status != 0 and not figures and "to settle it against" in error
+
+
+def test_modes_refuses_missing_or_garbled_input(tmp_path):
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status != 0 and not figures and "no such file" in error
+    modes_file(tmp_path)
+    data = measure.read_wrdata(tmp_path / "modes.dat", names=MODE_NETS)
+    write(tmp_path / "modes.dat", data, names=MODE_NETS[:-1])
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status != 0 and not figures and "no column xdut.gc" in error
+    selects = data["xdut.gb"]
+    data["xdut.gb"] = np.full_like(data["time"], VDD / 2)
+    write(tmp_path / "modes.dat", data, names=MODE_NETS)
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status != 0 and not figures and "neither low nor high" in error
+    data["xdut.gb"] = selects
+    data["gain0"] = np.zeros_like(data["time"])
+    data["gain1"] = np.zeros_like(data["time"])
+    write(tmp_path / "modes.dat", data, names=MODE_NETS)
+    status, figures, error = post("post_modes.py", tmp_path)
+    assert status != 0 and not figures and "never change" in error
