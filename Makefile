@@ -6,7 +6,7 @@ CONFIG := signoff/hoksa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-.PHONY: all tables layout test model-slips sim signoff check crossings logic flow seq-netlist linearity plots datasheet clean
+.PHONY: all tables layout test model-slips sim signoff check crossings modes logic flow seq-netlist linearity plots datasheet clean
 
 all: check
 
@@ -63,6 +63,12 @@ check: tables layout test
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI: doc/crossings.md
 crossings: layout
 	$(PYTHON) benches/crossings.py --out build/crossings --doc doc/crossings.md
+
+# outside CI: every bench that the gain parameter applies to, at gains 2 and 4 and every corner,
+# JOBS runs at once (one ngspice thread each): doc/modes.md
+JOBS ?= $(shell nproc)
+modes: layout
+	$(PYTHON) benches/modes_table.py -j $(JOBS) --out build/modes --doc doc/modes.md
 
 # the sequencer's random bench and reset test in Icarus, on the RTL and on cells/hoksa_seq.spice
 logic:

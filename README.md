@@ -250,6 +250,7 @@ make flow       # the sequencer through the stock OpenROAD flow (also a bench of
 make linearity  # outside CI: the model's transfer over 1024 codes, written to doc/linearity.md
 make model-slips # outside CI: each slip of the model's review on a scratch copy, and the test that catches it
 make crossings  # outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
+make modes      # outside CI: the benches of the gain rows at gains 2 and 4, every corner, JOBS runs at once: doc/modes.md
 make plots      # the plots of doc/ from the last sign-off run and the layouts
 make datasheet  # doc/datasheet.md and its plots from a finished sign-off run (RUN=clone COMMIT=hash)
 ```
