@@ -26,9 +26,11 @@ EVERY = CORNERS
 class Figure:
     """One line of the table: a bench's figure, its limit and the corners that the limit binds at."""
 
-    def __init__(self, label, bench, name, unit, bound=None, limit=None, corners=EVERY, scale=None, note=""):
+    def __init__(self, label, bench, name, unit, bound=None, limit=None, corners=EVERY, scale=None, note="",
+                 stretch=False):
         self.label, self.bench, self.name, self.unit = label, bench, name, unit
         self.bound, self.limit, self.corners, self.scale, self.note = bound, limit, corners, scale, note
+        self.stretch = stretch
 
     def value(self, figures, gain):
         if self.name not in figures:
@@ -59,8 +61,8 @@ FIGURES = [
            note="output over G"),
     Figure("C_X, the virtual ground's capacitance", "noise", "cx_ff", "fF"),
     Figure("supply rejection, 10 kHz", "psrr", "psrr_10k_db", "dB", "min", 50),
-    Figure("supply rejection, 730 kHz (stretch)", "psrr", "psrr_730k_db", "dB", "min", 30,
-           note="a stretch row at gain 1"),
+    Figure("supply rejection, 730 kHz", "psrr", "psrr_730k_db", "dB", "min", 30,
+           note="a stretch row, which gates nothing", stretch=True),
     Figure("offset without mismatch, input-referred", "offset", "offset_mv", "mV", "max", 3,
            scale=lambda value, gain: abs(value) / gain,
            note="held offset over G; the specification's 3 mV bounds the sigma of 30 seeds, not run here"),
@@ -79,6 +81,9 @@ BENCHES = ("psrr", "settle", "transfer", "supply", "noise", "gain", "droop", "ap
 NOT_RUN = [("offset sigma, 30 seeds, input-referred", "<= 3 mV",
             "make modes runs --samples 0; the mismatch run is 30 runs a gain and a corner")]
 
+LOG = "signoff.log"
+UNFINISHED = "not finished when this file was written"
+TRAILER = re.compile(r"^exit code (-?\d+) after (\d+) s$")
 SUMMARY = re.compile(r"^(\w+) (\w+) gain=([0-9.]+)(.*?): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 
@@ -94,10 +99,26 @@ def simulate(bench, corner, gain, out):
         code, lines = done.returncode, (done.stdout + done.stderr).splitlines()
     except OSError as error:
         code, lines = -1, [f"could not start signoff: {error}"]
+    seconds = time.monotonic() - start
     Path(folder).mkdir(parents=True, exist_ok=True)
-    Path(folder, "signoff.log").write_text("\n".join([" ".join(command)] + lines) + "\n")
+    Path(folder, LOG).write_text("\n".join([" ".join(command)] + lines + [f"exit code {code} after {seconds:.0f} s"]) + "\n")
     return {"bench": bench, "corner": corner, "gain": gain, "command": " ".join(command), "code": code,
-            "lines": lines, "seconds": time.monotonic() - start}
+            "lines": lines, "seconds": seconds}
+
+
+def collect(out):
+    """The runs whose logs stand under out, as simulate() returned them."""
+    runs = {}
+    for log in sorted(Path(out).glob(f"gain*/*.*/{LOG}")):
+        text = log.read_text().splitlines()
+        match = TRAILER.match(text[-1]) if len(text) >= 2 else None
+        if not match:
+            raise ValueError(f"{log}: no exit code on its last line")
+        gain = int(log.parent.parent.name.removeprefix("gain"))
+        bench, _, corner = log.parent.name.partition(".")
+        runs[gain, bench, corner] = {"bench": bench, "corner": corner, "gain": gain, "command": text[0],
+                                     "code": int(match.group(1)), "lines": text[1:-1], "seconds": float(match.group(2))}
+    return runs
 
 
 def figures_of(run):
@@ -133,11 +154,10 @@ def reason_lines(run):
     return [line for line in run["lines"] if line.strip() and not SUMMARY.match(line)][-12:]
 
 
-def cell(figure, run, gain, selected):
+def cell(figure, run, gain, selected, missing=UNFINISHED):
     """(text, verdict) of one figure at one corner: verdict met, missed, measured or not run."""
     if run is None:
-        why = "not selected" if not selected else "not finished when this file was written"
-        return f"not run ({why})", "not run"
+        return f"not run ({missing if selected else 'not selected'})", "not run"
     if why := failure(run):
         return f"**not run** ({why})", "not run"
     value = figure.value(figures_of(run), gain)
@@ -158,7 +178,7 @@ def status(verdicts, figure):
     absent = [corner for corner, verdict in verdicts.items() if verdict == "not run"]
     parts = []
     if missed:
-        parts.append("**missed** at " + ", ".join(missed))
+        parts.append(("missed (stretch) at " if figure.stretch else "**missed** at ") + ", ".join(missed))
     if absent:
         parts.append("**not run** at " + ", ".join(absent))
     if not parts:
@@ -168,7 +188,7 @@ def status(verdicts, figure):
     return "; ".join(parts)
 
 
-def write(path, runs, selection, commit, date, total):
+def write(path, runs, selection, commit, date, total, missing=UNFINISHED):
     drawn = sorted(block["name"] for block in tomllib.loads(Path(CONFIG).read_text()).get("cell", []) if block.get("layout"))
     views = sorted({line.split(";")[0].removeprefix("Not a sign-off. ") for run in runs.values()
                     for line in run["lines"] if line.startswith("Not a sign-off.")})
@@ -192,7 +212,7 @@ def write(path, runs, selection, commit, date, total):
             verdicts, texts = {}, []
             for corner in CORNERS:
                 selected = figure.bench in benches and corner in corners
-                text, verdict = cell(figure, runs.get((gain, figure.bench, corner)), gain, selected)
+                text, verdict = cell(figure, runs.get((gain, figure.bench, corner)), gain, selected, missing)
                 texts.append(text)
                 verdicts[corner] = verdict
             judged = ", ".join(figure.corners) if figure.bound is not None and figure.corners != EVERY else (
@@ -225,6 +245,10 @@ def main():
     parser.add_argument("--gains", default=",".join(map(str, GAINS)), help="gains, with commas")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches, with commas")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas")
+    parser.add_argument("--collect", action="store_true",
+                        help="simulate nothing: write the file from the runs whose logs stand under --out")
+    parser.add_argument("--commit", help="the commit that the runs simulated (default: this checkout's)")
+    parser.add_argument("--date", help="the runs' date (default: today)")
     arguments = parser.parse_args()
     gains = [int(word) for word in arguments.gains.split(",")]
     benches = arguments.benches.split(",")
@@ -235,13 +259,24 @@ def main():
             parser.error(f"unknown {what} {', '.join(map(str, unknown))}: choose from {', '.join(map(str, allowed))}")
 
     # Name the commit; a tree with changes is said so
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
-    date = datetime.date.today().isoformat()
+    commit = arguments.commit or subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                                                text=True).stdout.strip()
+    date = arguments.date or datetime.date.today().isoformat()
     todo = [(gain, bench, corner) for bench in BENCHES if bench in benches
             for gain in gains for corner in CORNERS if corner in corners]
+    selection = (gains, benches, corners)
+    if arguments.collect:
+        try:
+            runs = {key: run for key, run in collect(arguments.out).items() if key in todo}
+        except ValueError as error:
+            print(f"modes: error: {error}", file=sys.stderr, flush=True)
+            return 2
+        write(arguments.doc, {key: runs[key] for key in todo if key in runs}, selection, commit, date, len(todo),
+              missing=f"no finished run under {arguments.out}")
+        print(f"modes: {len(runs)} of {len(todo)} runs found under {arguments.out}; wrote {arguments.doc}", flush=True)
+        return 1 if len(runs) < len(todo) or any(failure(run) for run in runs.values()) else 0
     print(f"modes: {len(todo)} runs, gains {gains}, {arguments.jobs} at once", flush=True)
     runs, lock = {}, threading.Lock()
-    selection = (gains, benches, corners)
     write(arguments.doc, runs, selection, commit, date, len(todo))
     with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
         futures = [pool.submit(simulate, bench, corner, gain, arguments.out) for gain, bench, corner in todo]

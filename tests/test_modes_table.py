@@ -71,3 +71,24 @@ def test_status_names_the_corners_missed_and_not_run():
     verdicts = {"tt": "measured", "ss_cold": "not run", "ss_hot": "missed", "ff_hot": "met"}
     assert modes_table.status(verdicts, noise) == "**missed** at ss_hot; **not run** at ss_cold"
     assert modes_table.status({"tt": "measured", "ss_cold": "measured", "ss_hot": "met", "ff_hot": "met"}, noise) == "met"
+
+
+def test_collects_finished_runs_and_refuses_a_log_without_its_exit_code(tmp_path):
+    folder = tmp_path / "gain4" / "stability.ss_hot"
+    folder.mkdir(parents=True)
+    lines = ["signoff sim signoff/hoksa.toml stability --corner ss_hot --at gain=4", "stability ss_hot gain=4.0: pm_hold_deg=85.5",
+             "exit code 0 after 19 s"]
+    (folder / modes_table.LOG).write_text("\n".join(lines) + "\n")
+    runs = modes_table.collect(tmp_path)
+    assert list(runs) == [(4, "stability", "ss_hot")]
+    assert runs[4, "stability", "ss_hot"]["code"] == 0 and runs[4, "stability", "ss_hot"]["seconds"] == 19
+    assert modes_table.figures_of(runs[4, "stability", "ss_hot"]) == {"pm_hold_deg": 85.5}
+    (folder / modes_table.LOG).write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError, match="no exit code"):
+        modes_table.collect(tmp_path)
+
+
+def test_stretch_miss_gates_nothing():
+    stretch = next(item for item in modes_table.FIGURES if item.name == "psrr_730k_db")
+    verdicts = {"tt": "missed", "ss_cold": "met", "ss_hot": "met", "ff_hot": "met"}
+    assert modes_table.status(verdicts, stretch) == "missed (stretch) at tt"
