@@ -23,17 +23,17 @@ xsc vdd 0 vin vcm X OUT P1 P1B P1E P1EB P2 P2B pb1 pb1b pb2 pb2b pc1 pc1b pc2 pc
 * the groups' phases and selects at the deck's gain, as the clock generator gives them: a used
 * group's phases are its parents', an unused group's switches are off and its plate tied to X
 bpb1 pb1 0 v = {gsb} * v(P1)
-bpb1b pb1b 0 v = {gsb} * v(P1B) + {1 - gsb} * v(vdd)
+bpb1b pb1b 0 v = {gsb} * v(P1B) + (1 - {gsb}) * v(vdd)
 bpb2 pb2 0 v = {gsb} * v(P2)
-bpb2b pb2b 0 v = {gsb} * v(P2B) + {1 - gsb} * v(vdd)
+bpb2b pb2b 0 v = {gsb} * v(P2B) + (1 - {gsb}) * v(vdd)
 bpc1 pc1 0 v = {gsc} * v(P1)
-bpc1b pc1b 0 v = {gsc} * v(P1B) + {1 - gsc} * v(vdd)
+bpc1b pc1b 0 v = {gsc} * v(P1B) + (1 - {gsc}) * v(vdd)
 bpc2 pc2 0 v = {gsc} * v(P2)
-bpc2b pc2b 0 v = {gsc} * v(P2B) + {1 - gsc} * v(vdd)
+bpc2b pc2b 0 v = {gsc} * v(P2B) + (1 - {gsc}) * v(vdd)
 bgb gb 0 v = {gsb} * v(vdd)
-bgbn gbn 0 v = {1 - gsb} * v(vdd)
+bgbn gbn 0 v = (1 - {gsb}) * v(vdd)
 bgc gc 0 v = {gsc} * v(vdd)
-bgcn gcn 0 v = {1 - gsc} * v(vdd)
+bgcn gcn 0 v = (1 - {gsc}) * v(vdd)
 xadc vdd 0 OUT HOLD HOLDB PRE PREB VPRE ADC adc_load
 * wires between the blocks, as in cells/hoksa.spice: bias lines 60 um, X 30 um
 cw_nbias nbias 0 6f
