@@ -227,7 +227,9 @@ ADC connected; the bench ADC switch's own pedestal (a top-plate TG, 2 to 3 % of 
 apart by the gain and transfer benches. The supply-rejection rows fit the two tones to 40 held
 samples of one run with the tones; the known-answer rows show that fit reading a 50 dB tone on VIN,
 and the floor rows what the held samples hold at both tones without them (nanovolts). Every held-sample bench
-keeps the samples taken while READY is high, and fails unless READY rises after exactly one hold.
+keeps the samples taken while READY is high, and fails unless READY rises after exactly one hold,
+except the modes bench, whose READY falls at each gain change: it reads READY as HOLD falls and judges
+the last ready sample before each change of the GAIN pins and the first after it.
 
 ![settling at the four corners](doc/settle.png)
 

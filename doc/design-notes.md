@@ -241,6 +241,32 @@ were drawn and the clock delays lengthened, and which of them costs the 1.7 dB h
 apart. The 10 kHz row keeps 14.6 dB of margin. No attempt has been made
 on it yet; it stays in signoff/pending as a missed stretch.
 
+**Noise and stability slices: the unused groups' gates at 1 V (make modes, commit fd9a22f).** At
+gain 2 and ff_hot both benches failed their operating-point check: the hold slice read OUT 545 mV
+under VCM, the leakage probe -555 pA (stability) and -821 pA (noise) into X, and the OTA out of
+saturation (13.9 dB of loop gain). Cause: the slices drive the groups' phases and ties with
+B-sources such as `v = {gsb} * v(P1B) + {1 - gsb} * v(vdd)`, and ngspice puts the parameter's
+text into the expression, so that `{1 - gsb}` reads 1 - 1 * v(vdd): the ties' gates sat at 1 V (a
+tie with 0.2 V of gate drive is open), an unused group's S1 and S2 PMOS gates at 1 V (on, with
+VIN 0.1 to 0.2 V above the plate: 1.6 to 19 nA through S1's PMOS), and a used group's inverted
+phases 0.98 V low. Gain 1 had it too: `signoff sim signoff/hoksa.toml noise stability --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0` on 2a35abc fails noise and both phase margins at ff_hot
+(leakage probe -1679 pA, OUT 727 mV low). Fix: the parameter inside the brackets alone,
+`(1 - {gsb}) * v(vdd)`; an operating point of each slice at gains 1, 2 and 4 then reads every
+phase, select and tie gate at 0 or 1.98 V (ff_hot). Gain 1, the same command before and after:
+
+| corner | noise uV, before | after | pm hold deg, before | after | pm sample deg, before | after | leakage into X, after | C_X, after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 225.92 | 226.68 | 80.46 | 79.65 | 65.37 | 63.68 | 1.8 pA | 209.2 fF |
+| ss_cold | 169.60 | 169.32 | 84.36 | 81.58 | 66.95 | 62.37 | 3.1 pA | 215.5 fF |
+| ss_hot | 256.87 | 236.22 | 82.08 | 81.68 | 63.96 | 62.96 | 219.0 pA | 209.3 fF |
+| ff_hot | not measured | 284.21 | not measured | 79.38 | not measured | 64.50 | 216.5 pA | 203.0 fF |
+
+The leakage into X at 125 C, 217 to 219 pA at gain 1, 127 pA at gain 2 and 37 pA at gain 4, is
+that of the unused groups' switch junctions, which the ties put on X; the droop bench at gain 2
+reads it in the transient (144 uV/us at ff_hot, 126 pA on C_F at cap low). C_X at gain 1 reads
+203 to 215 fF against the architecture's 0.2 pF budget (finding K4).
+
 ## Sizing scripts (sizing/)
 
 **Stale sweep output used.** ngspice exits 0 after errors such as a missing vector, and the
@@ -1113,3 +1139,120 @@ Commit 957ce33 (cb4599f with design notes, deck comments and the datasheet gener
 15 s, 125.0 core-minutes; the whole circuit's spec 3131 s and its faults 409 s, the drawn blocks'
 configurations one core each before them. Within the budget of 30 minutes on 8 cores, 100 on 2
 and 180 core-minutes, with about 55 core-minutes left for the gain-4 rows.
+
+## Mode changes (benches/modes.sp, benches/post_modes.py)
+
+The GAIN pins come from a register that CLK does not clock, so a change can land anywhere in a
+cycle. The sequencer takes the code through two flops on CLK's rising edge and lowers READY at the
+second edge, the synchronising edge; its gain flops load the new selects at the third edge, and the
+clock generator's latches pass them to the groups' phases, the ties and the load switches only
+while P1 is high. READY returns with the second hold phase at the new gain. Code 11 keeps the last
+valid gain and holds READY low while it stands.
+
+**The bench.** benches/modes.sp runs the whole circuit from reset with the gain deck's warm-up
+(READY with hold 3) and drives GAIN1 GAIN0 through 100 ohm with 2 ns edges, each change at least
+0.2 us from a CLK edge: 00 to 01 (gain 1 to 2) in mid-hold at 3.93 us, 01 to 00 in mid-sample at
+8.37 us, 00 to 10 (1 to 4) in mid-hold at 13.91 us, 10 to 11 in mid-sample at 18.42 us, and 11
+back to 10 in mid-hold at 20.88 us. VIN is VCM + 0.1 V or VCM - 0.1 V and steps 0.2 us into the
+hold after each synchronising edge, so that gains 1, 2 and 4 hold 0.9, 1.0 and 1.2 V or 0.7, 0.6
+and 0.4 V and the first sample after a change differs from the last one before it in VIN as well
+as in gain. The ADC is precharged to the opposite full scale in every sample phase. Each gain gives
+three ready samples, and the run is 24.25 us.
+
+The post script (measure.mode_changes) reads READY at HOLD's fall, when the ADC converts, and the
+gain applied from the latched selects GB and GC at the hold's start and again at HOLD's fall, so a
+ready sample whose selects move inside its hold counts as a wrong gain. It finds each code change on
+the pins and takes the second rising CLK edge after it as its synchronising edge; a change within
+5 ns of an edge is refused, since the flops can then take it at either edge. The settled value of
+the last ready sample before a change is the ready sample before it at the same gain and VIN. The
+alternative, VCM + G (VIN - VCM) plus an offset measured in the steady part, was not used because
+the gain error at gain 4 alone puts the full-scale samples 0.14 to 0.43 mV off the ideal line at
+ff_hot, the size of the 0.4 mV bound. The first ready sample after a change is judged against
+VCM + G (VIN - VCM) and the function row's 2 mV. tests/test_measure.py checks the measure on
+synthetic runs with known answers, worst values in both orders, an early READY, a mixed hold, READY
+while 11 stands, a change at a clock edge and missing or garbled columns.
+
+**Figures** (`signoff sim signoff/hoksa.toml modes --corner C --samples 0`, the deck of commit
+3c8071e, OTA and bias extracted, the rest schematic; CPU time of the ngspice run with the machine
+under a load of 10 to 15 on 8 cores):
+
+| figure | limit | ss_cold | ff_hot |
+|---|---|---|---|
+| before_change_mv | <= 0.4 | 5.8e-6 | 1.6e-4 |
+| wrong_gain_samples | 0 | 0 | 0 |
+| after_change_mv | <= 2 | 0.2457 | 0.4275 |
+| invalid_ready_samples | 0 | 0 | 0 |
+| invalid_kept_mv | <= 2 | 0.2457 | 0.4275 |
+| ready_holdoff_cycles | none | 2 | 2 |
+| time points, CPU | | 30139, 308 s | 28110, 288 s |
+
+What the runs show, from their modes.dat:
+
+- The last ready sample before a change equals the one before it to nanovolts (ss_cold) and a
+  fraction of a microvolt (ff_hot). At the synchronising edge only READY moves, and the array takes
+  the new selects a whole cycle later, so the race of finding G3 (a select that moves while HOLD
+  and P2 are still high) cannot reach a sample marked ready.
+- READY falls 0.64 to 0.71 ns after HOLD at ss_cold and 0.24 to 0.29 ns after it at ff_hot at each
+  synchronising edge, so the hold that ends there is marked ready. An ADC that captures READY on
+  HOLD's fall may take that one sample as ready or not; either is right, since it holds the old
+  gain, settled.
+- GB and GC change 18.3 ns (ss_cold) and 7.1 ns (ff_hot) after the rising edge that loads them,
+  once P1 has risen and the latches are open, some 480 ns before P1E falls.
+- The first hold at the new gain, which READY leaves unmarked, already holds the settled value of
+  the new gain within 6 uV at ss_cold (2 to 1, with the 2 pF load switched back and group B's
+  plate tied back to X through its small tie; 4 uV at 1 to 2, 1 uV at 1 to 4) and within 0.4 uV
+  at ff_hot. The load's stale charge and the plate's leave microvolts for one hold, and the
+  hold-off's second hold is margin.
+- While 11 stands (two holds) the samples hold gain 4 as before it: invalid_kept_mv is the gain-4
+  samples' own distance from the ideal line, the 0.4 V sample's 0.43 mV at ff_hot. The change back
+  to 10 restores READY with the second hold after its synchronising edge, so READY stays low for
+  three hold phases in all.
+
+**A run took 5 minutes, over the 4 minute aim.** The first deck alternated VIN every hold, gave
+gain 1 five ready samples and ran 31.25 us with the other decks' 2 ns largest step: 43245 and
+45478 points, 301 and 325 s at ff_hot and ss_cold with the machine's load near 4. Cause: three
+quarters of the points lie in the 25 ns after each CLK edge, about 420 an edge, where the
+sequencer's and the clock generator's gates switch at reltol 1e-5, so the cost goes with the number
+of cycles. An alternating VIN also needs four ready samples a gain, since the sample two holds back
+is the only one at the same VIN that is not the first after the change. Fix: VIN constant within a
+gain and stepped at each change (three ready samples a gain, 24 cycles in place of 31) and a 4 ns
+largest step. At ss_cold on the 28.25 us schedule between the two, the 4 ns step read
+after_change_mv 0.24429 against 0.24439 mV, invalid_kept_mv 0.24430 against 0.24438 mV and
+before_change_mv 6.6 against 7.2 nV, with 35243 points against 41299 and 305 s of CPU against
+345 s in runs side by side. The final deck has 30139 and 28110 points (ss_cold, ff_hot). At the 7
+ms a point of the first runs that would be about 3.6 and 3.3 minutes, an estimate: under the load of
+the runs in the table above they took 5.1 and 4.8 minutes. The rows run the bench at both corners
+in CI, two runs.
+
+**signoff read before_change_mv at ff_hot as unmeasured.** It printed "not measured: ... seems not
+to be printed in mV" for 1.4e-4 mV against 0.4 mV. Cause: the figure is truly a tenth of a
+microvolt, since the sample repeats the settle of the one before it. Fix: the bench lists it in
+as_printed, with the reason beside it.
+
+**A ready sample while 11 stood was taken as the change's first sample after it.** The measure's
+first version looked for the first ready sample after every change, 11 included, and the test with
+READY back during 11 then stopped on the return to 10 with no settled sample. Fix: a change into 11
+takes no sample after it; ready samples from its synchronising edge to that of the change out of
+it count in invalid_ready_samples, and the held samples there are judged against the gain kept.
+
+**Gains 2 and 4 at every corner (make modes, doc/modes.md).** `make modes JOBS=3` on commit
+fd9a22f ran the 80 runs (ten benches, four corners, two gains, one `signoff sim ... --at gain=G
+--samples 0` each, three at once) in 64.5 minutes of wall time under a machine load of 10 to 15,
+189 run-minutes in all, half of them the eight psrr runs (10 to 12 minutes each). The noise and
+stability runs were made again on fe47745 after the slice fix above (16 runs, 3 minutes), and
+doc/modes.md was written from the logs of all 80 by `benches/modes_table.py --collect`, which names
+both commits. What it records:
+
+- met at both gains and every corner: function (0.17 to 0.43 mV), gain error (0.040 to 0.118 %,
+  the largest at gain 4, ss_hot), settling (at most 342 ns at gain 2 and 386 ns at gain 4, both at
+  ss_hot), supply rejection at 10 kHz (61.8 to 67.5 dB), the offset without mismatch referred to
+  the input (under 0.07 mV), the supply current at tt (68.3 and 68.6 uA; 79.6 uA at ff_hot, gain
+  4, where no limit applies) and both phase margins (at least 79.5 and 59.3 deg);
+- missed: noise at the output at 125 C, 346.8 and 433.9 uV at gain 2, 544.8 and 688.2 uV at gain
+  4 (ss_hot, ff_hot), as the architecture expects within 80 uA and 450 ns; referred to the input
+  they are 173 to 217 uV and 136 to 172 uV. The 730 kHz stretch reads 26.1 to 28.0 dB at gain 2
+  and 29.5 dB at gain 4, ff_hot;
+- not run: the droop bench at ss_cold at both gains, whose operating point fails ("timestep too
+  small" at t = 0); gain 1 fails the same way at ss_cold, so it came with the array, not with the
+  gain. The droop rows run at ss_hot and ff_hot only, so CI does not meet it, and its cause is not
+  established here. The offset sigma over 30 seeds is not run by this target (--samples 0).
