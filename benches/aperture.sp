@@ -52,9 +52,10 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 set num_threads=1
 * S3's gates, P1E and P1EB, read at the switch network's pins
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready) v(xdut.p1e) v(xdut.p1eb)
-* largest step 2 ns: the tolerances above set the step where it matters; the run ends once the
+* largest step 5 ns (2 ns read the same figures with a third more time points: design notes, "CI time
+* at the gains"); the tolerances above set the step where it matters; the run ends once the
 * second sample is in the ADC, at 6.1 us: 23 to 25 s of ngspice a corner with the OTA and bias extracted
-tran 0.5n 6.1u 0 2n
+tran 0.5n 6.1u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata aperture.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready) v(xdut.p1e) v(xdut.p1eb)

@@ -51,8 +51,9 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready) i(vsup)
-* largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 8.25u 0 2n
+* largest step 5 ns (2 ns read the same figures with a third more time points: design notes, "CI time
+* at the gains"); the tolerances above set the step where it matters
+tran 0.5n 8.25u 0 5n
 * supply: mean VDD current over the five whole cycles of the staircase, clock running
 meas tran idd avg i(vsup) from=3.15u to=8.15u
 let idd_ua = -idd * 1e6

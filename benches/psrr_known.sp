@@ -48,8 +48,9 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * with the VIN tone, written where the psrr post reads the run with tones
-* largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 51.1u 0 2n
+* largest step 5 ns (2 ns read the same figures with a third more time points: design notes, "CI time
+* at the gains"); the tolerances above set the step where it matters
+tran 0.5n 51.1u 0 5n
 wrdata psrr_tone.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 .endc

@@ -58,15 +58,16 @@ set wr_vecnames
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * rising step
-* largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 6.85u 0 2n
+* largest step 5 ns (2 ns read the same figures with a third more time points: design notes, "CI time
+* at the gains"); the tolerances above set the step where it matters
+tran 0.5n 6.85u 0 5n
 wrdata settle_rise.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 
 * falling step
 alterparam vstep=0.4
 alterparam vopp=1.2
 reset
-tran 0.5n 6.85u 0 2n
+tran 0.5n 6.85u 0 5n
 wrdata settle_fall.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
 .endc
 .end

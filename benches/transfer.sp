@@ -48,8 +48,9 @@ xadc vdd 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save v(clk) v(hold) v(out) v(adc) v(vin) v(ready)
-* largest step 2 ns: the tolerances above set the step where it matters
-tran 0.5n 10.1u 0 2n
+* largest step 5 ns (2 ns read the same figures with a third more time points: design notes, "CI time
+* at the gains"); the tolerances above set the step where it matters
+tran 0.5n 10.1u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(clk) v(hold) v(out) v(adc) v(vin) v(ready)

@@ -1590,3 +1590,33 @@ both commits. What it records:
   small" at t = 0); gain 1 fails the same way at ss_cold, so it came with the array, not with the
   gain. The droop rows run at ss_hot and ff_hot only, so CI does not meet it, and its cause is not
   established here. The offset sigma over 30 seeds is not run by this target (--samples 0).
+
+## CI time at the gains
+
+The gains cost CI in three ways. The sequencer's netlist grew from 186 to 441 transistors (six
+more flops: two synchronisers of two and the applied-gain register), the clock generator gained
+the select latches and the groups' gates, and the switch network eleven switches: the settle deck
+at ss_hot went from 2366 to 4195 circuit equations with the same 8093 time points and 25933
+iterations, and from 41 to 75 s of analysis on the same loaded machine (ngspice's rusage, the
+deck of the CI run of cb4599f against the new one). Every whole-circuit run costs about 1.8 times
+what it did. The gain-4 rows add a gain deck at every corner, settling at ss_hot, noise and supply
+rejection at ff_hot, the phase margins, the model at ss_hot and the modes bench at ss_cold and
+ff_hot; the planted fault s2c_on_sample_phase runs the gain deck at gain 4 at every corner.
+
+Cuts, each shown at one corner, old figure against new:
+
+- **Largest step 5 ns in the held-sample decks** (gain, offset, transfer, settle, aperture, droop,
+  psrr, psrr_known, psrr_floor; 2 ns before). The 2 ns cap bound most of the time: the gain deck
+  at tt took 6881 time points with it and 4614 without (wrdata rows). Figures: gain at tt
+  0.031083 % against 0.031081 % (gain 1) and 0.066545 % against 0.066487 % (gain 4), the held
+  error 0.15545 against 0.15541 mV; transfer at tt 0.155644 against 0.155632 mV.
+- **The model faults aimed at single-corner rows.** model_linear_settling and ota_tail_half_width
+  ran the model bench at four corners each; model_ss_cold and model_slew_ss_cold hold the model
+  rows again at ss_cold alone, where the linear model misses by most (19.7 % against 14.1 % at
+  tt, recomputed from the model's records) and the slew time is longest (93 ns against 69 ns at
+  ff_hot, doubled by the fault past 150 ns), so each fault runs one model bench.
+
+Tried and not taken: ngspice's device bypass (`bypass=1`) cut the settle deck's analysis by about
+30 %, but moved the held samples by up to 50 uV (gain at tt: segment 2 read 1.0000 against 0.99975,
+the held error 0.116 against 0.155 mV) and raised the supply-rejection floor from 0.0007 to 0.052
+uV (psrr_floor, tt), and the known answer from 50.002 to 50.042 dB.
