@@ -413,10 +413,12 @@ K3 concern parts not built yet, which stand in ``signoff/pending`` under keys wi
      - C_X at gain 1 may pass its 0.2 pF budget once the unused groups' plates, switches and
        wires sit on X, and take the gain-1 noise row with it.
      - medium
-     - No group switch larger than its gain needs: group B's S2 half of group A's, both groups'
-       S2 folded with the plate on the shared inner diffusion (203.0 fF with group A's switches,
-       192.6 fF now at ff_hot); C_X printed at every gain; the noise row read with the groups in
-       place.
+     - No group switch larger than its gain needs: groups B and C's S1 at half group A's, their
+       S2 an lvt NMOS alone (it passes only VCM), folded with the plate on the shared inner
+       diffusion (215.5 fF at ss_cold with group A's switches, 195.4 fF now, ss_cold binding);
+       C_X printed at every gain; the noise row read with the groups in place. The NMOS-only S2
+       also took the unused plates' VDD coupling off X (10 kHz supply rejection 61.2 dB with
+       transmission gates, 63.8 dB now, ff_hot).
      - ``benches/noise.sp``: rows ``cx_gain1`` (at most 200 fF, ss_hot and ff_hot), ``cx_gain4``
        (printed), ``noise`` at gain 1 with the groups and the load switches; every gain in
        ``make modes``.
