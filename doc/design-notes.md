@@ -1591,6 +1591,16 @@ both commits. What it records:
   gain. The droop rows run at ss_hot and ff_hot only, so CI does not meet it, and its cause is not
   established here. The offset sigma over 30 seeds is not run by this target (--samples 0).
 
+## doc/modes.md and the final group switches
+
+doc/modes.md is the run of `make modes` at fd9a22f (its noise and stability benches at fe47745),
+80 of 80 runs, as its header says. The switch network changed after it: groups B and C's S1 and
+group C's S2 halved, and the groups' S2 made NMOS-only (C_X and the supply coupling above), so its
+gain-2 and gain-4 figures are those of the earlier sizes; the gain-4 rows in CI run the final
+circuit at their binding corners. A run of `make modes` at ac1a6a0 was started beside CI and
+stopped after 2 of 80 runs, for the machine's time; the table is to be made again on the final
+commit outside CI.
+
 ## CI time at the gains
 
 The gains cost CI in three ways. The sequencer's netlist grew from 186 to 441 transistors (six
