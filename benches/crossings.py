@@ -32,17 +32,23 @@ def crossings():
     return tomllib.loads(Path(CONFIG).read_text())["corner"]
 
 
-def simulate(bench, corner, out):
-    """Run one bench at one corner; returns signoff's exit code, its printed lines and seconds."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", f"{out}/{bench}.{corner}"]
+def run_signoff(command):
+    """Run one signoff command; its exit code (-1 if it cannot start), printed lines and seconds."""
     start = time.monotonic()
     try:
         done = subprocess.run(command, capture_output=True, text=True)
         code, lines = done.returncode, (done.stdout + done.stderr).splitlines()
     except OSError as error:
         code, lines = -1, [f"could not start signoff: {error}"]
+    return code, lines, time.monotonic() - start
+
+
+def simulate(bench, corner, out):
+    """Run one bench at one corner; returns signoff's exit code, its printed lines and seconds."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", f"{out}/{bench}.{corner}"]
+    code, lines, seconds = run_signoff(command)
     return {"bench": bench, "corner": corner, "command": " ".join(command), "code": code,
-            "lines": lines, "seconds": time.monotonic() - start}
+            "lines": lines, "seconds": seconds}
 
 
 def verdicts(run):

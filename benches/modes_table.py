@@ -12,10 +12,11 @@ import re
 import subprocess
 import sys
 import threading
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+from crossings import run_signoff
 
 CONFIG = "signoff/hoksa.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -93,13 +94,7 @@ def simulate(bench, corner, gain, out):
     folder = f"{out}/gain{gain}/{bench}.{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"gain={gain}", "--samples", "0",
                "-j", "1", "--out", folder]
-    start = time.monotonic()
-    try:
-        done = subprocess.run(command, capture_output=True, text=True)
-        code, lines = done.returncode, (done.stdout + done.stderr).splitlines()
-    except OSError as error:
-        code, lines = -1, [f"could not start signoff: {error}"]
-    seconds = time.monotonic() - start
+    code, lines, seconds = run_signoff(command)
     Path(folder).mkdir(parents=True, exist_ok=True)
     Path(folder, LOG).write_text("\n".join([" ".join(command)] + lines + [f"exit code {code} after {seconds:.0f} s"]) + "\n")
     return {"bench": bench, "corner": corner, "gain": gain, "command": " ".join(command), "code": code,
