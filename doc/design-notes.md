@@ -1619,7 +1619,14 @@ Cuts, each shown at one corner, old figure against new:
   psrr, psrr_known, psrr_floor; 2 ns before). The 2 ns cap bound most of the time: the gain deck
   at tt took 6881 time points with it and 4614 without (wrdata rows). Figures: gain at tt
   0.031083 % against 0.031081 % (gain 1) and 0.066545 % against 0.066487 % (gain 4), the held
-  error 0.15545 against 0.15541 mV; transfer at tt 0.155644 against 0.155632 mV.
+  error 0.15545 against 0.15541 mV; transfer at tt 0.155644 against 0.155632 mV; the offset
+  without mismatch at tt 0.043965 against 0.044005 mV; settling at ss_hot 333.76 and 320.27 ns
+  against 332.91 and 319.31 ns at gain 1, 386.76 and 381.39 against 385.89 and 380.44 ns at
+  gain 4 (the band's last crossing moves by under 1 ns); the aperture delay at tt -5.2232 against
+  -5.2229 ns; the droop at ss_hot 108.1906 against 108.1908 uV/us and its longest hold 4.138
+  against 4.141 us. The known answer of the supply-rejection measure reads 50.0013 dB with 5 ns
+  (50 dB by construction), the floors 0.0060 and 0.0013 uV against bounds of 6 and 63 uV (psrr_known,
+  psrr_floor at tt; 0.0007 and 0.0021 uV with 2 ns in the CI run of cb4599f, before the gains).
 - **The model faults aimed at single-corner rows.** model_linear_settling and ota_tail_half_width
   ran the model bench at four corners each; model_ss_cold and model_slew_ss_cold hold the model
   rows again at ss_cold alone, where the linear model misses by most (19.7 % against 14.1 % at
