@@ -117,7 +117,7 @@ def switch_instance(name, group):
     """hoksa_sc with one group's S1 and S2 closed and every other switch open, its plate's on-resistance
     read at 0.8 V: 10 mV from VIN through S1 and S2 to VCM, the plate read between them."""
     closed = {"a": "ron1 0 0 ron1 ron1 0", "b": "0 sup 0 sup 0 sup", "c": "0 sup 0 sup 0 sup"}[group]
-    phases = {group_name: ("ron1 0 ron1 0" if group_name == group else "0 sup 0 sup") for group_name in ("b", "c")}
+    phases = {group_name: ("ron1 0 ron1" if group_name == group else "0 sup 0") for group_name in ("b", "c")}
     ties = {group_name: ("sup 0" if group_name == group else "0 sup") for group_name in ("b", "c")}
     return (f"vrin{group} rin{group} 0 0.81\n"
             f"{name} sup 0 rin{group} rcm rx rx {closed} {phases['b']} {phases['c']} {ties['b']} {ties['c']} hoksa_sc")

@@ -71,8 +71,8 @@ xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save v(sup) v(en) v(run) v(ibias) i(vsup) i(vota_vss)
-* largest step 1 ns: the tolerances above set the step where it matters
-tran 0.5n 10.6u 0 1n
+* largest step 5 ns (1 ns read the same start-up time: design notes, "CI time at the gains")
+tran 0.5n 10.6u 0 5n
 * the OTA's VSS pin current, out of the pin: every branch in it is a copy of the tail
 let pin_current = i(vota_vss)
 * the corner's supply, read from the end of the ramp

@@ -42,7 +42,9 @@ xadc adcsup 0 out hold holdb pre preb vpre adc adc_load
 .control
 set num_threads=1
 save i(vsup) v(clk)
-tran 0.5n 11u
+* largest step 5 ns: without it ngspice took the 0.5 ns print step as the largest, for the same
+* current to 0.001 % (design notes, "CI time at the gains")
+tran 0.5n 11u 0 5n
 
 * five whole cycles, 6 to 11 us; the bench current is counted, as it comes from VDD
 meas tran idd_avg avg i(vsup) from=6u to=11u

@@ -1627,6 +1627,10 @@ Cuts, each shown at one corner, old figure against new:
   against 4.141 us. The known answer of the supply-rejection measure reads 50.0013 dB with 5 ns
   (50 dB by construction), the floors 0.0060 and 0.0013 uV against bounds of 6 and 63 uV (psrr_known,
   psrr_floor at tt; 0.0007 and 0.0021 uV with 2 ns in the CI run of cb4599f, before the gains).
+- **Largest step 5 ns in the supply and start-up decks.** The supply deck gave no largest step,
+  so ngspice took its 0.5 ns print step as one: 144 s at tt in the first run of the gains against
+  32 s with 5 ns, 68.0176 against 68.017 uA. The start-up deck's 1 ns: 141 against 131 s, the
+  start-up time 1.127 us both, the disabled pin 4.0584 mV both.
 - **The model faults aimed at single-corner rows.** model_linear_settling and ota_tail_half_width
   ran the model bench at four corners each; model_ss_cold and model_slew_ss_cold hold the model
   rows again at ss_cold alone, where the linear model misses by most (19.7 % against 14.1 % at
