@@ -455,7 +455,7 @@ K3 concern parts not built yet, which stand in ``signoff/pending`` under keys wi
      - medium
      - The output figure is printed at every gain against 300 uV with the input-referred one
        beside it; out of reach at gains 2 and 4, unmet with three recorded attempts.
-     - Rows ``gain4_noise`` (``signoff/pending``, with ``out_of_reach``) and
+     - Rows ``gain4_noise`` (in ``signoff/pending`` with its three attempts) and
        ``gain4_noise_input`` at ff_hot; gain 2 in ``make modes`` (``signoff/pending`` row
        ``modes/gain2_noise``).
    * - G5
