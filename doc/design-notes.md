@@ -1601,6 +1601,16 @@ circuit at their binding corners. A run of `make modes` at ac1a6a0 was started b
 stopped after 2 of 80 runs, for the machine's time; the table is to be made again on the final
 commit outside CI.
 
+## The gain-path fault
+
+A first planted fault drove group C's S2 from the sample phase (PC1 in place of PC2). It broke the
+gain-4 staircase, but the gain post then refused the run: with S1 and S2 of group C both on in the
+sample phase, VIN at the pin sagged toward VCM (0.7284, 0.7638, 0.8, 0.837 V at tt), its levels
+stepped the output by less than the 0.15 V the post asks for, and a refused run is no value, so
+signoff saw no row go from pass to fail (first CI run of the gains, e210a03). The fault now is the
+other case of the plan: the clock generator's SELC tied to VSS in the top, so the gain-4 code uses
+group B alone and the staircase holds VCM + 2 (VIN - VCM), caught by gain4_function.
+
 ## CI time at the gains
 
 The gains cost CI in three ways. The sequencer's netlist grew from 186 to 441 transistors (six
@@ -1611,7 +1621,7 @@ iterations, and from 41 to 75 s of analysis on the same loaded machine (ngspice'
 deck of the CI run of cb4599f against the new one). Every whole-circuit run costs about 1.8 times
 what it did. The gain-4 rows add a gain deck at every corner, settling at ss_hot, noise and supply
 rejection at ff_hot, the phase margins, the model at ss_hot and the modes bench at ss_cold and
-ff_hot; the planted fault s2c_on_sample_phase runs the gain deck at gain 4 at every corner.
+ff_hot; the planted fault gain4_select_b_only runs the gain deck at gain 4 at every corner.
 
 Cuts, each shown at one corner, old figure against new:
 
