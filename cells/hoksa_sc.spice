@@ -46,7 +46,8 @@ xcs4 X B sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * 0.2 pF at G = 1, finding K4): no switch larger than its gain needs, and the S2s folded in two
 * fingers with the plate on the shared inner diffusion (half the drain junction of one finger)
 * S1 half group A's: tracking tau 12.6 kohm x 1 pF at ss_cold, 13 ns of a 490 ns sample (group A's
-* size read C_X 203.1 fF at ss_cold, gain 1; these and group C's S2 at half, 195.8 fF)
+* S1 and transmission-gate S2s read C_X 203.1 fF at ss_cold, gain 1; these S1 and the NMOS S2s
+* below 195.4 fF, noise bench)
 xs1bn VIN PB1 BB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xs1bp VIN PB1B BB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * S2 an lvt NMOS alone: it passes only VCM (0.8 V), 1.7 kohm at ss_cold (R_B C_S = 1.7 ns), and an
@@ -105,7 +106,7 @@ xcl5 LD1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * load switches: lvt TGs as S2 (8/0.15 and 16/0.35), about 0.6 kohm at ss, so R_sw C_L is about
 * 1.3 ns against a hold tau of 46 ns; an on switch's channel, about 60 fF to its static gates, loads
 * OUT at G = 1 (16/0.15 and 32/0.35 read 341 ns of rising settling at ss_hot, the load wired
-* straight 324 ns, design notes), and its own noise is about 18 uV at ff_hot
+* straight 324 ns, design notes), and its own noise is 22 uV at ff_hot (noise bench)
 xl1n OUT GBN LD1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xl1p OUT GB LD1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 xl2n OUT GCN LD2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
