@@ -5,7 +5,8 @@
 * SELB and SELC: the sequencer's gain selects (group B used at G = 2 and 4, group C at G = 4), which
 * change just after CLK rises; latches open while P1 is high pass them on only once HOLD has fallen
 * and P2 has opened (finding G3), and hold them through the hold phase. PB1 ... PC2 are the groups'
-* copies of P1, P1B, P2, P2B, gated by the latched selects; GB, GBN, GC, GCN the static selects
+* copies of P1, P1B and P2 (their S2s are NMOS alone), gated by the latched selects; GB, GBN, GC,
+* GCN the static selects
 
 * input: sreq = CLK or not EN (sample request), hreq its inverse
 * CLK high asks for sample (P1E, P1), low for hold (P2); EN low holds sample
