@@ -1651,3 +1651,18 @@ Tried and not taken: ngspice's device bypass (`bypass=1`) cut the settle deck's 
 30 %, but moved the held samples by up to 50 uV (gain at tt: segment 2 read 1.0000 against 0.99975,
 the held error 0.116 against 0.155 mV) and raised the supply-rejection floor from 0.0007 to 0.052
 uV (psrr_floor, tt), and the known answer from 50.002 to 50.042 dB.
+
+First whole run of the gains (clean clone of e210a03, empty HOME, nothing else simulating):
+263.4 core-minutes (user and system of every child), 42 min 19 s on 8 cores, against 124.9
+core-minutes and 22 min 9 s for the CI run of cb4599f before the gains. The largest shares, summed
+over run folders: the offset bench's 94 runs 48.4 core-minutes (23 s a run before, 31 now), the
+psrr bench's five runs 41.9 (the longest 544 s), seq_pulse's four 32.4 (502 s at the slowest
+corner, 132 before: six sequencers of 441 transistors with their clock generators), the gain
+bench's 38 runs 29.5, psrr_known and psrr_floor 10.9 and 10.1, the modes bench's two 10.0, the
+drawn blocks' settle and startup 9.3 and 11.1. The cuts above take about 35 core-minutes off; the
+rest of the excess is the circuit's size, and every row, corner, seed and fault of the last run
+is still run. So the budget of 180 core-minutes and 30 minutes on 8 cores is missed, and on 2
+cores one run would need about twice the 100 minutes: it stands in signoff/pending. What would
+bring it in without dropping a row: a sequencer netlist lighter to simulate (the six flops of the
+GAIN pins are 40 % of its transistors), or the mismatch rows beyond the specification's (offset at
+125 C, 60 runs; the gain over mismatch, 30 runs) moved to a make target with recorded results.
