@@ -1032,7 +1032,7 @@ def modes_section(run, source):
 
 
 MODES_DOC = Path("doc") / "modes.md"
-MODES_RUN = re.compile(r"^Run of commit (\S+) on (\S+?): .*?(\d+) of (\d+) runs finished", re.M)
+MODES_RUN = re.compile(r"^Run of commit (\S+)(?: \([^)]*\))? on (\S+?): .*?(\d+) of (\d+) runs finished", re.M)
 
 
 def modes_doc_section(run):

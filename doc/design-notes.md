@@ -1659,10 +1659,14 @@ over run folders: the offset bench's 94 runs 48.4 core-minutes (23 s a run befor
 psrr bench's five runs 41.9 (the longest 544 s), seq_pulse's four 32.4 (502 s at the slowest
 corner, 132 before: six sequencers of 441 transistors with their clock generators), the gain
 bench's 38 runs 29.5, psrr_known and psrr_floor 10.9 and 10.1, the modes bench's two 10.0, the
-drawn blocks' settle and startup 9.3 and 11.1. The cuts above take about 35 core-minutes off; the
-rest of the excess is the circuit's size, and every row, corner, seed and fault of the last run
-is still run. So the budget of 180 core-minutes and 30 minutes on 8 cores is missed, and on 2
-cores one run would need about twice the 100 minutes: it stands in signoff/pending. What would
+drawn blocks' settle and startup 9.3 and 11.1; its model bench failed on a port list in 1 s a
+corner, so its two model faults ran nothing. The run of 30cc2b9, with the model bench mended and
+the supply and start-up decks cut: 290.1 core-minutes and 44 min 38 s on 8 cores (offset 49.5,
+psrr 45.3, seq_pulse 33.3, gain 32.4, model 13.6, psrr_known 11.4, psrr_floor 10.9, modes 10.0
+core-minutes), SIGNOFF OPEN with every other row met and all ten planted faults caught. The rest of
+the excess is the circuit's size, and every row, corner, seed and fault is still run. So the
+budget of 180 core-minutes and 30 minutes on 8 cores is missed, and on 2 cores one run would need
+about 145 minutes against 100 (not run): it stands in signoff/pending (ci_budget). What would
 bring it in without dropping a row: a sequencer netlist lighter to simulate (the six flops of the
 GAIN pins are 40 % of its transistors), or the mismatch rows beyond the specification's (offset at
 125 C, 60 runs; the gain over mismatch, 30 runs) moved to a make target with recorded results.
