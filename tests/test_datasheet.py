@@ -483,6 +483,10 @@ def test_modes_doc_needed_unless_allowed(tmp_path):
                                                "when this file was written.\n")
     text = datasheet.modes_doc_section(datasheet.Run(tmp_path, ()))[0]
     assert "commit 2a35abc, 2026-12-26, 80 of 80 runs finished" in text and "aperture delay and the droop" in text
+    # a note after the commit, as make modes writes when some benches ran at another commit
+    (tmp_path / "doc" / "modes.md").write_text("Run of commit fd9a22f (the noise and stability benches: fe47745) on "
+                                               "2026-12-26: one bench, corner and gain a run, 80 of 80 runs finished\n")
+    assert "commit fd9a22f, 2026-12-26, 80 of 80" in datasheet.modes_doc_section(datasheet.Run(tmp_path, ()))[0]
     (tmp_path / "doc" / "modes.md").write_text("# HOKSA at gains 2 and 4\n")
     with pytest.raises(datasheet.DatasheetError, match="no line 'Run of commit"):
         datasheet.modes_doc_section(datasheet.Run(tmp_path, ()))
