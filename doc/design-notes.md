@@ -951,7 +951,9 @@ deg in sample at ff_hot, supply 72.6 uA at ss_hot and 79.3 uA at ff_hot in the g
 
 The specification's noise row, 300 uV at the output, is printed at every gain with the figure
 referred to the input beside it (finding G4). At gain 4 the noise bench reads 688 uV at ff_hot
-(172 uV referred to the input) and at gain 2 437 uV (218 uV): the OTA's frozen sample-phase term,
+(172 uV referred to the input) and at gain 2 437 uV (218 uV), scratch runs at e84ba8a; in the CI
+run of 30cc2b9, gain 4 reads 683 uV (171 uV) with the final group switches. The OTA's frozen
+sample-phase term,
 X's noise times (C_S + C_X)/C_F = 4.2 at gain 4, is 527 uV of it, and the hold term 405 uV. Within
 80 uA and 450 ns the row is out of reach (sizing table above). Three attempts, noise bench at
 ff_hot and settle bench at ss_hot, gain 4:
