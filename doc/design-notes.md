@@ -853,7 +853,9 @@ new ports but was not run here.
 ## The gain-programmable array (cells/hoksa_sc.spice, cells/hoksa_clkgen.spice, sizing/size_gain.py)
 
 **Sizing table.** `python3 sizing/size_gain.py --runs RUN/build/signoff/hoksa/spec/model` reads the
-model bench's corner records (here the CI run of cb4599f, OTA and bias extracted) and prints, for
+model bench's corner records (here the CI run of cb4599f, OTA and bias extracted, with the script as
+it stood at 2a35abc; it now reads gain-1 records of the grouped array and takes the groups' share
+off C_X, so on the new records it prints other times) and prints, for
 G = 1, 2, 4 at ss_hot and ff_hot and each load choice the plan names: beta, C_X (the groups'
 share estimated), C_out, tau, B, the settling time by the model's own equations (sinh form, clock
 delay, second-order terms), every noise term with the OTA's hold and sample terms integrated over
